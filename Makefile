@@ -1,0 +1,44 @@
+# ============================================================================
+# Makefile : views, tests and sign-off of the classe_pa stage
+# ============================================================================
+
+RECORD  ?= designs/pa990.record.tcl
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+export PDK ?= ihp-sg13g2
+
+.PHONY: all views netlist layout test signoff clean
+
+all: views signoff
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+# netlist rewrites the committed schematic and bench values from the record;
+# views builds fresh copies under build/ for the rebuilt comparison.
+views: build/cells/classe_pa.spice build/benches/design.sp build/gds/classe_pa.gds
+
+netlist:
+	tclsh sizer/netlist.tcl $(RECORD) cells/classe_pa.spice benches/design.sp
+
+build/cells/classe_pa.spice build/benches/design.sp &: $(RECORD) sizer/netlist.tcl sizer/record.tcl
+	mkdir -p build/cells build/benches
+	tclsh sizer/netlist.tcl $(RECORD) build/cells/classe_pa.spice build/benches/design.sp
+
+layout: build/gds/classe_pa.gds
+
+build/gds/classe_pa.gds: layout/classe_pa.tcl $(RECORD) sizer/netlist.tcl sizer/record.tcl
+	mkdir -p build/gds build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/classe_pa.tcl </dev/null
+	test -s $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test:
+	tclsh tests/run.tcl
+
+signoff: views
+	signoff run signoff/classe_pa.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,8 @@
+# ============================================================================
+# pkgIndex.tcl : package index of the classe sizing tool
+# ============================================================================
+package ifneeded classe 0.1 [list apply {{dir} {
+    source [file join $dir record.tcl]
+    source [file join $dir netlist.tcl]
+    package provide classe 0.1
+}} $dir]

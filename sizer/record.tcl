@@ -1,0 +1,144 @@
+# ============================================================================
+# record.tcl : read and check a design record
+# ============================================================================
+
+namespace eval ::classe::record {
+    namespace export read value unit
+}
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+# A record line is: key value unit. A value may be a braced list of numbers.
+# Anything else on a line is an error that names the line.
+proc ::classe::record::read {path} {
+    if {![file readable $path]} {
+        error "record: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+
+    set record [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 3} {
+            error "record: $path line $number: expected 'key value unit': $line"
+        }
+        lassign $line key value unit
+        if {[dict exists $record $key]} {
+            error "record: $path line $number: key $key given twice"
+        }
+        if {$unit ne "-"} {
+            foreach item $value {
+                if {![string is double -strict $item]} {
+                    error "record: $path line $number: key $key: not a number: $item"
+                }
+            }
+        }
+        dict set record $key [list $value $unit]
+    }
+    return $record
+}
+
+# ----------------------------------------------------------------------------
+# Access
+# ----------------------------------------------------------------------------
+proc ::classe::record::value {record key} {
+    if {![dict exists $record $key]} {
+        error "record: missing key $key"
+    }
+    return [lindex [dict get $record $key] 0]
+}
+
+proc ::classe::record::unit {record key} {
+    if {![dict exists $record $key]} {
+        error "record: missing key $key"
+    }
+    return [lindex [dict get $record $key] 1]
+}
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+# Every key the views need, with its unit.
+variable ::classe::record::required {
+    f0 Hz  duty -  vcc_nom V  vdd_nom V  r_load ohm
+    sw_l um  sw_wf um  sw_nf0 fingers  sw_nf1 fingers  sw_nf2 fingers
+    drv_ln um  drv_lp um  drv_wf um
+    drv0_wn um  drv0_wp um  drv1_wn um  drv1_wp um  drv2_wn um  drv2_wp um
+    lat_wn um  lat_wp um
+    csh_w um  csh_l um  csh_n units
+    ce_w um  ce_l um  ce_n units
+    cp_w um  cp_l um  cp_n units
+    lsh nH  ls nH
+}
+
+proc ::classe::record::check {record} {
+    variable required
+    foreach {key unit} $required {
+        if {![dict exists $record $key]} {
+            error "record: missing key $key"
+        }
+        set given [unit $record $key]
+        if {$given ne $unit} {
+            error "record: key $key: unit $given, expected $unit"
+        }
+
+        # The reader leaves values of unit - unchecked, duty among them, and
+        # a string compares without error in expr, so test each number here.
+        set items [value $record $key]
+        if {![string match drv?_w? $key] && [llength $items] != 1} {
+            error "record: key $key: expected one value, got [llength $items]"
+        }
+        foreach item $items {
+            if {![string is double -strict $item] || [regexp -nocase {inf|nan} $item]} {
+                error "record: key $key: not a number: $item"
+            }
+            if {$item <= 0} {
+                error "record: key $key: $item is not positive"
+            }
+        }
+    }
+
+    set duty [value $record duty]
+    if {$duty >= 1} {
+        error "record: key duty: $duty is not below 1"
+    }
+    foreach key {sw_nf0 sw_nf1 sw_nf2 csh_n ce_n cp_n} {
+        set count [value $record $key]
+        if {$count != int($count)} {
+            error "record: key $key: $count is not a whole number"
+        }
+    }
+    set unit [value $record sw_nf0]
+    if {[value $record sw_nf1] != 2 * $unit || [value $record sw_nf2] != 4 * $unit} {
+        error "record: keys sw_nf0 sw_nf1 sw_nf2: segments are not 1 : 2 : 4"
+    }
+    foreach segment {0 1 2} {
+        set stages [llength [value $record drv${segment}_wn]]
+        if {$stages != [llength [value $record drv${segment}_wp]]} {
+            error "record: keys drv${segment}_wn drv${segment}_wp: stage counts differ"
+        }
+        if {$stages < 2} {
+            error "record: key drv${segment}_wn: $stages stages, at least the NAND and one inverter needed"
+        }
+        if {$stages % 2 != 0} {
+            error "record: key drv${segment}_wn: $stages stages make the gate path inverting"
+        }
+    }
+    foreach prefix {csh ce cp} {
+        foreach side {w l} {
+            set size [value $record ${prefix}_$side]
+            if {$size < 2 || $size > 30} {
+                error "record: key ${prefix}_$side: $size um is outside the cap_cmim range 2 to 30 um"
+            }
+        }
+    }
+    return $record
+}

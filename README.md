@@ -1,0 +1,43 @@
+# RioSwitchSizer
+
+RioSwitchSizer is a Tcl sizing tool for class-E power amplifiers with a
+finite dc-feed inductance, and `classe_pa`, the 990 MHz single-ended stage in
+IHP SG13G2 that proves it. The macro holds a 1 mm sg13_hv_nmos switch in three
+binary segments, a non-inverting tapered driver and an enable latch for each
+segment, and the MIM capacitors of the load network (C_SH, C_e, C_P). The
+dc-feed inductor L_SH, the series inductor L_s and the 50 ohm load stay
+outside as a stated lumped model. One design record
+(designs/pa990.record.tcl) drives the schematic netlist, the Magic layout and
+the testbenches. The present record is hand-sized; the four sizing steps of
+the tool are still to come.
+
+## Set-up
+
+The project needs the machine's ngspice, Magic, Netgen, KLayout, Tcl 8.6 with
+tcllib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
+command, whose last line decides: only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view of the default design (pa990) and runs `signoff run signoff/classe_pa.toml` |
+| `make test` | runs the tests under tests/ |
+
+Other targets: `make views` (netlist, bench values and GDS under build/),
+`make netlist` (rewrites the committed cells/classe_pa.spice and
+benches/design.sp from the record), `make signoff`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| designs/ | design records |
+| sizer/ | the Tcl package `classe` (record reader, netlist writer) |
+| cells/ | generated schematic netlist of the macro |
+| layout/ | Magic Tcl layout generator |
+| models/ | lumped inductor model |
+| benches/ | ngspice testbenches and their measurement script |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | tests, their inputs and the planted faults |
+| doc/ | datasheet and design review |
