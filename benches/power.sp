@@ -1,20 +1,28 @@
 * power.sp : steady-state power bench of classe_pa
 * ============================================================================
-* All segments enabled, IN a pulse of the record's duty from 0 to vdd, 50 ohm
-* load. ngspice writes the waveforms and benches/measure.tcl prints the
-* figures over the last four periods.
+* All segments enabled, IN a pulse from 0 to vdd, 50 ohm load. IN has the
+* record's duty, moved by duty_shift times its tolerance. ngspice writes the
+* waveforms and benches/measure.tcl prints the figures over the last four
+* periods.
 
-.param tper      = {1/f0}
-.param trf       = 20p
-.param periods   = 12
-.param rdc_start = 19
-.csparam tstop   = {periods/f0}
-.csparam tstep   = {1/(500*f0)}
+.param tper       = {1/f0}
+.param trf        = 20p
+.param periods    = 12
+.param rdc_start  = 19
+.csparam tstop    = {periods/f0}
+.csparam tstep    = {1/(500*f0)}
+
+* IN duty
+* signoff sees a swept parameter only where it stands alone in braces, so
+* duty_shift is taken through in_shift.
+.param duty_shift = 0
+.param in_shift   = {duty_shift}
+.param in_high    = {(duty + in_shift*duty_tol)/f0}
 
 * supplies and drive
 Vvdd  vdd 0 {vdd}
 Vvcc  vcc 0 {vcc_nom*vcc_scale}
-Vin   in  0 pulse(0 {vdd} 0 {trf} {trf} {duty*tper-trf} {tper})
+Vin   in  0 pulse(0 {vdd} 0 {trf} {trf} {in_high-trf} {tper})
 Ven0  en0 0 {vdd}
 Ven1  en1 0 {vdd}
 Ven2  en2 0 {vdd}

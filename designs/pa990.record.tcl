@@ -12,6 +12,7 @@ design          pa990              -
 origin          hand               -
 f0              990e6              Hz
 duty            0.5                -
+duty_tol        0.02               -
 vcc_nom         0.98               V
 vdd_nom         3.3                V
 r_load          50                 ohm

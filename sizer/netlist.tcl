@@ -117,12 +117,13 @@ proc ::classe::netlist::params {record} {
     foreach {name key scale} {
         f0      f0      1
         duty    duty    1
+        duty_tol duty_tol 1
         vcc_nom vcc_nom 1
         r_load  r_load  1
         lsh     lsh     1e-9
         ls      ls      1e-9
     } {
-        lappend lines [format ".param %-8s = %.6g" $name [expr {[{*}$get $key] * $scale}]]
+        lappend lines [format ".param %-9s = %.6g" $name [expr {[{*}$get $key] * $scale}]]
     }
     return [join $lines \n]\n
 }

@@ -68,7 +68,7 @@ proc ::classe::record::unit {record key} {
 # ----------------------------------------------------------------------------
 # Every key the views need, with its unit.
 variable ::classe::record::required {
-    f0 Hz  duty -  vcc_nom V  vdd_nom V  r_load ohm
+    f0 Hz  duty -  duty_tol -  vcc_nom V  vdd_nom V  r_load ohm
     sw_l um  sw_wf um  sw_nf0 fingers  sw_nf1 fingers  sw_nf2 fingers
     drv_ln um  drv_lp um  drv_wf um
     drv0_wn um  drv0_wp um  drv1_wn um  drv1_wp um  drv2_wn um  drv2_wp um
@@ -107,8 +107,12 @@ proc ::classe::record::check {record} {
     }
 
     set duty [value $record duty]
-    if {$duty >= 1} {
-        error "record: key duty: $duty is not below 1"
+    set tolerance [value $record duty_tol]
+    if {$duty + $tolerance >= 1} {
+        error "record: keys duty duty_tol: the longest duty [expr {$duty + $tolerance}] is not below 1"
+    }
+    if {$tolerance >= $duty} {
+        error "record: keys duty duty_tol: the tolerance $tolerance is not below the duty"
     }
     foreach key {sw_nf0 sw_nf1 sw_nf2 csh_n ce_n cp_n} {
         set count [value $record $key]

@@ -1,0 +1,362 @@
+# ============================================================================
+# netlist.test : classe_pa netlist from the record
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $::support::root sizer record.tcl]
+source [file join $::support::root sizer netlist.tcl]
+
+# ----------------------------------------------------------------------------
+# Fresh build
+# ----------------------------------------------------------------------------
+# Run from the repository root with the record's relative path, as the
+# committed files were, so that their banner lines agree.
+proc fresh_build {} {
+    set folder [::support::scratch]
+    set here [pwd]
+    cd $::support::root
+    try {
+        set status [catch {exec [info nameofexecutable] sizer/netlist.tcl \
+            designs/pa990.record.tcl [file join $folder classe_pa.spice] \
+            [file join $folder design.sp] 2>@1} message]
+        if {$status} {
+            error "netlist.tcl failed: $message"
+        }
+        return [dict create \
+            cell   [::support::slurp [file join $folder classe_pa.spice]] \
+            params [::support::slurp [file join $folder design.sp]]]
+    } finally {
+        cd $here
+        ::support::discard $folder
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Device lines
+# ----------------------------------------------------------------------------
+# A line that is not a comment, a MOS or a MIM capacitor is an error.
+proc devices {text} {
+    set joined {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+"} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+
+    set inside 0
+    set found 0
+    set mos {}
+    foreach line $joined {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [split [regsub -all {\s+} $line " "]]
+        switch -glob -nocase -- [lindex $words 0] {
+            .subckt {
+                set inside [expr {[lindex $words 1] eq "classe_pa"}]
+                incr found $inside
+                continue
+            }
+            .ends {
+                set inside 0
+                continue
+            }
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^[xm]\S*$} [lindex $words 0]]
+                && [regexp -nocase {^sg13_(hv|lv)_([np])mos$} [lindex $words 5] -> - kind]} {
+            set params [dict create]
+            foreach word [lrange $words 6 end] {
+                if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    error "unparsed parameter '$word' in: $line"
+                }
+                dict set params [string tolower $key] $value
+            }
+            lappend mos [dict create name [lindex $words 0] kind [string tolower $kind] \
+                drain [lindex $words 1] gate [lindex $words 2] source [lindex $words 3] \
+                params $params]
+        } elseif {[regexp -nocase {^x\S*$} [lindex $words 0]] && [lindex $words 3] eq "cap_cmim"} {
+            continue
+        } else {
+            error "unparsed line: $line"
+        }
+    }
+    if {$found != 1} {
+        error "expected one .subckt classe_pa, found $found"
+    }
+    return $mos
+}
+
+# SPICE width in um
+proc micron {value} {
+    if {![regexp -nocase {^([-+0-9.e]+)([a-z]*)$} $value -> number suffix]
+            || ![string is double -strict $number]} {
+        error "cannot read width $value"
+    }
+    set scale [dict create "" 1e6 m 1e3 u 1 n 1e-3 p 1e-6]
+    set suffix [string tolower $suffix]
+    if {![dict exists $scale $suffix]} {
+        error "cannot read width $value"
+    }
+    return [expr {$number * [dict get $scale $suffix]}]
+}
+
+# ----------------------------------------------------------------------------
+# Switch-level gates
+# ----------------------------------------------------------------------------
+# channel-connected devices of a node
+proc stage {mos node} {
+    set nodes [list $node]
+    set members {}
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach device $mos {
+            if {[dict get $device name] in $members} {
+                continue
+            }
+            set ends [list [dict get $device drain] [dict get $device source]]
+            foreach end $ends {
+                if {$end in $nodes} {
+                    lappend members [dict get $device name]
+                    foreach other $ends {
+                        if {$other ni $nodes && $other ni {VDD VSS}} {
+                            lappend nodes $other
+                        }
+                    }
+                    set grown 1
+                    break
+                }
+            }
+        }
+    }
+    return [lmap device $mos {
+        expr {[dict get $device name] in $members ? $device : [continue]}
+    }]
+}
+
+# conduction to a rail
+proc reaches {devices levels node rail} {
+    set seen [list $node]
+    set queue [list $node]
+    while {[llength $queue]} {
+        set queue [lassign $queue here]
+        foreach device $devices {
+            set level [dict get $levels [dict get $device gate]]
+            if {$level != ([dict get $device kind] eq "n")} {
+                continue
+            }
+            foreach {from to} [list [dict get $device drain] [dict get $device source] \
+                    [dict get $device source] [dict get $device drain]] {
+                if {$from eq $here && $to ni $seen} {
+                    if {$to eq $rail} {
+                        return 1
+                    }
+                    if {$to ni {VDD VSS}} {
+                        lappend seen $to
+                        lappend queue $to
+                    }
+                }
+            }
+        }
+    }
+    return 0
+}
+
+# The static CMOS gate that drives NODE, as a dict of input to its sense
+# (-1 inverting, 1 non-inverting), or an empty dict when NODE is not driven
+# by one: a latch, a clocked stage or a rail fight.
+proc senses {mos node} {
+    set devices [stage $mos $node]
+    if {![llength $devices]} {
+        return {}
+    }
+    set inputs [lsort -unique [lmap device $devices {dict get $device gate}]]
+    if {[llength $inputs] > 8} {
+        return {}
+    }
+    foreach device $devices {
+        if {[dict get $device gate] in [list $node {*}[lmap d $devices {dict get $d drain}]]} {
+            return {}
+        }
+    }
+
+    set table [dict create]
+    for {set code 0} {$code < (1 << [llength $inputs])} {incr code} {
+        set levels [dict create]
+        foreach input $inputs bit [lsearch -all $inputs *] {
+            dict set levels $input [expr {($code >> $bit) & 1}]
+        }
+        set up   [reaches $devices $levels $node VDD]
+        set down [reaches $devices $levels $node VSS]
+        if {$up == $down} {
+            return {}
+        }
+        dict set table $code $up
+    }
+
+    set result [dict create]
+    foreach input $inputs bit [lsearch -all $inputs *] {
+        set rises 0
+        set falls 0
+        dict for {code out} $table {
+            if {!(($code >> $bit) & 1)} {
+                set other [dict get $table [expr {$code | (1 << $bit)}]]
+                incr rises [expr {$other > $out}]
+                incr falls [expr {$other < $out}]
+            }
+        }
+        if {$rises && $falls} {
+            error "node $node depends on $input both ways"
+        }
+        if {$rises} {
+            dict set result $input 1
+        } elseif {$falls} {
+            dict set result $input -1
+        }
+    }
+    return $result
+}
+
+# inversion counts from IN
+proc paths {mos node {depth 0}} {
+    if {$node eq "IN"} {
+        return [list 0]
+    }
+    if {$depth > 32} {
+        error "a loop of static gates through $node"
+    }
+    set counts {}
+    dict for {input sense} [senses $mos $node] {
+        foreach count [paths $mos $input [expr {$depth + 1}]] {
+            lappend counts [expr {$count + ($sense < 0)}]
+        }
+    }
+    return $counts
+}
+
+# gate paths of the switches
+proc gate_path_misses {mos} {
+    set misses {}
+    set switches [switches $mos]
+    if {[dict size $switches] != 3} {
+        lappend misses "expected 3 switches, found [dict size $switches]"
+    }
+    dict for {segment device} $switches {
+        set gate [dict get $device gate]
+        set counts [paths $mos $gate]
+        if {![llength $counts]} {
+            lappend misses "$gate: no path of static gates from IN"
+        }
+        foreach count $counts {
+            if {$count % 2} {
+                lappend misses "$gate: a path from IN through $count inversions"
+            }
+        }
+    }
+    return $misses
+}
+
+# switches by segment
+proc switches {mos} {
+    set found [dict create]
+    foreach device $mos {
+        if {[dict get $device kind] eq "n"
+                && [lsort [list [dict get $device drain] [dict get $device source]]] eq {DRAIN VSS}} {
+            if {![regexp {(\d+)$} [dict get $device gate] -> segment]} {
+                error "switch [dict get $device name] has gate [dict get $device gate], no segment number"
+            }
+            dict set found $segment $device
+        }
+    }
+    return [dict map {segment device} [lsort -stride 2 -integer -index 0 $found] {set device}]
+}
+
+proc width_misses {mos} {
+    set switches [switches $mos]
+    if {[lsort [dict keys $switches]] ne {0 1 2}} {
+        return [list "switch segments [dict keys $switches], expected 0 1 2"]
+    }
+    set widths [dict map {segment device} $switches {micron [dict get $device params w]}]
+    set unit [dict get $widths 0]
+    set misses {}
+    foreach segment {1 2} weight {2 4} {
+        set ratio [expr {[dict get $widths $segment] / $unit}]
+        if {abs($ratio - $weight) > 1e-9} {
+            lappend misses "segment $segment: width [dict get $widths $segment] um is $ratio times segment 0, expected $weight"
+        }
+    }
+    return $misses
+}
+
+# writer output, record check bypassed
+proc written {name} {
+    set record [::classe::record::read [file join $::support::cases records $name.record.tcl]]
+    return [::classe::netlist::write $record]
+}
+
+# ----------------------------------------------------------------------------
+# Checks of the fresh build
+# ----------------------------------------------------------------------------
+test netlist-gate-paths {every switch gate path from IN is non-inverting} -body {
+    gate_path_misses [devices [dict get [fresh_build] cell]]
+} -result {}
+
+test netlist-switch-widths {switch widths of the segments are 1 : 2 : 4} -body {
+    width_misses [devices [dict get [fresh_build] cell]]
+} -result {}
+
+test netlist-switch-widths-record {switch widths are sw_nfk times sw_wf of the record} -body {
+    set record [::classe::record::read [file join $::support::root designs pa990.record.tcl]]
+    set misses {}
+    dict for {segment device} [switches [devices [dict get [fresh_build] cell]]] {
+        set want [expr {[::classe::record::value $record sw_nf$segment] * [::classe::record::value $record sw_wf]}]
+        set got [micron [dict get $device params w]]
+        if {abs($got - $want) > 1e-6 * $want} {
+            lappend misses "segment $segment: $got um, record gives $want um"
+        }
+    }
+    return $misses
+} -result {}
+
+test netlist-committed-cell {cells/classe_pa.spice equals a fresh build} -body {
+    set committed [::support::slurp [file join $::support::root cells classe_pa.spice]]
+    set fresh [dict get [fresh_build] cell]
+    if {$committed eq $fresh} {
+        return ""
+    }
+    set committed [split $committed \n]
+    set fresh [split $fresh \n]
+    for {set index 0} {[lindex $committed $index] eq [lindex $fresh $index]} {incr index} {}
+    return "line [expr {$index + 1}]: committed '[lindex $committed $index]', fresh '[lindex $fresh $index]'"
+} -result {}
+
+test netlist-committed-params {benches/design.sp equals a fresh build} -body {
+    set committed [::support::slurp [file join $::support::root benches design.sp]]
+    expr {$committed eq [dict get [fresh_build] params] ? "" : "benches/design.sp differs from a fresh build"}
+} -result {}
+
+# ----------------------------------------------------------------------------
+# The checks themselves
+# ----------------------------------------------------------------------------
+# Netlists from broken records, written past the record check, must be
+# caught by the checks above.
+test netlist-odd-stages-caught {an odd driver chain shows as an inverting path} -body {
+    gate_path_misses [devices [written stages_odd]]
+} -match glob -result {{G1: a path from IN through 3 inversions}}
+
+test netlist-uneven-segments-caught {segments 14 : 28 : 54 show as not 1 : 2 : 4} -body {
+    width_misses [devices [written segments_not_124]]
+} -match glob -result {{segment 2: width 540 um is * times segment 0, expected 4}}
+
+test netlist-latch-not-static {the enable latch is not taken for a static gate} -body {
+    set mos [devices [written valid]]
+    list [senses $mos LB0] [senses $mos D0S0] [senses $mos INB]
+} -result {{} {IN -1 LQ0 -1} {IN -1}}
+
+cleanupTests
