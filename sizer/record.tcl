@@ -81,6 +81,11 @@ variable ::classe::record::required {
 
 proc ::classe::record::check {record} {
     variable required
+    dict for {key entry} $record {
+        if {![dict exists $required $key] && $key ni {design origin}} {
+            error "record: unknown key $key"
+        }
+    }
     foreach {key unit} $required {
         if {![dict exists $record $key]} {
             error "record: missing key $key"

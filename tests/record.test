@@ -162,6 +162,10 @@ test record-scalar-list {two values for a single-valued key are refused} -body {
 # ----------------------------------------------------------------------------
 # Missing or broken
 # ----------------------------------------------------------------------------
+test record-unknown-key {a misspelt key is refused, not passed over} -body {
+    refused unknown_key {unknown key csh_nn$}
+} -result ""
+
 test record-missing-key {a record without ls is refused} -body {
     refused missing_key {missing key ls$}
 } -result {}
