@@ -36,10 +36,10 @@ drv_lp          0.40               um
 drv_wf          5                  um
 drv0_wn         {1 2 6 30}         um
 drv0_wp         {1 2 8 30}         um
-drv1_wn         {1 3 13 55}        um
+drv1_wn         {1 3 12 55}        um
 drv1_wp         {1 4 15 55}        um
 drv2_wn         {2 6 25 110}       um
-drv2_wp         {2 8 31 110}       um
+drv2_wp         {2 8 30 110}       um
 
 # ----------------------------------------------------------------------------
 # Enable latches and IN buffer

@@ -13,8 +13,8 @@ proc ::classe::netlist::um {value} {
 
 # Fingers of at most the record's finger width, each a whole 10 nm.
 proc ::classe::netlist::fingers {width widest} {
-    set count [expr {max(1, int(ceil($width / $widest - 1e-9)))}]
-    set finger [expr {$width / $count}]
+    set count [expr {max(1, int(ceil(double($width) / $widest - 1e-9)))}]
+    set finger [expr {double($width) / $count}]
     if {abs($finger * 100 - round($finger * 100)) > 1e-6} {
         error "netlist: width $width um does not split into $count fingers of whole 10 nm"
     }
