@@ -45,16 +45,16 @@ The findings are listed in the following table.
      - Budgets at every corner; spec:pae is pending with each sizing run
        recorded as an attempt. Driver sizing at ss_hot_low and the PAE
        ceiling belong to step 2, not built yet.
-     - Power bench at the three corners on the extracted netlist, in every
-       ``signoff run``. Attempt 1 is the hand-sized record of the first
-       landing (doc/classe_pa.rst, section 4).
+     - Power bench at the three corners on the rc-extracted netlist, in
+       every ``signoff run``. Attempt 1 is the hand-sized record of the
+       first landing: 33.3 % at ss_hot_low (doc/classe_pa.rst, section 5).
    * - R3
      - The peak at ff_cold_high is 1.19 to 1.22 times tt, and the passive
        tolerances stacked at ff raise it further.
      - high
      - The locked corners stack wcs with L_SH x 0.95 and L_s x 1.05 at
-       ff_cold_high. The record keeps 130 mV of margin there on the
-       schematic.
+       ff_cold_high. The record keeps the extracted peak there at 3.15 V,
+       and 3.19 V at the longest IN duty.
      - spec:vdrain_peak in ``signoff run``; fault csh_shrunk. The crossings
        are not run yet and are listed in signoff/pending.
    * - R4
@@ -70,7 +70,7 @@ The findings are listed in the following table.
      - medium
      - The power bench runs twelve periods. A preset current in L_SH skips
        the supply ramp, so the last four periods are settled (drift under
-       0.01 dB). Switch fingers are 10 um wide.
+       0.01 dB in the first-landing run). Switch fingers are 10 um wide.
      - .ci/run prints the sign-off wall time; each landing note records it.
    * - R6
      - Inputs that pass one step and break the next (R_opt above the load,
@@ -85,3 +85,59 @@ The findings are listed in the following table.
      - None. The kit's own 3.3 V I/O cells see the same gate voltage at
        their fast corner.
      - doc/classe_pa.rst, section on device stress.
+   * - S1
+     - VDD and VCC come up while IN idles high. The latches are opaque and
+       can wake at 1, so a segment conducts dc through L_SH. The same holds
+       when EN is cleared in IN's last high phase and IN then stays high.
+     - high
+     - Held: with the latches forced to 1 and IN high, VCC drew 358 mA at tt
+       and the drain rang to 8.24 V at the next fall of IN. Not fixed in the
+       circuit: the macro has no port or cell that clears the latches at
+       power-up. The datasheet now requires IN low while VDD ramps and until
+       VCC is applied, and a full low phase of IN after EN reaches 0 before
+       IN stops low. Still open, listed in signoff/pending.
+     - tests/cases/in_held_high.sp (ngspice, schematic, tt). The codes-bench
+       cases are not built yet.
+   * - S2
+     - The port table asked for a square wave, while the peak depends on the
+       duty, and no duty tolerance was stated.
+     - medium
+     - Fixed: the record holds the duty and its tolerance (50 % +- 2 %), the
+       datasheet states both, and a project row holds the steady-state peak
+       at the longest duty. The peak at ff_cold_high rose from 3.15 V to
+       3.19 V there. The codes bench must do the same once it exists.
+     - spec:vdrain_peak_long_duty in ``signoff run``.
+   * - S3
+     - P_in as the average power of an ideal IN source is near zero, so
+       driver power moved onto IN would vanish from PAE.
+     - medium
+     - Fixed in the measurement: P_in is VDD times the average of the
+       current that the IN source pushes out. The extracted IN capacitance
+       is about 62 fF, and the datasheet allows the source 80 fF.
+     - tests/measure.test (measure-pin-both-ways) against the hand value.
+   * - S4
+     - Metal was budgeted at code 7, but at code 1 one segment carries the
+       whole switch current.
+     - medium
+     - Fixed: every segment's stripes, vias and source metal are drawn for
+       50 mA rms in segment 0's 14 fingers. A schematic run at ff_cold_high
+       found at most 3.0 mA rms a finger, in segment 0 at code 1.
+     - Schematic probe run in doc/classe_pa.rst, section 6. The codes bench
+       will give the currents at every code once it exists.
+   * - S5
+     - The segment register can load any code at once, and a reset jumps
+       from 7 to 0, while the codes bench ramps the codes itself.
+     - medium
+     - The register is not built yet. Its description in signoff/pending
+       requires stepping towards a loaded code and towards 0 on a running
+       reset, one LSB at least three periods apart.
+     - Not built yet (signoff/pending).
+   * - S6
+     - Enable bits that change near IN's rising edge are latched as a wrong
+       code, or give a short gate pulse.
+     - medium
+     - The register is not built yet. Its description in signoff/pending
+       requires all three bits launched together from IN's rising edge, and
+       the datasheet limits EN changes to IN's high phase. The setup time of
+       the latches at ss_hot_low is not measured yet.
+     - Not built yet (signoff/pending).
