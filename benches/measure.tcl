@@ -135,7 +135,7 @@ proc ::measure::harmonic {time values n f0 first last} {
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-proc ::measure::powers {data f0 load first last} {
+proc ::measure::powers {data load first last} {
     set out   [column $data v(rfout)]
     set vcc   [column $data v(vcc)]
     set vdd   [column $data v(vdd)]
@@ -189,8 +189,8 @@ proc ::measure::all {data f0 load periods} {
     lassign [window $time $f0 $periods] first last step
     lassign [window $time $f0 $periods $periods] early_first early_last
 
-    set power [powers $data $f0 $load $first $last]
-    set early [powers $data $f0 $load $early_first $early_last]
+    set power [powers $data $load $first $last]
+    set early [powers $data $load $early_first $early_last]
     dict with power {}
     if {$pvcc <= 0 || $pvdd + $pvcc <= 0} {
         error "measure: supply power is not positive"

@@ -296,7 +296,7 @@ proc width_misses {mos} {
 
 # writer output, record check bypassed
 proc written {name} {
-    set record [::classe::record::read [file join $::support::cases records $name.record.tcl]]
+    set record [::classe::record::read [::support::record_case $name]]
     return [::classe::netlist::write $record]
 }
 
@@ -359,4 +359,5 @@ test netlist-latch-not-static {the enable latch is not taken for a static gate} 
     list [senses $mos LB0] [senses $mos D0S0] [senses $mos INB]
 } -result {{} {IN -1 LQ0 -1} {IN -1}}
 
+::support::discard_cases
 cleanupTests

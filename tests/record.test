@@ -9,11 +9,7 @@ source [file join $::support::root sizer record.tcl]
 # Helpers
 # ----------------------------------------------------------------------------
 proc case_path {name} {
-    set path [file join $::support::cases records $name.record.tcl]
-    if {![file exists $path]} {
-        error "no case file $path"
-    }
-    return $path
+    return [::support::record_case $name]
 }
 
 # verdicts
@@ -195,4 +191,5 @@ test record-missing-file {a record that is not there is refused} -body {
     expr {[string match "record: cannot read *absent.record.tcl" $message] ? "" : "message: $message"}
 } -result {}
 
+::support::discard_cases
 cleanupTests

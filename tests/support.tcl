@@ -11,6 +11,7 @@ namespace eval ::support {
     variable root    [file dirname $tests]
     variable cases   [file join $tests cases]
     variable serial  0
+    variable case_folder ""
     variable limit   300
 }
 
@@ -234,4 +235,82 @@ proc ::support::write_lines {path lines} {
     puts $handle [join $lines \n]
     close $handle
     return $path
+}
+
+# ----------------------------------------------------------------------------
+# Record cases
+# ----------------------------------------------------------------------------
+# Each case is the valid record with the edits that records/cases.txt lists,
+# written once into a scratch folder that the test file discards at its end.
+
+proc ::support::record_edits {name} {
+    variable cases
+    set table [file join $cases records cases.txt]
+    set number 0
+    foreach line [split [slurp $table] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 3} {
+            error "$table line $number: expected name, description and edits"
+        }
+        if {[lindex $line 0] eq $name} {
+            return [lindex $line 2]
+        }
+    }
+    error "no case $name in $table"
+}
+
+proc ::support::record_case {name} {
+    variable cases
+    variable case_folder
+    if {$case_folder eq ""} {
+        set case_folder [scratch]
+    }
+    set valid [file join $cases records valid.record.tcl]
+    if {$name eq "valid"} {
+        return $valid
+    }
+    set path [file join $case_folder $name.record.tcl]
+    if {[file exists $path]} {
+        return $path
+    }
+
+    set edits [dict create]
+    set added {}
+    foreach edit [record_edits $name] {
+        lassign $edit key text
+        if {$key eq "+"} {
+            lappend added $text
+        } else {
+            dict set edits $key $text
+        }
+    }
+
+    set lines {}
+    foreach line [split [slurp $valid] \n] {
+        set key [lindex [split [string trim $line]] 0]
+        if {[string index $line 0] ne "#" && [dict exists $edits $key]} {
+            set line [dict get $edits $key]
+            dict unset edits $key
+            if {$line eq ""} {
+                continue
+            }
+        }
+        lappend lines $line
+    }
+    if {[dict size $edits] > 0} {
+        error "case $name edits keys the valid record lacks: [dict keys $edits]"
+    }
+    set handle [open $path w]
+    puts $handle [join [concat $lines $added] \n]
+    close $handle
+    return $path
+}
+
+proc ::support::discard_cases {} {
+    variable case_folder
+    discard $case_folder
+    set case_folder ""
 }
