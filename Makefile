@@ -20,13 +20,13 @@ views: build/cells/classe_pa.spice build/benches/design.sp build/gds/classe_pa.g
 netlist:
 	tclsh sizer/netlist.tcl $(RECORD) cells/classe_pa.spice benches/design.sp
 
-build/cells/classe_pa.spice build/benches/design.sp &: $(RECORD) sizer/netlist.tcl sizer/record.tcl
+build/cells/classe_pa.spice build/benches/design.sp &: $(RECORD) sizer/netlist.tcl sizer/devices.tcl sizer/record.tcl
 	mkdir -p build/cells build/benches
 	tclsh sizer/netlist.tcl $(RECORD) build/cells/classe_pa.spice build/benches/design.sp
 
 layout: build/gds/classe_pa.gds
 
-build/gds/classe_pa.gds: layout/classe_pa.tcl $(RECORD) sizer/netlist.tcl sizer/record.tcl
+build/gds/classe_pa.gds: layout/classe_pa.tcl layout/plan.tcl $(RECORD) sizer/devices.tcl sizer/record.tcl
 	mkdir -p build/gds build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/classe_pa.tcl </dev/null
 	test -s $@

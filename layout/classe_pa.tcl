@@ -3,7 +3,8 @@
 # ============================================================================
 
 source sizer/record.tcl
-source sizer/netlist.tcl
+source sizer/devices.tcl
+source layout/plan.tcl
 
 namespace eval ::classe::layout {
     variable record {}
@@ -15,10 +16,6 @@ namespace eval ::classe::layout {
 # Drawing primitives
 # ----------------------------------------------------------------------------
 # Coordinates are in um and may be written as expressions ($top-0.07).
-proc ::classe::layout::snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
 proc ::classe::layout::rect {layer x1 y1 x2 y2} {
     variable dry
     if {$dry} {
@@ -75,17 +72,6 @@ proc ::classe::layout::generate {kind parameters x y} {
     }
     box values 0 0 0 0
     getcell [dict get $cells $key] child 0 0 parent [snap $x]um [snap $y]um
-}
-
-proc ::classe::layout::value {key} {
-    variable record
-    return [::classe::record::value $record $key]
-}
-
-# Finger count from the schematic writer itself, so both views split alike.
-proc ::classe::layout::split {width widest} {
-    set count [::classe::netlist::fingers $width $widest]
-    return [list $count [snap [expr {double($width) / $count}]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -205,11 +191,6 @@ proc ::classe::layout::switch_segment {x top count finger length} {
 # strap, NMOS sources drop on Metal3 into the upper source band and PMOS
 # sources rise on Metal3 into the supply rail. Both devices get taps on
 # either side.
-proc ::classe::layout::driver_width {stage} {
-    lassign $stage ncount nfinger nlength pcount pfinger plength
-    return [expr {$ncount * ($nlength + 0.38) + $pcount * ($plength + 0.38) + 6.52}]
-}
-
 proc ::classe::layout::driver {stage left right edge band rail strap} {
     foreach name {left right edge band rail strap} {
         set $name [expr [set $name]]
@@ -262,20 +243,6 @@ proc ::classe::layout::driver {stage left right edge band rail strap} {
 # and picked up 0.6 um left of the first stripe. Channel pins leave the
 # PMOS row on Metal2 and the NMOS row on Metal4, so the two rows never
 # compete for a vertical track; tracks run on Metal3.
-proc ::classe::layout::spec {type width widest length gate even odd} {
-    lassign [split $width $widest] count finger
-    return [dict create type $type count $count finger $finger length $length \
-        gate $gate even $even odd $odd]
-}
-
-proc ::classe::layout::row_width {specs} {
-    set total 0.3
-    foreach item $specs {
-        set total [expr {$total + [dict get $item count] * ([dict get $item length] + 0.38) + 1.5}]
-    }
-    return $total
-}
-
 # Returns the next free x and the channel pins: net, x, end of the stub.
 proc ::classe::layout::logic_device {row spec x} {
     dict with row {}
@@ -416,64 +383,21 @@ proc ::classe::layout::cap_group {count width length columns left top} {
 # upper source band, last driver stages, supply rail, logic rows, ground
 # rail. Each segment owns one column, from its switch up to its logic.
 proc ::classe::layout::build {} {
+    variable record
     variable dry
-    set nlength [value drv_ln]
-    set plength [value drv_lp]
-    set widest  [value drv_wf]
-    set lwn     [value lat_wn]
-    set lwp     [value lat_wp]
 
-    # device sizes by segment
-    set columns {}
-    foreach k {0 1 2} {
-        set width [expr {[value sw_nf$k] * [value sw_wf]}]
-        set wn    [value drv${k}_wn]
-        set wp    [value drv${k}_wp]
-        set last  [expr {[llength $wn] - 1}]
-        set prow  {}
-        set nrow  {}
-        if {$k == 0} {
-            lappend prow [spec p [expr {2 * $lwp}] $widest $plength IN INB VDD]
-            lappend nrow [spec n [expr {2 * $lwn}] $widest $nlength IN INB VSS]
-        }
-        lappend prow \
-            [spec p $lwp           $widest $plength EN$k LA${k}P VDD] \
-            [spec p $lwp           $widest $plength IN   LB$k    LA${k}P] \
-            [spec p $lwp           $widest $plength INB  LB$k    LB${k}P] \
-            [spec p $lwp           $widest $plength LQ$k LB${k}P VDD] \
-            [spec p $lwp           $widest $plength LB$k LQ$k    VDD] \
-            [spec p [lindex $wp 0] $widest $plength IN   D${k}S0 VDD] \
-            [spec p [lindex $wp 0] $widest $plength LQ$k D${k}S0 VDD]
-        lappend nrow \
-            [spec n $lwn           $widest $nlength EN$k LA${k}N VSS] \
-            [spec n $lwn           $widest $nlength INB  LB$k    LA${k}N] \
-            [spec n $lwn           $widest $nlength IN   LB$k    LB${k}N] \
-            [spec n $lwn           $widest $nlength LQ$k LB${k}N VSS] \
-            [spec n $lwn           $widest $nlength LB$k LQ$k    VSS] \
-            [spec n [lindex $wn 0] $widest $nlength LQ$k D${k}NX VSS] \
-            [spec n [lindex $wn 0] $widest $nlength IN   D${k}S0 D${k}NX]
-        for {set index 1} {$index < $last} {incr index} {
-            set input D${k}S[expr {$index - 1}]
-            lappend prow [spec p [lindex $wp $index] $widest $plength $input D${k}S$index VDD]
-            lappend nrow [spec n [lindex $wn $index] $widest $nlength $input D${k}S$index VSS]
-        }
-        set stage [concat [split [lindex $wn $last] $widest] $nlength \
-            [split [lindex $wp $last] $widest] $plength]
-        lassign [split $width [value sw_wf]] count finger
-        set span [expr {max($count * ([value sw_l] + 0.38) + 0.59, [driver_width $stage], \
-            [row_width $prow] + 0.9, [row_width $nrow]) + 0.6}]
-        lappend columns [dict create switch [list $count $finger] stage $stage \
-            prow $prow nrow $nrow input D${k}S[expr {$last - 1}] span $span]
-    }
+    # devices by segment
+    set devices [::classe::devices::all $record]
+    set columns [columns $devices]
 
-    # columns
+    # column positions
     set spine_left  0.0
     set spine_right 8.0
     set start       [expr {$spine_right + 2.0}]
     set drain_left  [expr {$spine_right + 1.74}]
     set rail_left   [expr {$spine_right + 2.06}]
     set x $start
-    foreach column $columns index {0 1 2} {
+    foreach column $columns index [lsearch -all $columns *] {
         set right [expr {$x + [dict get $column span]}]
         lset columns $index [dict merge $column [dict create left $x right $right]]
         set x $right
@@ -534,8 +458,10 @@ proc ::classe::layout::build {} {
 
     # capacitor columns for the smallest bounding box
     set groups {}
-    foreach prefix {csh ce cp} {
-        lappend groups [list [value ${prefix}_n] [value ${prefix}_w] [value ${prefix}_l]]
+    foreach role {csh ce cp} {
+        set units [::classe::devices::pick $devices role $role]
+        set first [lindex $units 0]
+        lappend groups [list [llength $units] [dict get $first width] [dict get $first length]]
     }
     set best {}
     for {set across 1} {$across <= 16} {incr across} {
@@ -623,13 +549,13 @@ proc ::classe::layout::build {} {
     rect m6 $drain_left $sh_top-1.0 [lindex $shunt 0 2]-0.2     $sh_top+0.8
 
     # segments and their last stages
-    foreach column $columns k {0 1 2} {
+    foreach column $columns {
         dict with column {}
-        lassign $switch count finger
+        lassign $switch count finger length
         set middle [expr {($left + $right) / 2.0}]
-        switch_segment $middle $top $count $finger [value sw_l]
+        switch_segment $middle $top $count $finger $length
         rect m2 $left+0.15 $top+0.3 $right-0.15 $top+1.3
-        pin G$k m2 $middle $top+0.8 0
+        pin $gate m2 $middle $top+0.8 0
         driver $stage $left $right $driver_edge $band $vdd_low+0.5 $top+0.8
     }
 
