@@ -4,7 +4,9 @@
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $::support::root sizer record.tcl]
+source [file join $::support::root sizer devices.tcl]
 source [file join $::support::root sizer netlist.tcl]
+source [file join $::support::root layout plan.tcl]
 
 # ----------------------------------------------------------------------------
 # Fresh build
@@ -301,6 +303,145 @@ proc written {name} {
 }
 
 # ----------------------------------------------------------------------------
+# Device list against both views
+# ----------------------------------------------------------------------------
+proc checked {name} {
+    return [::classe::record::check [::classe::record::read [::support::record_case $name]]]
+}
+
+proc design {} {
+    return [::classe::record::check [::classe::record::read \
+        [file join $::support::root designs pa990.record.tcl]]]
+}
+
+# instance lines of classe_pa as word lists
+proc instances {text} {
+    set inside 0
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -nocase -- [lindex $words 0] {
+            .subckt { set inside [expr {[lindex $words 1] eq "classe_pa"}] }
+            .ends   { set inside 0 }
+            x*      { if {$inside} { lappend found $words } }
+        }
+    }
+    return $found
+}
+
+proc near {got want} {
+    return [expr {abs($got - $want) <= 1e-6 * abs($want)}]
+}
+
+# One netlist line against a device of the list.
+proc line_misses {device words} {
+    set name [dict get $device name]
+    set params [dict create]
+    foreach word [lrange $words 4 end] {
+        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+            dict set params [string tolower $key] $value
+        }
+    }
+    if {[dict get $device kind] eq "mim"} {
+        set nets [list [dict get $device plus] [dict get $device minus]]
+        set got  [lrange $words 1 2]
+        set model cap_cmim
+        set given [lindex $words 3]
+    } else {
+        set nets [lmap key {drain gate source body} {dict get $device $key}]
+        set got  [lrange $words 1 4]
+        set model sg13_hv_[dict get $device kind]mos
+        set given [lindex $words 5]
+        if {![dict exists $params ng] || [dict get $params ng] != [dict get $device count]} {
+            return [list "$name: ng=[expr {[dict exists $params ng] ? [dict get $params ng] : {}}],\
+                list gives [dict get $device count]"]
+        }
+    }
+    if {$got ne $nets || $given ne $model} {
+        return [list "$name: nets $got $given, list gives $nets $model"]
+    }
+    foreach key {width length} short {w l} {
+        if {![dict exists $params $short] || ![near [micron [dict get $params $short]] [dict get $device $key]]} {
+            return [list "$name: $short differs from the list's [dict get $device $key] um"]
+        }
+    }
+    return {}
+}
+
+# The layout's MOS devices, from its columns, against the netlist lines:
+# the logic rows by name, the last stage and the switch by their nets.
+proc layout_misses {columns text} {
+    set lines [lmap words [instances $text] {
+        expr {[lindex $words 5] in {sg13_hv_nmos sg13_hv_pmos} ? $words : [continue]}
+    }]
+    set misses {}
+    set placed 0
+    foreach column $columns {
+        dict with column {}
+        foreach spec [concat $prow $nrow] {
+            incr placed
+            set name [dict get $spec name]
+            set found [lsearch -all -inline -index 0 $lines $name]
+            if {[llength $found] != 1} {
+                lappend misses "$name: [llength $found] netlist lines"
+                continue
+            }
+            set words [lindex $found 0]
+            set want [list [dict get $spec even] [dict get $spec gate] [dict get $spec odd] \
+                sg13_hv_[dict get $spec type]mos]
+            if {[lrange $words 1 3] ne [lrange $want 0 2] || [lindex $words 5] ne [lindex $want 3]} {
+                lappend misses "$name: netlist [lrange $words 1 5], row $want"
+            }
+            lappend misses {*}[size_misses $name $words [dict get $spec count] \
+                [dict get $spec finger] [dict get $spec length]]
+        }
+
+        lassign $switch count finger length
+        lassign $stage ncount nfinger nlength pcount pfinger plength
+        foreach label {switch {last NMOS} {last PMOS}} pattern [list \
+                [list * DRAIN $gate VSS * sg13_hv_nmos] \
+                [list * $gate $input VSS * sg13_hv_nmos] \
+                [list * $gate $input VDD * sg13_hv_pmos]] \
+                size [list [list $count $finger $length] [list $ncount $nfinger $nlength] \
+                [list $pcount $pfinger $plength]] {
+            incr placed
+            set found [lmap words $lines {
+                expr {[string match $pattern [lrange $words 0 5]] ? $words : [continue]}
+            }]
+            if {[llength $found] != 1} {
+                lappend misses "segment $segment $label: [llength $found] netlist lines match"
+                continue
+            }
+            lappend misses {*}[size_misses "segment $segment $label" [lindex $found 0] {*}$size]
+        }
+    }
+    if {$placed != [llength $lines]} {
+        lappend misses "layout places $placed MOS devices, netlist has [llength $lines]"
+    }
+    return $misses
+}
+
+proc size_misses {label words count finger length} {
+    set params [dict create]
+    foreach word [lrange $words 6 end] {
+        if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
+            return [list "$label: unparsed parameter $word"]
+        }
+        dict set params $key $value
+    }
+    foreach key {ng w l} {
+        if {![dict exists $params $key]} {
+            return [list "$label: no $key= in the netlist line"]
+        }
+    }
+    if {[dict get $params ng] != $count || ![near [micron [dict get $params w]] [expr {$count * $finger}]]
+            || ![near [micron [dict get $params l]] $length]} {
+        return [list "$label: netlist [lrange $words 6 end], layout $count x $finger um, l=$length um"]
+    }
+    return {}
+}
+
+# ----------------------------------------------------------------------------
 # Checks of the fresh build
 # ----------------------------------------------------------------------------
 test netlist-gate-paths {every switch gate path from IN is non-inverting} -body {
@@ -358,6 +499,52 @@ test netlist-latch-not-static {the enable latch is not taken for a static gate} 
     set mos [devices [written valid]]
     list [senses $mos LB0] [senses $mos D0S0] [senses $mos INB]
 } -result {{} {IN -1 LQ0 -1} {IN -1}}
+
+# ----------------------------------------------------------------------------
+# One device list for both views
+# ----------------------------------------------------------------------------
+test netlist-list-once {every device of the list is one netlist line with its nets and size} -body {
+    set lines [instances [dict get [fresh_build] cell]]
+    set misses {}
+    set names {}
+    foreach device [::classe::devices::all [design]] {
+        set name [dict get $device name]
+        lappend names $name
+        set found [lsearch -all -inline -index 0 $lines $name]
+        if {[llength $found] != 1} {
+            lappend misses "$name: [llength $found] netlist lines"
+            continue
+        }
+        lappend misses {*}[line_misses $device [lindex $found 0]]
+    }
+    foreach words $lines {
+        if {[lindex $words 0] ni $names} {
+            lappend misses "[lindex $words 0]: not in the list"
+        }
+    }
+    return $misses
+} -result {}
+
+test netlist-layout-rows {the layout's columns hold exactly the netlist's MOS devices} -body {
+    set record [design]
+    layout_misses [::classe::layout::columns [::classe::devices::all $record]] \
+        [::classe::netlist::write $record]
+} -result {}
+
+test netlist-layout-row-order {segment 0 rows in the layout's place order} -body {
+    set column [lindex [::classe::layout::columns [::classe::devices::all [design]]] 0]
+    lmap row {prow nrow} {lmap spec [dict get $column $row] {dict get $spec name}}
+} -result {{XINBP XL0AP1 XL0AP2 XL0BP2 XL0BP1 XL0QP XD0NP1 XD0NP2 XD0I1P XD0I2P}\
+ {XINBN XL0AN1 XL0AN2 XL0BN2 XL0BN1 XL0QN XD0NN2 XD0NN1 XD0I1N XD0I2N}}
+
+test netlist-finger-count-both-views {switch fingers 10 : 20 : 40 reach the netlist and the layout} -body {
+    set record [checked segments_rescaled]
+    set text [::classe::netlist::write $record]
+    set columns [::classe::layout::columns [::classe::devices::all $record]]
+    list [lmap device [dict values [switches [devices $text]]] {dict get $device params ng}] \
+        [lmap column $columns {lindex [dict get $column switch] 0}] \
+        [layout_misses $columns $text]
+} -result {{10 20 40} {10 20 40} {}}
 
 ::support::discard_cases
 cleanupTests

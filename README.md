@@ -33,9 +33,9 @@ benches/design.sp from the record), `make signoff`.
 | Path | Contents |
 |---|---|
 | designs/ | design records |
-| sizer/ | the Tcl package `classe` (record reader, netlist writer) |
+| sizer/ | the Tcl package `classe` (record reader, device list, netlist writer) |
 | cells/ | generated schematic netlist of the macro |
-| layout/ | Magic Tcl layout generator |
+| layout/ | Magic Tcl layout generator and its device columns |
 | models/ | lumped inductor model |
 | benches/ | ngspice testbenches and their measurement script |
 | signoff/ | sign-off configuration, locked limits and the pending list |
