@@ -346,4 +346,43 @@ test measure-window-drift-falling {pout_drift_db: a falling output gives a negat
         [list pout_drift_db [expr {-20.0 * log10(1.1)}] 1e-3 abs]
 } -result {}
 
+# ----------------------------------------------------------------------------
+# Settling rows
+# ----------------------------------------------------------------------------
+# The drift of a synthetic output whose amplitude steps between the two
+# windows, just inside and just past the bounds of the pout_settled row.
+proc settled_bounds {} {
+    set text [::support::slurp [file join $::support::root signoff classe_pa.toml]]
+    if {![regexp {name\s*=\s*"pout_settled"\s*\nfigure\s*=\s*"power.pout_drift_db"\s*\nmin\s*=\s*(\S+)\s*\nmax\s*=\s*(\S+)} \
+            $text -> low high]} {
+        error "no pout_settled row with min and max in signoff/classe_pa.toml"
+    }
+    return [list $low $high]
+}
+
+proc drift_case {drift} {
+    set ratio [expr {pow(10.0, $drift / 20.0)}]
+    set figures [synthetic_figures amplitudes [list 1.0 $ratio]]
+    set misses [::support::compare $figures [list pout_drift_db $drift 1e-5 abs]]
+    lassign [settled_bounds] low high
+    set got [dict get $figures pout_drift_db]
+    return [list $misses [expr {$got >= $low && $got <= $high}]]
+}
+
+test measure-settled-rising-inside {drift +0.0199 dB lies inside the settling row} -body {
+    drift_case 0.0199
+} -result {{} 1}
+
+test measure-settled-rising-past {drift +0.0201 dB lies past the settling row} -body {
+    drift_case 0.0201
+} -result {{} 0}
+
+test measure-settled-falling-inside {drift -0.0199 dB lies inside the settling row} -body {
+    drift_case -0.0199
+} -result {{} 1}
+
+test measure-settled-falling-past {drift -0.0201 dB lies past the settling row} -body {
+    drift_case -0.0201
+} -result {{} 0}
+
 cleanupTests
