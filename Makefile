@@ -4,9 +4,9 @@
 
 RECORD  ?= designs/pa990.record.tcl
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
-.PHONY: all views netlist layout test signoff clean
+.PHONY: all views netlist layout test signoff studies extraction-loss metal-current clean
 
 all: views signoff
 
@@ -28,7 +28,7 @@ layout: build/gds/classe_pa.gds
 
 build/gds/classe_pa.gds: layout/classe_pa.tcl layout/plan.tcl $(RECORD) sizer/devices.tcl sizer/record.tcl
 	mkdir -p build/gds build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/classe_pa.tcl </dev/null
+	RECORD=$(RECORD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/classe_pa.tcl </dev/null
 	test -s $@
 
 # ----------------------------------------------------------------------------
@@ -39,6 +39,19 @@ test:
 
 signoff: views
 	signoff run signoff/classe_pa.toml
+
+# ----------------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------------
+# Power-bench losses by netlist and net group, and the driver and rail
+# currents at ff_cold_high, both on the views just built.
+studies: extraction-loss metal-current
+
+extraction-loss: views
+	tclsh benches/extraction_loss.tcl build/study/extraction_loss
+
+metal-current: views
+	tclsh benches/metal_current.tcl build/study/metal_current
 
 clean:
 	rm -rf build

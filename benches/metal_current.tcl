@@ -1,0 +1,372 @@
+# ============================================================================
+# metal_current.tcl : driver and rail currents of the extracted stage
+# ============================================================================
+# tclsh benches/metal_current.tcl [FOLDER [REACH]]
+# Run from the project root after `make views`. The power bench's own deck,
+# as `signoff sim` composes it for ff_cold_high at the longest IN duty, is
+# run again with a 0 V probe at the drain and source of every last-stage
+# finger of the rc-extracted netlist.
+
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] extraction_loss.tcl]
+
+namespace eval ::current {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable corner ff_cold_high
+    variable run    ff_cold_high_duty_shift_1
+    variable gates  {g0 g1 g2}
+}
+
+proc ::current::slurp {path} {
+    if {![file readable $path]} {
+        error "current: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc ::current::spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc ::current::net {node} {
+    set at [string first __ $node]
+    return [string tolower [expr {$at < 0 ? $node : [string range $node 0 [expr {$at - 1}]]}]]
+}
+
+# ----------------------------------------------------------------------------
+# Probes
+# ----------------------------------------------------------------------------
+# A last-stage finger has its drain on a gate net and its own gate off it.
+# Each probe is named vp<terminal>_<segment>_<kind>_<index>; its current is
+# positive into the device terminal.
+proc ::current::probe {netlist} {
+    variable gates
+    set out {}
+    set probes {}
+    set counts [dict create]
+    set number 0
+    foreach line [split $netlist \n] {
+        incr number
+        if {![regexp -nocase {^x} $line]} {
+            lappend out $line
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 6} {
+            error "current: netlist line $number: unparsed device: $line"
+        }
+        lassign $words name drain gate source body model
+        if {![regexp {^sg13_hv_([np])mos$} $model -> kind]} {
+            lappend out $line
+            continue
+        }
+        # Magic may list the gate-net side of a finger as its source.
+        set segment [lsearch -exact $gates [net $drain]]
+        set swapped 0
+        if {$segment < 0} {
+            set segment [lsearch -exact $gates [net $source]]
+            set swapped 1
+        }
+        if {$segment < 0 || [net $gate] in $gates} {
+            lappend out $line
+            continue
+        }
+        if {$swapped} {
+            lassign [list $source $drain] drain source
+        }
+        dict incr counts $segment$kind
+        set index [dict get $counts $segment$kind]
+        set tag ${segment}_${kind}_$index
+        lappend out "vpd_$tag $drain pd_$tag 0" "vps_$tag $source ps_$tag 0"
+        set nodes [expr {$swapped ? [list ps_$tag $gate pd_$tag] : [list pd_$tag $gate ps_$tag]}]
+        lappend out [join [lreplace $words 1 3 {*}$nodes] " "]
+        lappend probes vpd_$tag vps_$tag
+    }
+    if {![llength $probes]} {
+        error "current: no last-stage finger found on the gate nets"
+    }
+    return [list [join $out \n] $probes]
+}
+
+# The composed deck with its control block replaced by one that writes
+# every branch current and the voltages of the given nodes, sixty to a file.
+proc ::current::deck {text {nodes {}}} {
+    set writes [list "wrdata currents.dat v(vdd) alli"]
+    set index 0
+    while {$index < [llength $nodes]} {
+        set chunk [lrange $nodes $index [expr {$index + 59}]]
+        lappend writes "wrdata nodes[expr {$index / 60}].dat [join [lmap node $chunk {string cat v(xdut. $node )}] { }]"
+        incr index 60
+    }
+    set lines {}
+    set inside 0
+    set replaced 0
+    foreach line [split $text \n] {
+        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$word eq ".control"} {
+            set inside 1
+            set replaced 1
+            lappend lines .control "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
+                {tran $&tstep $&tstop 0 5p} linearize {*}$writes
+            continue
+        }
+        if {$word eq ".endc"} {
+            set inside 0
+        }
+        if {!$inside} {
+            lappend lines $line
+        }
+    }
+    if {!$replaced} {
+        error "current: the composed deck has no control block"
+    }
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
+# Gate straps
+# ----------------------------------------------------------------------------
+# The gate strap of a segment runs along the top of its switch, from 0.1 um
+# to REACH above the fingers' top edge. Returns segment -> strap node -> x,
+# and segment -> the strap's wire resistors that run more along it than
+# across {first second ohms x_first x_second}.
+proc ::current::straps {netlist positions top reach} {
+    variable gates
+    set nodes [dict create]
+    set edges [dict create]
+    foreach line [split $netlist \n] {
+        if {![regexp -nocase {^r} $line]} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 4 || ![string is double -strict [lindex $line 3]]} {
+            error "current: unparsed resistor: $line"
+        }
+        lassign $line name first second ohms
+        set segment [lsearch -exact $gates [net $first]]
+        if {$segment < 0} {
+            continue
+        }
+        set inside 1
+        set places {}
+        set heights {}
+        foreach node [list $first $second] {
+            lassign [::loss::split_node $node] - key
+            set key [expr {$key eq "" ? [string tolower [lindex [::loss::split_node $node] 0]] : $key}]
+            if {![dict exists $positions $key]} {
+                error "current: no position for node $node"
+            }
+            lassign [dict get $positions $key] x y
+            lappend places $x
+            lappend heights $y
+            if {$y < $top + 0.1 || $y > $top + $reach} {
+                set inside 0
+            }
+        }
+        # Vias and drops into the strap run up and down, not along it.
+        lassign $places one two
+        lassign $heights low high
+        if {$inside && abs($one - $two) > abs($low - $high)} {
+            dict lappend edges $segment [list $first $second $ohms {*}$places]
+            dict set nodes $segment $first [lindex $places 0]
+            dict set nodes $segment $second [lindex $places 1]
+        }
+    }
+    return [list $nodes $edges]
+}
+
+# Largest current along the strap: at each cut between two node columns,
+# the sum over the wire resistors that cross it, left to right.
+proc ::current::lateral {data edges first last} {
+    set cuts {}
+    set waves {}
+    foreach edge $edges {
+        lassign $edge a b ohms xa xb
+        if {$xa == $xb} {
+            continue
+        }
+        lappend cuts [expr {($xa + $xb) / 2.0}]
+        set left  [lrange [node $data [expr {$xa < $xb ? $a : $b}]] $first [expr {$last - 1}]]
+        set right [lrange [node $data [expr {$xa < $xb ? $b : $a}]] $first [expr {$last - 1}]]
+        lappend waves [list [expr {min($xa, $xb)}] [expr {max($xa, $xb)}] \
+            [lmap u $left v $right {expr {($u - $v) / $ohms}}]]
+    }
+    set count [expr {$last - $first}]
+    set worst [list 0.0 0.0 {}]
+    foreach cut [lsort -real -unique $cuts] {
+        set crossing {}
+        foreach wave $waves {
+            lassign $wave low high values
+            if {$low < $cut && $high > $cut} {
+                lappend crossing $values
+            }
+        }
+        set total [sum $crossing]
+        set value [rms $total 0 $count]
+        if {$value > [lindex $worst 0]} {
+            set worst [list $value [peak $total 0 $count] $cut]
+        }
+    }
+    return $worst
+}
+
+proc ::current::node {data node} {
+    set name [string tolower "v(xdut.$node)"]
+    if {![dict exists $data $name]} {
+        error "current: no waveform of node $node"
+    }
+    return [dict get $data $name]
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+proc ::current::rms {values first last} {
+    return [expr {sqrt([::measure::mean_product $values $values $first $last])}]
+}
+
+proc ::current::peak {values first last} {
+    set most 0.0
+    foreach value [lrange $values $first [expr {$last - 1}]] {
+        set most [expr {max($most, abs($value))}]
+    }
+    return $most
+}
+
+proc ::current::column {data pattern} {
+    set names [lsearch -all -inline -glob [dict keys $data] $pattern]
+    if {[llength $names] != 1} {
+        error "current: [llength $names] vectors match $pattern"
+    }
+    return [dict get $data [lindex $names 0]]
+}
+
+# Sum of several waveforms, sample by sample.
+proc ::current::sum {waves} {
+    set total [lindex $waves 0]
+    foreach wave [lrange $waves 1 end] {
+        set total [lmap a $total b $wave {expr {$a + $b}}]
+    }
+    return $total
+}
+
+proc ::current::figures {data probes f0 {edges {}}} {
+    set time [::measure::column $data time]
+    lassign [::measure::window $time $f0 4] first last
+
+    set rows {}
+    set vdd [column $data vvdd#branch]
+    lappend rows [list vdd_rail [rms $vdd $first $last] [peak $vdd $first $last]]
+
+    foreach segment {0 1 2} {
+        set drains {}
+        foreach kind {n p} {
+            set finger_rms {}
+            set finger_peak {}
+            foreach terminal {d s} {
+                set worst_rms 0.0
+                set worst_peak 0.0
+                foreach probe [lsearch -all -inline -glob $probes vp${terminal}_${segment}_${kind}_*] {
+                    set wave [column $data *$probe#branch]
+                    if {$terminal eq "d"} {
+                        lappend drains $wave
+                    }
+                    set worst_rms  [expr {max($worst_rms,  [rms $wave $first $last])}]
+                    set worst_peak [expr {max($worst_peak, [peak $wave $first $last])}]
+                }
+                lappend rows [list ${kind}${terminal}_finger_$segment $worst_rms $worst_peak]
+            }
+        }
+        set gate [sum $drains]
+        lappend rows [list gate_$segment [rms $gate $first $last] [peak $gate $first $last]]
+        if {[dict exists $edges $segment]} {
+            lassign [lateral $data [dict get $edges $segment] $first $last] value most cut
+            lappend rows [list strap_$segment $value $most [format "at x = %.1f um" $cut]]
+        }
+    }
+    return $rows
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+proc ::current::main {folder reach} {
+    variable root
+    variable corner
+    variable run
+    cd $root
+    file mkdir $folder
+
+    puts "composing the power bench at $corner"
+    exec signoff sim signoff/classe_pa.toml power --corner $corner --samples 0 >@ stdout 2>@ stderr
+    set composed [file join build signoff classe_pa.sim.power spec power $run]
+    set init [file join build signoff classe_pa.sim.power spice .spiceinit]
+
+    set extracted [slurp [file join $composed cells.spice]]
+    set resext [file join build signoff classe_pa.sim.power cells classe_pa rc flat.res.ext]
+    set positions [::loss::positions $resext \
+        [::loss::port_labels $extracted {VSS VDD DRAIN g0 g1 g2}]]
+    source [file join $root sizer record.tcl]
+    set record [::classe::record::check [::classe::record::read designs/pa990.record.tcl]]
+    lassign [straps $extracted $positions [::classe::record::value $record sw_wf] $reach] nodes edges
+    set names {}
+    foreach segment [dict keys $nodes] {
+        lappend names {*}[dict keys [dict get $nodes $segment]]
+    }
+
+    lassign [probe $extracted] netlist probes
+    spit [file join $folder cells.spice] $netlist
+    spit [file join $folder run.sp] [deck [slurp [file join $composed run.sp]] $names]
+    file copy -force $init [file join $folder .spiceinit]
+
+    puts "running ngspice with [llength $probes] probes"
+    set here [pwd]
+    cd $folder
+    try {
+        exec env HOME=[pwd] OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>@1
+    } finally {
+        cd $here
+    }
+    set data [::measure::load [file join $folder currents.dat]]
+    foreach path [glob -nocomplain -directory $folder nodes*.dat] {
+        set more [::measure::load $path]
+        if {[dict get $more time] ne [dict get $data time]} {
+            error "current: $path has another time axis"
+        }
+        set data [dict merge $data $more]
+    }
+    set rows [figures $data $probes 990e6 $edges]
+
+    # The probes must leave the circuit as it was: the rail current of the
+    # power bench's own run, without them, agrees within 2 %.
+    set plain [::measure::load [file join $composed power.dat]]
+    lassign [::measure::window [::measure::column $plain time] 990e6 4] first last
+    set check [rms [::measure::column $plain i(vvdd)] $first $last]
+    set probed [lindex [lsearch -inline -index 0 $rows vdd_rail] 1]
+    if {abs($probed - $check) > 0.02 * $check} {
+        error [format "current: VDD rail %.3f mA rms with probes, %.3f mA in the power bench" \
+            [expr {1e3 * $probed}] [expr {1e3 * $check}]]
+    }
+    puts [format "VDD rail without probes: %.3f mA rms" [expr {1e3 * $check}]]
+    set lines {}
+    foreach row $rows {
+        lassign $row name rms peak where
+        lappend lines [string trimright [format "%-16s rms_ma = %8.3f  peak_ma = %8.3f  %s" \
+            $name [expr {1e3 * $rms}] [expr {1e3 * $peak}] $where]]
+    }
+    spit [file join $folder currents.txt] [join $lines \n]\n
+    puts [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set folder [expr {[llength $argv] ? [lindex $argv 0] : "build/currents"}]
+    set reach  [expr {[llength $argv] > 1 ? [lindex $argv 1] : 3.7}]
+    if {[catch {::current::main [file normalize $folder] $reach} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -26,7 +26,10 @@ signoff/pending.
 
 Other targets: `make views` (netlist, bench values and GDS under build/),
 `make netlist` (rewrites the committed cells/classe_pa.spice and
-benches/design.sp from the record), `make signoff`.
+benches/design.sp from the record), `make signoff`, and `make studies`,
+which runs the extraction-loss study (`make extraction-loss`) and the metal
+current study (`make metal-current`) of the datasheet on the views just
+built. The studies take several minutes and are not part of CI.
 
 ## Layout of the repository
 
@@ -37,7 +40,7 @@ benches/design.sp from the record), `make signoff`.
 | cells/ | generated schematic netlist of the macro |
 | layout/ | Magic Tcl layout generator and its device columns |
 | models/ | lumped inductor model |
-| benches/ | ngspice testbenches and their measurement script |
+| benches/ | ngspice testbenches, their measurement script and the study scripts |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests, their inputs and the planted faults |
 | doc/ | datasheet and design review |
