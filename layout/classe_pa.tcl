@@ -176,9 +176,13 @@ proc ::classe::layout::switch_segment {x top count finger length} {
         }
     }
 
-    # gate strap, drain plate
-    rect m1   $first       $top+0.14   $last        $top+0.8
-    rect via1 $first+0.1   $top+0.37   $last-0.1    $top+0.57
+    # Gate strap on Metal1 under the Metal2 strap of the segment, 2.86 um
+    # tall, because the strap carries the gate charge sideways between the
+    # last stage's NMOS and PMOS halves.
+    rect m1   $first       $top+0.14   $last        $top+3.0
+    rect via1 $first+0.1   $top+0.37   $last-0.1    $top+2.77
+
+    # drain plate
     rect m5   $first-0.295 $bottom+0.6 $last+0.295  $top-0.6
     rect via5 $first-0.295 $bottom+0.6 $last+0.295  $top-2.23
 }
@@ -196,25 +200,41 @@ proc ::classe::layout::driver {stage left right edge band rail strap} {
         set $name [expr [set $name]]
     }
     lassign $stage ncount nfinger nlength pcount pfinger plength
-    set center     [expr {($left + $right) / 2.0}]
-    set tap_first  [expr {$center - [driver_width $stage] / 2.0 + 0.18}]
-    set nmos       [mos n $ncount $nfinger $nlength \
-        [expr {$tap_first + 0.68 + $ncount * ($nlength + 0.38) / 2.0}] top $edge]
-    set tap_second [expr {[dict get $nmos last] + 0.68}]
-    set tap_third  [expr {$tap_second + 2.76}]
-    set pmos       [mos p $pcount $pfinger $plength \
-        [expr {$tap_third + 0.68 + $pcount * ($plength + 0.38) / 2.0}] top $edge]
-    set tap_fourth [expr {[dict get $pmos last] + 0.68}]
+    set center [expr {($left + $right) / 2.0}]
+    set x      [expr {$center - [driver_width $stage] / 2.0 + 0.18}]
 
-    foreach x [list $tap_first $tap_second] {
-        tap_column p $x [dict get $nmos bottom] $edge-0.07 $band
+    # blocks left to right, each between two taps
+    set blocks {}
+    foreach {type count} [driver_blocks $ncount $pcount] {
+        set length [expr {$type eq "n" ? $nlength : $plength}]
+        set finger [expr {$type eq "n" ? $nfinger : $pfinger}]
+        if {[llength $blocks]} {
+            set x [expr {$x + 2.76}]
+        }
+        set device [mos $type $count $finger $length \
+            [expr {$x + 0.68 + $count * ($length + 0.38) / 2.0}] top $edge]
+        set after [expr {[dict get $device last] + 0.68}]
+        set reach [expr {$type eq "n" ? $band : $rail}]
+        set tap   [expr {$type eq "n" ? "p" : "n"}]
+        foreach position [list $x $after] {
+            tap_column $tap $position [dict get $device bottom] $edge-0.07 $reach
+        }
+        if {$type eq "p"} {
+            rect nwell $x-0.8 [dict get $device bottom]-0.8 $after+0.8 $edge+0.8
+        }
+        lappend blocks [list $type $device]
+        set x $after
     }
-    foreach x [list $tap_third $tap_fourth] {
-        tap_column n $x [dict get $pmos bottom] $edge-0.07 $rail
-    }
-    rect nwell $tap_third-0.8 [dict get $pmos bottom]-0.8 $tap_fourth+0.8 $edge+0.8
 
-    foreach device [list $nmos $pmos] half {0.295 0.27} type {n p} {
+    # Drain stripes drop on Metal2 onto the gate strap, which reaches up to
+    # 0.25 um under the lowest finger. Source stripes run Metal2 to Metal4
+    # and leave on Metal3 and Metal4, NMOS into the upper source band and
+    # PMOS into the supply rail. Drain stripes get no Metal3, because its
+    # coupling to the source lines beside it cost 0.45 points of PAE at
+    # ss_hot_low.
+    foreach block $blocks {
+        lassign $block type device
+        set half [expr {$type eq "n" ? 0.295 : 0.27}]
         dict with device {}
         foreach stripe $stripes index [lsearch -all $stripes *] {
             rect m2   $stripe-$half $bottom+0.07  $stripe+$half $top-0.07
@@ -223,10 +243,13 @@ proc ::classe::layout::driver {stage left right edge band rail strap} {
                 rect m2 $stripe-$half $strap $stripe+$half $bottom+0.07
             } else {
                 rect via2 $stripe-0.1 $bottom+0.115 $stripe+0.1 $top-0.115
-                if {$type eq "n"} {
-                    rect m3 $stripe-$half $band $stripe+$half $top-0.07
-                } else {
-                    rect m3 $stripe-$half $bottom+0.07 $stripe+$half $rail
+                rect via3 $stripe-0.1 $bottom+0.115 $stripe+0.1 $top-0.115
+                foreach layer {m3 m4} {
+                    if {$type eq "n"} {
+                        rect $layer $stripe-$half $band $stripe+$half $top-0.07
+                    } else {
+                        rect $layer $stripe-$half $bottom+0.07 $stripe+$half $rail
+                    }
                 }
             }
         }
@@ -510,16 +533,20 @@ proc ::classe::layout::build {} {
     rect m6   $spine_left      $sh_top+1.5  $spine_right      $vss_high+0.32
     rect via5 $spine_left+0.32 $sh_top+1.82 $spine_right-0.32 $bottom-0.05
 
-    # The output capacitor's ground plate reaches the upper source band on
-    # TopMetal2, over the bank, through a TopMetal1 landing under the group.
+    # The output capacitor's ground plate reaches the source plate on
+    # TopMetal2, over the bank. Its landing under the group is two rows
+    # deep, TopVia1 above and TopVia2 below, so that both run the group's
+    # whole width, and the strap is wide, because C_P's current crosses the
+    # bank's whole height on it.
     set island  [expr {$p_bottom - 1.44}]
     set p_right [expr {max([lindex $parallel 0 2], $cap_left + 9.5)}]
+    set strap   [expr {min(24.0, $p_right - 0.2 - $cap_left)}]
     rect m5   $cap_left-0.6 $island-3.68 $p_right+0.6  $p_bottom-0.6
-    rect m6   $cap_left     $island-3.9  $p_right-0.2  $island
-    rect via5 $cap_left+6.5 $island-3.58 $p_right-0.52 $island-0.32
-    rect via6 $cap_left     $island-3.9  $cap_left+6.0 $island
-    rect m7   $cap_left     $island-3.9  $cap_left+6.0 $band+3.3
-    rect via6 $cap_left     $top-0.27    $cap_left+6.0 $band+3.3
+    rect m6   $cap_left     $island-7.4  $p_right-0.2  $island
+    rect via5 $cap_left+0.32 $island-3.58 $p_right-0.52 $island-0.32
+    rect via6 $cap_left     $island-7.4  $p_right-0.2  $island-4.4
+    rect m7   $cap_left     $island-7.4  $p_right-0.2  $island-4.4
+    rect m7   $cap_left     $island-7.4  $cap_left+$strap $band+3.3
 
     # lower source band
     rect m2 $spine_left $bottom-$low_band $right_end $bottom+0.06
@@ -544,6 +571,13 @@ proc ::classe::layout::build {} {
     rect via5 $spine_left+0.32 $top+0.05 $right_end-0.32 $band
     rect m6   $spine_left      $top-0.27 $right_end      $band+3.3
 
+    # The switch source returns on a TopMetal2 plate over the drain bus,
+    # tied to the upper band and the spine along their whole length. The
+    # bands alone left the far segment 100 um of thin metal from the spine.
+    rect m7   $spine_left $bottom-$low_band $right_end   $band+3.3
+    rect via6 $spine_left $top-0.27         $right_end   $band+3.3
+    rect via6 $spine_left $sh_top+1.5       $spine_right $top-0.27
+
     # drain bus
     rect m6 $drain_left $sh_top+0.7 $right_end                  $top-1.91
     rect m6 $drain_left $sh_top-1.0 [lindex $shunt 0 2]-0.2     $sh_top+0.8
@@ -554,7 +588,8 @@ proc ::classe::layout::build {} {
         lassign $switch count finger length
         set middle [expr {($left + $right) / 2.0}]
         switch_segment $middle $top $count $finger $length
-        rect m2 $left+0.15 $top+0.3 $right-0.15 $top+1.3
+        set strap_top [expr {$driver_edge - max([lindex $stage 1], [lindex $stage 4]) - 0.25}]
+        rect m2 $left+0.15 $top+0.3 $right-0.15 $strap_top
         pin $gate m2 $middle $top+0.8 0
         driver $stage $left $right $driver_edge $band $vdd_low+0.5 $top+0.8
     }
@@ -620,7 +655,8 @@ proc ::classe::layout::build {} {
 # Main
 # ----------------------------------------------------------------------------
 if {[catch {
-    set ::classe::layout::record [::classe::record::check [::classe::record::read designs/pa990.record.tcl]]
+    set source [expr {[info exists ::env(RECORD)] ? $::env(RECORD) : "designs/pa990.record.tcl"}]
+    set ::classe::layout::record [::classe::record::check [::classe::record::read $source]]
     drc off
     box values 0 0 0 0
     cellname create classe_pa

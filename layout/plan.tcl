@@ -33,9 +33,24 @@ proc ::classe::layout::row_width {specs} {
     return $total
 }
 
+# The last stage's NMOS is split in two halves on either side of its
+# PMOS, so that the gate strap carries the gate charge at most a quarter of
+# the segment sideways. A block is a device between two taps, and blocks
+# stand 2.76 um apart, tap to tap.
+proc ::classe::layout::driver_blocks {ncount pcount} {
+    if {$ncount < 2} {
+        return [list n $ncount p $pcount]
+    }
+    set first [expr {($ncount + 1) / 2}]
+    return [list n $first p $pcount n [expr {$ncount - $first}]]
+}
+
 proc ::classe::layout::driver_width {stage} {
     lassign $stage ncount nfinger nlength pcount pfinger plength
-    return [expr {$ncount * ($nlength + 0.38) + $pcount * ($plength + 0.38) + 6.52}]
+    set blocks [driver_blocks $ncount $pcount]
+    set count [expr {[llength $blocks] / 2}]
+    return [expr {$ncount * ($nlength + 0.38) + $pcount * ($plength + 0.38) \
+        + 1.36 * $count + 2.76 * ($count - 1) + 1.04}]
 }
 
 # ----------------------------------------------------------------------------
