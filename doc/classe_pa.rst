@@ -35,7 +35,8 @@ The macro ports are listed in the following table.
      - input
      - 990 MHz pulse, 0 to VDD, high for 50 % +- 2 % of the period (505 +- 20
        ps). The switch conducts while IN is high. The input capacitance is
-       about 62 fF (section 5); the driving source must allow 80 fF.
+       about 62 fF in the first landing's extraction; the driving source
+       must allow 80 fF.
    * - EN0, EN1, EN2
      - input
      - segment enables, weights 1, 2 and 4, latched while IN is high
@@ -117,9 +118,11 @@ L = 0.45 um and PMOS at L = 0.40 um.
      - 3 units of 30 x 30 um, 4.12 pF
 
 The capacitances are the kit's nominal 1.5 fF/um2 and 0.19 fF/um. The
-extracted layout adds 0.83 pF of wiring capacitance from DRAIN to VSS, most
-of it between the stacked drain and source stripes of the switch, so the
-drain sees about 5.8 pF with the switch output capacitance left out.
+extracted layout adds 0.86 pF of wiring capacitance from DRAIN to VSS, most
+of it between the stacked drain and source stripes of the switch and under
+the TopMetal2 source plate, so the drain sees about 5.8 pF with the switch
+output capacitance left out. The last stage of each driver is drawn with its
+NMOS in two halves on either side of its PMOS.
 
 The benches place the outside elements below, each as the lumped model
 models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
@@ -147,12 +150,12 @@ models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
 5. Performance
 ==============
 
-The figures below come from the first-landing sign-off run (``signoff run
-signoff/classe_pa.toml`` under .ci/run, power bench on the netlist that Magic
-extracts with wire resistance and capacitance). The power figures are averages
-over the last four of twelve periods, with all segments enabled and IN at a
-50 % duty. P_in is VDD times the average current that the IN source pushes
-out, so charging the IN capacitance is counted.
+The figures below come from the sign-off run of .ci/run at commit a28fa6b
+(``signoff run signoff/classe_pa.toml``, power bench on the netlist that
+Magic extracts with wire resistance and capacitance). The power figures are
+averages over the last four of twelve periods, with all segments enabled and
+IN at a 50 % duty. P_in is VDD times the average current that the IN source
+pushes out, so charging the IN capacitance is counted.
 
 .. list-table::
    :header-rows: 1
@@ -164,44 +167,54 @@ out, so charging the IN capacitance is counted.
      - ff_cold_high
      - Row
    * - Output power (dBm)
-     - 15.13
-     - 13.33
-     - 16.51
+     - 15.23
+     - 13.38
+     - 16.66
      - at least 14 at tt, 12
    * - Drain efficiency (%)
-     - 63.2
-     - 56.9
-     - 67.0
+     - 64.3
+     - 57.6
+     - 68.6
      - at least 50
    * - PAE (%)
-     - 36.9
-     - **33.3**
-     - 39.1
+     - 37.4
+     - **33.6**
+     - 40.0
      - at least 35, missed
    * - Peak drain voltage (V)
-     - 2.63
-     - 2.20
-     - 3.15
+     - 2.61
+     - 2.18
+     - 3.12
      - at most 3.3
    * - Peak drain voltage at 52 % duty (V)
-     - 2.68
-     - 2.31
-     - 3.19
+     - 2.66
+     - 2.29
+     - 3.16
      - at most 3.3
+   * - Output power drift, last window (dB)
+     - +0.0009
+     - +0.0004
+     - +0.0038
+     - within +-0.02
+   * - Output power drift at 52 % duty (dB)
+     - +0.0014
+     - +0.0006
+     - +0.0043
+     - within +-0.02
    * - Second harmonic (dBc)
-     - -23.0
-     - -21.8
-     - -23.0
+     - -23.2
+     - -22.0
+     - -23.2
      - at most -30, stretch, missed
    * - VCC power (mW)
-     - 51.6
+     - 51.8
      - 37.8
-     - 66.8
+     - 67.6
      -
    * - VDD power (mW)
-     - 35.0
-     - 25.2
-     - 45.7
+     - 35.3
+     - 25.4
+     - 46.1
      -
    * - IN power (mW)
      - 0.67
@@ -209,32 +222,570 @@ out, so charging the IN capacitance is counted.
      - 0.81
      -
    * - Gate high level (% of VDD)
-     - 95.6
-     - 85.2
-     - 100.1
+     - 95.1
+     - 84.1
+     - 99.9
      -
    * - Gate fall time, 90 to 10 % (ps)
-     - 141
-     - 173
+     - 142
+     - 174
      - 116
      -
 
-Under the eight mismatch samples at tt the output power lies between 15.09
-and 15.15 dBm. The bounding box is 123 x 209.7 um, 25793 um2. The same run's
-sign-off verdict is SIGNOFF OPEN: PAE at ss_hot_low and the drain peak
-through code steps (no codes bench yet) stand in signoff/pending.
+The drift is the output power of the last four periods over that of the
+four periods before, so a deck that had not settled would fail the two
+settling rows.
 
-PAE misses at ss_hot_low, as the design review expected. The driver draws
-two thirds of the VCC power there, and the gate reaches only 85 % of VDD,
-because the extracted gate wiring and the weak hv PMOS slow the last stage.
-Capacitance-only extraction of the same layout gives 35.1 %.
+Under the eight mismatch samples at tt the output power lies between 15.21
+and 15.26 dBm. The bounding box is 123 x 213.2 um, 26224 um2, and the
+wiring capacitance is 1431 fF. The same run's verdict is SIGNOFF OPEN: PAE
+at ss_hot_low and the drain peak through code steps (no codes bench yet)
+stand in signoff/pending. The first landing gave 36.9, 33.3 and 39.1 % PAE
+and 63.2, 56.9 and 67.0 % drain efficiency at tt, ss_hot_low and
+ff_cold_high, with peaks of 2.63, 2.20 and 3.15 V (3.19 V at 52 % duty at
+ff_cold_high).
 
-6. Current density
+PAE still misses at ss_hot_low. The driver draws two thirds of the VCC
+power there, and the gate reaches only 84 % of VDD, because the hv PMOS of
+the last stage is weak at the slow corner and its load includes the gate
+wiring. Section 6 gives what the layout costs and what the repair took back.
+The peak at ff_cold_high fell by 0.03 V with the added drain wiring
+capacitance, so VCC and C_SH were not changed.
+
+6. Extraction loss
 ==================
 
-The switch metal follows the kit's maximum current densities for 11 years at
-105 C (SG13G2 Process Specification, section Maximum Current Densities),
-taken for the rms current. The limits used are given in the following table.
+The layout costs PAE in two ways. Wiring capacitance loads the gates and
+detunes the drain, and wiring resistance dissipates part of the switch and
+load currents. The power bench was run on three netlists of the same record
+at the three locked corners: the schematic, the layout extracted with
+capacitance only, and the layout extracted with resistance and capacitance,
+which is the netlist that sign-off judges. The tables below were made by
+``make extraction-loss`` (benches/extraction_loss.tcl), which simulates each
+netlist through ``signoff sim`` with the sign-off corners and the nominal and
+longest IN duty.
+
+The first table is the layout of the first landing, run on its geometry
+(commit 9a56155, which draws exactly the first landing's GDS) with the study
+script of this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 7 7 7 7 7 7 7 7 7
+
+   * - Netlist
+     - Corner
+     - PAE (%)
+     - Drain eff. (%)
+     - P_out (dBm)
+     - Peak (V)
+     - Peak, long duty (V)
+     - P_VCC (mW)
+     - P_VDD (mW)
+     - Gate high (%)
+     - Gate fall (ps)
+   * - Schematic
+     - tt
+     - 41.0
+     - 66.9
+     - 15.68
+     - 2.83
+     - 2.88
+     - 55.3
+     - 34.2
+     - 95.8
+     - 168
+   * - Schematic
+     - ss_hot_low
+     - 37.1
+     - 61.4
+     - 13.64
+     - 2.34
+     - 2.43
+     - 37.6
+     - 24.1
+     - 84.0
+     - 203
+   * - Schematic
+     - ff_cold_high
+     - 43.5
+     - 70.8
+     - 17.18
+     - 3.40
+     - 3.44
+     - 73.8
+     - 45.5
+     - 99.7
+     - 132
+   * - C only
+     - tt
+     - 39.4
+     - 66.4
+     - 15.53
+     - 2.66
+     - 2.72
+     - 53.9
+     - 35.3
+     - 96.2
+     - 137
+   * - C only
+     - ss_hot_low
+     - 35.1
+     - 59.4
+     - 13.66
+     - 2.23
+     - 2.34
+     - 39.1
+     - 25.5
+     - 86.0
+     - 170
+   * - C only
+     - ff_cold_high
+     - 42.4
+     - 71.1
+     - 16.98
+     - 3.19
+     - 3.23
+     - 70.1
+     - 45.7
+     - 100.3
+     - 111
+   * - R and C
+     - tt
+     - 36.9
+     - 63.2
+     - 15.13
+     - 2.63
+     - 2.68
+     - 51.6
+     - 35.0
+     - 95.6
+     - 141
+   * - R and C
+     - ss_hot_low
+     - 33.3
+     - 56.9
+     - 13.33
+     - 2.20
+     - 2.31
+     - 37.8
+     - 25.2
+     - 85.2
+     - 173
+   * - R and C
+     - ff_cold_high
+     - 39.1
+     - 67.0
+     - 16.51
+     - 3.15
+     - 3.19
+     - 66.8
+     - 45.7
+     - 100.1
+     - 116
+
+The second table is the repaired layout of this release (commit a28fa6b).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 7 7 7 7 7 7 7 7 7
+
+   * - Netlist
+     - Corner
+     - PAE (%)
+     - Drain eff. (%)
+     - P_out (dBm)
+     - Peak (V)
+     - Peak, long duty (V)
+     - P_VCC (mW)
+     - P_VDD (mW)
+     - Gate high (%)
+     - Gate fall (ps)
+   * - Schematic
+     - tt
+     - 41.0
+     - 66.9
+     - 15.68
+     - 2.83
+     - 2.88
+     - 55.3
+     - 34.2
+     - 95.8
+     - 168
+   * - Schematic
+     - ss_hot_low
+     - 37.1
+     - 61.4
+     - 13.64
+     - 2.34
+     - 2.43
+     - 37.6
+     - 24.1
+     - 84.0
+     - 203
+   * - Schematic
+     - ff_cold_high
+     - 43.5
+     - 70.8
+     - 17.18
+     - 3.40
+     - 3.44
+     - 73.8
+     - 45.5
+     - 99.7
+     - 132
+   * - C only
+     - tt
+     - 39.1
+     - 66.2
+     - 15.51
+     - 2.65
+     - 2.71
+     - 53.7
+     - 35.6
+     - 95.7
+     - 138
+   * - C only
+     - ss_hot_low
+     - 34.8
+     - 59.1
+     - 13.62
+     - 2.22
+     - 2.33
+     - 39.0
+     - 25.7
+     - 84.9
+     - 171
+   * - C only
+     - ff_cold_high
+     - 42.1
+     - 71.0
+     - 16.96
+     - 3.18
+     - 3.22
+     - 69.9
+     - 46.1
+     - 100.2
+     - 112
+   * - R and C
+     - tt
+     - 37.4
+     - 64.3
+     - 15.23
+     - 2.61
+     - 2.66
+     - 51.8
+     - 35.3
+     - 95.1
+     - 142
+   * - R and C
+     - ss_hot_low
+     - 33.6
+     - 57.6
+     - 13.38
+     - 2.18
+     - 2.29
+     - 37.8
+     - 25.4
+     - 84.1
+     - 174
+   * - R and C
+     - ff_cold_high
+     - 40.0
+     - 68.6
+     - 16.66
+     - 3.12
+     - 3.16
+     - 67.6
+     - 46.1
+     - 99.9
+     - 116
+
+The wiring resistance was split by net group at ss_hot_low. Each rc-GROUP
+netlist is the rc netlist with every wire resistor of that group shorted and
+every capacitance kept, so its gain over rc is the group's share of the loss.
+The groups are the switch drain (DRAIN), the switch source (VSS wires whose
+middle lies at most 6.3 um above the switch fingers, which holds the source
+stripes, both source bands, the spine below the upper band and the output
+capacitor's ground), the ground (the other VSS wires: driver and latch
+sources, the VSS rail and the spine above the band), the three gate lines,
+VDD, the output nets TANK and RFOUT, and the logic (every other net). The
+shares overlap and do not add up to 100 %, because a shorted group changes
+the currents in the others. Shorting every group gives the capacitance-only
+figures to the last digit, which checks the method.
+
+The first group table is the first landing's layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 9 10 9 9 9 9 9 9
+
+   * - Netlist
+     - PAE (%)
+     - PAE gained
+     - Share of rc PAE loss (%)
+     - Drain eff. (%)
+     - Drain eff. gained
+     - P_out (dBm)
+     - P_VDD (mW)
+     - Gate high (%)
+     - Gate fall (ps)
+   * - rc
+     - 33.31
+     - +0.00
+     - 0
+     - 56.94
+     - +0.00
+     - 13.33
+     - 25.2
+     - 85.2
+     - 173
+   * - rc-drain
+     - 33.69
+     - +0.38
+     - 21
+     - 57.43
+     - +0.50
+     - 13.39
+     - 25.2
+     - 85.2
+     - 173
+   * - rc-source
+     - 34.62
+     - +1.31
+     - 73
+     - 58.95
+     - +2.01
+     - 13.52
+     - 25.3
+     - 85.0
+     - 172
+   * - rc-ground
+     - 33.81
+     - +0.50
+     - 28
+     - 57.55
+     - +0.61
+     - 13.43
+     - 25.3
+     - 85.4
+     - 173
+   * - rc-gates
+     - 33.32
+     - +0.01
+     - 1
+     - 56.97
+     - +0.03
+     - 13.33
+     - 25.3
+     - 85.2
+     - 173
+   * - rc-vdd
+     - 33.28
+     - -0.02
+     - -1
+     - 57.09
+     - +0.16
+     - 13.31
+     - 25.3
+     - 85.3
+     - 173
+   * - rc-output
+     - 33.34
+     - +0.03
+     - 2
+     - 56.99
+     - +0.05
+     - 13.33
+     - 25.2
+     - 85.2
+     - 173
+   * - rc-logic
+     - 33.35
+     - +0.04
+     - 2
+     - 56.71
+     - -0.22
+     - 13.38
+     - 25.3
+     - 85.7
+     - 173
+   * - rc-all
+     - 35.10
+     - +1.79
+     - 100
+     - 59.36
+     - +2.42
+     - 13.66
+     - 25.5
+     - 86.0
+     - 170
+   * - c
+     - 35.10
+     - +1.79
+     - 100
+     - 59.36
+     - +2.42
+     - 13.66
+     - 25.5
+     - 86.0
+     - 170
+
+The second group table is the repaired layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 9 10 9 9 9 9 9 9
+
+   * - Netlist
+     - PAE (%)
+     - PAE gained
+     - Share of rc PAE loss (%)
+     - Drain eff. (%)
+     - Drain eff. gained
+     - P_out (dBm)
+     - P_VDD (mW)
+     - Gate high (%)
+     - Gate fall (ps)
+   * - rc
+     - 33.60
+     - +0.00
+     - 0
+     - 57.60
+     - +0.00
+     - 13.38
+     - 25.4
+     - 84.1
+     - 174
+   * - rc-drain
+     - 33.98
+     - +0.38
+     - 32
+     - 58.10
+     - +0.50
+     - 13.44
+     - 25.4
+     - 84.1
+     - 174
+   * - rc-source
+     - 34.33
+     - +0.73
+     - 61
+     - 58.71
+     - +1.11
+     - 13.49
+     - 25.5
+     - 84.0
+     - 173
+   * - rc-ground
+     - 34.08
+     - +0.48
+     - 40
+     - 58.20
+     - +0.60
+     - 13.48
+     - 25.5
+     - 84.3
+     - 173
+   * - rc-gates
+     - 33.61
+     - +0.01
+     - 0
+     - 57.61
+     - +0.01
+     - 13.38
+     - 25.4
+     - 84.2
+     - 174
+   * - rc-vdd
+     - 33.57
+     - -0.03
+     - -2
+     - 57.77
+     - +0.17
+     - 13.36
+     - 25.5
+     - 84.2
+     - 173
+   * - rc-output
+     - 33.64
+     - +0.03
+     - 3
+     - 57.65
+     - +0.05
+     - 13.38
+     - 25.4
+     - 84.1
+     - 174
+   * - rc-logic
+     - 33.64
+     - +0.04
+     - 3
+     - 57.36
+     - -0.24
+     - 13.43
+     - 25.5
+     - 84.6
+     - 174
+   * - rc-all
+     - 34.80
+     - +1.20
+     - 100
+     - 59.11
+     - +1.51
+     - 13.62
+     - 25.7
+     - 84.9
+     - 171
+   * - c
+     - 34.80
+     - +1.20
+     - 100
+     - 59.11
+     - +1.51
+     - 13.62
+     - 25.7
+     - 84.9
+     - 171
+
+In the first landing, the switch source took about three quarters of the
+resistive loss. A map of the power dissipated in each wire resistor of the
+rc netlist at ss_hot_low, made once with a script outside the project,
+showed most of it in two places: the horizontal run
+of the source bands from the far segments to the spine at the left edge, and
+the ground of C_P, which crossed the capacitor bank on a 6 um TopMetal2
+strap and met it through a TopMetal1 landing with TopVia2 at one end only.
+The repair puts a TopMetal2 plate over the switch and both bands, tied to
+the upper band and the spine along their whole length, and brings C_P's
+ground up on a 24 um strap from a landing whose TopVia1 and TopVia2 rows
+each run the group's full width. Together they raised rc PAE at ss_hot_low
+from 33.3 % to 33.8 % in a run of the same study on that intermediate
+layout, which was not committed. The driver repair of section 7 then took
+back 0.17 points, to 33.6 %.
+
+The layout cannot take back a further point. What is left of the wiring
+resistance costs 1.2 points at ss_hot_low, spread over the drain bus (0.38),
+the source stripes and bands (0.73) and the driver and rail grounds (0.48),
+none of them in one strap that a wider or doubled metal would relieve. The
+larger part of the layout's cost is capacitance (2.3 points from schematic
+to capacitance-only at ss_hot_low). The drain wiring capacitance holds the
+ff_cold_high peak (3.40 V on the schematic, 3.12 V extracted), and the gate
+wiring capacitance is the driver's load, which step 2 sizes for.
+
+7. Current density
+==================
+
+7.1 Limits
+----------
+
+The kit's layout rules (SG13G2 Layout Rules, Rev. 0.4) hold no
+current-density rule. The SG13G2 Process Specification (Rev. 1.2, section
+2.15, Maximum Current Densities) gives the limits below for 11 years at
+105 C, measured by electromigration. They are held here against the rms
+current, which is stricter than the average for the unidirectional pulses
+of the driver and the bidirectional switch currents. Neither document gives
+a peak or pulsed-current limit, so the peak currents below are reported and
+not judged, and the peak table stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -243,9 +794,9 @@ taken for the rms current. The limits used are given in the following table.
    * - Layer
      - Limit
    * - Metal1
-     - 1 mA/um
+     - 1 mA/um (0.36 mA up to 0.36 um wide)
    * - Metal2 to Metal5
-     - 2 mA/um
+     - 2 mA/um (0.6 mA up to 0.3 um wide)
    * - TopMetal1, TopMetal2
      - 15 and 16 mA/um
    * - Contact, Via1 to Via4
@@ -253,10 +804,20 @@ taken for the rms current. The limits used are given in the following table.
    * - TopVia1, TopVia2
      - 1.4 and 10 mA a cut
 
+Where layers run in parallel, joined by vias along their length, the
+current divides by sheet conductance, with the sheet resistances of the same
+specification (section 2.13: 110 mOhm/sq for Metal1, 88 mOhm/sq for Metal2
+to Metal5 and 18 mOhm/sq for TopMetal1). The stack is rated at the current
+where its first layer reaches its own limit.
+
+7.2 Switch
+----------
+
 Each segment's stripes are sized for that segment alone carrying the whole
 switch current, because at codes 1, 2 and 4 one segment conducts alone. A
 schematic run at ff_cold_high with IN at 52 % duty gave the currents below
-(ngspice on the schematic netlist with a 0 V probe in each segment's drain).
+(ngspice on the schematic netlist with a 0 V probe in each segment's drain,
+first landing).
 
 .. list-table::
    :header-rows: 1
@@ -288,10 +849,105 @@ stripe shared by two fingers: 29 contacts, Metal2 to Metal4 stripes of 0.59
 um stacked with 21 to 24 vias a level, into a Metal5 plate under each
 segment. The plates reach the 14 um TopMetal1 drain bus through 112, 224
 and 448 TopVia1. The bus is rated 210 mA. Source stripes leave at both ends
-into two source bands, tied by an 8 um TopMetal1 spine. The gate path and
-the VDD rail are not budgeted yet.
+into two source bands, tied by an 8 um TopMetal1 spine and by the TopMetal2
+source plate over the switch.
 
-7. Device stress
+7.3 Driver and supply rail
+--------------------------
+
+The currents below come from ``make metal-current``
+(benches/metal_current.tcl) at commit a28fa6b. It runs the power bench's
+own deck, as ``signoff sim`` composes it for ff_cold_high at the longest IN
+duty (52 %), on the rc-extracted netlist with a 0 V probe at the drain and
+source of every last-stage finger. The gate strap current is the largest
+sum, over the last four periods, of the wire currents that cross a line
+drawn across the strap. The VDD rail current agrees with the bench run
+without probes (17.60 mA rms both). A stripe between two fingers carries
+both, so its current is twice the worst finger's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 11 11 11 11
+
+   * - Path
+     - Metal
+     - rms (mA)
+     - Peak (mA)
+     - Rated (mA)
+     - Use (%)
+   * - VDD rail at its port
+     - Metal3 to Metal5, 3.0 um, and TopMetal1, 3.64 um
+     - 17.6
+     - 39.7
+     - 53.6
+     - 33
+   * - Gate strap, segment 0
+     - Metal2, 3.55 um, over Metal1, 2.86 um
+     - 0.93
+     - 2.9
+     - 7.3
+     - 13
+   * - Gate strap, segment 1
+     - Metal2, 3.25 um, over Metal1, 2.86 um
+     - 2.28
+     - 6.1
+     - 6.9
+     - 33
+   * - Gate strap, segment 2
+     - Metal2, 3.25 um, over Metal1, 2.86 um
+     - 4.13
+     - 8.5
+     - 6.9
+     - 60
+   * - Last-stage NMOS source stripe
+     - Metal3 and Metal4, 0.59 um, below the finger
+     - 1.64
+     - 5.3
+     - 2.36
+     - 69
+   * - Last-stage PMOS source stripe
+     - Metal3 and Metal4, 0.54 um, above the finger
+     - 1.37
+     - 3.3
+     - 2.16
+     - 63
+   * - Last-stage NMOS drain stripe
+     - Metal2, 0.59 um
+     - 1.50
+     - 5.0
+     - 1.18
+     - **127**
+   * - Last-stage PMOS drain stripe
+     - Metal2, 0.54 um
+     - 1.32
+     - 3.2
+     - 1.08
+     - **122**
+   * - Stripe vias
+     - Via1 to Via3, 12 cuts a level along a 5 um finger
+     - 1.64
+     - 5.3
+     - 4.8
+     - 34
+
+The first landing's gate straps were 1.0 um of Metal2 over 0.66 um of
+Metal1, rated 1.9 mA, with the last stage's NMOS and PMOS side by side, so
+the gate charge crossed half the segment sideways. The same study on that
+layout (commit 9a56155, REACH 1.4) gave 2.70, 3.70 and 6.99 mA rms in the straps of segments 0, 1 and 2, up to 3.7 times the rating. The repair draws
+the NMOS in two halves on either side of the PMOS, fills the space between
+the switch and the drivers with the Metal2 strap and lays a 2.86 um Metal1
+strap under it, and gives every source stripe Metal4 beside its Metal3.
+
+The drain stripes of the last stage stay over their rule, by 27 % (NMOS) and
+22 % (PMOS), and stand in signoff/pending. Metal3 on the drain stripes would
+bring them to 65 %, but its coupling to the source lines beside it loads
+the gate lines, and a variant with it lost 0.46 points of PAE at ss_hot_low
+(power bench through ``signoff sim`` on the rc netlist of that variant,
+which was not committed). PAE cannot spare that. Fingers of at most 3.9 um (NMOS) and 4.0 um (PMOS) meet the rule
+with Metal2 alone, and the finger width is part of the driver that step 2
+sizes.
+
+8. Device stress
 ================
 
 The switch gate and every driver gate see VDD, up to 3.6 V at ff_cold_high,

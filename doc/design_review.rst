@@ -10,8 +10,11 @@ sizing tool, the failing case, what was done about it and the test or run
 that covers it. Findings R1 to R7 come from the first review of the plan,
 which worked by reading, hand calculation and schematic-level runs. Findings
 S1 to S6 come from a second review, which worked by reading only; each was
-checked here by the shortest simulation named in its row. A row whose part
-is not built yet also stands in signoff/pending.
+checked here by the shortest simulation named in its row. Findings F1 to F4
+come from the review of the first landing, which ran its extracted and
+schematic netlists at the locked corners. Findings P1 to P5 come from a
+reading of the plan's register, power-up clear and step 4 sections. A row
+whose part is not built yet also stands in signoff/pending.
 
 2. Findings
 ===========
@@ -47,7 +50,7 @@ The findings are listed in the following table.
        ceiling belong to step 2, not built yet.
      - Power bench at the three corners on the rc-extracted netlist, in
        every ``signoff run``. Attempt 1 is the hand-sized record of the
-       first landing: 33.3 % at ss_hot_low (doc/classe_pa.rst, section 5).
+       first landing: 33.3 % at ss_hot_low (classe_pa datasheet, section 5).
    * - R3
      - The peak at ff_cold_high is 1.19 to 1.22 times tt, and the passive
        tolerances stacked at ff raise it further.
@@ -84,7 +87,7 @@ The findings are listed in the following table.
      - low
      - None. The kit's own 3.3 V I/O cells see the same gate voltage at
        their fast corner.
-     - doc/classe_pa.rst, section on device stress.
+     - classe_pa datasheet, section 8 (Device stress).
    * - S1
      - VDD and VCC come up while IN idles high. The latches are opaque and
        can wake at 1, so a segment conducts dc through L_SH. The same holds
@@ -122,7 +125,7 @@ The findings are listed in the following table.
      - Fixed: every segment's stripes, vias and source metal are drawn for
        50 mA rms in segment 0's 14 fingers. A schematic run at ff_cold_high
        found at most 3.0 mA rms a finger, in segment 0 at code 1.
-     - Schematic probe run in doc/classe_pa.rst, section 6. The codes bench
+     - Schematic probe run in the classe_pa datasheet, section 7.2. The codes bench
        will give the currents at every code once it exists.
    * - S5
      - The segment register can load any code at once, and a reset jumps
@@ -141,3 +144,98 @@ The findings are listed in the following table.
        the datasheet limits EN changes to IN's high phase. The setup time of
        the latches at ss_hot_low is not measured yet.
      - Not built yet (signoff/pending).
+   * - F1
+     - The same record gives 37.1 % PAE at ss_hot_low on the schematic,
+       35.1 % with capacitance-only extraction and 33.3 % with rc
+       extraction, so the layout costs more than the gap to the 35 % row.
+     - high
+     - Extraction-loss study by netlist and net group. The largest shares
+       were the switch source return and the ground of the output
+       capacitor, so the source now returns on a TopMetal2 plate over the
+       switch and C_P's ground crosses the bank on a 24 um TopMetal2 strap.
+       With the driver repair of F4, rc PAE at ss_hot_low rose from 33.3 %
+       to 33.6 %. The rest of the wiring loss (1.2 points) is spread over
+       the drain bus, the source stripes and the bands, and PAE stays in
+       signoff/pending as attempt 2. Judging candidates with the layout's parasitics belongs
+       to step 4, not built yet.
+     - ``make extraction-loss`` (benches/extraction_loss.tcl), table in
+       classe_pa datasheet, section 6; tests/extraction.test for the group
+       shorting; spec:pae in every ``signoff run``.
+   * - F2
+     - The schematic alone puts the ff_cold_high peak above 3.3 V (3.40 V,
+       3.44 V at the longest duty); the DRAIN wiring capacitance of the
+       layout holds it at 3.19 V, so a layout change that removes it breaks
+       the peak row.
+     - high
+     - The repair added DRAIN to VSS capacitance (TopMetal2 over the drain
+       bus) and lowered the ff_cold_high peak, so VCC and C_SH were left as
+       they were; the peak rows keep their margin. Per-finger parasitics in
+       step 4 are not built yet.
+     - spec:vdrain_peak and vdrain_peak_long_duty in every ``signoff run``;
+       the extraction-loss table gives the schematic, capacitance-only and
+       rc peaks at each corner.
+   * - F3
+     - pout_drift_db was printed and held by no row, so a deck that had not
+       settled would have been judged as if it had.
+     - medium
+     - Project rows pout_settled and pout_settled_long_duty hold the drift
+       between the last window and the four periods before within -0.02 and
+       +0.02 dB at every corner.
+     - Both rows in every ``signoff run``; tests/measure.test
+       (the four measure-settled cases) with synthetic waveforms 0.0001 dB inside and
+       past each bound, rising and falling.
+   * - F4
+     - The gate lines and the VDD rail carry the driver's peak currents, and
+       neither DRC nor sign-off judges current density.
+     - medium
+     - The rms currents of the VDD rail, every last-stage finger and the
+       gate straps, from the rc-extracted bench at ff_cold_high and the
+       longest duty, were held against the SG13G2 Process Specification
+       limits. The gate straps were over by up to 3.7 times, so the last
+       stage's NMOS is split on either side of its PMOS, the Metal2 strap
+       fills the space under the drivers and a 2.86 um Metal1 strap lies
+       under it, and source stripes gained Metal4. The last-stage drain
+       stripes stay 22 to 27 % over on Metal2, because Metal3 there cost
+       0.46 points of PAE, and stand in signoff/pending for step 2's finger
+       width. The kit gives no peak-current limit, so the peaks stay
+       unjudged in signoff/pending.
+     - ``make metal-current`` (benches/metal_current.tcl), table in
+       classe_pa datasheet, section 7.3; tests/extraction.test for the probes,
+       the strap cuts and the current figures. The study runs outside CI.
+   * - P1
+     - With IN stopped low the latches are transparent, so a register that
+       wakes at 7 switches every segment on at the first IN edge.
+     - high
+     - Not built yet. The register needs an asynchronous power-on clear of
+       its outputs and step state.
+     - Not built yet (plan:segment_register, plan:power_up_clear in
+       signoff/pending).
+   * - P2
+     - One candidate on extracted views costs at least 450 core-seconds at
+       three corners, so a search over 14 to 16 variables does not fit.
+     - high
+     - Not built yet. Step 4 searches at most eight variables on the
+       schematic with parasitics, with an evaluation count from a stated
+       core-hour budget.
+     - Not built yet (plan:step4 in signoff/pending).
+   * - P3
+     - Lumped parasitics do not follow the width, so a narrower switch keeps
+       wiring capacitance that its layout lacks.
+     - medium
+     - Not built yet. Parasitics per finger, and a redraw when the width
+       moves by more than 5 %.
+     - Not built yet (plan:step4 in signoff/pending).
+   * - P4
+     - The latch window cannot be measured with EN launched one bridge delay
+       after IN's edge.
+     - medium
+     - Not built yet. A stated clock-to-output range in the bridges and an
+       EN edge swept across IN's rising edge on the extracted macro.
+     - Not built yet (plan:codes_bench in signoff/pending).
+   * - P5
+     - A clear that acts through coupling works on a 10 ns supply ramp and
+       not on a 1 ms ramp.
+     - medium
+     - Not built yet. A level-sensing clear, a power-up deck with IN held
+       high and slow ramps, and a DC sweep of VDD.
+     - Not built yet (plan:power_up_clear in signoff/pending).
