@@ -94,6 +94,12 @@ proc ::loss::port_labels {netlist ports} {
     return $map
 }
 
+proc ::loss::spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 proc ::loss::split_node {node} {
     set at [string first __ $node]
     if {$at < 0} {
@@ -245,9 +251,7 @@ proc ::loss::config {folder variant parasitics {extracted ""}} {
         {max    = 3.3} \
         {at     = {duty_shift = 1}}
     set path [file join $folder $variant.toml]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    spit $path [join $lines \n]\n
     return $path
 }
 
@@ -403,9 +407,7 @@ proc ::loss::main {folder width} {
         }
         puts [format "group %-7s %5d resistors shorted" $group $dropped]
         set path [file join $folder rc-$group.spice]
-        set handle [open $path w]
-        puts $handle $text
-        close $handle
+        spit $path $text\n
         lappend jobs [list rc-$group [config $folder rc-$group rc $path] [list --samples 0 --corner $study]]
     }
     run_all $jobs $width [file join $folder logs]
@@ -421,9 +423,7 @@ proc ::loss::main {folder width} {
     }
 
     set text "[netlist_table $results $corners]\n\n[group_table $results $study $shorted]\n"
-    set handle [open [file join $folder extraction_loss.rst] w]
-    puts -nonewline $handle $text
-    close $handle
+    spit [file join $folder extraction_loss.rst] $text
     puts $text
 }
 

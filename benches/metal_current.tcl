@@ -17,22 +17,6 @@ namespace eval ::current {
     variable gates  {g0 g1 g2}
 }
 
-proc ::current::slurp {path} {
-    if {![file readable $path]} {
-        error "current: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc ::current::spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc ::current::net {node} {
     set at [string first __ $node]
     return [string tolower [expr {$at < 0 ? $node : [string range $node 0 [expr {$at - 1}]]}]]
@@ -306,7 +290,7 @@ proc ::current::main {folder reach} {
     set composed [file join build signoff classe_pa.sim.power spec power $run]
     set init [file join build signoff classe_pa.sim.power spice .spiceinit]
 
-    set extracted [slurp [file join $composed cells.spice]]
+    set extracted [::loss::slurp [file join $composed cells.spice]]
     set resext [file join build signoff classe_pa.sim.power cells classe_pa rc flat.res.ext]
     set positions [::loss::positions $resext \
         [::loss::port_labels $extracted {VSS VDD DRAIN g0 g1 g2}]]
@@ -319,8 +303,8 @@ proc ::current::main {folder reach} {
     }
 
     lassign [probe $extracted] netlist probes
-    spit [file join $folder cells.spice] $netlist
-    spit [file join $folder run.sp] [deck [slurp [file join $composed run.sp]] $names]
+    ::loss::spit [file join $folder cells.spice] $netlist
+    ::loss::spit [file join $folder run.sp] [deck [::loss::slurp [file join $composed run.sp]] $names]
     file copy -force $init [file join $folder .spiceinit]
 
     puts "running ngspice with [llength $probes] probes"
@@ -358,7 +342,7 @@ proc ::current::main {folder reach} {
         lappend lines [string trimright [format "%-16s rms_ma = %8.3f  peak_ma = %8.3f  %s" \
             $name [expr {1e3 * $rms}] [expr {1e3 * $peak}] $where]]
     }
-    spit [file join $folder currents.txt] [join $lines \n]\n
+    ::loss::spit [file join $folder currents.txt] [join $lines \n]\n
     puts [join $lines \n]
 }
 
