@@ -230,7 +230,7 @@ proc ::classe::layout::driver {stage left right edge band rail strap} {
     # 0.25 um under the lowest finger. Source stripes run Metal2 to Metal4
     # and leave on Metal3 and Metal4, NMOS into the upper source band and
     # PMOS into the supply rail. Drain stripes get no Metal3, because its
-    # coupling to the source lines beside it cost 0.45 points of PAE at
+    # coupling to the source lines beside it cost 0.46 points of PAE at
     # ss_hot_low.
     foreach block $blocks {
         lassign $block type device

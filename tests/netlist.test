@@ -547,4 +547,17 @@ test netlist-finger-count-both-views {switch fingers 10 : 20 : 40 reach the netl
 } -result {{10 20 40} {10 20 40} {}}
 
 ::support::discard_cases
+test netlist-driver-blocks-odd {an odd NMOS count splits with the larger half first} -body {
+    ::classe::layout::driver_blocks 17 14
+} -result {n 9 p 14 n 8}
+
+test netlist-driver-blocks-single {a single NMOS finger is not split} -body {
+    ::classe::layout::driver_blocks 1 2
+} -result {n 1 p 2}
+
+test netlist-driver-width-split {the split stage is one tap pair and gap wider} -body {
+    set whole [expr {17 * 0.83 + 14 * 0.78 + 6.52}]
+    format %.2f [expr {[::classe::layout::driver_width {17 5.0 0.45 14 5.0 0.40}] - $whole}]
+} -result 4.12
+
 cleanupTests
