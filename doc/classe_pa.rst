@@ -860,10 +860,10 @@ The currents below come from ``make metal-current``
 own deck, as ``signoff sim`` composes it for ff_cold_high at the longest IN
 duty (52 %), on the rc-extracted netlist with a 0 V probe at the drain and
 source of every last-stage finger. The gate strap current is the largest
-sum, over the last four periods, of the wire currents that cross a line
-drawn across the strap. The VDD rail current agrees with the bench run
+rms, over the last four periods and over every line drawn across the strap,
+of the summed wire currents that cross that line. The VDD rail current agrees with the bench run
 without probes (17.60 mA rms both). A stripe between two fingers carries
-both, so its current is twice the worst finger's.
+both, so its current is taken as twice the worst finger's.
 
 .. list-table::
    :header-rows: 1
