@@ -18,8 +18,7 @@ namespace eval ::current {
 }
 
 proc ::current::net {node} {
-    set at [string first __ $node]
-    return [string tolower [expr {$at < 0 ? $node : [string range $node 0 [expr {$at - 1}]]}]]
+    return [string tolower [lindex [::loss::split_node $node] 0]]
 }
 
 # ----------------------------------------------------------------------------
@@ -77,8 +76,9 @@ proc ::current::probe {netlist} {
     return [list [join $out \n] $probes]
 }
 
-# The composed deck with its control block replaced by one that writes
-# every branch current and the voltages of the given nodes, sixty to a file.
+# The composed deck with the wrdata line of its control block replaced by
+# lines that write every branch current and the voltages of the given
+# nodes, sixty to a file. The bench's own transient and settings stay.
 proc ::current::deck {text {nodes {}}} {
     set writes [list "wrdata currents.dat v(vdd) alli"]
     set index 0
@@ -92,22 +92,21 @@ proc ::current::deck {text {nodes {}}} {
     set replaced 0
     foreach line [split $text \n] {
         set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        if {$word eq ".control"} {
-            set inside 1
-            set replaced 1
-            lappend lines .control "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
-                {tran $&tstep $&tstop 0 5p} linearize {*}$writes
-            continue
+        switch -- $word {
+            .control { set inside 1 }
+            .endc    { set inside 0 }
+            wrdata {
+                if {$inside} {
+                    incr replaced
+                    lappend lines {*}$writes
+                    continue
+                }
+            }
         }
-        if {$word eq ".endc"} {
-            set inside 0
-        }
-        if {!$inside} {
-            lappend lines $line
-        }
+        lappend lines $line
     }
-    if {!$replaced} {
-        error "current: the composed deck has no control block"
+    if {$replaced != 1} {
+        error "current: the composed deck has $replaced wrdata lines in its control block, expected one"
     }
     return [join $lines \n]
 }
@@ -140,7 +139,7 @@ proc ::current::straps {netlist positions top reach} {
         set heights {}
         foreach node [list $first $second] {
             lassign [::loss::split_node $node] - key
-            set key [expr {$key eq "" ? [string tolower [lindex [::loss::split_node $node] 0]] : $key}]
+            set key [expr {$key eq "" ? [net $node] : $key}]
             if {![dict exists $positions $key]} {
                 error "current: no position for node $node"
             }
@@ -178,6 +177,9 @@ proc ::current::lateral {data edges first last} {
         set right [lrange [node $data [expr {$xa < $xb ? $b : $a}]] $first [expr {$last - 1}]]
         lappend waves [list [expr {min($xa, $xb)}] [expr {max($xa, $xb)}] \
             [lmap u $left v $right {expr {($u - $v) / $ohms}}]]
+    }
+    if {![llength $cuts]} {
+        error "current: no wire resistor runs along the strap"
     }
     set count [expr {$last - $first}]
     set worst [list 0.0 0.0 {}]
@@ -249,8 +251,6 @@ proc ::current::figures {data probes f0 {edges {}}} {
     foreach segment {0 1 2} {
         set drains {}
         foreach kind {n p} {
-            set finger_rms {}
-            set finger_peak {}
             foreach terminal {d s} {
                 set worst_rms 0.0
                 set worst_peak 0.0
@@ -297,6 +297,11 @@ proc ::current::main {folder reach} {
     source [file join $root sizer record.tcl]
     set record [::classe::record::check [::classe::record::read designs/pa990.record.tcl]]
     lassign [straps $extracted $positions [::classe::record::value $record sw_wf] $reach] nodes edges
+    foreach segment {0 1 2} {
+        if {![dict exists $edges $segment]} {
+            error "current: no gate strap found for segment $segment within $reach um of the switch"
+        }
+    }
     set names {}
     foreach segment [dict keys $nodes] {
         lappend names {*}[dict keys [dict get $nodes $segment]]

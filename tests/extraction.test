@@ -113,6 +113,29 @@ test extraction-short-unknown-position {a VSS node that the resistance file lack
 } -returnCodes error -match glob -result {*no position for node VSS__label7xt99}
 
 # ----------------------------------------------------------------------------
+# Study configurations
+# ----------------------------------------------------------------------------
+proc study_config {base args} {
+    set folder [::support::scratch]
+    try {
+        set path [file join $folder base.toml]
+        ::support::write_lines $path $base
+        return [::support::read_lines [::loss::config $folder rc-drain rc [lindex $args 0] $path]]
+    } finally {
+        ::support::discard $folder
+    }
+}
+
+test extraction-config-rename {the study configuration renames the project's own} -body {
+    lrange [study_config {{include = "x.toml"} {name = "old"} {[[cell]]} {name = "cell"} {parasitics = "rc"}} \
+        build/study/rc-drain.spice] 1 end
+} -result {{name = "study-rc-drain"} {include = "x.toml"} {[[cell]]} {name = "cell"} {parasitics = "rc"} {extracted  = "build/study/rc-drain.spice"}}
+
+test extraction-config-no-parasitics {a configuration without a parasitics line} -body {
+    study_config {{include = "x.toml"} {[[cell]]} {name = "cell"}}
+} -returnCodes error -match glob -result {*expected one parasitics line, found 0}
+
+# ----------------------------------------------------------------------------
 # Last-stage probes
 # ----------------------------------------------------------------------------
 set stage {
@@ -142,7 +165,15 @@ test current-probe-none {a netlist with no last stage} -body {
 
 test current-deck-no-control {a composed deck without a control block} -body {
     ::current::deck "* title\nV1 a 0 1\n.end"
-} -returnCodes error -match glob -result {*no control block}
+} -returnCodes error -match glob -result {*0 wrdata lines*}
+
+test current-deck-keeps-transient {only the wrdata line of the control block is replaced} -body {
+    lrange [split [::current::deck ".control\ntran 1p 1n\nwrdata power.dat v(a)\n.endc\n.end" {g0}] \n] 1 3
+} -result {{tran 1p 1n} {wrdata currents.dat v(vdd) alli} {wrdata nodes0.dat v(xdut.g0)}}
+
+test current-lateral-no-cut {a strap with no resistor along it} -body {
+    ::current::lateral [dict create] {{ga gb 1.0 2.0 2.0}} 2000 4000
+} -returnCodes error -match glob -result {*no wire resistor runs along the strap}
 
 # ----------------------------------------------------------------------------
 # Current figures
