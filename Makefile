@@ -6,9 +6,15 @@ RECORD  ?= designs/pa990.record.tcl
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK := ihp-sg13g2
 
-.PHONY: all views netlist layout test signoff studies extraction-loss metal-current clean
+.PHONY: all study views netlist layout test signoff studies extraction-loss metal-current clean
 
-all: views signoff
+all: study views signoff
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+study:
+	tclsh bin/classe-size study
 
 # ----------------------------------------------------------------------------
 # Views

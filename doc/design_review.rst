@@ -13,8 +13,9 @@ S1 to S6 come from a second review, which worked by reading only; each was
 checked here by the shortest simulation named in its row. Findings F1 to F4
 come from the review of the first landing, which ran its extracted and
 schematic netlists at the locked corners. Findings P1 to P5 come from a
-reading of the plan's register, power-up clear and step 4 sections. A row
-whose part is not built yet also stands in signoff/pending.
+reading of the plan's register, power-up clear and step 4 sections.
+Findings T1 to T4 were found while step 1 of the tool was built and run. A
+row whose part is not built yet also stands in signoff/pending.
 
 2. Findings
 ===========
@@ -80,8 +81,15 @@ The findings are listed in the following table.
        negative C_e, C_SH under the switch capacitance).
      - low
      - The record reader checks every key it needs, its unit and its range.
-       The step checks belong to steps 1 to 3, not built yet.
-     - tests/record.test with the cases in tests/cases/.
+       Step 1 refuses D outside 0 to 1, q without a solution, KP under
+       0.05, Q_L not above KX, and a missing, non-numeric or garbled key,
+       naming the key and writing no record. The checks of R_opt against
+       the load and of C_SH against the switch capacitance belong to steps
+       3 and 2, not built yet.
+     - tests/record.test with the cases in tests/cases/records/;
+       tests/designset.test with the design files in tests/cases/designs/,
+       each check just inside and just past its edge (sizing document,
+       section 2.4).
    * - R7
      - The switch gate sees 3.6 V at ff_cold_high.
      - low
@@ -239,3 +247,37 @@ The findings are listed in the following table.
      - Not built yet. A level-sensing clear, a power-up deck with IN held
        high and slow ramps, and a DC sweep of VDD.
      - Not built yet (plan:power_up_clear in signoff/pending).
+   * - T1
+     - The linear solve of step 1 without row exchanges (tcllib's
+       solveGauss) returned a waveform that missed its own turn-on
+       conditions at q = 0.5, D = 0.5, where a leading coefficient is zero.
+     - medium
+     - tcllib's solvePGauss, which exchanges rows (partial pivoting).
+       The dc current is also taken from the inductor current and from the
+       output power, and a solution whose two figures differ by more than
+       1 ppm is refused.
+     - tests/designset.test, case designset-conditions-met (five
+       conditions at five points, q = 0.5 among them).
+   * - T2
+     - The closed form of the forced drain voltage divides by 1 - q^2, so
+       q = 1 had no value.
+     - medium
+     - The resonant form is used within 1e-7 of q^2 = 1.
+     - tests/designset.test, case designset-resonance-continuous.
+   * - T3
+     - Above q = 2.43 at D = 0.5 the equations still solve, but the drain
+       swings below ground (to -9.25 V_CC at q = 2.8), where the switch's
+       body diode would conduct.
+     - low
+     - Step 1 refuses a waveform that falls below ground off the switch.
+     - tests/designset.test, case designset-file-refuses-negative_drain at
+       q = 2.44.
+   * - T4
+     - The analytic peak assumes a sinusoidal load current. At Q_L = 6 it
+       lies 4.6 % under the ideal-switch run of the same circuit, so a
+       design sized to its peak limit by the set alone overshoots it.
+     - medium
+     - No change to the set. The sizing document states the allowance, and
+       steps 3 and 4 judge the peak by simulation.
+     - tests/designset.test, case designset-study-ideal-run; sizing
+       document, section 2.2.

@@ -5,5 +5,7 @@ package ifneeded classe 0.1 [list apply {{dir} {
     source [file join $dir record.tcl]
     source [file join $dir devices.tcl]
     source [file join $dir netlist.tcl]
+    source [file join $dir spice.tcl]
+    source [file join $dir designset.tcl]
     package provide classe 0.1
 }} $dir]

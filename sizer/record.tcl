@@ -1,9 +1,9 @@
 # ============================================================================
-# record.tcl : read and check a design record
+# record.tcl : read, check and write a design record
 # ============================================================================
 
 namespace eval ::classe::record {
-    namespace export read value unit
+    namespace export read value unit write
 }
 
 # ----------------------------------------------------------------------------
@@ -150,4 +150,63 @@ proc ::classe::record::check {record} {
         }
     }
     return $record
+}
+
+# ----------------------------------------------------------------------------
+# Writing
+# ----------------------------------------------------------------------------
+# header is the first line, banner the file's description. sections: title
+# and keys, in order. Keys in no section follow untitled. The file is
+# written beside the target and renamed, so a failed write leaves the old
+# record in place.
+proc ::classe::record::write {path record header banner {sections {}}} {
+    set rule [string repeat - 76]
+    set ruled [string repeat = 76]
+    set lines [list "# $header" "# $ruled" "# [file tail $path] : $banner" "# $ruled"]
+    set placed {}
+    set groups $sections
+    set rest {}
+    dict for {key entry} $record {
+        set found 0
+        foreach {title keys} $sections {
+            if {$key in $keys} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            lappend rest $key
+        }
+    }
+    if {[llength $rest]} {
+        lappend groups {} $rest
+    }
+
+    foreach {title keys} $groups {
+        lappend lines ""
+        if {$title ne ""} {
+            lappend lines "# $rule" "# $title" "# $rule"
+        }
+        foreach key $keys {
+            if {![dict exists $record $key]} {
+                error "record: cannot write $path: missing key $key"
+            }
+            lassign [dict get $record $key] value unit
+            if {[catch {llength $value} count] || $count == 0
+                    || [catch {llength $unit} units] || $units != 1
+                    || [string first \n $value] >= 0} {
+                error "record: cannot write $path: key $key: value '$value' unit '$unit'"
+            }
+            if {$count != 1} {
+                set value [list $value]
+            }
+            lappend lines [format "%-15s %-22s %s" $key $value $unit]
+        }
+    }
+
+    file mkdir [file dirname $path]
+    set handle [open $path.tmp w]
+    puts $handle [join $lines \n]
+    close $handle
+    file rename -force $path.tmp $path
+    return $path
 }

@@ -191,5 +191,47 @@ test record-missing-file {a record that is not there is refused} -body {
     expr {[string match "record: cannot read *absent.record.tcl" $message] ? "" : "message: $message"}
 } -result {}
 
+# ----------------------------------------------------------------------------
+# Writing
+# ----------------------------------------------------------------------------
+test record-write-round-trip {the design record written out reads back the same} -body {
+    set folder [::support::scratch]
+    try {
+        set record [::classe::record::read [file join $::support::root designs pa990.record.tcl]]
+        set path [::classe::record::write [file join $folder copy.record.tcl] $record \
+            "Written by record.test" "round trip" {Switch {sw_l sw_wf}}]
+        set again [::classe::record::read $path]
+        set first [lindex [::support::read_lines $path] 0]
+    } finally {
+        ::support::discard $folder
+    }
+    list [expr {[lsort -stride 2 $again] eq [lsort -stride 2 $record]}] $first
+} -result {1 {# Written by record.test}}
+
+test record-write-refuses-newline {a value with a line break fails and keeps the old file} -body {
+    set folder [::support::scratch]
+    try {
+        set path [::support::write_lines [file join $folder old.record.tcl] {{# old}}]
+        set failed [catch {::classe::record::write $path \
+            [dict create design [list "a\nb" -]] "header" "banner"} message]
+        list $failed [regexp {key design} $message] [::support::read_lines $path] \
+            [llength [glob -nocomplain -directory $folder *.tmp]]
+    } finally {
+        ::support::discard $folder
+    }
+} -result {1 1 {{# old}} 0}
+
+test record-write-refuses-missing-key {a section key absent from the record fails} -body {
+    set folder [::support::scratch]
+    try {
+        set failed [catch {::classe::record::write [file join $folder new.record.tcl] \
+            [dict create f0 {990e6 Hz}] "header" "banner" {Design {f0 duty}}} message]
+        list $failed [regexp {missing key duty} $message] \
+            [file exists [file join $folder new.record.tcl]]
+    } finally {
+        ::support::discard $folder
+    }
+} -result {1 1 0}
+
 ::support::discard_cases
 cleanupTests

@@ -240,12 +240,13 @@ proc ::support::write_lines {path lines} {
 # ----------------------------------------------------------------------------
 # Record cases
 # ----------------------------------------------------------------------------
-# Each case is the valid record with the edits that records/cases.txt lists,
-# written once into a scratch folder that the test file discards at its end.
+# Each case is the valid file of a case set (records, designs) with the
+# edits that the set's cases.txt lists, written once into a scratch folder
+# that the test file discards at its end.
 
-proc ::support::record_edits {name} {
+proc ::support::record_edits {name {set records}} {
     variable cases
-    set table [file join $cases records cases.txt]
+    set table [file join $cases $set cases.txt]
     set number 0
     foreach line [split [slurp $table] \n] {
         incr number
@@ -262,24 +263,25 @@ proc ::support::record_edits {name} {
     error "no case $name in $table"
 }
 
-proc ::support::record_case {name} {
+proc ::support::record_case {name {set records}} {
     variable cases
     variable case_folder
     if {$case_folder eq ""} {
         set case_folder [scratch]
     }
-    set valid [file join $cases records valid.record.tcl]
+    set valid [glob -directory [file join $cases $set] valid.*]
     if {$name eq "valid"} {
         return $valid
     }
-    set path [file join $case_folder $name.record.tcl]
+    file mkdir [file join $case_folder $set]
+    set path [file join $case_folder $set $name[string range [file tail $valid] 5 end]]
     if {[file exists $path]} {
         return $path
     }
 
     set edits [dict create]
     set added {}
-    foreach edit [record_edits $name] {
+    foreach edit [record_edits $name $set] {
         lassign $edit key text
         if {$key eq "+"} {
             lappend added $text

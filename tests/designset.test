@@ -1,0 +1,477 @@
+# ============================================================================
+# designset.test : step 1, design set, study case and design space
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $::support::root sizer record.tcl]
+source [file join $::support::root sizer spice.tcl]
+source [file join $::support::root sizer designset.tcl]
+
+set tool [file join $::support::root bin classe-size]
+set pi   [expr {acos(-1)}]
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+proc tool {folder args} {
+    return [::support::run $folder [list [info nameofexecutable] $::tool {*}$args]]
+}
+
+# name = value lines of a tool run that exited cleanly
+proc figures {result} {
+    if {[dict get $result status] != 0} {
+        error "classe-size exited with [dict get $result status]:\
+            [string trim [dict get $result stderr]]"
+    }
+    set figures [dict create]
+    foreach line [split [string trim [dict get $result stdout]] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "unparsed line: $line"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc design_case {name} {
+    return [::support::record_case $name designs]
+}
+
+# Step 1 on a case with a record already in place. Returns "" when the run
+# failed as it should: non-zero exit, the key named, the old record intact.
+proc refused {name key {reason {}}} {
+    set folder [::support::scratch]
+    try {
+        set target [file join $folder out.record.tcl]
+        set fresh  [file join $folder fresh.record.tcl]
+        ::support::write_lines $target {{# earlier record}}
+        set before [::support::slurp $target]
+        set first  [tool $folder step1 [design_case $name] --record $target]
+        set second [tool $folder step1 [design_case $name] --record $fresh]
+        set misses {}
+        if {[dict get $first status] == 0} {
+            lappend misses "exited with 0"
+        }
+        if {![regexp "\\y$key\\y" [dict get $first stderr]]} {
+            lappend misses "message does not name $key: [string trim [dict get $first stderr]]"
+        }
+        if {![regexp -- $reason [dict get $first stderr]]} {
+            lappend misses "message does not give '$reason': [string trim [dict get $first stderr]]"
+        }
+        if {[::support::slurp $target] ne $before} {
+            lappend misses "the earlier record changed"
+        }
+        if {[file exists $fresh] || [dict get $second status] == 0} {
+            lappend misses "a record was written to a fresh path"
+        }
+        if {[llength [glob -nocomplain -directory $folder *.tmp]]} {
+            lappend misses "a temporary file was left"
+        }
+        return [join $misses \n]
+    } finally {
+        ::support::discard $folder
+    }
+}
+
+proc accepted {name} {
+    set folder [::support::scratch]
+    try {
+        set target [file join $folder out.record.tcl]
+        set result [tool $folder step1 [design_case $name] --record $target]
+        if {[dict get $result status] != 0} {
+            return "refused: [string trim [dict get $result stderr]]"
+        }
+        ::classe::record::read $target
+        return ""
+    } finally {
+        ::support::discard $folder
+    }
+}
+
+# Second-method check of one design: the ideal-switch bench must show zero
+# voltage and slope at turn-on, and the analytic power, currents, peak and
+# load-current phase.
+proc second_method {values set f0 duty} {
+    set folder [::support::scratch]
+    try {
+        set run [::classe::designset::ideal_run [file join $folder run] $values $f0 $duty]
+    } finally {
+        ::support::discard $folder
+    }
+    set vcc [dict get $values vcc]
+    set figures [dict create \
+        vstart [expr {[dict get $run vstart] / $vcc}] \
+        slope  [dict get $run slope] \
+        vpeak  [dict get $run vpeak] \
+        pout   [dict get $run pout] \
+        idc    [dict get $run idc] \
+        isw    [dict get $run iswrms] \
+        phase  [dict get $run phase]]
+    return [::support::compare $figures [list \
+        isw    [dict get $values isw_rms] 0.03 rel \
+        phase  [dict get $set phase_rad]  0.05 abs \
+        vstart 0                      0.05 abs \
+        slope  0                      0.1  abs \
+        vpeak  [dict get $values vpeak] 0.03 rel \
+        pout   [dict get $values pout]  0.03 rel \
+        idc    [dict get $values idc]   0.03 rel]]
+}
+
+proc design {duty q q_loaded supply {f0 990e6}} {
+    set set [::classe::designset::solve $duty $q]
+    set values [::classe::designset::elements $set $f0 $q_loaded \
+        [::classe::designset::supply $set $supply]]
+    return [list $set $values]
+}
+
+# ----------------------------------------------------------------------------
+# Study case of the slides
+# ----------------------------------------------------------------------------
+# Study Case III, row Ideal: L_SH 1.5 nH, C_SH 15.7 pF, V_max 2017 mV.
+test designset-study-elements {the study case gives L_SH 1.5 nH and C_SH 15.7 pF within 1 %} -body {
+    lassign [::classe::designset::step [::classe::record::read \
+        [file join $::support::root designs study990.tcl]]] record
+    ::support::compare [dict create \
+        lsh [::classe::record::value $record lsh] \
+        csh [::classe::record::value $record csh]] {
+        lsh 1.5  0.01 rel
+        csh 15.7 0.01 rel}
+} -result {}
+
+test designset-study-ideal-run {bin/classe-size study gives the tabled 2017 mV within 2 %} -body {
+    set folder [::support::scratch]
+    try {
+        set figures [figures [tool $folder study --run [file join $folder run]]]
+    } finally {
+        ::support::discard $folder
+    }
+    ::support::compare $figures {
+        vpeak_ideal_sim_mV 2017 0.02 rel
+        L_SH_nH            1.5  0.01 rel
+        C_SH_pF            15.7 0.01 rel}
+} -result {}
+
+# ----------------------------------------------------------------------------
+# Hand values
+# ----------------------------------------------------------------------------
+# At q -> 0 the dc feed is a choke and the set must reach the closed forms
+# of the classic stage at D = 0.5: KC = 8 / (pi (pi^2 + 4)),
+# KP = 8 / (pi^2 + 4), KX = pi (pi^2 - 4) / 16, and a peak of 3.562 V_CC.
+test designset-choke-limit {q = 0.001 gives the closed forms of the infinite-choke stage} -body {
+    set set [::classe::designset::solve 0.5 0.001]
+    ::support::compare $set [list \
+        KC          [expr {8 / ($pi * ($pi * $pi + 4))}] 0.002 rel \
+        KP          [expr {8 / ($pi * $pi + 4)}]         0.002 rel \
+        KX          [expr {$pi * ($pi * $pi - 4) / 16}]  0.002 rel \
+        peak_factor 3.562                                0.002 rel]
+} -result {}
+
+# The study case by hand from the set: L = KL R / w, C = KC / (w R),
+# C_e = 1 / (w R (Q_L - KX)), P = KP V^2 / R.
+test designset-elements-by-hand {element values follow from KL, KC, KX and KP} -body {
+    lassign [design 0.5 1.05 6 {r_opt 3.87 vcc 0.535}] set values
+    set omega [expr {2 * $pi * 990e6}]
+    ::support::compare $values [list \
+        lsh  [expr {[dict get $set KL] * 3.87 / $omega}]                 1e-9 rel \
+        csh  [expr {[dict get $set KC] / ($omega * 3.87)}]               1e-9 rel \
+        ce   [expr {1 / ($omega * 3.87 * (6 - [dict get $set KX]))}]     1e-9 rel \
+        pout [expr {[dict get $set KP] * 0.535 * 0.535 / 3.87}]          1e-9 rel \
+        vpeak [expr {[dict get $set peak_factor] * 0.535}]               1e-9 rel]
+} -result {}
+
+test designset-supply-pairs {each pair of r_opt, pout and vcc gives the same third} -body {
+    set set [::classe::designset::solve 0.5 1.05]
+    set a [::classe::designset::supply $set {r_opt 3.87 vcc 0.535}]
+    set b [::classe::designset::supply $set [list pout [dict get $a pout] vcc 0.535]]
+    set c [::classe::designset::supply $set [list pout [dict get $a pout] r_opt 3.87]]
+    ::support::compare [dict create r_b [dict get $b r_opt] v_c [dict get $c vcc]] {
+        r_b 3.87  1e-9 rel
+        v_c 0.535 1e-9 rel}
+} -result {}
+
+# The waveform must meet the five conditions it was solved for, at points
+# where a leading coefficient of the system is zero (q = 0.5, D = 0.5).
+test designset-conditions-met {the solved waveform meets its five conditions} -body {
+    set misses {}
+    foreach {duty q} {0.5 0.5 0.5 1.05 0.4 1.3 0.3 1.0 0.7 2.0} {
+        set state [dict get [::classe::designset::solve $duty $q] state]
+        dict with state {}
+        lassign [::classe::designset::voltage $state $off] v_off slope_off
+        lassign [::classe::designset::voltage $state [expr {2 * $pi}]] v_end slope_end
+        set current [expr {$i0 + $off - $u * sin($off) - $w * cos($off)}]
+        set mean 0.0
+        for {set index 0} {$index < 20000} {incr index} {
+            set theta [expr {$off + ($index + 0.5) * (2 * $pi - $off) / 20000}]
+            set mean [expr {$mean + [lindex [::classe::designset::voltage $state $theta] 0]}]
+        }
+        set mean [expr {$mean * (2 * $pi - $off) / 20000 / (2 * $pi)}]
+        foreach {name value want} [list \
+                v_off $v_off 0 slope_off $slope_off [expr {$q * $q * $current}] \
+                v_end $v_end 0 slope_end $slope_end 0 mean $mean 1] {
+            if {abs($value - $want) > 1e-6 * max(1, abs($want))} {
+                lappend misses "D = $duty, q = $q: $name $value, wanted $want"
+            }
+        }
+    }
+    join $misses \n
+} -result {}
+
+# q = 1 takes the resonant particular solution; it must join its neighbours.
+test designset-resonance-continuous {q = 1 agrees with q = 1 +- 1e-5} -body {
+    set at [::classe::designset::solve 0.5 1.0]
+    set misses {}
+    foreach q {0.99999 1.00001} {
+        set near [::classe::designset::solve 0.5 $q]
+        foreach name {KL KC KX KP peak_factor} {
+            set gap [expr {abs([dict get $near $name] - [dict get $at $name]) / abs([dict get $at $name])}]
+            if {$gap > 1e-4} {
+                lappend misses "$name at q = $q differs by $gap"
+            }
+        }
+    }
+    join $misses \n
+} -result {}
+
+# The peak is the greatest of the off-state samples, found here on a grid
+# four times finer than the solver's, in both halves of the interval.
+test designset-peak-greatest {the peak factor is the largest off-state voltage} -body {
+    set misses {}
+    foreach {duty q} {0.5 1.05 0.4 1.3 0.3 0.7} {
+        set set [::classe::designset::solve $duty $q]
+        set state [dict get $set state]
+        set off [dict get $state off]
+        set best -1
+        for {set index 0} {$index <= 4000} {incr index} {
+            set theta [expr {$off + $index * (2 * $pi - $off) / 4000}]
+            set best [expr {max($best, [lindex [::classe::designset::voltage $state $theta] 0])}]
+        }
+        set peak [dict get $set peak_factor]
+        if {$peak < $best - 1e-9 || $peak > $best + 1e-4} {
+            lappend misses "D = $duty, q = $q: peak $peak, grid maximum $best"
+        }
+    }
+    join $misses \n
+} -result {}
+
+# ----------------------------------------------------------------------------
+# Second method: the ideal-switch bench
+# ----------------------------------------------------------------------------
+# D = 0.4, q = 1.3 has a capacitive KX, and a high loaded Q keeps the load
+# current close to the sine the set assumes.
+test designset-second-method {D = 0.4, q = 1.3 holds zero-voltage switching in ngspice} -body {
+    lassign [design 0.4 1.3 20 {r_opt 10 vcc 1.0}] set values
+    join [second_method $values $set 990e6 0.4] \n
+} -result {}
+
+test designset-second-method-swapped-x {the check misses when the sign of X is swapped} -body {
+    lassign [design 0.4 1.3 20 {r_opt 10 vcc 1.0}] set values
+    set omega [expr {2 * $pi * 990e6}]
+    dict set values ce [expr {1 / ($omega * 10 * (20 + [dict get $set KX]))}]
+    expr {[llength [second_method $values $set 990e6 0.4]] > 0}
+} -result 1
+
+test designset-second-method-double-csh {the check misses when C_SH is doubled} -body {
+    lassign [design 0.4 1.3 20 {r_opt 10 vcc 1.0}] set values
+    dict set values csh [expr {2 * [dict get $values csh]}]
+    expr {[llength [second_method $values $set 990e6 0.4]] > 0}
+} -result 1
+
+test designset-second-method-half-lsh {the check misses when L_SH is halved} -body {
+    lassign [design 0.4 1.3 20 {r_opt 10 vcc 1.0}] set values
+    dict set values lsh [expr {[dict get $values lsh] / 2}]
+    expr {[llength [second_method $values $set 990e6 0.4]] > 0}
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+test designset-command-names {designset prints the nine figures, one a line} -body {
+    set folder [::support::scratch]
+    try {
+        set figures [figures [tool $folder designset --duty 0.5 --q 1.05]]
+    } finally {
+        ::support::discard $folder
+    }
+    set names [lsort [dict keys $figures]]
+    expr {$names eq [lsort {p phase_rad KL KC KX KP peak_factor rdc_ratio isw_rms_ratio}]
+        ? "" : $names}
+} -result {}
+
+test designset-command-agrees {designset prints the values of the solver} -body {
+    set folder [::support::scratch]
+    try {
+        set figures [figures [tool $folder designset --duty 0.4 --q 1.3]]
+    } finally {
+        ::support::discard $folder
+    }
+    set set [::classe::designset::solve 0.4 1.3]
+    set expected {}
+    foreach name {KL KC KX KP peak_factor} {
+        lappend expected $name [dict get $set $name] 1e-5 rel
+    }
+    ::support::compare $figures $expected
+} -result {}
+
+foreach {name words key} {
+    missing-q    {designset --duty 0.5}              q
+    garbled-q    {designset --duty 0.5 --q 1,05}     q
+    garbled-duty {designset --duty x --q 1.05}       duty
+    duty-one     {designset --duty 1 --q 1.05}       duty
+    unknown      {designset --duty 0.5 --qq 1.05}    qq
+    twice        {designset --q 1 --duty 0.5 --q 1}  q
+    space-r      {space --r 3.87,x}                  r
+} {
+    test designset-command-refuses-$name "classe-size [list $words] fails naming $key" -body {
+        set folder [::support::scratch]
+        try {
+            set result [tool $folder {*}$words]
+        } finally {
+            ::support::discard $folder
+        }
+        set misses {}
+        if {[dict get $result status] == 0} {
+            lappend misses "exited with 0"
+        }
+        if {![regexp "\\y$key\\y" [dict get $result stderr]]} {
+            lappend misses "message does not name $key: [dict get $result stderr]"
+        }
+        join $misses \n
+    } -result {}
+}
+
+# ----------------------------------------------------------------------------
+# Design files
+# ----------------------------------------------------------------------------
+test designset-file-valid {the valid design file writes a record that reads back} -body {
+    accepted valid
+} -result {}
+
+test designset-file-record-values {the written record holds the solver's values} -body {
+    set folder [::support::scratch]
+    try {
+        set target [file join $folder out.record.tcl]
+        figures [tool $folder step1 [design_case valid] --record $target]
+        set record [::classe::record::read $target]
+        set first [lindex [::support::read_lines $target] 0]
+    } finally {
+        ::support::discard $folder
+    }
+    set misses [::support::compare [dict create \
+        lsh   [::classe::record::value $record lsh] \
+        csh   [::classe::record::value $record csh] \
+        vpeak [::classe::record::value $record vpeak]] {
+        lsh   1.49444 1e-5 rel
+        csh   15.6861 1e-5 rel
+        vpeak 1.92900 1e-5 rel}]
+    if {![string match "# Generated by bin/classe-size step1 *" $first]} {
+        lappend misses "first line does not name the generator: $first"
+    }
+    join $misses \n
+} -result {}
+
+test designset-file-pout-and-r {pout and r_opt give back the valid file's vcc_nom} -body {
+    set folder [::support::scratch]
+    try {
+        set figures [figures [tool $folder step1 [design_case pout_and_r]]]
+    } finally {
+        ::support::discard $folder
+    }
+    ::support::compare $figures {vcc_nom 0.535 1e-5 rel}
+} -result {}
+
+foreach {name key reason} {
+    duty_zero      duty      {outside 0 to 1}
+    duty_one       duty      {outside 0 to 1}
+    kp_floor_past  q         {under the floor 0.05}
+    no_solution    q         {no class-E solution}
+    negative_drain q         {drain voltage falls}
+    ql_below_kx    q_loaded  {not above KX}
+    missing_q      q         {missing}
+    missing_f0     f0        {missing}
+    missing_supply r_opt     {give exactly two}
+    three_supplies pout      {give exactly two}
+    garbled_q      q         {not a number: 1,05}
+    garbled_duty   duty      {not a number: half}
+    garbled_line   q_loaded  {expected 'key value unit'}
+    garbled_fields r_opt     {expected 'key value unit'}
+    wrong_unit     r_opt     {unit kohm}
+    unknown_key    q_load    {not a step 1 input}
+} {
+    test designset-file-refuses-$name "design case $name fails naming $key and writes no record" -body {
+        refused $name $key $reason
+    } -result {}
+}
+
+foreach name {duty_low_inside duty_high_inside kp_floor_inside ql_above_kx} {
+    test designset-file-accepts-$name "design case $name is accepted" -body {
+        accepted $name
+    } -result {}
+}
+
+test designset-file-missing {a design file that does not exist fails} -body {
+    set folder [::support::scratch]
+    try {
+        set result [tool $folder step1 [file join $folder none.tcl] \
+            --record [file join $folder out.record.tcl]]
+        list [expr {[dict get $result status] != 0}] \
+            [file exists [file join $folder out.record.tcl]]
+    } finally {
+        ::support::discard $folder
+    }
+} -result {1 0}
+
+# ----------------------------------------------------------------------------
+# Design space
+# ----------------------------------------------------------------------------
+# At the slides' inputs the interval's lower edge is where the peak reaches
+# 2 V and its upper edge where I_DC = sqrt(P KP / R) reaches 150 mA.
+test designset-space-edges {the interval edges sit on the limits that bind there} -body {
+    set grid {}
+    for {set index 0} {$index <= 14} {incr index} {
+        lappend grid [expr {0.8 + 0.05 * $index}]
+    }
+    lassign [::classe::designset::space 0.5 990e6 0.07 3.87 $grid \
+        {idc_max 0.15 lsh_max 2e-9 vpeak_max 2}] rows intervals
+    if {[llength $intervals] != 1} {
+        return "intervals: $intervals"
+    }
+    lassign [lindex $intervals 0] r low high
+    set low_set  [::classe::designset::solve 0.5 [lindex $low 0]]
+    set high_set [::classe::designset::solve 0.5 [lindex $high 0]]
+    set misses [::support::compare [dict create \
+        peak_low [expr {[dict get $low_set peak_factor] * sqrt(0.07 * 3.87 / [dict get $low_set KP])}] \
+        idc_high [expr {sqrt(0.07 * [dict get $high_set KP] / 3.87)}]] {
+        peak_low 2    1e-4 rel
+        idc_high 0.15 1e-4 rel}]
+    if {[lindex $low 1] ne "vpeak_max" || [lindex $high 1] ne "idc_max"} {
+        lappend misses "binding limits [lindex $low 1] and [lindex $high 1]"
+    }
+    join $misses \n
+} -result {}
+
+# The lower edge moves to whichever of L_SH and the peak binds first.
+foreach {name limits binding} {
+    lsh-binds  {idc_max 0.15 lsh_max 2e-9   vpeak_max 2.1} lsh_max
+    peak-binds {idc_max 0.15 lsh_max 2.5e-9 vpeak_max 2}   vpeak_max
+} {
+    test designset-space-$name "the lower edge names $binding" -body {
+        lassign [::classe::designset::space 0.5 990e6 0.07 3.87 {0.8 0.9 1.0 1.1} $limits] \
+            rows intervals
+        lindex $intervals 0 1 1
+    } -result $binding
+}
+
+test designset-space-no-design {a q without a solution is a row and closes the interval} -body {
+    lassign [::classe::designset::space 0.5 990e6 0.07 3.87 {1.9 2.0 2.1} \
+        {idc_max 10 lsh_max 1e-6 vpeak_max 100}] rows intervals
+    list [dict exists [lindex $rows 2] error] [lindex $intervals 0 2 1]
+} -result {1 solution}
+
+test designset-space-missing-limit {a missing limit fails naming it} -body {
+    catch {::classe::designset::space 0.5 990e6 0.07 3.87 {1.0} \
+        {idc_max 0.15 vpeak_max 2}} message
+    regexp {lsh_max} $message
+} -result 1
+
+::support::discard_cases
+cleanupTests

@@ -8,8 +8,9 @@ segment, and the MIM capacitors of the load network (C_SH, C_e, C_P). The
 dc-feed inductor L_SH, the series inductor L_s and the 50 ohm load stay
 outside as a stated lumped model. One design record
 (designs/pa990.record.tcl) drives the schematic netlist, the Magic layout and
-the testbenches. The present record is hand-sized; the four sizing steps of
-the tool are still to come.
+the testbenches. The present record is hand-sized. Of the tool's four
+sizing steps, step 1 (the analytic design set, doc/sizing.rst) is built;
+steps 2 to 4 are still to come.
 
 ## Set-up
 
@@ -21,10 +22,15 @@ signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of the default design (pa990) and runs `signoff run signoff/classe_pa.toml` |
+| `make` | runs the study case of step 1 (`bin/classe-size study`), builds every view of the default design (pa990) and runs `signoff run signoff/classe_pa.toml` |
 | `make test` | runs the tests under tests/ |
 
-Other targets: `make views` (netlist, bench values and GDS under build/),
+The sizing tool is `bin/classe-size`: `designset --duty D --q Q` prints the
+design set, `study` runs the reference slides' study case with its
+ideal-switch check, `space` prints the design-space table, and
+`step1 DESIGN --record PATH` runs step 1 from a design file.
+
+Other targets: `make study`, `make views` (netlist, bench values and GDS under build/),
 `make netlist` (rewrites the committed cells/classe_pa.spice and
 benches/design.sp from the record), `make signoff`, and `make studies`,
 which runs the extraction-loss study (`make extraction-loss`) and the metal
@@ -35,12 +41,13 @@ built. The studies take several minutes and are not part of CI.
 
 | Path | Contents |
 |---|---|
-| designs/ | design records |
-| sizer/ | the Tcl package `classe` (record reader, device list, netlist writer) |
+| designs/ | design files and design records |
+| sizer/ | the Tcl package `classe` (record, design set, ngspice runner, device list, netlist writer) |
+| bin/ | `classe-size`, the command line of the sizing tool |
 | cells/ | generated schematic netlist of the macro |
 | layout/ | Magic Tcl layout generator and its device columns |
 | models/ | lumped inductor model |
 | benches/ | ngspice testbenches, their measurement script and the study scripts |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests, their inputs and the planted faults |
-| doc/ | datasheet and design review |
+| doc/ | datasheet, sizing document and design review |
