@@ -6,7 +6,7 @@ RECORD  ?= designs/pa990.record.tcl
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK := ihp-sg13g2
 
-.PHONY: all study views netlist layout test signoff studies extraction-loss metal-current clean
+.PHONY: all study step2 views netlist layout test signoff studies extraction-loss metal-current clean
 
 all: study views signoff
 
@@ -15,6 +15,11 @@ all: study views signoff
 # ----------------------------------------------------------------------------
 study:
 	tclsh bin/classe-size study
+
+# Step 2 measures the switch and searches the driver grid, about ten
+# minutes on eight cores, so it is not part of all.
+step2:
+	tclsh bin/classe-size step2 designs/pa990.tcl --from $(RECORD) --record designs/pa990.step2.record.tcl
 
 # ----------------------------------------------------------------------------
 # Views

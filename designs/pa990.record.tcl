@@ -32,16 +32,18 @@ sw_nf2          56                     fingers
 # Driver chains, one a segment: NAND2, then three inverters
 # ----------------------------------------------------------------------------
 # Widths are totals over the fingers. The NAND's NMOS pair is in series,
-# so each of its devices gets the listed width.
+# so each of its devices gets the listed width. Fingers are at most 3.9 um,
+# so that a last-stage drain stripe on Metal2 meets its rms current rule,
+# and the last-stage widths were moved by at most 0.08 um to whole fingers.
 drv_ln          0.45                   um
 drv_lp          0.40                   um
-drv_wf          5                      um
-drv0_wn         {0.7 1.4 4.2 23}       um
+drv_wf          3.9                    um
+drv0_wn         {0.7 1.4 4.2 22.98}    um
 drv0_wp         {0.7 1.4 5.6 18.8}     um
-drv1_wn         {0.7 2.1 8.4 42.3}     um
-drv1_wp         {0.7 2.8 10.5 35}      um
-drv2_wn         {1.4 4.2 17.6 85}      um
-drv2_wp         {1.4 5.6 21 70}        um
+drv1_wn         {0.7 2.1 8.4 42.35}    um
+drv1_wp         {0.7 2.8 10.5 35.01}   um
+drv2_wn         {1.4 4.2 17.6 84.92}   um
+drv2_wp         {1.4 5.6 21 70.02}     um
 
 # ----------------------------------------------------------------------------
 # Enable latches and IN buffer

@@ -14,8 +14,9 @@ checked here by the shortest simulation named in its row. Findings F1 to F4
 come from the review of the first landing, which ran its extracted and
 schematic netlists at the locked corners. Findings P1 to P5 come from a
 reading of the plan's register, power-up clear and step 4 sections.
-Findings T1 to T4 were found while step 1 of the tool was built and run. A
-row whose part is not built yet also stands in signoff/pending.
+Findings T1 to T4 were found while step 1 of the tool was built and run,
+and T5 to T8 while step 2 was. A row whose part is not built yet also
+stands in signoff/pending.
 
 2. Findings
 ===========
@@ -47,11 +48,18 @@ The findings are listed in the following table.
        driver was sized at tt only.
      - high
      - Budgets at every corner; spec:pae is pending with each sizing run
-       recorded as an attempt. Driver sizing at ss_hot_low and the PAE
-       ceiling belong to step 2, not built yet.
+       recorded as an attempt. Step 2 sizes the driver at ss_hot_low for a
+       gate at 95 % of VDD and a 100 ps fall, and prints the loss product
+       and PAE ceiling at each corner (36.7 % at ss_hot_low with the
+       driver's own alpha). Finding T5 shows what those targets cost.
      - Power bench at the three corners on the rc-extracted netlist, in
        every ``signoff run``. Attempt 1 is the hand-sized record of the
        first landing: 33.3 % at ss_hot_low (classe_pa datasheet, section 5).
+       Attempts 3 and 3b are step 2's sizings (sizing document, section
+       3.6). tests/switch.test covers the ceiling (switch-ceiling-hand,
+       its factor-of-2 and swapped-supply cases, and
+       switch-ceiling-transistor-run) and tests/driver.test the driver
+       choice.
    * - R3
      - The peak at ff_cold_high is 1.19 to 1.22 times tt, and the passive
        tolerances stacked at ff raise it further.
@@ -65,9 +73,13 @@ The findings are listed in the following table.
      - W_opt (0.50 to 0.63 mm) leaves 30 % conduction loss and misses drain
        efficiency at ss_hot_low.
      - medium
-     - The stage keeps 0.98 mm. The start-width rule belongs to step 2, not
-       built yet.
-     - Not built yet (signoff/pending).
+     - Step 2 gives the start width, the larger of W_opt / sqrt(PAE target)
+       and the width of 15 % conduction loss at ss_hot_low: 1.37 mm for
+       pa990, set by conduction. The committed stage keeps 0.98 mm, because
+       the start width with its driver missed drain efficiency (T5).
+     - tests/switch.test, cases switch-start-width-* (the rule maximises PAE
+       of the closed-form model, unequal coefficients in both orders) and
+       switch-step-run.
    * - R5
      - Sign-off of per-finger extracted netlists with long transients took
        43 to 63 minutes on two cores.
@@ -281,3 +293,43 @@ The findings are listed in the following table.
        steps 3 and 4 judge the peak by simulation.
      - tests/designset.test, case designset-study-ideal-run; sizing
        document, section 2.2.
+   * - T5
+     - The driver targets of R2 (95 % of VDD and a 100 ps fall at
+       ss_hot_low) need a last-stage NMOS of about 0.6 times the switch
+       width and raise alpha from 1.5 to about 3. At step 2's 1.40 mm
+       start width the chains draw 72 mW at ss_hot_low on the extracted
+       stage, against 25 mW for the hand-sized chains, and PAE falls to
+       17.2 %. The wider switch with the hand-tuned network also takes drain
+       efficiency at ss_hot_low under its 50 % row.
+     - high
+     - Step 2 stays as the plan states it, and its record is kept beside
+       the committed one as the start for step 4, which must trade the
+       driver targets against width and network. The committed record stays
+       hand-sized, because a row once met may not be missed.
+     - Sign-off runs of attempts 3 and 3b on copies of this tree, sizing
+       document, section 3.6; spec:pae in signoff/pending.
+   * - T6
+     - The slides' W_opt of 2.63 mm holds at alpha = 1, not at their stated
+       alpha = 1.5 (2.15 mm), or at V_DD = 1.47 V.
+     - low
+     - W_opt is computed with the alpha of the driver's own load. The
+       sizing document states what the slides' figure implies.
+     - tests/switch.test, cases switch-wopt-slides and switch-wopt-command.
+   * - T7
+     - The driver search started its workers before it had checked every
+       run folder, so a clash on a later folder left earlier workers
+       running, and the next search could read their results as its own.
+     - low
+     - Every folder is checked before the first worker starts.
+     - tests/driver.test, case driver-parallel-folder-exists-later.
+   * - T8
+     - The driver testbench has an ideal drain waveform and no layout, so
+       its power could differ from the stage's.
+     - low
+     - Checked against the power bench on the hand-sized record of commit
+       a28fa6b: 24.26, 33.89 and 44.93 mW against P_VDD of 24.1, 34.2 and
+       45.5 mW from its schematic netlist at the three corners. On step 2's record the
+       extracted stage drew 72.3 mW at ss_hot_low against 73.5 mW on the
+       testbench, and its gate reached 93.4 % of VDD against 97 to 99 %.
+     - ``bin/classe-size driver --corner NAME``; sizing document, sections
+       3.5 and 3.6.

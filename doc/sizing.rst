@@ -25,8 +25,8 @@ The steps and their state are listed in the following table.
      - ``designset``, ``study``, ``space``, ``step1``
      - built, section 2
    * - 2 Switch
-     - ``measure``, ``wopt``
-     - not built yet (plan:step2 in signoff/pending)
+     - ``measure``, ``wopt``, ``driver``, ``step2``
+     - built, section 3
    * - 3 Matching
      - ``all``
      - not built yet (plan:step3 in signoff/pending)
@@ -411,3 +411,467 @@ non-zero, leave an earlier record unchanged and write none at a fresh path.
 The drain-below-ground check has no accepted case at its edge, because at
 D = 0.5 the drain first falls below ground between q = 2.42 and 2.44, and
 the KP floor already refuses every q from 2.011 up to there.
+
+3. Step 2: switch and driver
+============================
+
+3.1 a and b
+-----------
+
+Step 2 takes two figures of the switch device from ngspice runs with the
+kit's models. a is the gate charge per width and volt of sg13_hv_nmos at
+L = 0.45 um, from the charge that a slow ramp of the gate from 0 to V_DD
+draws with drain and source at ground. b is the on-resistance times the
+width at V_GS = V_DD and V_DS = 10 mV. Both are run on one 10 um finger with
+the process section, temperature and V_DD of a corner of the specification.
+``bin/classe-size measure --corner NAME`` prints them, and also a second
+measurement of each: a from the small-signal gate capacitance integrated
+over 24 gate bias points from 0 to V_DD, and b from the slope of a DC sweep
+of the drain from 0 to 20 mV.
+
+The figures at the three locked corners are given in the following table,
+the output of ``bin/classe-size measure --corner NAME`` with ngspice-45.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 8 14 14 14 14
+
+   * - Corner
+     - Process
+     - Temp. (C)
+     - V_DD (V)
+     - a (nF/m)
+     - a, second (nF/m)
+     - b (mohm m)
+     - b, second (mohm m)
+   * - tt
+     - tt
+     - 27
+     - 3.3
+     - 2.2472
+     - 2.2474
+     - 1.3962
+     - 1.3985
+   * - ss_hot_low
+     - ss
+     - 85
+     - 3.0
+     - 2.1184
+     - 2.1189
+     - 1.9018
+     - 1.9060
+   * - ff_cold_high
+     - ff
+     - -40
+     - 3.6
+     - 2.3847
+     - 2.3864
+     - 1.0038
+     - 1.0049
+
+The two methods agree within 0.3 %, and tests/switch.test holds them to
+10 % at each corner. b is 36 % higher at ss_hot_low and 28 % lower at
+ff_cold_high than at tt, so conduction loss at a given width changes by
+nearly a factor of two across the corners.
+
+3.2 W_opt
+---------
+
+W_opt balances the conduction loss I_Srms^2 b / W against the drive loss
+alpha a W V_DD^2 f, which gives W_opt = (I_Srms / V_DD) sqrt(b / (alpha a f)).
+alpha is the driver's supply charge over the switch's gate charge. I_Srms is
+the rms switch current of step 1's waveform, isw_rms_ratio times I_DC.
+
+The slides' width (section Study Case, Step 2 - Estimate the transistor
+width, and table Study Case III, row Int. MOS W) is reproduced with their
+inputs: a = 7.8 nF/m, b = 4.3 mohm m, V_DD = 1.8 V, 990 MHz and the study
+case of section 2.2, where step 1 gives I_DC = 131.31 mA and
+I_Srms = 200.69 mA. The results are given in the following table, the output
+of ``bin/classe-size wopt --a 7.8 --b 4.3 --alpha ALPHA --vdd 1.8 --f 990e6
+--duty 0.5 --q 1.05 --r 3.87 --vcc 0.535``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - alpha
+     - W_opt (mm)
+     - Slides (mm)
+   * - 1.5
+     - 2.148
+     - 2.63
+   * - 1.0
+     - 2.631
+     - 2.63
+
+The slides state alpha = 1.5, but their 2.63 mm is the width at alpha = 1.
+At alpha = 1.5 it would need V_DD = 1.47 V instead of 1.8 V. The slides'
+figure therefore counts the switch's own gate charge only, with no allowance
+for the driver's load.
+
+3.3 Loss product and PAE ceiling
+--------------------------------
+
+Conduction loss c = k_c / W and drive loss d = k_d W, each as a share of the
+VCC power, have a product that does not depend on the width:
+c d = (I_Srms / I_DC)^2 alpha a b f V_DD^2 / V_CC^2. With no other loss,
+PAE = (1 - c) / (1 + d) peaks at c = 1 / (1 + sqrt(1 + 1 / (c d))), at the
+width W_opt / sqrt(PAE). That peak is the ceiling that the switch and driver
+leave for the stage, whatever the network.
+
+The design inputs are designs/pa990.tcl: 990 MHz, D = 0.5, q = 1.05,
+V_CC = 1.06 V times each corner's vcc_scale, and R_opt = 20.6 ohm, which
+gives step 1 the stage's tt supply current of 48.9 mA. The figures at each
+corner are given in the following table, the output of
+``bin/classe-size step2 designs/pa990.tcl``, with alpha taken from the
+driver chains that the same run sized (section 3.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 9 9 9 10 12 12 14
+
+   * - Corner
+     - V_CC (V)
+     - I_DC (mA)
+     - I_Srms (mA)
+     - alpha
+     - W_opt (mm)
+     - Conduction width (mm)
+     - c d
+     - Ceiling (%)
+   * - tt
+     - 1.060
+     - 48.88
+     - 74.70
+     - 3.04
+     - 0.325
+     - 1.003
+     - 0.214
+     - 40.9
+   * - ss_hot_low
+     - 0.954
+     - 43.99
+     - 67.23
+     - 2.97
+     - 0.392
+     - 1.366
+     - 0.274
+     - 36.7
+   * - ff_cold_high
+     - 1.166
+     - 53.76
+     - 82.17
+     - 3.21
+     - 0.263
+     - 0.721
+     - 0.169
+     - 44.9
+
+At the slides' alpha = 1.5 the product at ss_hot_low would be 0.138 and
+the ceiling 48.3 %. With the driver's own alpha the ceiling at ss_hot_low
+lies 1.7 points above the 35 % row before any network, inductor or wiring
+loss, and only at its own width of 0.65 mm. The
+product is checked against one transistor run in tests/switch.test (case
+switch-ceiling-transistor-run): the conduction and gate-drive losses of a
+switch driven by an ideal gate source give a product 13.5 % below the
+formula, inside the case's 15 % tolerance. The gap is the rise of R_on while
+the gate moves, which the formula leaves out.
+
+3.4 Start width and segments
+----------------------------
+
+Step 4 starts from the larger of W_opt / sqrt(PAE target) at ss_hot_low
+and the width whose conduction loss there is 15 % of the VCC power,
+(I_Srms / I_DC)^2 I_DC b / (0.15 V_CC). With the targets of designs/pa990.tcl
+(PAE 0.35, share 0.15), these are 0.662 mm and 1.366 mm, so the conduction
+width sets the start. It is split into three binary segments of whole
+10 um fingers, with the unit nearest width / 70 um: 20, 40 and 80 fingers,
+1.40 mm in all. The conduction width does not depend on alpha, so the
+second round with the driver's own alpha repeats the segments and the run
+ends there.
+
+3.5 Driver
+----------
+
+Each segment has a NAND2 and an odd number of inverters, so that its gate
+follows IN. The chain is sized at ss_hot_low so that the gate reaches 95 %
+of VDD and falls from 90 % to 10 % of its high level in at most 100 ps.
+Every device has fingers of at most 3.9 um, the width at which a drain
+stripe on Metal2 alone meets the rms current rule (signoff/pending,
+plan:driver_drain_stripes).
+
+The testbench (sizer/driver.tcl) holds one segment: the chain with its
+enable tied high, a zero-volt probe in the gate line, and the switch
+segment. IN is a 990 MHz pulse with 20 ps edges. A first run with the drain
+at ground finds where the gate falls through VDD/2. A second run drives the
+drain with step 1's ideal waveform times the corner's V_CC, turned off at
+that instant, so that the drain rises through C_gd while the gate falls,
+as in the stage. Each run lasts six or eight periods, and the figures of
+the last period must repeat those of the one before. alpha is the VDD charge
+over the gate charge of the last period, and the chain's power counts VDD
+and the IN source.
+
+The search runs every candidate of a fixed grid in parallel, one ngspice
+thread each: 1 inverter with a taper of 8 to 24, 3 inverters with 2.5 to 5,
+5 inverters with 2 to 3.6, a last-stage P/N ratio of 0.4 to 1.25 (1.5 in
+the earlier stages), and a NAND of 0.7 to 5.6 um. It keeps the candidate of
+least power that meets both limits, the earlier on a tie, and otherwise
+the one nearest to them. A candidate whose gate never completes a falling
+edge in the window fails its measure and is not taken. The chains chosen
+for 20, 40 and 80 fingers are given in the following table, from the run
+of section 3.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 10 50
+
+   * - Segment
+     - Inverters
+     - Taper
+     - Last P/N
+     - NAND (um)
+     - NMOS widths, NAND first (um)
+   * - 0
+     - 3
+     - 3
+     - 0.5
+     - 2.8
+     - 2.8, 8.4, 25.2, 75.6
+   * - 1
+     - 3
+     - 3.5
+     - 0.4
+     - 5.6
+     - 5.6, 19.62, 68.76, 240.56
+   * - 2
+     - 5
+     - 3.2
+     - 0.4
+     - 1.4
+     - 1.4, 4.48, 14.36, 45.96, 147.06, 470.69
+
+Their figures on the testbench are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 14 14 14 14
+
+   * - Segment
+     - Corner
+     - Gate high (%)
+     - Fall (ps)
+     - alpha
+     - Power (mW)
+   * - 0
+     - ss_hot_low
+     - 97.1
+     - 98.3
+     - 2.28
+     - 8.37
+   * - 0
+     - tt
+     - 101.4
+     - 79.8
+     - 2.28
+     - 11.25
+   * - 0
+     - ff_cold_high
+     - 102.2
+     - 62.1
+     - 2.32
+     - 14.62
+   * - 1
+     - ss_hot_low
+     - 98.7
+     - 92.4
+     - 2.91
+     - 21.24
+   * - 1
+     - tt
+     - 102.3
+     - 70.1
+     - 2.96
+     - 28.99
+   * - 1
+     - ff_cold_high
+     - 103.0
+     - 50.4
+     - 3.10
+     - 38.59
+   * - 2
+     - ss_hot_low
+     - 98.4
+     - 89.6
+     - 3.19
+     - 43.92
+   * - 2
+     - tt
+     - 102.4
+     - 63.4
+     - 3.28
+     - 61.37
+   * - 2
+     - ff_cold_high
+     - 103.4
+     - 42.1
+     - 3.50
+     - 84.48
+
+The gate high level is the maximum over the period, and it passes VDD
+because the rising drain couples into the gate as it starts to fall. The
+three chains draw 73.5 mW at ss_hot_low, with alpha near 3, where the
+hand-sized chains of the committed record draw 24.3 mW with alpha near 1.5.
+The 100 ps fall needs a last-stage NMOS of about 0.6 times the switch
+width, and the stages before it, so the driver carries more device width
+than the switch.
+
+The testbench was checked against the power bench of the whole stage.
+``bin/classe-size driver --corner NAME`` runs it on the three chains of a
+record. On the hand-sized record of commit a28fa6b, with 5 um driver
+fingers, it gives 24.26, 33.89 and 44.93 mW at ss_hot_low, tt and
+ff_cold_high, against P_VDD of 24.1, 34.2 and 45.5 mW from the power bench
+on the schematic netlist of the same record (datasheet, section 6), within
+1.3 %. On the committed record, whose driver fingers are 3.9 um, it gives
+24.33, 33.96 and 45.05 mW.
+
+3.6 Stage with step 2's sizing
+------------------------------
+
+Two records were built into the stage and run through ``signoff run
+signoff/classe_pa.toml`` on copies of this tree, with the views rebuilt by
+``make netlist views``. Attempt 3 is step 2's record,
+designs/pa990.step2.record.tcl: the 1.40 mm switch of section 3.4 with the
+chains of section 3.5 and every other key of the committed record. Attempt
+3b keeps the committed 0.98 mm switch (14, 28 and 56 fingers) and takes
+chains from the same search for that width (``tclsh sizer/driver.tcl size
+14 FOLDER``), which separates the cost of the driver targets from that of
+the width. The rc-extracted figures are given in the following table, with
+those of the committed record (attempt 2, sign-off run of .ci/run at commit
+a28fa6b) for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 9 9 9 9 9 9 9 9
+
+   * - Attempt
+     - Corner
+     - PAE (%)
+     - Drain eff. (%)
+     - P_out (dBm)
+     - Peak (V)
+     - P_VCC (mW)
+     - P_VDD (mW)
+     - Gate high (%)
+     - Gate fall (ps)
+   * - 2
+     - tt
+     - 37.4
+     - 64.3
+     - 15.23
+     - 2.61
+     - 51.8
+     - 35.3
+     - 95.1
+     - 142
+   * - 2
+     - ss_hot_low
+     - 33.6
+     - 57.6
+     - 13.38
+     - 2.18
+     - 37.8
+     - 25.4
+     - 84.1
+     - 174
+   * - 2
+     - ff_cold_high
+     - 40.0
+     - 68.6
+     - 16.66
+     - 3.12
+     - 67.6
+     - 46.1
+     - 99.9
+     - 116
+   * - 3
+     - tt
+     - 21.0
+     - 54.9
+     - 15.44
+     - 2.72
+     - 63.9
+     - 97.0
+     - 98.9
+     - 70
+   * - 3
+     - ss_hot_low
+     - 17.2
+     - 46.5
+     - 13.30
+     - 2.32
+     - 45.9
+     - 72.3
+     - 93.4
+     - 86
+   * - 3
+     - ff_cold_high
+     - 22.5
+     - 61.1
+     - 16.76
+     - 3.14
+     - 77.7
+     - 126.2
+     - 100.4
+     - 57
+   * - 3b
+     - tt
+     - 27.0
+     - 60.3
+     - 14.91
+     - 2.57
+     - 51.4
+     - 59.6
+     - 98.2
+     - 71
+   * - 3b
+     - ss_hot_low
+     - 21.3
+     - 52.4
+     - 12.40
+     - 2.08
+     - 33.2
+     - 44.5
+     - 89.7
+     - 86
+   * - 3b
+     - ff_cold_high
+     - 30.1
+     - 65.7
+     - 16.51
+     - 3.09
+     - 68.1
+     - 76.4
+     - 100.9
+     - 58
+
+Both attempts fall far short of attempt 2. The driver power explains most
+of it: at ss_hot_low the chains of attempt 3b draw 19 mW more than the
+hand-sized ones for the same switch, and those of attempt 3 a further 28 mW
+for the wider switch. The closed-form model of section 3.3 predicts this. At
+1.37 mm and alpha = 2.97 it gives a drive loss of 1.82 times the VCC power
+and a PAE of at most 30 % before any other loss, where 0.65 mm would give
+36.7 %. The faster turn-off does not return the cost. Drain efficiency
+falls in both attempts, in attempt 3 to 46.5 % at ss_hot_low, under the
+50 % row, and in attempt 3b to 52.4 %. The network was tuned by hand for
+the committed switch and driver, and the 0.42 mm of switch added in attempt
+3 puts more capacitance on the drain, but these runs do not separate the
+causes. On the extracted stage the gate reaches 93.4 % (attempt 3)
+and 89.7 % (attempt 3b) of VDD at ss_hot_low, short of the 95 % that the
+testbench gave, so the gate wiring and rail drop, which the testbench
+leaves out, cost 4 to 7 points of gate level.
+
+Attempt 3 misses drain efficiency, a row the committed stage meets, so
+neither record replaces the committed one. Step 2's record is kept as the
+start of step 4, which has to move the width, the driver and the network
+together and judge them on the extracted stage. The attempts are listed
+under spec:pae in signoff/pending.

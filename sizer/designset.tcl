@@ -500,8 +500,8 @@ proc ::classe::designset::ideal_run {folder values f0 duty {periods 200}} {
 # ----------------------------------------------------------------------------
 # Step 1 from a design file
 # ----------------------------------------------------------------------------
-# A design file has the record's form. Step 1 needs f0, duty, q and
-# q_loaded, and two of r_opt, pout and vcc_nom.
+# Step 1 needs f0, duty, q and q_loaded, and two of r_opt, pout and
+# vcc_nom.
 namespace eval ::classe::designset {
     variable needed   {f0 Hz duty - q - q_loaded -}
     variable supplies {r_opt ohm pout mW vcc_nom V}
@@ -517,16 +517,7 @@ proc ::classe::designset::number {key value} {
 proc ::classe::designset::inputs {design} {
     variable needed
     variable supplies
-    set known [concat $needed $supplies {design -}]
-    dict for {key entry} $design {
-        if {![dict exists $known $key]} {
-            error "designset: key $key: not a step 1 input"
-        }
-        set unit [lindex $entry 1]
-        if {$unit ne [dict get $known $key]} {
-            error "designset: key $key: unit $unit, expected [dict get $known $key]"
-        }
-    }
+    ::classe::record::design_check $design
     if {![dict exists $design design]} {
         error "designset: key design: missing"
     }

@@ -7,5 +7,7 @@ package ifneeded classe 0.1 [list apply {{dir} {
     source [file join $dir netlist.tcl]
     source [file join $dir spice.tcl]
     source [file join $dir designset.tcl]
+    source [file join $dir switch.tcl]
+    source [file join $dir driver.tcl]
     package provide classe 0.1
 }} $dir]

@@ -153,6 +153,39 @@ proc ::classe::record::check {record} {
 }
 
 # ----------------------------------------------------------------------------
+# Design files
+# ----------------------------------------------------------------------------
+# A design file has the record's form and holds the inputs of every step.
+variable ::classe::record::design_keys {
+    design            -
+    f0                Hz
+    duty              -
+    q                 -
+    q_loaded          -
+    r_opt             ohm
+    pout              mW
+    vcc_nom           V
+    sw_l              um
+    sw_wf             um
+    pae_target        -
+    conduction_share  -
+}
+
+proc ::classe::record::design_check {design} {
+    variable design_keys
+    dict for {key entry} $design {
+        if {![dict exists $design_keys $key]} {
+            error "design: key $key: not a design key"
+        }
+        set unit [lindex $entry 1]
+        if {$unit ne [dict get $design_keys $key]} {
+            error "design: key $key: unit $unit, expected [dict get $design_keys $key]"
+        }
+    }
+    return $design
+}
+
+# ----------------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------------
 # header is the first line, banner the file's description. sections: title

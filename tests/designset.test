@@ -395,7 +395,7 @@ foreach {name key reason} {
     garbled_line   q_loaded  {expected 'key value unit'}
     garbled_fields r_opt     {expected 'key value unit'}
     wrong_unit     r_opt     {unit kohm}
-    unknown_key    q_load    {not a step 1 input}
+    unknown_key    q_load    {not a design key}
 } {
     test designset-file-refuses-$name "design case $name fails naming $key and writes no record" -body {
         refused $name $key $reason

@@ -1,0 +1,18 @@
+# ============================================================================
+# pa990.tcl : design inputs of the 990 MHz class-E stage
+# ============================================================================
+# r_opt is set so that step 1 gives the supply current of the stage's
+# tt power bench, 48.9 mA at 1.06 V (sign-off run of .ci/run at commit
+# a28fa6b), until step 3 takes the load network from the 50 ohm match.
+
+design           pa990                  -
+f0               990e6                  Hz
+duty             0.5                    -
+q                1.05                   -
+q_loaded         3                      -
+r_opt            20.6                   ohm
+vcc_nom          1.06                   V
+sw_l             0.45                   um
+sw_wf            10                     um
+pae_target       0.35                   -
+conduction_share 0.15                   -

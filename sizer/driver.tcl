@@ -1,0 +1,633 @@
+# ============================================================================
+# driver.tcl : gate-driver chains of the switch segments
+# ============================================================================
+
+namespace eval ::classe::driver {
+    variable pi       [expr {acos(-1)}]
+    variable here     [file dirname [file normalize [info script]]]
+
+    # chain
+    variable first    0.7
+    variable ratio    1.5
+    variable widest   3.9
+
+    # candidate grid: inverter count, taper, last-stage P/N ratio and the
+    # NAND's width, which sets the load on IN
+    variable counts   {1 3 5}
+    variable tapers {
+        1 {8 12 16 24}
+        3 {2.5 3 3.5 4 4.5 5}
+        5 {2 2.4 2.8 3.2 3.6}
+    }
+    variable ratios   {0.4 0.5 0.6 0.8 1.0 1.25}
+    variable firsts   {0.7 1.4 2.8 5.6}
+
+    # limits at the sizing corner
+    variable gate_min 95.0
+    variable fall_max 100.0
+
+    # bench
+    variable f0       990e6
+    variable edge     20e-12
+    variable periods  8
+    variable timing   6
+    variable samples  64
+}
+
+# ----------------------------------------------------------------------------
+# Chain
+# ----------------------------------------------------------------------------
+# Total width near the target, split into fingers of at most the widest
+# finger. The finger is rounded up to 10 nm, so that the fingers routine of
+# devices.tcl finds the same finger count again.
+proc ::classe::driver::width {target} {
+    variable widest
+    set count [expr {max(1, int(ceil($target / $widest - 1e-9)))}]
+    set finger [expr {min($widest, ceil($target / $count * 100 - 1e-6) / 100.0)}]
+    set total [string trimright [string trimright [format %.2f [expr {$count * $finger}]] 0] .]
+    if {[::classe::devices::fingers $total $widest] != $count} {
+        error "driver: width $total um does not keep $count fingers"
+    }
+    return $total
+}
+
+# Stage widths from the NAND up, each taper times the one before. Every
+# stage but the last has the fixed P/N ratio.
+proc ::classe::driver::widths {count taper last_ratio {first {}}} {
+    variable ratio
+    if {$first eq ""} {
+        set first $::classe::driver::first
+    }
+    if {$count < 1 || $count % 2 == 0} {
+        error "driver: $count inverters make the gate path inverting"
+    }
+    set wn {}
+    set wp {}
+    for {set stage 0} {$stage <= $count} {incr stage} {
+        set n [width [expr {$first * pow($taper, $stage)}]]
+        lappend wn $n
+        lappend wp [width [expr {$n * ($stage == $count ? $last_ratio : $ratio)}]]
+    }
+    return [list $wn $wp]
+}
+
+# Devices of one segment as devices.tcl builds them, with the latched
+# enable replaced by VDD and the switch gate on its own node behind the
+# current probe.
+proc ::classe::driver::chain {segment fingers wn wp {widest {}} {switch_finger 10} {switch_length 0.45}} {
+    if {$widest eq ""} {
+        set widest $::classe::driver::widest
+    }
+    if {[llength $wn] != [llength $wp] || [llength $wn] < 2 || [llength $wn] % 2} {
+        error "driver: [llength $wn] NMOS and [llength $wp] PMOS widths, an even count of at least 2 needed"
+    }
+    set length [dict create n 0.45 p 0.40]
+    set devices {}
+
+    set stage D${segment}S0
+    foreach {suffix kind drain gate source} [list \
+        NN1  n  $stage         IN   D${segment}NX \
+        NN2  n  D${segment}NX  VDD  VSS \
+        NP1  p  $stage         IN   VDD \
+        NP2  p  $stage         VDD  VDD \
+    ] {
+        lappend devices [::classe::devices::mos XD$segment$suffix $kind $drain $gate $source \
+            [lindex [set w$kind] 0] [dict get $length $kind] $widest \
+            segment $segment role nand stage 0]
+    }
+
+    set last [expr {[llength $wn] - 1}]
+    for {set index 1} {$index <= $last} {incr index} {
+        set input $stage
+        set stage [expr {$index == $last ? "G$segment" : "D${segment}S$index"}]
+        foreach kind {n p} rail {VSS VDD} {
+            lappend devices [::classe::devices::mos XD${segment}I$index[string toupper $kind] \
+                $kind $stage $input $rail [lindex [set w$kind] $index] \
+                [dict get $length $kind] $widest segment $segment stage $index \
+                role [expr {$index == $last ? "last" : "inverter"}]]
+        }
+    }
+
+    lappend devices [::classe::devices::mos XSW$segment n DRAIN G${segment}SW VSS \
+        [expr {$fingers * $switch_finger}] $switch_length $switch_finger segment $segment role switch]
+    return $devices
+}
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+# A bench setting: corner and kit dicts as switch.tcl gives them, the drain
+# supply and the design set of the drain waveform.
+proc ::classe::driver::setting {limits name vcc duty q args} {
+    set corner [::classe::switch::corner $limits $name]
+    foreach {key value} $args {
+        if {$key ni {drv_wf sw_wf sw_l}} {
+            error "driver: unknown setting $key"
+        }
+    }
+    return [dict merge [dict create name $name corner $corner \
+        kit [::classe::switch::kit [dict get $limits kit]] \
+        vcc $vcc duty $duty q $q] $args]
+}
+
+# PWL points of the drain over the run. The off interval of period k starts
+# at k T + phase and lasts (1 - D) T, and the drain is at 0 elsewhere.
+proc ::classe::driver::drain {vcc duty q phase count} {
+    variable pi
+    variable f0
+    variable samples
+    set state [dict get [::classe::designset::solve $duty $q] state]
+    set off [dict get $state off]
+    set omega [expr {2 * $pi * $f0}]
+    set period [expr {1.0 / $f0}]
+
+    set points [list 0 0]
+    for {set k 0} {$k < $count} {incr k} {
+        set start [expr {$k * $period + $phase}]
+        for {set index 0} {$index <= $samples} {incr index} {
+            set theta [expr {$off + (2 * $pi - $off) * $index / $samples}]
+            set value [expr {$index == 0 || $index == $samples ? 0.0
+                : $vcc * [lindex [::classe::designset::voltage $state $theta] 0]}]
+            lappend points [expr {$start + ($theta - $off) / $omega}] $value
+        }
+    }
+
+    set previous -1
+    foreach {time value} $points {
+        if {$time <= $previous} {
+            error "driver: drain points do not advance at [format %.4g $time] s"
+        }
+        set previous $time
+    }
+    return $points
+}
+
+# Measures of the last two periods, suffix 1 for the one before the last.
+# The gate of period k falls after IN falls at k T + T/2, so its falling
+# edges are searched from there on.
+proc ::classe::driver::deck {setting segment fingers wn wp args} {
+    variable f0
+    variable edge
+    variable periods
+    set options [dict merge [dict create -periods $periods -drain {}] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-periods -drain}} {
+            error "driver: unknown option $key"
+        }
+    }
+    set count [dict get $options -periods]
+    set corner [dict get $setting corner]
+    set vdd [dict get $corner vdd]
+    set period [expr {1.0 / $f0}]
+    set gate g$segment
+    set probe vg$segment
+
+    set lines [list \
+        "* driver bench : segment $segment, $fingers fingers, [expr {[llength $wn] - 1}] inverters, [dict get $setting name]" \
+        ".lib [dict get $setting kit models] mos_[dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        "" \
+        "* supplies and IN" \
+        "Vvdd  VDD 0 $vdd" \
+        "Vvss  VSS 0 0" \
+        [format "Vin   IN  0 pulse(0 %s 0 %.6g %.6g %.9g %.9g)" \
+            $vdd $edge $edge [expr {$period / 2 - $edge}] $period] \
+        "" \
+        "* chain and switch"]
+    set sizes {}
+    foreach key {drv_wf sw_wf sw_l} {
+        lappend sizes [expr {[dict exists $setting $key] ? [dict get $setting $key] : ""}]
+    }
+    lassign $sizes widest switch_finger switch_length
+    if {$switch_finger eq ""} {
+        set switch_finger 10
+    }
+    if {$switch_length eq ""} {
+        set switch_length 0.45
+    }
+    foreach device [chain $segment $fingers $wn $wp $widest $switch_finger $switch_length] {
+        lappend lines [::classe::netlist::line $device]
+    }
+    lappend lines "V$probe  G$segment G${segment}SW 0"
+
+    lappend lines "" "* drain"
+    set points [dict get $options -drain]
+    if {[llength $points]} {
+        lappend lines "Vdrain DRAIN 0 pwl("
+        foreach {time value} $points {
+            lappend lines [format "+ %.9g %.6g" $time $value]
+        }
+        lappend lines "+ )"
+    } else {
+        lappend lines "Vdrain DRAIN 0 0"
+    }
+
+    lappend lines "" ".control" \
+        [format "tran 1p %.9g 0 2p" [expr {($count + 0.5) * $period}]] \
+        "let igate = (v$probe#branch + abs(v$probe#branch)) / 2" \
+        "let pin = -v(IN) * vin#branch"
+    foreach window {1 2} {
+        set k [expr {$count - 3 + $window}]
+        set from [format %.9g [expr {$k * $period}]]
+        set to   [format %.9g [expr {($k + 1) * $period}]]
+        set fall [format %.9g [expr {($k + 0.5) * $period}]]
+        lappend lines \
+            "meas tran high_$window max v($gate) from=$from to=$to" \
+            "let level = 0.9 * high_$window" \
+            "meas tran t90_$window when v($gate)=\$&level fall=1 td=$fall" \
+            "let level = 0.1 * high_$window" \
+            "meas tran t10_$window when v($gate)=\$&level fall=1 td=$fall" \
+            "meas tran t50_$window when v($gate)=[expr {$vdd / 2.0}] fall=1 td=$fall" \
+            "meas tran qgate_$window integ igate from=$from to=$to" \
+            "meas tran qdd_$window integ vvdd#branch from=$from to=$to" \
+            "meas tran pin_$window avg pin from=$from to=$to"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc ::classe::driver::names {} {
+    set names {}
+    foreach window {1 2} {
+        foreach name {high t90 t10 t50 qgate qdd pin} {
+            lappend names ${name}_$window
+        }
+    }
+    return $names
+}
+
+# Figures of one bench run, with a check that the given figures of the last
+# period repeat those of the one before it.
+proc ::classe::driver::figures {values vdd {settled {gate_high_pct 0.1 fall_ps 1.0 alpha 0.01 phase 1e-12}}} {
+    variable f0
+    set figures {}
+    foreach window {1 2} {
+        foreach name [names] {
+            if {[string match *_$window $name]} {
+                set [string range $name 0 end-2] [dict get $values $name]
+            }
+        }
+        set qdd [expr {-$qdd}]
+        if {$qgate <= 0 || $qdd <= 0} {
+            error "driver: gate charge $qgate C or VDD charge $qdd C is not positive"
+        }
+        if {$t10 <= $t90} {
+            error "driver: no whole falling edge of the gate"
+        }
+        lappend figures [dict create \
+            gate_high_pct [expr {100.0 * $high / $vdd}] \
+            fall_ps       [expr {1e12 * ($t10 - $t90)}] \
+            alpha         [expr {$qdd / $qgate}] \
+            power_mw      [expr {1e3 * ($qdd * $vdd * $f0 + $pin)}] \
+            pin_mw        [expr {1e3 * $pin}] \
+            qgate_pc      [expr {1e12 * $qgate}] \
+            phase         [expr {$t50 - floor($t50 * $f0 - 0.5) / $f0}]]
+    }
+    lassign $figures before last
+    foreach {name slack} $settled {
+        if {abs([dict get $last $name] - [dict get $before $name]) > $slack} {
+            error "driver: $name moved from [format %.4g [dict get $before $name]] to\
+                [format %.4g [dict get $last $name]] over the last period, so the run has not settled"
+        }
+    }
+    return $last
+}
+
+# Two runs: the first with the drain held at 0 finds where the gate falls
+# through VDD/2, and the second places the drain waveform's turn-off there.
+# The drain then rises while the switch turns off, as in the stage, and its
+# charge through C_gd slows the fall.
+proc ::classe::driver::bench {folder setting segment fingers wn wp} {
+    variable timing
+    variable periods
+    variable f0
+    variable edge
+    set vdd [dict get $setting corner vdd]
+    set init [dict get $setting kit init]
+
+    set deck [deck $setting $segment $fingers $wn $wp -periods $timing]
+    set first [figures [::classe::spice::run [file join $folder timing] $deck [names] \
+        -init $init] $vdd {phase 1e-12}]
+
+    set points [drain [dict get $setting vcc] [dict get $setting duty] [dict get $setting q] \
+        [dict get $first phase] [expr {$periods + 1}]]
+    set deck [deck $setting $segment $fingers $wn $wp -periods $periods -drain $points]
+    set last [figures [::classe::spice::run [file join $folder bench] $deck [names] \
+        -init $init] $vdd]
+    dict set last delay_ps [expr {1e12 * ([dict get $first phase] - 0.5 / $f0 - $edge / 2)}]
+    return $last
+}
+
+# ----------------------------------------------------------------------------
+# Selection
+# ----------------------------------------------------------------------------
+proc ::classe::driver::number {name value} {
+    if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+        error "driver: $name is not a number: $value"
+    }
+    return $value
+}
+
+proc ::classe::driver::meets {figures} {
+    variable gate_min
+    variable fall_max
+    set high [number gate_high_pct [dict get $figures gate_high_pct]]
+    set fall [number fall_ps [dict get $figures fall_ps]]
+    return [expr {$high >= $gate_min && $fall <= $fall_max}]
+}
+
+# Shortfall against both limits, in parts of each limit.
+proc ::classe::driver::shortfall {figures} {
+    variable gate_min
+    variable fall_max
+    return [expr {max(0.0, ($gate_min - [dict get $figures gate_high_pct]) / $gate_min)
+        + max(0.0, ([dict get $figures fall_ps] - $fall_max) / $fall_max)}]
+}
+
+# Candidates are dicts with gate_high_pct, fall_ps and power_mw, or with an
+# error from a run that failed. The least power among those that meet both
+# limits wins, the earlier candidate on a tie. When none meets, the one
+# with the least shortfall is returned with met 0.
+proc ::classe::driver::pick {candidates} {
+    set best {}
+    set met 0
+    set index 0
+    foreach candidate $candidates {
+        incr index
+        if {[dict exists $candidate error]} {
+            continue
+        }
+        foreach name {gate_high_pct fall_ps power_mw} {
+            if {![dict exists $candidate $name]} {
+                error "driver: candidate $index has no $name"
+            }
+            number "candidate $index $name" [dict get $candidate $name]
+        }
+        set ok [meets $candidate]
+        if {$best eq ""} {
+            set replace 1
+        } elseif {$ok != $met} {
+            set replace $ok
+        } elseif {$ok} {
+            set replace [expr {[dict get $candidate power_mw] < [dict get $best power_mw]}]
+        } else {
+            set gap [shortfall $candidate]
+            set best_gap [shortfall $best]
+            set replace [expr {$gap < $best_gap || ($gap == $best_gap
+                && [dict get $candidate power_mw] < [dict get $best power_mw])}]
+        }
+        if {$replace} {
+            set best $candidate
+            set met $ok
+        }
+    }
+    if {$best eq ""} {
+        error "driver: every one of the [llength $candidates] candidates failed to run"
+    }
+    return [list $best $met]
+}
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+proc ::classe::driver::candidates {} {
+    variable counts
+    variable tapers
+    variable ratios
+    variable firsts
+    set list {}
+    foreach count $counts {
+        foreach taper [dict get $tapers $count] {
+            foreach last_ratio $ratios {
+                foreach first $firsts {
+                    lassign [widths $count $taper $last_ratio $first] wn wp
+                    lappend list [dict create count $count taper $taper last_ratio $last_ratio \
+                        first $first wn $wn wp $wp]
+                }
+            }
+        }
+    }
+    return $list
+}
+
+# Bench runs in child processes, at most workers at a time, each in its own
+# folder. Returns the figures, or error and message, in task order.
+proc ::classe::driver::parallel {tasks workers} {
+    variable here
+    variable results
+    variable running
+    if {![string is integer -strict $workers] || $workers < 1 || $workers > 8} {
+        error "driver: workers must be 1 to 8, not $workers"
+    }
+    set script [file join $here driver.tcl]
+    foreach task $tasks {
+        if {[file exists [dict get $task folder]]} {
+            error "driver: [dict get $task folder] already exists"
+        }
+    }
+    array unset results
+    set running 0
+    set next 0
+    set total [llength $tasks]
+
+    while {$next < $total || $running > 0} {
+        while {$running < $workers && $next < $total} {
+            set task [lindex $tasks $next]
+            set folder [dict get $task folder]
+            file mkdir $folder
+            set path [file join $folder task.tcl]
+            set handle [open $path w]
+            puts $handle [list $task]
+            close $handle
+            set pipe [open |[list [info nameofexecutable] $script bench $path \
+                2> [file join $folder worker.err]] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list ::classe::driver::collect $pipe $next $folder]
+            incr running
+            incr next
+        }
+        vwait ::classe::driver::running
+    }
+
+    set list {}
+    for {set index 0} {$index < $total} {incr index} {
+        lappend list $results($index)
+    }
+    return $list
+}
+
+proc ::classe::driver::collect {pipe index folder} {
+    variable results
+    variable running
+    append results(text$index) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set text $results(text$index)
+    unset results(text$index)
+    if {[catch {close $pipe}]} {
+        set message [string trim [::classe::spice::slurp [file join $folder worker.err]]]
+        set results($index) [dict create error [expr {$message eq "" ? "worker failed" : $message}]]
+    } elseif {[catch {dict size [set figures [string trim $text]]}] || ![dict exists $figures fall_ps]} {
+        set results($index) [dict create error "worker output unparsed: [string range $text 0 200]"]
+    } else {
+        set results($index) $figures
+    }
+    incr running -1
+}
+
+# Every grid candidate for one segment, at the setting's corner.
+proc ::classe::driver::search {folder setting segment fingers {workers 8}} {
+    set grid [candidates]
+    set tasks {}
+    set index 0
+    foreach candidate $grid {
+        lappend tasks [dict create folder [file join $folder [format c%03d [incr index]]] \
+            setting $setting segment $segment fingers $fingers \
+            wn [dict get $candidate wn] wp [dict get $candidate wp]]
+    }
+    set table {}
+    foreach candidate $grid result [parallel $tasks $workers] {
+        lappend table [dict merge $candidate $result]
+    }
+    lassign [pick $table] chosen met
+    set failed 0
+    foreach row $table {
+        if {[dict exists $row error]} {
+            incr failed
+        }
+    }
+    return [dict create chosen $chosen met $met table $table \
+        runs [expr {2 * [llength $table]}] failed $failed]
+}
+
+# ----------------------------------------------------------------------------
+# Segments
+# ----------------------------------------------------------------------------
+# Chains for the unit fingers n, 2n and 4n, sized at one corner and run
+# again at the others for information.
+proc ::classe::driver::size {unit folder args} {
+    variable widest
+    set options [dict merge [dict create \
+        -limits   [file join [file dirname $::classe::driver::here] signoff classe_pa.limits.toml] \
+        -corner   ss_hot_low \
+        -others   {tt ff_cold_high} \
+        -duty     0.5 \
+        -q        1.05 \
+        -vcc_nom  1.06 \
+        -sw_wf    10 \
+        -sw_l     0.45 \
+        -workers  8] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-limits -corner -others -duty -q -vcc_nom -sw_wf -sw_l -workers}} {
+            error "driver: unknown option $key"
+        }
+    }
+    dict with options {}
+    if {![string is integer -strict $unit] || $unit < 1} {
+        error "driver: unit of $unit fingers is not a whole number of at least 1"
+    }
+    if {[file exists $folder]} {
+        error "driver: $folder already exists"
+    }
+    set limits [::classe::switch::limits ${-limits}]
+    set settings [dict create]
+    foreach name [concat [list ${-corner}] ${-others}] {
+        set scale [dict get [::classe::switch::corner $limits $name] params vcc_scale]
+        dict set settings $name [setting $limits $name [expr {${-vcc_nom} * $scale}] ${-duty} ${-q} \
+            sw_wf ${-sw_wf} sw_l ${-sw_l}]
+    }
+
+    set entries [dict create drv_wf [list $widest um]]
+    set segments [dict create]
+    set runs 0
+    foreach segment {0 1 2} {
+        set fingers [expr {$unit << $segment}]
+        set found [search [file join $folder s$segment] [dict get $settings ${-corner}] \
+            $segment $fingers ${-workers}]
+        incr runs [dict get $found runs]
+        set chosen [dict get $found chosen]
+        dict set entries drv${segment}_wn [list [dict get $chosen wn] um]
+        dict set entries drv${segment}_wp [list [dict get $chosen wp] um]
+
+        set corners [dict create ${-corner} [figures_of $chosen]]
+        set tasks {}
+        foreach name ${-others} {
+            lappend tasks [dict create folder [file join $folder s$segment $name] \
+                setting [dict get $settings $name] segment $segment fingers $fingers \
+                wn [dict get $chosen wn] wp [dict get $chosen wp]]
+        }
+        foreach name ${-others} result [parallel $tasks ${-workers}] {
+            if {[dict exists $result error]} {
+                error "driver: segment $segment at $name: [dict get $result error]"
+            }
+            dict set corners $name [figures_of $result]
+            incr runs 2
+        }
+        dict set segments $segment [dict create fingers $fingers met [dict get $found met] \
+            count [dict get $chosen count] taper [dict get $chosen taper] first [dict get $chosen first] \
+            last_ratio [dict get $chosen last_ratio] failed [dict get $found failed] \
+            corners $corners]
+    }
+    return [dict create entries $entries segments $segments runs $runs]
+}
+
+proc ::classe::driver::figures_of {row} {
+    return [dict filter $row key gate_high_pct fall_ps alpha power_mw pin_mw qgate_pc delay_ps]
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# tclsh sizer/driver.tcl bench TASK          one bench, as a search worker
+# tclsh sizer/driver.tcl size UNIT FOLDER [WORKERS]
+if {[info exists argv0] && [file tail $argv0] eq "driver.tcl"} {
+    foreach file {record.tcl devices.tcl netlist.tcl spice.tcl designset.tcl switch.tcl} {
+        source [file join $::classe::driver::here $file]
+    }
+    set command [lindex $argv 0]
+    if {$command eq "bench" && [llength $argv] == 2} {
+        if {[catch {
+            set handle [open [lindex $argv 1] r]
+            set task [lindex [read $handle] 0]
+            close $handle
+            dict with task {}
+            set result [::classe::driver::bench $folder $setting $segment $fingers $wn $wp]
+        } message]} {
+            puts stderr $message
+            exit 1
+        }
+        puts $result
+        exit 0
+    }
+    if {$command eq "size" && [llength $argv] in {3 4}} {
+        lassign $argv - unit folder workers
+        if {$workers eq ""} {
+            set workers 8
+        }
+        set start [clock milliseconds]
+        if {[catch {::classe::driver::size $unit $folder -workers $workers} result]} {
+            puts stderr $result
+            exit 1
+        }
+        dict for {key entry} [dict get $result entries] {
+            puts [format "%-15s %-40s %s" $key [list [lindex $entry 0]] [lindex $entry 1]]
+        }
+        dict for {segment row} [dict get $result segments] {
+            puts [format "segment %d: %d fingers, NAND %s um, %d inverters, taper %s, last P/N %s, met %d, failed runs %d" \
+                $segment [dict get $row fingers] [dict get $row first] [dict get $row count] [dict get $row taper] \
+                [dict get $row last_ratio] [dict get $row met] [dict get $row failed]]
+            dict for {name figures} [dict get $row corners] {
+                puts [format "  %-13s high %6.2f %%  fall %6.1f ps  alpha %5.3f  power %6.3f mW  qgate %6.3f pC  delay %5.0f ps" \
+                    $name {*}[lmap key {gate_high_pct fall_ps alpha power_mw qgate_pc delay_ps} {
+                        dict get $figures $key}]]
+            }
+        }
+        puts "runs = [dict get $result runs]"
+        puts "seconds = [expr {([clock milliseconds] - $start) / 1000.0}]"
+        exit 0
+    }
+    puts stderr "usage: tclsh sizer/driver.tcl size UNIT FOLDER \[WORKERS\]"
+    exit 2
+}

@@ -1,0 +1,13 @@
+# ============================================================================
+# nokit.limits.toml : limits naming a kit that is not installed
+# ============================================================================
+
+kind = "analog"
+kit  = "nokit"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 3.3
+temp    = 27
+params  = {vcc_scale = 1.0}

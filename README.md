@@ -9,8 +9,9 @@ dc-feed inductor L_SH, the series inductor L_s and the 50 ohm load stay
 outside as a stated lumped model. One design record
 (designs/pa990.record.tcl) drives the schematic netlist, the Magic layout and
 the testbenches. The present record is hand-sized. Of the tool's four
-sizing steps, step 1 (the analytic design set, doc/sizing.rst) is built;
-steps 2 to 4 are still to come.
+sizing steps, step 1 (the analytic design set) and step 2 (switch
+parameters, widths and driver chains) are built, and doc/sizing.rst gives
+their results. Steps 3 and 4 are still to come.
 
 ## Set-up
 
@@ -28,7 +29,14 @@ signoff/pending.
 The sizing tool is `bin/classe-size`: `designset --duty D --q Q` prints the
 design set, `study` runs the reference slides' study case with its
 ideal-switch check, `space` prints the design-space table, and
-`step1 DESIGN --record PATH` runs step 1 from a design file.
+`step1 DESIGN --record PATH` runs step 1 from a design file. For step 2,
+`measure --corner NAME` prints a and b of the switch device at a corner,
+`wopt` computes W_opt from given a, b and alpha, `driver --corner NAME`
+runs the driver testbench on a record's chains, and
+`step2 DESIGN --from RECORD --record PATH` measures, sizes the switch and
+its driver chains (several minutes on eight cores) and writes a record.
+Step 2's result for pa990 is designs/pa990.step2.record.tcl (`make step2`);
+it is not the record that builds the views (doc/sizing.rst, section 3.6).
 
 Other targets: `make study`, `make views` (netlist, bench values and GDS under build/),
 `make netlist` (rewrites the committed cells/classe_pa.spice and
@@ -42,7 +50,7 @@ built. The studies take several minutes and are not part of CI.
 | Path | Contents |
 |---|---|
 | designs/ | design files and design records |
-| sizer/ | the Tcl package `classe` (record, design set, ngspice runner, device list, netlist writer) |
+| sizer/ | the Tcl package `classe` (record, design set, switch measurement, driver search, ngspice runner, device list, netlist writer) |
 | bin/ | `classe-size`, the command line of the sizing tool |
 | cells/ | generated schematic netlist of the macro |
 | layout/ | Magic Tcl layout generator and its device columns |
