@@ -94,13 +94,13 @@ L = 0.45 um and PMOS at L = 0.40 um.
      - 140, 280 and 560 um, in 14, 28 and 56 fingers of 10 um (0.98 mm)
    * - Driver, segment 0
      - sg13_hv_nmos, sg13_hv_pmos
-     - NAND2 0.7/0.7 um, inverters 1.4/1.4, 4.2/5.6 and 23/18.8 um (N/P)
+     - NAND2 0.7/0.7 um, inverters 1.4/1.4, 4.2/5.6 and 22.98/18.8 um (N/P)
    * - Driver, segment 1
      - sg13_hv_nmos, sg13_hv_pmos
-     - NAND2 0.7/0.7 um, inverters 2.1/2.8, 8.4/10.5 and 42.3/35 um (N/P)
+     - NAND2 0.7/0.7 um, inverters 2.1/2.8, 8.4/10.5 and 42.35/35.01 um (N/P)
    * - Driver, segment 2
      - sg13_hv_nmos, sg13_hv_pmos
-     - NAND2 1.4/1.4 um, inverters 4.2/5.6, 17.6/21 and 85/70 um (N/P)
+     - NAND2 1.4/1.4 um, inverters 4.2/5.6, 17.6/21 and 84.92/70.02 um (N/P)
    * - Enable latch (each)
      - sg13_hv_nmos, sg13_hv_pmos
      - two clocked inverters and an inverter, 0.6/1.0 um (N/P)
@@ -117,7 +117,8 @@ L = 0.45 um and PMOS at L = 0.40 um.
      - cap_cmim
      - 3 units of 30 x 30 um, 4.12 pF
 
-The capacitances are the kit's nominal 1.5 fF/um2 and 0.19 fF/um. The
+Driver devices have fingers of at most 3.9 um. The capacitances are the
+kit's nominal 1.5 fF/um2 and 0.19 fF/um. The
 extracted layout adds 0.86 pF of wiring capacitance from DRAIN to VSS, most
 of it between the stacked drain and source stripes of the switch and under
 the TopMetal2 source plate, so the drain sees about 5.8 pF with the switch
@@ -150,7 +151,7 @@ models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
 5. Performance
 ==============
 
-The figures below come from the sign-off run of .ci/run at commit a28fa6b
+The figures below come from the sign-off run of .ci/run at commit 2418ced
 (``signoff run signoff/classe_pa.toml``, power bench on the netlist that
 Magic extracts with wire resistance and capacitance). The power figures are
 averages over the last four of twelve periods, with all segments enabled and
@@ -167,14 +168,14 @@ pushes out, so charging the IN capacitance is counted.
      - ff_cold_high
      - Row
    * - Output power (dBm)
-     - 15.23
-     - 13.38
+     - 15.24
+     - 13.42
      - 16.66
      - at least 14 at tt, 12
    * - Drain efficiency (%)
-     - 64.3
-     - 57.6
-     - 68.6
+     - 64.2
+     - 57.5
+     - 68.5
      - at least 50
    * - PAE (%)
      - 37.4
@@ -183,17 +184,17 @@ pushes out, so charging the IN capacitance is counted.
      - at least 35, missed
    * - Peak drain voltage (V)
      - 2.61
-     - 2.18
+     - 2.19
      - 3.12
      - at most 3.3
    * - Peak drain voltage at 52 % duty (V)
      - 2.66
-     - 2.29
+     - 2.31
      - 3.16
      - at most 3.3
    * - Output power drift, last window (dB)
      - +0.0009
-     - +0.0004
+     - +0.0005
      - +0.0038
      - within +-0.02
    * - Output power drift at 52 % duty (dB)
@@ -203,50 +204,52 @@ pushes out, so charging the IN capacitance is counted.
      - within +-0.02
    * - Second harmonic (dBc)
      - -23.2
-     - -22.0
+     - -21.7
      - -23.2
      - at most -30, stretch, missed
    * - VCC power (mW)
-     - 51.8
-     - 37.8
+     - 52.0
+     - 38.2
      - 67.6
      -
    * - VDD power (mW)
-     - 35.3
-     - 25.4
-     - 46.1
+     - 35.5
+     - 25.5
+     - 46.2
      -
    * - IN power (mW)
-     - 0.67
-     - 0.53
-     - 0.81
+     - 0.68
+     - 0.54
+     - 0.83
      -
    * - Gate high level (% of VDD)
-     - 95.1
-     - 84.1
-     - 99.9
+     - 95.5
+     - 84.8
+     - 100.1
      -
    * - Gate fall time, 90 to 10 % (ps)
      - 142
-     - 174
-     - 116
+     - 176
+     - 117
      -
 
 The drift is the output power of the last four periods over that of the
 four periods before, so a deck that had not settled would fail the two
 settling rows.
 
-Under the eight mismatch samples at tt the output power lies between 15.21
-and 15.26 dBm. The bounding box is 123 x 213.2 um, 26224 um2, and the
-wiring capacitance is 1431 fF. The same run's verdict is SIGNOFF OPEN: PAE
+Under the eight mismatch samples at tt the output power lies between 15.225
+and 15.260 dBm. The bounding box is 123 x 210.5 um, 25893 um2, and the
+wiring capacitance is 1435 fF. The same run's verdict is SIGNOFF OPEN: PAE
 at ss_hot_low and the drain peak through code steps (no codes bench yet)
-stand in signoff/pending. The first landing gave 36.9, 33.3 and 39.1 % PAE
+stand in signoff/pending. The release before, at commit a28fa6b, had
+driver fingers of 5 um and gave the same PAE to 0.1 point. The first
+landing gave 36.9, 33.3 and 39.1 % PAE
 and 63.2, 56.9 and 67.0 % drain efficiency at tt, ss_hot_low and
 ff_cold_high, with peaks of 2.63, 2.20 and 3.15 V (3.19 V at 52 % duty at
 ff_cold_high).
 
 PAE still misses at ss_hot_low. The driver draws two thirds of the VCC
-power there, and the gate reaches only 84 % of VDD, because the hv PMOS of
+power there, and the gate reaches only 85 % of VDD, because the hv PMOS of
 the last stage is weak at the slow corner and its load includes the gate
 wiring. Section 6 gives what the layout costs and what the repair took back.
 The peak at ff_cold_high fell by 0.03 V with the added drain wiring
@@ -384,7 +387,10 @@ script of this release.
      - 100.1
      - 116
 
-The second table is the repaired layout of this release (commit a28fa6b).
+The second table is the repaired layout at commit a28fa6b, whose driver
+fingers were 5 um. Its R and C rows agree with the sign-off figures of this
+release (section 5) within 0.04 dB and about 0.1 point of PAE and drain
+efficiency.
 
 .. list-table::
    :header-rows: 1
@@ -856,13 +862,13 @@ source plate over the switch.
 --------------------------
 
 The currents below come from ``make metal-current``
-(benches/metal_current.tcl) at commit a28fa6b. It runs the power bench's
+(benches/metal_current.tcl) at commit 2418ced. It runs the power bench's
 own deck, as ``signoff sim`` composes it for ff_cold_high at the longest IN
 duty (52 %), on the rc-extracted netlist with a 0 V probe at the drain and
 source of every last-stage finger. The gate strap current is the largest
 rms, over the last four periods and over every line drawn across the strap,
 of the summed wire currents that cross that line. The VDD rail current agrees with the bench run
-without probes (17.60 mA rms both). A stripe between two fingers carries
+without probes (17.71 mA rms both). A stripe between two fingers carries
 both, so its current is taken as twice the worst finger's.
 
 .. list-table::
@@ -877,58 +883,58 @@ both, so its current is taken as twice the worst finger's.
      - Use (%)
    * - VDD rail at its port
      - Metal3 to Metal5, 3.0 um, and TopMetal1, 3.64 um
-     - 17.6
-     - 39.7
+     - 17.7
+     - 40.2
      - 53.6
      - 33
    * - Gate strap, segment 0
      - Metal2, 3.55 um, over Metal1, 2.86 um
-     - 0.93
-     - 2.9
+     - 0.72
+     - 2.2
      - 7.3
-     - 13
+     - 10
    * - Gate strap, segment 1
      - Metal2, 3.25 um, over Metal1, 2.86 um
-     - 2.28
-     - 6.1
+     - 2.25
+     - 6.5
      - 6.9
      - 33
    * - Gate strap, segment 2
      - Metal2, 3.25 um, over Metal1, 2.86 um
-     - 4.13
-     - 8.5
+     - 3.99
+     - 9.5
      - 6.9
-     - 60
+     - 58
    * - Last-stage NMOS source stripe
      - Metal3 and Metal4, 0.59 um, below the finger
-     - 1.64
-     - 5.3
+     - 1.28
+     - 4.2
      - 2.36
-     - 69
+     - 54
    * - Last-stage PMOS source stripe
      - Metal3 and Metal4, 0.54 um, above the finger
-     - 1.37
-     - 3.3
+     - 1.07
+     - 2.6
      - 2.16
-     - 63
+     - 50
    * - Last-stage NMOS drain stripe
      - Metal2, 0.59 um
-     - 1.50
-     - 5.0
+     - 1.178
+     - 3.9
      - 1.18
-     - **127**
+     - 99.8
    * - Last-stage PMOS drain stripe
      - Metal2, 0.54 um
-     - 1.32
-     - 3.2
+     - 1.03
+     - 2.5
      - 1.08
-     - **122**
+     - 96
    * - Stripe vias
-     - Via1 to Via3, 12 cuts a level along a 5 um finger
-     - 1.64
-     - 5.3
-     - 4.8
-     - 34
+     - Via1 to Via3, 9 cuts a level along a 3.86 um finger
+     - 1.28
+     - 4.2
+     - 3.6
+     - 36
 
 The first landing's gate straps were 1.0 um of Metal2 over 0.66 um of
 Metal1, rated 1.9 mA, with the last stage's NMOS and PMOS side by side, so
@@ -938,14 +944,17 @@ the NMOS in two halves on either side of the PMOS, fills the space between
 the switch and the drivers with the Metal2 strap and lays a 2.86 um Metal1
 strap under it, and gives every source stripe Metal4 beside its Metal3.
 
-The drain stripes of the last stage stay over their rule, by 27 % (NMOS) and
-22 % (PMOS), and stand in signoff/pending. Metal3 on the drain stripes would
-bring them to 65 %, but its coupling to the source lines beside it loads
-the gate lines, and a variant with it lost 0.46 points of PAE at ss_hot_low
-(power bench through ``signoff sim`` on the rc netlist of that variant,
-which was not committed). PAE cannot spare that. Fingers of at most 3.9 um (NMOS) and 4.0 um (PMOS) meet the rule
-with Metal2 alone, and the finger width is part of the driver that step 2
-sizes.
+Every last-stage finger is at most 3.9 um wide, so each drain stripe meets
+its rule on Metal2 alone. The NMOS drain stripe of segment 1 uses 99.8 % of
+its rating and leaves no margin, so a wider last-stage finger needs Metal3
+on its drain stripe. Metal3 there would cost PAE, because its coupling to
+the source lines beside it loads the gate lines, and a variant with it on
+5 um fingers lost 0.46 points at ss_hot_low (power bench through
+``signoff sim`` on the rc netlist of that variant, which was not
+committed). The 5 um fingers of the release before, at commit a28fa6b,
+carried 1.50 and 1.32 mA in the NMOS and PMOS drain stripes, 127 % and
+122 % of their ratings. The via rating counts the cuts that the cut size
+and spacing of the layout rules fit along a 3.86 um finger.
 
 8. Device stress
 ================

@@ -215,9 +215,11 @@ The findings are listed in the following table.
        stage's NMOS is split on either side of its PMOS, the Metal2 strap
        fills the space under the drivers and a 2.86 um Metal1 strap lies
        under it, and source stripes gained Metal4. The last-stage drain
-       stripes stay 22 to 27 % over on Metal2, because Metal3 there cost
-       0.46 points of PAE, and stand in signoff/pending for step 2's finger
-       width. The kit gives no peak-current limit, so the peaks stay
+       stripes were 22 to 27 % over on Metal2, and Metal3 there cost 0.46
+       points of PAE, so the driver fingers were narrowed from 5 um to at
+       most 3.9 um (commit 2418ced). The NMOS drain stripe now uses 99.8 %
+       of its rating and the PMOS one 96 %, and PAE moved by less than 0.1
+       point. The kit gives no peak-current limit, so the peaks stay
        unjudged in signoff/pending.
      - ``make metal-current`` (benches/metal_current.tcl), table in
        classe_pa datasheet, section 7.3; tests/extraction.test for the probes,

@@ -596,9 +596,9 @@ ends there.
 Each segment has a NAND2 and an odd number of inverters, so that its gate
 follows IN. The chain is sized at ss_hot_low so that the gate reaches 95 %
 of VDD and falls from 90 % to 10 % of its high level in at most 100 ps.
-Every device has fingers of at most 3.9 um, the width at which a drain
-stripe on Metal2 alone meets the rms current rule (signoff/pending,
-plan:driver_drain_stripes).
+Every device has fingers of at most 3.9 um, the width at which a
+last-stage drain stripe on Metal2 alone meets the rms current rule
+(datasheet, section 7.3).
 
 The testbench (sizer/driver.tcl) holds one segment: the chain with its
 enable tied high, a zero-volt probe in the gate line, and the switch
@@ -746,8 +746,10 @@ chains of section 3.5 and every other key of the committed record. Attempt
 chains from the same search for that width (``tclsh sizer/driver.tcl size
 14 FOLDER``), which separates the cost of the driver targets from that of
 the width. The rc-extracted figures are given in the following table, with
-those of the committed record (attempt 2, sign-off run of .ci/run at commit
-a28fa6b) for comparison.
+those of attempt 2 (sign-off run of .ci/run at commit a28fa6b) for
+comparison. The committed record is attempt 2 with driver fingers of
+3.9 um, and its sign-off run at commit 2418ced gives the same PAE within
+0.1 point (datasheet, section 5).
 
 .. list-table::
    :header-rows: 1
