@@ -363,6 +363,9 @@ proc ::classe::driver::pick {candidates} {
             }
             number "candidate $index $name" [dict get $candidate $name]
         }
+        if {[dict get $candidate power_mw] <= 0} {
+            error "driver: candidate $index draws no power: [dict get $candidate power_mw] mW"
+        }
         set ok [meets $candidate]
         if {$best eq ""} {
             set replace 1

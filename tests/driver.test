@@ -131,6 +131,13 @@ test driver-pick-no-power {a candidate without power_mw gives an error} -body {
         {no power_mw}
 } -result {}
 
+foreach power {0 -1.0} {
+    test driver-pick-power-$power "a candidate drawing $power mW gives an error" -body {
+        refused {::classe::driver::pick [list [candidate 99 60 2.0] [candidate 99 60 $power]]} \
+            {draws no power}
+    } -result {}
+}
+
 foreach {name key value} {
     power-abc  power_mw       abc
     fall-nan   fall_ps        nan
