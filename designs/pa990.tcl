@@ -11,6 +11,7 @@ duty             0.5                    -
 q                1.05                   -
 q_loaded         3                      -
 r_opt            20.6                   ohm
+r_load           50                     ohm
 vcc_nom          1.06                   V
 sw_l             0.45                   um
 sw_wf            10                     um

@@ -15,7 +15,7 @@ come from the review of the first landing, which ran its extracted and
 schematic netlists at the locked corners. Findings P1 to P5 come from a
 reading of the plan's register, power-up clear and step 4 sections.
 Findings T1 to T4 were found while step 1 of the tool was built and run,
-and T5 to T8 while step 2 was. A row whose part is not built yet also
+T5 to T8 while step 2 was, and T9 while step 3 was. A row whose part is not built yet also
 stands in signoff/pending.
 
 2. Findings
@@ -335,3 +335,14 @@ The findings are listed in the following table.
        testbench, and its gate reached 93.4 % of VDD against 97 to 99 %.
      - ``bin/classe-size driver --corner NAME``; sizing document, sections
        3.5 and 3.6.
+   * - T9
+     - The hand-sized network sits far from step 1's class-E point: its
+       series branch adds 3.9 ohm of reactance where step 1 asks for
+       13.4 ohm, with a loaded Q near 0.8 against the design file's 3, and
+       its L_SH is 4.1 nH against 7.95 nH. A record written by steps 1 to 3
+       is therefore a different stage, and any met row may move.
+     - medium
+     - The record that ``bin/classe-size all`` will write has to pass
+       sign-off on every met row before it replaces the committed one.
+       Until then the committed record stays hand-sized.
+     - Sizing document, section 4.2; plan:step3 in signoff/pending.

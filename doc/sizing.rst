@@ -28,8 +28,9 @@ The steps and their state are listed in the following table.
      - ``measure``, ``wopt``, ``driver``, ``step2``
      - built, section 3
    * - 3 Matching
-     - ``all``
-     - not built yet (plan:step3 in signoff/pending)
+     - ``step3``, ``all``
+     - ``step3`` built, section 4; ``all`` not built yet (plan:step3 in
+       signoff/pending)
    * - 4 Optimisation
      - ``optimise``
      - not built yet (plan:step4 in signoff/pending)
@@ -877,3 +878,71 @@ neither record replaces the committed one. Step 2's record is kept as the
 start of step 4, which has to move the width, the driver and the network
 together and judge them on the extracted stage. The attempts are listed
 under spec:pae in signoff/pending.
+
+4. Step 3: output network
+=========================
+
+4.1 Method
+----------
+
+The 50 ohm load is brought down to R_opt by a low-pass L-section, with
+shunt C_P at the load and series inductance L_m on the low side:
+Q_m = sqrt(R_load / R_opt - 1), C_P = Q_m / (w R_load) and
+L_m = Q_m R_opt / w. L_m is merged with step 1's series resonator L_0 into
+L_s, and C_e carries the resonator capacitance and the excess reactance X,
+1 / (w C_e) = (Q_L - KX) R_opt. The drain then sees R_opt + jX at f0. Step 3
+refuses an R_opt at or above the load (key r_opt), because the low-pass
+section cannot raise the resistance, and a Q_L not above KX (key q_loaded),
+which would make C_e negative.
+
+``bin/classe-size step3 DESIGN`` runs steps 1 and 3 from a design file,
+which must give r_load, and prints L_s_nH, C_e_pF and C_P_pF with L_0, L_m
+and Q_m. It also runs the network alone in an ngspice AC analysis at f0,
+driven from the drain side, and prints the impedance it finds.
+
+4.2 pa990
+---------
+
+The values for designs/pa990.tcl (R_opt = 20.6 ohm, Q_L = 3, 50 ohm load)
+are given in the following table, the output of ``bin/classe-size step3
+designs/pa990.tcl`` with ngspice-45.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Step 3
+     - Committed hand-sized record
+   * - L_s (nH)
+     - 13.892
+     - 6.41
+   * - C_e (pF)
+     - 3.324
+     - 13.7
+   * - C_P (pF)
+     - 3.841
+     - 4.12
+   * - L_m (nH), Q_m
+     - 3.956, 1.195
+     - 3.899, 1.281
+   * - Resistance at the drain side of the L-section (ohm)
+     - 20.6
+     - 18.9
+   * - Drain impedance, AC run (ohm)
+     - 20.600 + j13.429
+     - not run
+
+The AC run gives R_opt + jX to the four digits printed, and
+tests/matching.test holds it to 1 % at this point and at R_opt = 5 ohm,
+Q_L = 8. The same check misses a doubled C_P, a halved L_m and a C_e
+computed with the sign of X swapped.
+
+The committed record's C_P transforms 50 ohm to 18.9 ohm, close to step 3's
+20.6 ohm. Its series branch is far from step 3's. The 6.41 nH L_s leaves
+2.51 nH beside L_m, a loaded Q near 0.8, and with the 13.7 pF C_e the branch
+adds 3.9 ohm of reactance, where step 1 asks for X = 13.4 ohm. The
+hand-sized stage therefore runs well away from the nominal class-E point of
+step 1, and a record written by steps 1 to 3 will be a different stage.
+``bin/classe-size all``, the record it writes and the stage re-drawn from it
+are not built yet (plan:step3 in signoff/pending).

@@ -9,5 +9,6 @@ package ifneeded classe 0.1 [list apply {{dir} {
     source [file join $dir designset.tcl]
     source [file join $dir switch.tcl]
     source [file join $dir driver.tcl]
+    source [file join $dir matching.tcl]
     package provide classe 0.1
 }} $dir]

@@ -163,6 +163,7 @@ variable ::classe::record::design_keys {
     q                 -
     q_loaded          -
     r_opt             ohm
+    r_load            ohm
     pout              mW
     vcc_nom           V
     sw_l              um

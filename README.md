@@ -10,8 +10,9 @@ outside as a stated lumped model. One design record
 (designs/pa990.record.tcl) drives the schematic netlist, the Magic layout and
 the testbenches. The present record is hand-sized. Of the tool's four
 sizing steps, step 1 (the analytic design set) and step 2 (switch
-parameters, widths and driver chains) are built, and doc/sizing.rst gives
-their results. Steps 3 and 4 are still to come.
+parameters, widths and driver chains) are built, and so is the network
+computation of step 3, and doc/sizing.rst gives their results. Step 3's
+`all` pipeline and step 4 are still to come.
 
 ## Set-up
 
@@ -37,6 +38,8 @@ runs the driver testbench on a record's chains, and
 its driver chains (several minutes on eight cores) and writes a record.
 Step 2's result for pa990 is designs/pa990.step2.record.tcl (`make step2`);
 it is not the record that builds the views (doc/sizing.rst, section 3.6).
+`step3 DESIGN` computes the output L-section and series resonator from a
+design file and checks the drain impedance in an ngspice AC run.
 
 Other targets: `make study`, `make views` (netlist, bench values and GDS under build/),
 `make netlist` (rewrites the committed cells/classe_pa.spice and
@@ -50,7 +53,7 @@ built. The studies take several minutes and are not part of CI.
 | Path | Contents |
 |---|---|
 | designs/ | design files and design records |
-| sizer/ | the Tcl package `classe` (record, design set, switch measurement, driver search, ngspice runner, device list, netlist writer) |
+| sizer/ | the Tcl package `classe` (record, design set, switch measurement, driver search, output network, ngspice runner, device list, netlist writer) |
 | bin/ | `classe-size`, the command line of the sizing tool |
 | cells/ | generated schematic netlist of the macro |
 | layout/ | Magic Tcl layout generator and its device columns |
