@@ -89,7 +89,7 @@ proc ::classe::designset::state {duty q} {
         error "designset: key q: no class-E solution at q = $q, D = $duty"
     }
     foreach value $solution {
-        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+        if {![::classe::record::finite $value]} {
             error "designset: key q: no class-E solution at q = $q, D = $duty"
         }
     }
@@ -124,10 +124,10 @@ proc ::classe::designset::solve {duty q} {
     variable pi
     variable points
     variable kp_floor
-    if {![string is double -strict $duty] || [regexp -nocase {inf|nan} $duty]} {
+    if {![::classe::record::finite $duty]} {
         error "designset: key duty: not a number: $duty"
     }
-    if {![string is double -strict $q] || [regexp -nocase {inf|nan} $q]} {
+    if {![::classe::record::finite $q]} {
         error "designset: key q: not a number: $q"
     }
     if {$duty <= 0 || $duty >= 1} {
@@ -249,7 +249,7 @@ proc ::classe::designset::supply {set given} {
     set keys [lsort [dict keys $given]]
     foreach key $keys {
         set value [dict get $given $key]
-        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+        if {![::classe::record::finite $value]} {
             error "designset: key $key: not a number: $value"
         }
         if {$value <= 0} {
@@ -282,7 +282,7 @@ proc ::classe::designset::supply {set given} {
 proc ::classe::designset::elements {set f0 q_loaded supply} {
     variable pi
     foreach {key value} [list f0 $f0 q_loaded $q_loaded] {
-        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+        if {![::classe::record::finite $value]} {
             error "designset: key $key: not a number: $value"
         }
         if {$value <= 0} {
@@ -343,7 +343,7 @@ proc ::classe::designset::space {duty f0 pout resistances grid limits} {
             error "designset: key $name: missing limit"
         }
         set limit [dict get $limits $name]
-        if {![string is double -strict $limit] || [regexp -nocase {inf|nan} $limit] || $limit <= 0} {
+        if {![::classe::record::finite $limit] || $limit <= 0} {
             error "designset: key $name: not a positive number: $limit"
         }
     }
@@ -508,7 +508,7 @@ namespace eval ::classe::designset {
 }
 
 proc ::classe::designset::number {key value} {
-    if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+    if {![::classe::record::finite $value]} {
         error "designset: key $key: not a number: $value"
     }
     return $value

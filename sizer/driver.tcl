@@ -322,7 +322,7 @@ proc ::classe::driver::bench {folder setting segment fingers wn wp} {
 # Selection
 # ----------------------------------------------------------------------------
 proc ::classe::driver::number {name value} {
-    if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+    if {![::classe::record::finite $value]} {
         error "driver: $name is not a number: $value"
     }
     return $value
@@ -574,6 +574,23 @@ proc ::classe::driver::size {unit folder args} {
             corners $corners]
     }
     return [dict create entries $entries segments $segments runs $runs]
+}
+
+# Power and alpha of several chains together, alpha weighted by each
+# chain's gate charge.
+proc ::classe::driver::combined {figures} {
+    set power 0.0
+    set supplied 0.0
+    set gate 0.0
+    foreach row $figures {
+        set power [expr {$power + [dict get $row power_mw]}]
+        set supplied [expr {$supplied + [dict get $row alpha] * [dict get $row qgate_pc]}]
+        set gate [expr {$gate + [dict get $row qgate_pc]}]
+    }
+    if {$gate <= 0} {
+        error "driver: no gate charge in the figures of [llength $figures] chains"
+    }
+    return [dict create power_mw $power alpha [expr {$supplied / $gate}]]
 }
 
 proc ::classe::driver::figures_of {row} {

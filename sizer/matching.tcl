@@ -7,7 +7,7 @@ namespace eval ::classe::matching {
 }
 
 proc ::classe::matching::number {key value} {
-    if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+    if {![::classe::record::finite $value]} {
         error "matching: key $key: not a number: $value"
     }
     return $value

@@ -7,6 +7,14 @@ namespace eval ::classe::record {
 }
 
 # ----------------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------------
+# string is double also takes Inf and NaN, which no design value may be.
+proc ::classe::record::finite {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {inf|nan} $value]}]
+}
+
+# ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
 # A record line is: key value unit. A value may be a braced list of numbers.
@@ -102,7 +110,7 @@ proc ::classe::record::check {record} {
             error "record: key $key: expected one value, got [llength $items]"
         }
         foreach item $items {
-            if {![string is double -strict $item] || [regexp -nocase {inf|nan} $item]} {
+            if {![::classe::record::finite $item]} {
                 error "record: key $key: not a number: $item"
             }
             if {$item <= 0} {

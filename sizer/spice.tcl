@@ -105,7 +105,7 @@ proc ::classe::spice::values {text names {where log}} {
         if {[dict exists $values $name]} {
             error "spice: $where line $number: $name given twice"
         }
-        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+        if {![::classe::record::finite $value]} {
             error "spice: $where line $number: $name is not a number: $value"
         }
         dict set values $name $value

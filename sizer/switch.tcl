@@ -243,7 +243,7 @@ proc ::classe::switch::check {folder limits name args} {
 # ----------------------------------------------------------------------------
 proc ::classe::switch::positive {args} {
     foreach {key value} $args {
-        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+        if {![::classe::record::finite $value]} {
             error "switch: key $key: not a number: $value"
         }
         if {$value <= 0} {
@@ -314,7 +314,7 @@ proc ::classe::switch::design_value {design key} {
         error "switch: key $key: missing"
     }
     set value [lindex [dict get $design $key] 0]
-    if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+    if {![::classe::record::finite $value]} {
         error "switch: key $key: not a number: $value"
     }
     return $value
@@ -337,20 +337,12 @@ proc ::classe::switch::corner_figures {entry set r_opt vcc_nom f0 alpha share} {
         product [dict get $limit product] ceiling [dict get $limit pae]]]
 }
 
-# Alpha of the three chains together at one corner, from each segment's
-# alpha and gate charge.
 proc ::classe::switch::chain_alpha {driver name} {
-    set supplied 0.0
-    set gate 0.0
+    set figures {}
     dict for {segment row} [dict get $driver segments] {
-        set figures [dict get $row corners $name]
-        set supplied [expr {$supplied + [dict get $figures alpha] * [dict get $figures qgate_pc]}]
-        set gate [expr {$gate + [dict get $figures qgate_pc]}]
+        lappend figures [dict get $row corners $name]
     }
-    if {$gate <= 0} {
-        error "switch: corner $name: no gate charge in the driver figures"
-    }
-    return [expr {$supplied / $gate}]
+    return [dict get [::classe::driver::combined $figures] alpha]
 }
 
 # a and b at every corner, then the start width and segments with the
@@ -367,7 +359,7 @@ proc ::classe::switch::step {design path folder args} {
         error "switch: run folder $folder already exists"
     }
     set inputs [::classe::designset::inputs $design]
-    foreach {key unit} $step_keys {
+    foreach {key -} $step_keys {
         set $key [design_value $design $key]
     }
     positive sw_l $sw_l sw_wf $sw_wf pae_target $pae_target conduction_share $conduction_share

@@ -474,4 +474,21 @@ test driver-parallel-order {entries come back in task order} -body {
         [regexp {"corner" not known} [dict get [lindex $results 1] error]]
 } -result {1 1}
 
+# ----------------------------------------------------------------------------
+# Chains together
+# ----------------------------------------------------------------------------
+foreach {name order} {forward {0 1} reverse {1 0}} {
+    test driver-combined-$name "power adds and alpha is charge-weighted ($name order)" -body {
+        set rows [list [dict create power_mw 3.0 alpha 2.0 qgate_pc 1.0] \
+            [dict create power_mw 9.0 alpha 1.5 qgate_pc 3.0]]
+        set total [::classe::driver::combined [lmap index $order {lindex $rows $index}]]
+        list [dict get $total power_mw] [expr {abs([dict get $total alpha] - 6.5 / 4.0) < 1e-12}]
+    } -result {12.0 1}
+}
+
+test driver-combined-no-charge {chains without gate charge are refused} -body {
+    refused {::classe::driver::combined [list [dict create power_mw 1.0 alpha 2.0 qgate_pc 0.0]]} \
+        {no gate charge}
+} -result {}
+
 cleanupTests

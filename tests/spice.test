@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $::support::root sizer record.tcl]
 source [file join $::support::root sizer spice.tcl]
 
 # ----------------------------------------------------------------------------

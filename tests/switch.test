@@ -373,9 +373,9 @@ proc design_without {key} {
 
 test switch-chain-alpha-hand {alpha of three chains weights each by its gate charge} -body {
     set driver [dict create segments [dict create \
-        0 [dict create corners [dict create tt [dict create alpha 2.0 qgate_pc 1.0]]] \
-        1 [dict create corners [dict create tt [dict create alpha 3.0 qgate_pc 3.0]]] \
-        2 [dict create corners [dict create tt [dict create alpha 1.5 qgate_pc 2.0]]]]]
+        0 [dict create corners [dict create tt [dict create alpha 2.0 qgate_pc 1.0 power_mw 1.0]]] \
+        1 [dict create corners [dict create tt [dict create alpha 3.0 qgate_pc 3.0 power_mw 4.0]]] \
+        2 [dict create corners [dict create tt [dict create alpha 1.5 qgate_pc 2.0 power_mw 2.0]]]]]
     expr {abs([::classe::switch::chain_alpha $driver tt] - (2.0 + 9.0 + 3.0) / 6.0) < 1e-12}
 } -result 1
 
