@@ -2,11 +2,13 @@
 # Makefile : views, tests and sign-off of the classe_pa stage
 # ============================================================================
 
+DESIGN  ?= designs/pa990.tcl
 RECORD  ?= designs/pa990.record.tcl
+WORKERS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK := ihp-sg13g2
 
-.PHONY: all study step2 views netlist layout test signoff studies extraction-loss metal-current clean
+.PHONY: all study record record-check views netlist layout test signoff studies extraction-loss metal-current clean
 
 all: study views signoff
 
@@ -16,10 +18,18 @@ all: study views signoff
 study:
 	tclsh bin/classe-size study
 
-# Step 2 measures the switch and searches the driver grid, about ten
-# minutes on eight cores, so it is not part of all.
-step2:
-	tclsh bin/classe-size step2 designs/pa990.tcl --from $(RECORD) --record designs/pa990.step2.record.tcl
+# Steps 1 to 3 write the record. The driver grid takes about two minutes
+# on eight cores, so the record is committed and record-check compares it
+# with a fresh run.
+record:
+	tclsh bin/classe-size all $(DESIGN) --record $(RECORD) --workers $(WORKERS)
+
+record-check:
+	rm -rf build/size/all
+	mkdir -p build/size
+	tclsh bin/classe-size all $(DESIGN) --record build/size/$(notdir $(RECORD)) \
+		--run build/size/all --workers $(WORKERS)
+	diff -u $(RECORD) build/size/$(notdir $(RECORD))
 
 # ----------------------------------------------------------------------------
 # Views

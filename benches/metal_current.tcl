@@ -285,8 +285,12 @@ proc ::current::main {folder reach} {
     cd $root
     file mkdir $folder
 
+    # signoff sim exits non-zero when a row is missed at this corner, so its
+    # status says nothing here. A run that did not finish leaves no composed
+    # deck, which the reads below refuse.
     puts "composing the power bench at $corner"
-    exec signoff sim signoff/classe_pa.toml power --corner $corner --samples 0 >@ stdout 2>@ stderr
+    file delete -force [file join build signoff classe_pa.sim.power]
+    catch {exec signoff sim signoff/classe_pa.toml power --corner $corner --samples 0 >@ stdout 2>@ stderr}
     set composed [file join build signoff classe_pa.sim.power spec power $run]
     set init [file join build signoff classe_pa.sim.power spice .spiceinit]
 

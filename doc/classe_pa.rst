@@ -6,13 +6,14 @@ classe_pa: 990 MHz class-E stage
 ==============
 
 classe_pa is the switch, driver and capacitor macro of a single-ended
-class-E power amplifier for 990 MHz in IHP SG13G2. It holds a 0.98 mm
+class-E power amplifier for 990 MHz in IHP SG13G2. It holds a 1.19 mm
 sg13_hv_nmos switch (L = 0.45 um) in three binary segments, a tapered
 non-inverting driver and an enable latch for each segment, and the MIM
 capacitors C_SH, C_e and C_P of the load network. The dc-feed inductor L_SH,
 the series inductor L_s and the 50 ohm load are placed outside the macro.
-The design record designs/pa990.record.tcl holds every size. It is
-hand-sized; the sizing steps of the tool replace it in later releases.
+The design record designs/pa990.record.tcl holds every size. Steps 1 to 3
+of the sizing tool write it from the design file designs/pa990.tcl, and
+step 4 will replace it.
 
 The switch conducts while IN is high. Each segment's gate is IN AND its
 latched enable, so a stopped IN that rests low leaves every segment off. An
@@ -35,8 +36,9 @@ The macro ports are listed in the following table.
      - input
      - 990 MHz pulse, 0 to VDD, high for 50 % +- 2 % of the period (505 +- 20
        ps). The switch conducts while IN is high. The input capacitance is
-       about 62 fF in the first landing's extraction; the driving source
-       must allow 80 fF.
+       about 89 fF, from the IN power of 0.96 mW at tt in the
+       sign-off run of section 5, against 62 fF for the hand-sized stage;
+       the driving source must allow 100 fF.
    * - EN0, EN1, EN2
      - input
      - segment enables, weights 1, 2 and 4, latched while IN is high
@@ -91,16 +93,19 @@ L = 0.45 um and PMOS at L = 0.40 um.
      - Size
    * - Switch segment 0, 1, 2
      - sg13_hv_nmos
-     - 140, 280 and 560 um, in 14, 28 and 56 fingers of 10 um (0.98 mm)
+     - 170, 340 and 680 um, in 17, 34 and 68 fingers of 10 um (1.19 mm)
    * - Driver, segment 0
      - sg13_hv_nmos, sg13_hv_pmos
-     - NAND2 0.7/0.7 um, inverters 1.4/1.4, 4.2/5.6 and 22.98/18.8 um (N/P)
+     - NAND2 1.4/1.05 um, inverters 5.6/6, 8.76/14.6 and 23.36/17.52 um
+       (N/P)
    * - Driver, segment 1
      - sg13_hv_nmos, sg13_hv_pmos
-     - NAND2 0.7/0.7 um, inverters 2.1/2.8, 8.4/10.5 and 42.35/35.01 um (N/P)
+     - NAND2 2.8/2.1 um, inverters 8.4/12, 17.52/26.28 and 43.8/35.04 um
+       (N/P)
    * - Driver, segment 2
      - sg13_hv_nmos, sg13_hv_pmos
-     - NAND2 1.4/1.4 um, inverters 4.2/5.6, 17.6/21 and 84.92/70.02 um (N/P)
+     - NAND2 5.6/4.2 um, inverters 14/21, 35.04/52.56 and 87.6/70.08 um
+       (N/P)
    * - Enable latch (each)
      - sg13_hv_nmos, sg13_hv_pmos
      - two clocked inverters and an inverter, 0.6/1.0 um (N/P)
@@ -109,20 +114,22 @@ L = 0.45 um and PMOS at L = 0.40 um.
      - 1.2/2.0 um (N/P)
    * - C_SH
      - cap_cmim
-     - 4 units of 30 x 27 um, 4.95 pF
+     - 4 units of 30 x 25.49 um, 4.61 pF
    * - C_e
      - cap_cmim
-     - 10 units of 30 x 30 um, 13.7 pF, bottom plate on DRAIN
+     - 17 units of 30 x 29 um, 22.27 pF, bottom plate on DRAIN
    * - C_P
      - cap_cmim
-     - 3 units of 30 x 30 um, 4.12 pF
+     - 5 units of 30 x 24.11 um, 5.45 pF
 
-Driver devices have fingers of at most 3.9 um. The capacitances are the
-kit's nominal 1.5 fF/um2 and 0.19 fF/um. The
-extracted layout adds 0.86 pF of wiring capacitance from DRAIN to VSS, most
-of it between the stacked drain and source stripes of the switch and under
-the TopMetal2 source plate, so the drain sees about 5.8 pF with the switch
-output capacitance left out. The last stage of each driver is drawn with its
+Driver devices have fingers of at most 3.0 um. The capacitances are the
+kit's nominal 1.5 fF/um2 and 0.04 fF/um of edge (the hand-sized release's
+datasheet gave 0.19 fF/um, which is not the model's figure). The
+extracted layout adds 1.07 pF of wiring capacitance from DRAIN to VSS (9.0 fF
+a switch finger, against the 8.8 fF that the design file takes from the
+hand-sized layout), most of it between the stacked drain and source stripes
+of the switch and under the TopMetal2 source plate. With the switch output
+capacitance of 0.44 pF, the drain sees 6.1 pF, step 1's C_SH. The last stage of each driver is drawn with its
 NMOS in two halves on either side of its PMOS.
 
 The benches place the outside elements below, each as the lumped model
@@ -136,27 +143,28 @@ models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
      - Value
      - Notes
    * - L_SH
-     - 4.1 nH, Q = 30
+     - 2.9453 nH, Q = 30
      - VCC to DRAIN, 5 % tolerance in the corners
    * - L_s
-     - 6.41 nH, Q = 30
+     - 5.5963 nH, Q = 30
      - TANK to RFOUT, 5 % tolerance in the corners
    * - Load
      - 50 ohm
      - RFOUT to ground
    * - VCC
-     - 1.06 V nominal
+     - 0.8398 V nominal
      - 0.9 and 1.1 times nominal at the extreme corners
 
 5. Performance
 ==============
 
-The figures below come from the sign-off run of .ci/run at commit 2418ced
-(``signoff run signoff/classe_pa.toml``, power bench on the netlist that
-Magic extracts with wire resistance and capacitance). The power figures are
-averages over the last four of twelve periods, with all segments enabled and
-IN at a 50 % duty. P_in is VDD times the average current that the IN source
-pushes out, so charging the IN capacitance is counted.
+The figures below come from the sign-off run of the committed record
+(``signoff run signoff/classe_pa.toml`` on a copy of this tree, record E of
+the sizing document, section 4.5), power bench on the netlist that Magic
+extracts with wire resistance and capacitance. The power figures are
+averages over the last four of twelve periods, with all segments enabled
+and IN at a 50 % duty. P_in is VDD times the average current that the IN
+source pushes out, so charging the IN capacitance is counted.
 
 .. list-table::
    :header-rows: 1
@@ -168,95 +176,99 @@ pushes out, so charging the IN capacitance is counted.
      - ff_cold_high
      - Row
    * - Output power (dBm)
-     - 15.24
-     - 13.42
-     - 16.66
+     - 14.73
+     - 12.98
+     - 15.73
      - at least 14 at tt, 12
    * - Drain efficiency (%)
-     - 64.2
-     - 57.5
-     - 68.5
+     - 62.1
+     - 57.8
+     - 64.0
      - at least 50
    * - PAE (%)
-     - 37.4
-     - **33.6**
-     - 40.0
+     - 31.3
+     - **28.5**
+     - 31.6
      - at least 35, missed
    * - Peak drain voltage (V)
-     - 2.61
-     - 2.19
+     - 2.55
+     - 2.04
      - 3.12
      - at most 3.3
    * - Peak drain voltage at 52 % duty (V)
-     - 2.66
-     - 2.31
-     - 3.16
+     - 2.57
+     - 2.08
+     - 3.12
      - at most 3.3
    * - Output power drift, last window (dB)
+     - +0.0040
      - +0.0009
-     - +0.0005
-     - +0.0038
+     - +0.0128
      - within +-0.02
    * - Output power drift at 52 % duty (dB)
-     - +0.0014
-     - +0.0006
-     - +0.0043
+     - +0.0053
+     - +0.0022
+     - +0.0126
      - within +-0.02
    * - Second harmonic (dBc)
-     - -23.2
-     - -21.7
-     - -23.2
+     - -21.0
+     - -20.3
+     - -21.0
      - at most -30, stretch, missed
    * - VCC power (mW)
-     - 52.0
-     - 38.2
-     - 67.6
-     -
+     - 47.9
+     - 34.4
+     - 58.5
+     - 
    * - VDD power (mW)
-     - 35.5
-     - 25.5
-     - 46.2
-     -
+     - 43.9
+     - 32.6
+     - 56.3
+     - 
    * - IN power (mW)
-     - 0.68
-     - 0.54
-     - 0.83
-     -
+     - 0.96
+     - 0.75
+     - 1.18
+     - 
    * - Gate high level (% of VDD)
-     - 95.5
-     - 84.8
-     - 100.1
-     -
+     - 96.3
+     - 90.9
+     - 99.7
+     - 
    * - Gate fall time, 90 to 10 % (ps)
-     - 142
-     - 176
-     - 117
-     -
+     - 126
+     - 154
+     - 104
+     - 
 
 The drift is the output power of the last four periods over that of the
 four periods before, so a deck that had not settled would fail the two
 settling rows.
 
-Under the eight mismatch samples at tt the output power lies between 15.225
-and 15.260 dBm. The bounding box is 123 x 210.5 um, 25893 um2, and the
-wiring capacitance is 1435 fF. The same run's verdict is SIGNOFF OPEN: PAE
-at ss_hot_low and the drain peak through code steps (no codes bench yet)
-stand in signoff/pending. The release before, at commit a28fa6b, had
-driver fingers of 5 um and gave the same PAE to 0.1 point. The first
-landing gave 36.9, 33.3 and 39.1 % PAE
-and 63.2, 56.9 and 67.0 % drain efficiency at tt, ss_hot_low and
-ff_cold_high, with peaks of 2.63, 2.20 and 3.15 V (3.19 V at 52 % duty at
-ff_cold_high).
+Under the eight mismatch samples at tt the output power is at least
+14.72 dBm. The macro covers 34966 um2 and its wiring capacitance is
+1771 fF. The same run's verdict is SIGNOFF OPEN: PAE and the drain peak
+through code steps (no codes bench yet) stand in signoff/pending, and both
+planted faults are caught.
 
-PAE still misses at ss_hot_low. The driver draws two thirds of the VCC
-power there, and the gate reaches only 85 % of VDD, because the hv PMOS of
-the last stage is weak at the slow corner and its load includes the gate
-wiring. Section 6 gives what the layout costs and what the repair took back.
-The peak at ff_cold_high fell by 0.03 V with the added drain wiring
-capacitance, so VCC and C_SH were not changed.
+The hand-sized record of the release before (sign-off run of .ci/run at
+commit 2418ced) gave 37.4, 33.6 and 40.0 % PAE and 64.2, 57.5 and 68.5 %
+drain efficiency at tt, ss_hot_low and ff_cold_high, with 15.24, 13.42 and
+16.66 dBm and a peak of 3.12 V at ff_cold_high. Its network sat far from
+the nominal class-E point and ran at VCC = 1.06 V. The record of steps 1 to
+3 sits at that point, whose peak factor holds VCC to 0.84 V, and it gives 5
+points less PAE at ss_hot_low (sizing document, section 4.5). The driver
+draws nearly as much as the drain supply at every corner.
 
 6. Extraction loss
 ==================
+
+The study of this section was run on the hand-sized stage (commits 9a56155
+and a28fa6b) and not again on the record of steps 1 to 3. On that record,
+the schematic power bench with the drain wiring capacitance added to C_SH
+gave 31.3 % PAE at ss_hot_low for record D against 28.4 % after rc
+extraction, and record E, committed, gives 28.5 % (sizing document, section
+4.5).
 
 The layout costs PAE in two ways. Wiring capacitance loads the gates and
 detunes the drain, and wiring resistance dissipates part of the switch and
@@ -823,7 +835,10 @@ Each segment's stripes are sized for that segment alone carrying the whole
 switch current, because at codes 1, 2 and 4 one segment conducts alone. A
 schematic run at ff_cold_high with IN at 52 % duty gave the currents below
 (ngspice on the schematic netlist with a 0 V probe in each segment's drain,
-first landing).
+first landing, 14, 28 and 56 fingers at VCC = 1.06 V). It was not run again
+on the record of steps 1 to 3, whose segments have 17, 34 and 68 fingers at
+VCC = 0.84 V and draw 63 mA dc from VCC at ff_cold_high with all segments
+on, against 65.3 mA in the table.
 
 .. list-table::
    :header-rows: 1
@@ -862,14 +877,16 @@ source plate over the switch.
 --------------------------
 
 The currents below come from ``make metal-current``
-(benches/metal_current.tcl) at commit 2418ced. It runs the power bench's
-own deck, as ``signoff sim`` composes it for ff_cold_high at the longest IN
-duty (52 %), on the rc-extracted netlist with a 0 V probe at the drain and
-source of every last-stage finger. The gate strap current is the largest
-rms, over the last four periods and over every line drawn across the strap,
-of the summed wire currents that cross that line. The VDD rail current agrees with the bench run
-without probes (17.71 mA rms both). A stripe between two fingers carries
-both, so its current is taken as twice the worst finger's.
+(benches/metal_current.tcl) on the committed record (record E of the
+sizing document, section 4.5, on the same copy of the tree as its sign-off
+run). It runs the power bench's own deck, as ``signoff sim`` composes it for
+ff_cold_high at the longest IN duty (52 %), on the rc-extracted netlist with
+a 0 V probe at the drain and source of every last-stage finger. The gate
+strap current is the largest rms, over the last four periods and over every
+line drawn across the strap, of the summed wire currents that cross that
+line. The VDD rail current without probes is 20.56 mA rms. A stripe between
+two fingers carries both, so its current is taken as twice the worst
+finger's.
 
 .. list-table::
    :header-rows: 1
@@ -883,78 +900,81 @@ both, so its current is taken as twice the worst finger's.
      - Use (%)
    * - VDD rail at its port
      - Metal3 to Metal5, 3.0 um, and TopMetal1, 3.64 um
-     - 17.7
-     - 40.2
+     - 20.6
+     - 43.3
      - 53.6
-     - 33
+     - 38
    * - Gate strap, segment 0
-     - Metal2, 3.55 um, over Metal1, 2.86 um
-     - 0.72
-     - 2.2
-     - 7.3
-     - 10
+     - Metal2, 3.25 um, over Metal1, 2.86 um
+     - 1.91
+     - 6.6
+     - 6.9
+     - 28
    * - Gate strap, segment 1
      - Metal2, 3.25 um, over Metal1, 2.86 um
-     - 2.25
-     - 6.5
+     - 3.27
+     - 10.8
      - 6.9
-     - 33
+     - 47
    * - Gate strap, segment 2
      - Metal2, 3.25 um, over Metal1, 2.86 um
-     - 3.99
-     - 9.5
+     - 5.21
+     - 16.0
      - 6.9
-     - 58
+     - 75
    * - Last-stage NMOS source stripe
      - Metal3 and Metal4, 0.59 um, below the finger
-     - 1.28
-     - 4.2
+     - 1.16
+     - 3.8
      - 2.36
-     - 54
+     - 49
    * - Last-stage PMOS source stripe
      - Metal3 and Metal4, 0.54 um, above the finger
-     - 1.07
-     - 2.6
+     - 0.89
+     - 2.1
      - 2.16
-     - 50
+     - 41
    * - Last-stage NMOS drain stripe
      - Metal2, 0.59 um
-     - 1.178
-     - 3.9
+     - 1.07
+     - 3.7
      - 1.18
-     - 99.8
+     - 91
    * - Last-stage PMOS drain stripe
      - Metal2, 0.54 um
-     - 1.03
-     - 2.5
+     - 0.86
+     - 2.0
      - 1.08
-     - 96
+     - 80
    * - Stripe vias
-     - Via1 to Via3, 9 cuts a level along a 3.86 um finger
-     - 1.28
-     - 4.2
-     - 3.6
-     - 36
+     - Via1 to Via3, 7 cuts a level along a 2.92 um finger
+     - 1.16
+     - 3.8
+     - 2.8
+     - 42
 
-The first landing's gate straps were 1.0 um of Metal2 over 0.66 um of
-Metal1, rated 1.9 mA, with the last stage's NMOS and PMOS side by side, so
+Every last-stage finger is 2.92 um wide, because driver fingers are at most
+3.0 um, and each drain stripe meets its rule on Metal2 alone with 9 % margin
+at the NMOS. The limit was 3.9 um for the hand-sized stage, whose NMOS drain
+stripe used 99.8 % of its rating (commit 2418ced). Two records of steps 1
+to 3 with wider fingers overloaded a drain stripe: 3.76 um PMOS fingers
+carried 1.20 mA in a PMOS drain stripe (111 %), and 3.25 um NMOS fingers
+1.184 mA in an NMOS drain stripe (100.3 %), both in runs of this study on
+copies of the tree (sizing document, section 3.7). Metal3 on the drain
+stripes would cost PAE, because its coupling to the source lines beside it
+loads the gate lines, and a variant with it on 5 um fingers lost 0.46
+points at ss_hot_low (power bench through ``signoff sim`` on the rc netlist
+of that variant, which was not committed).
+
+The gate straps were 1.0 um of Metal2 over 0.66 um of Metal1 in the first
+landing, rated 1.9 mA, with the last stage's NMOS and PMOS side by side, so
 the gate charge crossed half the segment sideways. The same study on that
-layout (commit 9a56155, REACH 1.4) gave 2.70, 3.70 and 6.99 mA rms in the straps of segments 0, 1 and 2, up to 3.7 times the rating. The repair draws
+layout (commit 9a56155) gave up to 6.99 mA rms in a strap. The repair draws
 the NMOS in two halves on either side of the PMOS, fills the space between
 the switch and the drivers with the Metal2 strap and lays a 2.86 um Metal1
-strap under it, and gives every source stripe Metal4 beside its Metal3.
-
-Every last-stage finger is at most 3.9 um wide, so each drain stripe meets
-its rule on Metal2 alone. The NMOS drain stripe of segment 1 uses 99.8 % of
-its rating and leaves no margin, so a wider last-stage finger needs Metal3
-on its drain stripe. Metal3 there would cost PAE, because its coupling to
-the source lines beside it loads the gate lines, and a variant with it on
-5 um fingers lost 0.46 points at ss_hot_low (power bench through
-``signoff sim`` on the rc netlist of that variant, which was not
-committed). The 5 um fingers of the release before, at commit a28fa6b,
-carried 1.50 and 1.32 mA in the NMOS and PMOS drain stripes, 127 % and
-122 % of their ratings. The via rating counts the cuts that the cut size
-and spacing of the layout rules fit along a 3.86 um finger.
+strap under it, and gives every source stripe Metal4 beside its Metal3. The
+via rating counts the cuts that Magic's via arrays (0.19 um cuts at 0.22 um
+spacing) place along a 2.92 um finger.
 
 8. Device stress
 ================

@@ -15,7 +15,8 @@ come from the review of the first landing, which ran its extracted and
 schematic netlists at the locked corners. Findings P1 to P5 come from a
 reading of the plan's register, power-up clear and step 4 sections.
 Findings T1 to T4 were found while step 1 of the tool was built and run,
-T5 to T8 while step 2 was, and T9 while step 3 was. A row whose part is not built yet also
+T5 to T8 while step 2 was, and T9 to T17 while step 3 and the pipeline of
+steps 1 to 3 were. A row whose part is not built yet also
 stands in signoff/pending.
 
 2. Findings
@@ -56,7 +57,7 @@ The findings are listed in the following table.
        every ``signoff run``. Attempt 1 is the hand-sized record of the
        first landing: 33.3 % at ss_hot_low (classe_pa datasheet, section 5).
        Attempts 3 and 3b are step 2's sizings (sizing document, section
-       3.6). tests/switch.test covers the ceiling (switch-ceiling-hand,
+       3.6), and attempt 4 the record of steps 1 to 3 (section 4.5). tests/switch.test covers the ceiling (switch-ceiling-hand,
        its factor-of-2 and swapped-supply cases, and
        switch-ceiling-transistor-run) and tests/driver.test the driver
        choice.
@@ -65,8 +66,10 @@ The findings are listed in the following table.
        tolerances stacked at ff raise it further.
      - high
      - The locked corners stack wcs with L_SH x 0.95 and L_s x 1.05 at
-       ff_cold_high. The record keeps the extracted peak there at 3.15 V,
-       and 3.19 V at the longest IN duty.
+       ff_cold_high. The pipeline sets V_CC from a 3.15 V peak target and
+       the measured ratio of the extracted ff_cold_high peak to step 1's,
+       and the record of steps 1 to 3 gives 3.121 V there and 3.123 V at
+       the longest IN duty.
      - spec:vdrain_peak in ``signoff run``; fault csh_shrunk. The crossings
        are not run yet and are listed in signoff/pending.
    * - R4
@@ -74,9 +77,10 @@ The findings are listed in the following table.
        efficiency at ss_hot_low.
      - medium
      - Step 2 gives the start width, the larger of W_opt / sqrt(PAE target)
-       and the width of 15 % conduction loss at ss_hot_low: 1.37 mm for
-       pa990, set by conduction. The committed stage keeps 0.98 mm, because
-       the start width with its driver missed drain efficiency (T5).
+       and the width of a given conduction share at ss_hot_low, with the
+       stage's measured supply current (T13). For pa990 (20 % share) it is
+       1.22 mm, set by conduction, and drain efficiency at ss_hot_low is
+       57.8 % on the extracted stage.
      - tests/switch.test, cases switch-start-width-* (the rule maximises PAE
        of the closed-form model, unequal coefficients in both orders) and
        switch-step-run.
@@ -95,13 +99,15 @@ The findings are listed in the following table.
      - The record reader checks every key it needs, its unit and its range.
        Step 1 refuses D outside 0 to 1, q without a solution, KP under
        0.05, Q_L not above KX, and a missing, non-numeric or garbled key,
-       naming the key and writing no record. The checks of R_opt against
-       the load and of C_SH against the switch capacitance belong to steps
-       3 and 2, not built yet.
+       naming the key and writing no record. Step 3 refuses R_opt at or
+       above the load, and the pipeline refuses a MIM part of C_SH of zero
+       or less after the switch output and wiring capacitance are taken
+       off, and checks the whole design file before any run.
      - tests/record.test with the cases in tests/cases/records/;
        tests/designset.test with the design files in tests/cases/designs/,
        each check just inside and just past its edge (sizing document,
-       section 2.4).
+       section 2.4); tests/matching.test and tests/pipeline.test with the
+       cases in tests/cases/pipeline/ (sizing document, section 4.6).
    * - R7
      - The switch gate sees 3.6 V at ff_cold_high.
      - low
@@ -304,10 +310,9 @@ The findings are listed in the following table.
        17.2 %. The wider switch with the hand-tuned network also takes drain
        efficiency at ss_hot_low under its 50 % row.
      - high
-     - Step 2 stays as the plan states it, and its record is kept beside
-       the committed one as the start for step 4, which must trade the
-       driver targets against width and network. The committed record stays
-       hand-sized, because a row once met may not be missed.
+     - The driver targets became inputs of the design file (T12). pa990
+       asks for 85 % of VDD, a 200 ps fall and a 45 % gate duty at
+       ss_hot_low, and step 4 must trade these against width and network.
      - Sign-off runs of attempts 3 and 3b on copies of this tree, sizing
        document, section 3.6; spec:pae in signoff/pending.
    * - T6
@@ -342,7 +347,92 @@ The findings are listed in the following table.
        its L_SH is 4.1 nH against 7.95 nH. A record written by steps 1 to 3
        is therefore a different stage, and any met row may move.
      - medium
-     - The record that ``bin/classe-size all`` will write has to pass
-       sign-off on every met row before it replaces the committed one.
-       Until then the committed record stays hand-sized.
-     - Sizing document, section 4.2; plan:step3 in signoff/pending.
+     - The record of ``bin/classe-size all`` replaced the hand-sized one
+       after its sign-off run met every row the hand-sized stage met. Its
+       PAE is lower (T14).
+     - Sizing document, sections 4.2 and 4.5; ``make record-check`` in CI.
+   * - T10
+     - Tcl divides whole numbers as integers. Q_m = sqrt(R_load / R_opt - 1)
+       gave Q_m = 1 for R_opt = 18 ohm into 50 ohm, with a wrong C_P, L_m
+       and L_s, and a driver stage of 14 um scaled or split into five
+       fingers came out as 10 um.
+     - medium
+     - The divisions are in floating point.
+     - tests/matching.test, case matching-whole-numbers; tests/driver.test,
+       case driver-width-whole-number; tests/pipeline.test, case
+       pipeline-scaled-whole-number.
+   * - T11
+     - The netlist wrote widths to four digits, so a driver PMOS of
+       109.62 um was written 109.6 um while the layout drew 109.62 um. LVS
+       passed within its size tolerance.
+     - low
+     - Widths are written to six digits.
+     - tests/netlist.test, cases netlist-width-digits and
+       netlist-layout-rows.
+   * - T12
+     - Driver chains that met the gate level and fall targets with a slow
+       rise cut the gate duty to 35 or 36 % at ss_hot_low, and the stage
+       built with them gave 11.5 dBm there, under the 12 dBm row, on the
+       schematic bench.
+     - high
+     - The driver testbench measures the gate duty at VDD/2, and the design
+       file gives a duty target with the level and fall targets. The NAND
+       has a P/N ratio of 0.75, half the inverters', because its NMOS are
+       in series.
+     - tests/driver.test, case driver-figures-hand; tests/pipeline.test,
+       cases ``pipeline-targets-duty-*``; sign-off runs of records A to E,
+       sizing document, section 4.5.
+   * - T13
+     - The start width used step 1's lossless supply current, while the
+       stage draws 0.62 to 0.70 of it at ss_hot_low, so the width rules
+       sized for a current the switch never carries (1.22 to 1.31 mm).
+     - medium
+     - I_DC in step 2 is the lossless current times the design's
+       current_ratio, measured on the extracted stage. The measured value
+       moves with the stage, and the record's ratio is one round behind.
+     - tests/switch.test, cases switch-figures-current-ratio and
+       ``switch-step-current-ratio-*``; sizing document, section 4.5.
+   * - T14
+     - The stage drawn from step 1's nominal class-E point gives 28.5 % PAE
+       at ss_hot_low, 5 points under the hand-sized stage. Its peak factor
+       of 3.6 holds V_CC to 0.84 V, where the hand-sized network peaked at
+       2.46 times V_CC and ran at 1.06 V.
+     - high
+     - None in step 3, which builds the nominal point as the plan states.
+       Trial runs show that a series inductance 7 to 14 % under step 3's
+       lowers the peak ratio and gains about 1.5 points, and step 4 must
+       search the network off the nominal point.
+     - Sign-off run of record E, sizing document, section 4.5; spec:pae in
+       signoff/pending, attempt 4.
+   * - T15
+     - The chains of the smaller segments are scaled from the widest
+       segment's and did not always meet the targets: segment 0 of record C
+       reached 81.4 % of VDD with a 35 % duty at ss_hot_low, and with 3.3 um
+       fingers the least-power chain's segment 1 did not run, which stopped
+       step 2.
+     - medium
+     - The scaled chains are run for the ranked candidates in turn, and the
+       first whose smaller chains meet the targets is taken. A chain given
+       from an earlier round is not tried again, and one that fails there
+       still stops step 2.
+     - Output of ``bin/classe-size all`` (every segment met for pa990);
+       sizing document, sections 3.7 and 4.4; tests/pipeline.test, case
+       pipeline-chain-given (listed miss).
+   * - T16
+     - The planted fault csh_shrunk is a patch of the record's lines, so
+       every new record of the pipeline needs the patch written again.
+     - low
+     - The patch names the record's values, and a patch that no longer
+       applies fails the fault check in sign-off, so a stale patch cannot
+       pass.
+     - ``signoff run``, check faults.
+   * - T17
+     - With last-stage PMOS fingers of 3.76 um, a PMOS drain stripe of
+       record C carried 1.20 mA rms at ff_cold_high, 111 % of its 1.08 mA
+       rating on Metal2, and with NMOS fingers of 3.25 um an NMOS drain
+       stripe of record D carried 1.184 mA against 1.18 mA.
+     - medium
+     - Driver fingers are at most 3.0 um, and the driver search passes the
+       limit to its workers, which used their own default before.
+     - ``make metal-current`` on the committed record, datasheet, section
+       7.3.

@@ -9,7 +9,12 @@ namespace eval ::classe::driver {
     # chain
     variable first    0.7
     variable ratio    1.5
-    variable widest   3.9
+    variable nand     0.75
+    variable widest   3.0
+    variable lengths  {n 0.45 p 0.40}
+
+    # ranked candidates whose smaller segments are tried
+    variable tries    12
 
     # candidate grid: inverter count, taper, last-stage P/N ratio and the
     # NAND's width, which sets the load on IN
@@ -25,6 +30,7 @@ namespace eval ::classe::driver {
     # limits at the sizing corner
     variable gate_min 95.0
     variable fall_max 100.0
+    variable duty_min 0.0
 
     # bench
     variable f0       990e6
@@ -43,7 +49,7 @@ namespace eval ::classe::driver {
 proc ::classe::driver::width {target} {
     variable widest
     set count [expr {max(1, int(ceil($target / $widest - 1e-9)))}]
-    set finger [expr {min($widest, ceil($target / $count * 100 - 1e-6) / 100.0)}]
+    set finger [expr {min($widest, ceil(double($target) / $count * 100 - 1e-6) / 100.0)}]
     set total [string trimright [string trimright [format %.2f [expr {$count * $finger}]] 0] .]
     if {[::classe::devices::fingers $total $widest] != $count} {
         error "driver: width $total um does not keep $count fingers"
@@ -51,10 +57,13 @@ proc ::classe::driver::width {target} {
     return $total
 }
 
-# Stage widths from the NAND up, each taper times the one before. Every
-# stage but the last has the fixed P/N ratio.
+# Stage widths from the NAND up, each taper times the one before. The
+# inverters before the last have the fixed P/N ratio. The NAND pulls down
+# through two NMOS in series, so its P/N ratio is half that, or its output
+# falls slowly and the gate's on-time shrinks.
 proc ::classe::driver::widths {count taper last_ratio {first {}}} {
     variable ratio
+    variable nand
     if {$first eq ""} {
         set first $::classe::driver::first
     }
@@ -66,7 +75,8 @@ proc ::classe::driver::widths {count taper last_ratio {first {}}} {
     for {set stage 0} {$stage <= $count} {incr stage} {
         set n [width [expr {$first * pow($taper, $stage)}]]
         lappend wn $n
-        lappend wp [width [expr {$n * ($stage == $count ? $last_ratio : $ratio)}]]
+        set share [expr {$stage == $count ? $last_ratio : ($stage == 0 ? $nand : $ratio)}]
+        lappend wp [width [expr {$n * $share}]]
     }
     return [list $wn $wp]
 }
@@ -81,7 +91,8 @@ proc ::classe::driver::chain {segment fingers wn wp {widest {}} {switch_finger 1
     if {[llength $wn] != [llength $wp] || [llength $wn] < 2 || [llength $wn] % 2} {
         error "driver: [llength $wn] NMOS and [llength $wp] PMOS widths, an even count of at least 2 needed"
     }
-    set length [dict create n 0.45 p 0.40]
+    variable lengths
+    set length $lengths
     set devices {}
 
     set stage D${segment}S0
@@ -238,6 +249,7 @@ proc ::classe::driver::deck {setting segment fingers wn wp args} {
             "let level = 0.1 * high_$window" \
             "meas tran t10_$window when v($gate)=\$&level fall=1 td=$fall" \
             "meas tran t50_$window when v($gate)=[expr {$vdd / 2.0}] fall=1 td=$fall" \
+            "meas tran r50_$window when v($gate)=[expr {$vdd / 2.0}] rise=1 td=$from" \
             "meas tran qgate_$window integ igate from=$from to=$to" \
             "meas tran qdd_$window integ vvdd#branch from=$from to=$to" \
             "meas tran pin_$window avg pin from=$from to=$to"
@@ -249,7 +261,7 @@ proc ::classe::driver::deck {setting segment fingers wn wp args} {
 proc ::classe::driver::names {} {
     set names {}
     foreach window {1 2} {
-        foreach name {high t90 t10 t50 qgate qdd pin} {
+        foreach name {high t90 t10 t50 r50 qgate qdd pin} {
             lappend names ${name}_$window
         }
     }
@@ -274,9 +286,13 @@ proc ::classe::driver::figures {values vdd {settled {gate_high_pct 0.1 fall_ps 1
         if {$t10 <= $t90} {
             error "driver: no whole falling edge of the gate"
         }
+        if {$t50 <= $r50} {
+            error "driver: the gate falls through VDD/2 before it rises through it"
+        }
         lappend figures [dict create \
             gate_high_pct [expr {100.0 * $high / $vdd}] \
             fall_ps       [expr {1e12 * ($t10 - $t90)}] \
+            duty_pct      [expr {100.0 * ($t50 - $r50) * $f0}] \
             alpha         [expr {$qdd / $qgate}] \
             power_mw      [expr {1e3 * ($qdd * $vdd * $f0 + $pin)}] \
             pin_mw        [expr {1e3 * $pin}] \
@@ -328,29 +344,70 @@ proc ::classe::driver::number {name value} {
     return $value
 }
 
-proc ::classe::driver::meets {figures} {
+# Gate level and fall-time limits, the plan's unless a design gives its own.
+# The gate's duty is its time above VDD/2 over the period. A chain that
+# rises slowly meets the level and fall limits and still shortens the
+# switch's on-time, and the stage then draws less current than its design.
+proc ::classe::driver::targets {{given {}}} {
     variable gate_min
     variable fall_max
-    set high [number gate_high_pct [dict get $figures gate_high_pct]]
-    set fall [number fall_ps [dict get $figures fall_ps]]
-    return [expr {$high >= $gate_min && $fall <= $fall_max}]
+    variable duty_min
+    set targets [dict merge [dict create gate_min $gate_min fall_max $fall_max \
+        duty_min $duty_min] $given]
+    foreach key [dict keys $targets] {
+        if {$key ni {gate_min fall_max duty_min}} {
+            error "driver: unknown target $key"
+        }
+        set value [number $key [dict get $targets $key]]
+        if {$value <= 0 && $key ne "duty_min"} {
+            error "driver: target $key: $value is not positive"
+        }
+    }
+    if {[dict get $targets gate_min] > 100} {
+        error "driver: target gate_min: [dict get $targets gate_min] % is above VDD"
+    }
+    if {[dict get $targets duty_min] < 0 || [dict get $targets duty_min] >= 100} {
+        error "driver: target duty_min: [dict get $targets duty_min] % is not from 0 to below 100"
+    }
+    return $targets
 }
 
-# Shortfall against both limits, in parts of each limit.
-proc ::classe::driver::shortfall {figures} {
-    variable gate_min
-    variable fall_max
-    return [expr {max(0.0, ($gate_min - [dict get $figures gate_high_pct]) / $gate_min)
+# The duty of a chain without the figure counts as 0, which only a
+# target of 0 accepts.
+proc ::classe::driver::duty_of {figures} {
+    if {![dict exists $figures duty_pct]} {
+        return 0.0
+    }
+    return [number duty_pct [dict get $figures duty_pct]]
+}
+
+proc ::classe::driver::meets {figures {given {}}} {
+    set limits [targets $given]
+    dict with limits {}
+    set high [number gate_high_pct [dict get $figures gate_high_pct]]
+    set fall [number fall_ps [dict get $figures fall_ps]]
+    return [expr {$high >= $gate_min && $fall <= $fall_max && [duty_of $figures] >= $duty_min}]
+}
+
+# Shortfall against the limits, in parts of each limit.
+proc ::classe::driver::shortfall {figures {given {}}} {
+    set limits [targets $given]
+    dict with limits {}
+    set short [expr {max(0.0, ($gate_min - [dict get $figures gate_high_pct]) / $gate_min)
         + max(0.0, ([dict get $figures fall_ps] - $fall_max) / $fall_max)}]
+    if {$duty_min > 0} {
+        set short [expr {$short + max(0.0, ($duty_min - [duty_of $figures]) / $duty_min)}]
+    }
+    return $short
 }
 
 # Candidates are dicts with gate_high_pct, fall_ps and power_mw, or with an
-# error from a run that failed. The least power among those that meet both
-# limits wins, the earlier candidate on a tie. When none meets, the one
-# with the least shortfall is returned with met 0.
-proc ::classe::driver::pick {candidates} {
-    set best {}
-    set met 0
+# error from a run that failed. rank orders the ones that ran: those that
+# meet every limit by power, the earlier first on a tie, and then the others
+# by their shortfall and power. Each entry is {candidate met}.
+proc ::classe::driver::rank {candidates {given {}}} {
+    set given [targets $given]
+    set rows {}
     set index 0
     foreach candidate $candidates {
         incr index
@@ -366,28 +423,23 @@ proc ::classe::driver::pick {candidates} {
         if {[dict get $candidate power_mw] <= 0} {
             error "driver: candidate $index draws no power: [dict get $candidate power_mw] mW"
         }
-        set ok [meets $candidate]
-        if {$best eq ""} {
-            set replace 1
-        } elseif {$ok != $met} {
-            set replace $ok
-        } elseif {$ok} {
-            set replace [expr {[dict get $candidate power_mw] < [dict get $best power_mw]}]
-        } else {
-            set gap [shortfall $candidate]
-            set best_gap [shortfall $best]
-            set replace [expr {$gap < $best_gap || ($gap == $best_gap
-                && [dict get $candidate power_mw] < [dict get $best power_mw])}]
-        }
-        if {$replace} {
-            set best $candidate
-            set met $ok
-        }
+        set ok [meets $candidate $given]
+        set gap [expr {$ok ? 0.0 : [shortfall $candidate $given]}]
+        lappend rows [list [expr {1 - $ok}] $gap [dict get $candidate power_mw] $candidate $ok]
     }
-    if {$best eq ""} {
+    set rows [lsort -real -index 2 $rows]
+    set rows [lsort -real -index 1 $rows]
+    set rows [lsort -integer -index 0 $rows]
+    return [lmap row $rows {lrange $row 3 4}]
+}
+
+# The first of the ranked candidates, and whether it meets the limits.
+proc ::classe::driver::pick {candidates {given {}}} {
+    set ranked [rank $candidates $given]
+    if {![llength $ranked]} {
         error "driver: every one of the [llength $candidates] candidates failed to run"
     }
-    return [list $best $met]
+    return [lindex $ranked 0]
 }
 
 # ----------------------------------------------------------------------------
@@ -481,7 +533,7 @@ proc ::classe::driver::collect {pipe index folder} {
 }
 
 # Every grid candidate for one segment, at the setting's corner.
-proc ::classe::driver::search {folder setting segment fingers {workers 8}} {
+proc ::classe::driver::search {folder setting segment fingers {workers 8} {given {}}} {
     set grid [candidates]
     set tasks {}
     set index 0
@@ -494,7 +546,7 @@ proc ::classe::driver::search {folder setting segment fingers {workers 8}} {
     foreach candidate $grid result [parallel $tasks $workers] {
         lappend table [dict merge $candidate $result]
     }
-    lassign [pick $table] chosen met
+    lassign [pick $table $given] chosen met
     set failed 0
     foreach row $table {
         if {[dict exists $row error]} {
@@ -508,8 +560,37 @@ proc ::classe::driver::search {folder setting segment fingers {workers 8}} {
 # ----------------------------------------------------------------------------
 # Segments
 # ----------------------------------------------------------------------------
-# Chains for the unit fingers n, 2n and 4n, sized at one corner and run
-# again at the others for information.
+# Stage widths times a factor. Scaled down, a stage keeps its finger width
+# and takes the finger count times the factor, rounded up, because a
+# narrower finger drives less per um. A stage left with under one finger
+# gets one finger of the scaled width, no narrower than the first stage.
+# Scaled up, the width is split again.
+proc ::classe::driver::scaled {widths factor} {
+    variable first
+    variable widest
+    if {![::classe::record::finite $factor] || $factor <= 0} {
+        error "driver: scale factor $factor is not above 0"
+    }
+    return [lmap value $widths {
+        set count [::classe::devices::fingers $value $widest]
+        if {$factor > 1} {
+            width [expr {$value * $factor}]
+        } elseif {$count * $factor < 1} {
+            width [expr {max($first, $value * $factor)}]
+        } else {
+            set finger [expr {double($value) / $count}]
+            set total [expr {int(ceil($count * $factor - 1e-9)) * $finger}]
+            string trimright [string trimright [format %.2f $total] 0] .
+        }
+    }]
+}
+
+# The grid is searched for the widest segment, of 4n fingers, at one corner,
+# and the segments of n and 2n get that chain scaled by 1/4 and 1/2. A chain
+# scaled with its load is not quite as fast (segment 1 fell 10 % slower than
+# segment 0 when scaled up), so the scaling goes down from the slowest
+# segment. With -chain, a chain found before for another width is scaled
+# to this one in place of the search. Every chain is run at every corner.
 proc ::classe::driver::size {unit folder args} {
     variable widest
     set options [dict merge [dict create \
@@ -521,13 +602,16 @@ proc ::classe::driver::size {unit folder args} {
         -vcc_nom  1.06 \
         -sw_wf    10 \
         -sw_l     0.45 \
+        -targets  {} \
+        -chain    {} \
         -workers  8] $args]
     foreach key [dict keys $options] {
-        if {$key ni {-limits -corner -others -duty -q -vcc_nom -sw_wf -sw_l -workers}} {
+        if {$key ni {-limits -corner -others -duty -q -vcc_nom -sw_wf -sw_l -targets -chain -workers}} {
             error "driver: unknown option $key"
         }
     }
     dict with options {}
+    set given [targets ${-targets}]
     if {![string is integer -strict $unit] || $unit < 1} {
         error "driver: unit of $unit fingers is not a whole number of at least 1"
     }
@@ -535,45 +619,117 @@ proc ::classe::driver::size {unit folder args} {
         error "driver: $folder already exists"
     }
     set limits [::classe::switch::limits ${-limits}]
+    set names [concat [list ${-corner}] ${-others}]
     set settings [dict create]
-    foreach name [concat [list ${-corner}] ${-others}] {
+    foreach name $names {
         set scale [dict get [::classe::switch::corner $limits $name] params vcc_scale]
         dict set settings $name [setting $limits $name [expr {${-vcc_nom} * $scale}] ${-duty} ${-q} \
-            sw_wf ${-sw_wf} sw_l ${-sw_l}]
+            sw_wf ${-sw_wf} sw_l ${-sw_l} drv_wf $widest]
     }
+
+    if {[llength ${-chain}]} {
+        foreach key {count taper first last_ratio wn wp fingers} {
+            if {![dict exists ${-chain} $key]} {
+                error "driver: the given chain has no $key"
+            }
+        }
+        set factor [expr {4.0 * $unit / [dict get ${-chain} fingers]}]
+        set chosen [dict merge ${-chain} [dict create \
+            wn [scaled [dict get ${-chain} wn] $factor] wp [scaled [dict get ${-chain} wp] $factor]]]
+        set found [dict create runs 0 failed 0 met {}]
+    } else {
+        set found [search [file join $folder grid] [dict get $settings ${-corner}] 2 [expr {4 * $unit}] \
+            ${-workers} $given]
+        lassign [smaller $found $unit [file join $folder smaller] [dict get $settings ${-corner}] \
+            $given ${-workers}] chosen tried
+        dict incr found runs [expr {2 * $tried}]
+    }
+    dict set chosen fingers [expr {4 * $unit}]
+    set runs [dict get $found runs]
+
+    set tasks {}
+    set chains [dict create]
+    foreach segment {0 1 2} {
+        set factor [expr {(1 << $segment) / 4.0}]
+        set wn [scaled [dict get $chosen wn] $factor]
+        set wp [scaled [dict get $chosen wp] $factor]
+        dict set chains $segment [list $wn $wp]
+        foreach name $names {
+            lappend tasks [dict create folder [file join $folder s$segment $name] \
+                setting [dict get $settings $name] segment $segment \
+                fingers [expr {$unit << $segment}] wn $wn wp $wp]
+        }
+    }
+    set results [parallel $tasks ${-workers}]
+    incr runs [expr {2 * [llength $results]}]
 
     set entries [dict create drv_wf [list $widest um]]
     set segments [dict create]
-    set runs 0
     foreach segment {0 1 2} {
-        set fingers [expr {$unit << $segment}]
-        set found [search [file join $folder s$segment] [dict get $settings ${-corner}] \
-            $segment $fingers ${-workers}]
-        incr runs [dict get $found runs]
-        set chosen [dict get $found chosen]
-        dict set entries drv${segment}_wn [list [dict get $chosen wn] um]
-        dict set entries drv${segment}_wp [list [dict get $chosen wp] um]
-
-        set corners [dict create ${-corner} [figures_of $chosen]]
-        set tasks {}
-        foreach name ${-others} {
-            lappend tasks [dict create folder [file join $folder s$segment $name] \
-                setting [dict get $settings $name] segment $segment fingers $fingers \
-                wn [dict get $chosen wn] wp [dict get $chosen wp]]
-        }
-        foreach name ${-others} result [parallel $tasks ${-workers}] {
+        lassign [dict get $chains $segment] wn wp
+        dict set entries drv${segment}_wn [list $wn um]
+        dict set entries drv${segment}_wp [list $wp um]
+        set corners [dict create]
+        foreach name $names {
+            set results [lassign $results result]
             if {[dict exists $result error]} {
                 error "driver: segment $segment at $name: [dict get $result error]"
             }
             dict set corners $name [figures_of $result]
-            incr runs 2
         }
-        dict set segments $segment [dict create fingers $fingers met [dict get $found met] \
-            count [dict get $chosen count] taper [dict get $chosen taper] first [dict get $chosen first] \
+        dict set segments $segment [dict create fingers [expr {$unit << $segment}] \
+            met [meets [dict get $corners ${-corner}] $given] \
+            count [dict get $chosen count] taper [dict get $chosen taper] first [lindex $wn 0] \
             last_ratio [dict get $chosen last_ratio] failed [dict get $found failed] \
             corners $corners]
     }
-    return [dict create entries $entries segments $segments runs $runs]
+    return [dict create entries $entries segments $segments runs $runs targets $given \
+        grid_met [dict get $found met] chain [dict filter $chosen key count taper first \
+            last_ratio wn wp fingers]]
+}
+
+# The scaled chains of the n and 2n segments are run at the sizing corner
+# for the ranked candidates in turn, and the first whose two chains meet the
+# targets as well is taken (for an unmet candidate, the first whose chains
+# run). Past the tries, or when none qualifies, the first candidate whose
+# two chains ran is taken. Returns the candidate and the runs made.
+proc ::classe::driver::smaller {found unit folder setting given workers} {
+    variable tries
+    set ranked [rank [dict get $found table] $given]
+    set fallback {}
+    set tried 0
+    foreach entry [lrange $ranked 0 [expr {$tries - 1}]] {
+        lassign $entry candidate met
+        set tasks {}
+        foreach segment {0 1} {
+            set factor [expr {(1 << $segment) / 4.0}]
+            lappend tasks [dict create folder [file join $folder [format t%02d $tried] s$segment] \
+                setting $setting segment $segment fingers [expr {$unit << $segment}] \
+                wn [scaled [dict get $candidate wn] $factor] wp [scaled [dict get $candidate wp] $factor]]
+        }
+        set results [parallel $tasks $workers]
+        incr tried 2
+        set ran 1
+        set both 1
+        foreach result $results {
+            if {[dict exists $result error]} {
+                set ran 0
+            } elseif {![meets $result $given]} {
+                set both 0
+            }
+        }
+        if {$ran && $fallback eq ""} {
+            set fallback $candidate
+        }
+        if {$ran && ($both || !$met)} {
+            return [list $candidate $tried]
+        }
+    }
+    if {$fallback eq ""} {
+        error "driver: the smaller segments' chains failed to run for the first\
+            [expr {$tried / 2}] candidates"
+    }
+    return [list $fallback $tried]
 }
 
 # Power and alpha of several chains together, alpha weighted by each
@@ -594,7 +750,7 @@ proc ::classe::driver::combined {figures} {
 }
 
 proc ::classe::driver::figures_of {row} {
-    return [dict filter $row key gate_high_pct fall_ps alpha power_mw pin_mw qgate_pc delay_ps]
+    return [dict filter $row key gate_high_pct fall_ps duty_pct alpha power_mw pin_mw qgate_pc delay_ps]
 }
 
 # ----------------------------------------------------------------------------

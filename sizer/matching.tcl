@@ -44,7 +44,7 @@ proc ::classe::matching::network {values r_load f0} {
     }
 
     set omega [expr {2 * $pi * $f0}]
-    set qm [expr {sqrt($r_load / $r_opt - 1)}]
+    set qm [expr {sqrt(double($r_load) / $r_opt - 1)}]
     set lm [expr {$qm * $r_opt / $omega}]
     set cp [expr {$qm / ($omega * $r_load)}]
     return [dict create r_opt $r_opt r_load $r_load x $x qm $qm \

@@ -8,7 +8,7 @@ namespace eval ::classe::netlist {}
 # Device lines
 # ----------------------------------------------------------------------------
 proc ::classe::netlist::um {value} {
-    return "[format %.4g $value]u"
+    return "[format %.6g $value]u"
 }
 
 proc ::classe::netlist::line {device} {

@@ -178,6 +178,18 @@ variable ::classe::record::design_keys {
     sw_wf             um
     pae_target        -
     conduction_share  -
+    duty_tol          -
+    vdd_nom           V
+    vpeak_max         V
+    peak_ratio        -
+    gate_min          %
+    fall_max          ps
+    duty_min          %
+    lat_wn            um
+    lat_wp            um
+    cap_w             um
+    drain_wiring      fF
+    current_ratio     -
 }
 
 proc ::classe::record::design_check {design} {

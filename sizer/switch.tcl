@@ -130,15 +130,16 @@ proc ::classe::switch::header {kit corner title} {
         ".temp [dict get $corner temp]"] \n]
 }
 
-proc ::classe::switch::device {drain gate length finger} {
-    return "xm $drain $gate 0 0 sg13_hv_nmos w=${finger}u l=${length}u ng=1"
+proc ::classe::switch::device {drain gate length finger {count 1}} {
+    set width [expr {$finger * $count}]
+    return "xm $drain $gate 0 0 sg13_hv_nmos w=${width}u l=${length}u ng=$count"
 }
 
 # One finger with its gate and drain sources, the analysis lines after it.
-proc ::classe::switch::finger_run {folder kit corner title gate drain length finger lines names} {
+proc ::classe::switch::finger_run {folder kit corner title gate drain length finger lines names {count 1}} {
     set deck [join [concat \
         [list [header $kit $corner $title] "vg g 0 $gate" "vd d 0 $drain" \
-            [device d g $length $finger]] \
+            [device d g $length $finger $count]] \
         $lines [list ".end"]] \n]\n
     return [::classe::spice::run $folder $deck $names -init [dict get $kit init]]
 }
@@ -238,6 +239,36 @@ proc ::classe::switch::check {folder limits name args} {
         b [expr {$width / $conductance}]]
 }
 
+# Output capacitance of a device of count fingers: the drain charge from 0
+# to vpeak with the gate held at 0, over vpeak. The junction capacitance
+# falls as the drain rises, so the charge is taken over the swing the drain
+# sees rather than at one bias. Neighbouring fingers share a drain, so the
+# device is measured with the finger count it is drawn with.
+proc ::classe::switch::output {folder limits name vpeak count args} {
+    set corner [corner $limits $name]
+    set kit [kit [dict get $limits kit]]
+    set options [options $args [dict create -length 0.45 -finger 10]]
+    dict with options {}
+    positive vpeak $vpeak
+    if {![string is integer -strict $count] || $count < 1} {
+        error "switch: $count fingers is not a whole number of at least 1"
+    }
+
+    set charge [finger_run [file join $folder output] $kit $corner "Drain charge of sg13_hv_nmos" \
+        0 "pwl(0 0 0.5n 0 2.5n $vpeak 4n $vpeak)" ${-length} ${-finger} [list \
+            ".tran 1p 4n" \
+            ".meas tran qd integ i(vd) from=0.2n to=3.5n" \
+            ".meas tran qfinal integ i(vd) from=3n to=3.5n"] {qd qfinal} $count]
+    set q [expr {-[dict get $charge qd]}]
+    if {$q <= 0} {
+        error "switch: corner $name: drain charge $q C is not positive"
+    }
+    if {abs([dict get $charge qfinal]) > 1e-3 * $q} {
+        error "switch: corner $name: the drain is still charging after the ramp"
+    }
+    return [expr {$q / $vpeak}]
+}
+
 # ----------------------------------------------------------------------------
 # Width
 # ----------------------------------------------------------------------------
@@ -321,10 +352,11 @@ proc ::classe::switch::design_value {design key} {
 }
 
 # Figures of one corner at the given alpha. VCC is the design's times the
-# corner's vcc_scale, and I_DC follows from KP at the design's R_opt.
-proc ::classe::switch::corner_figures {entry set r_opt vcc_nom f0 alpha share} {
+# corner's vcc_scale, and I_DC follows from KP at the design's R_opt, times
+# the measured ratio of the stage's supply current to the lossless one.
+proc ::classe::switch::corner_figures {entry set r_opt vcc_nom f0 alpha share {current 1.0}} {
     set vcc [expr {$vcc_nom * [dict get $entry params vcc_scale]}]
-    set idc [expr {[dict get $set KP] * $vcc / $r_opt}]
+    set idc [expr {$current * [dict get $set KP] * $vcc / $r_opt}]
     set ratio [dict get $set isw_rms_ratio]
     set isw [expr {$ratio * $idc}]
     set a [dict get $entry a]
@@ -354,7 +386,7 @@ proc ::classe::switch::step {design path folder args} {
     variable alpha
     variable rounds
     set options [options $args [dict create -workers 8 -sizing $sizing -alpha $alpha \
-        -rounds $rounds]]
+        -rounds $rounds -targets {}]]
     if {[file exists $folder]} {
         error "switch: run folder $folder already exists"
     }
@@ -363,6 +395,14 @@ proc ::classe::switch::step {design path folder args} {
         set $key [design_value $design $key]
     }
     positive sw_l $sw_l sw_wf $sw_wf pae_target $pae_target conduction_share $conduction_share
+    set current 1.0
+    if {[dict exists $design current_ratio]} {
+        set current [design_value $design current_ratio]
+        positive current_ratio $current
+        if {$current > 1} {
+            error "switch: key current_ratio: $current is above 1, more than the lossless stage draws"
+        }
+    }
     if {![dict exists $inputs supply r_opt] || ![dict exists $inputs supply vcc]} {
         error "switch: keys r_opt vcc_nom: step 2 needs both"
     }
@@ -397,7 +437,7 @@ proc ::classe::switch::step {design path folder args} {
         set figures [dict create]
         foreach name $names {
             dict set figures $name [corner_figures [dict get $measured $name] $set $r_opt \
-                $vcc_nom $f0 [dict get $alphas $name] $conduction_share]
+                $vcc_nom $f0 [dict get $alphas $name] $conduction_share $current]
         }
         set at [dict get $figures $sizing]
         lassign [start_width [dict get $at wopt] $pae_target [dict get $at conduction_width]] \
@@ -411,10 +451,14 @@ proc ::classe::switch::step {design path folder args} {
         if {$round > [dict get $options -rounds]} {
             error "switch: segments [join $next :] after $round rounds, still moving from [join $unit :]"
         }
+        # Later rounds move the width by a few fingers, so the first round's
+        # chain is scaled to it rather than searched again.
         set unit $next
+        set chain [expr {$driver eq "" ? {} : [dict get $driver chain]}]
         set driver [::classe::driver::size [lindex $unit 0] [file join $folder driver$round] \
             -limits $path -corner $sizing -others $others \
             -duty $duty -q $q -vcc_nom $vcc_nom -sw_wf $sw_wf -sw_l $sw_l \
+            -targets [dict get $options -targets] -chain $chain \
             -workers [dict get $options -workers]]
         foreach name $names {
             dict set alphas $name [chain_alpha $driver $name]
@@ -425,8 +469,8 @@ proc ::classe::switch::step {design path folder args} {
 }
 
 # The record with step 2's switch and driver keys in place.
-proc ::classe::switch::apply {record result sw_l sw_wf} {
-    dict set record origin [list step2 -]
+proc ::classe::switch::apply {record result sw_l sw_wf {origin step2}} {
+    dict set record origin [list $origin -]
     dict set record sw_l  [list $sw_l um]
     dict set record sw_wf [list $sw_wf um]
     foreach segment {0 1 2} count [dict get $result segments] {

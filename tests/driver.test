@@ -167,17 +167,22 @@ set chains {
     {1 8 0.4 0.7} {1 24 1.25 5.6} {3 2.5 0.4 0.7} {3 5 1.25 5.6} {5 2 0.4 0.7} {5 3.6 1.25 5.6}
 }
 
-test driver-widths-fingers {every width splits into whole 10 nm fingers of at most 3.9 um} -body {
+test driver-widths-fingers {every width splits into whole 10 nm fingers of at most the finger limit} -body {
     set misses {}
     foreach chain $chains {
         foreach width [concat {*}[::classe::driver::widths {*}$chain]] {
-            if {[catch {::classe::devices::fingers $width 3.9} message]} {
+            if {[catch {::classe::devices::fingers $width $::classe::driver::widest} message]} {
                 lappend misses "$chain: $message"
             }
         }
     }
     set misses
 } -result {}
+
+test driver-width-whole-number {a whole-number target of 14 um gives 14 um in five fingers} -body {
+    set total [::classe::driver::width 14]
+    list $total [::classe::devices::fingers $total $::classe::driver::widest]
+} -result {14 5}
 
 test driver-widths-first-nmos {the first NMOS is at least 0.7 um} -body {
     set misses {}
@@ -199,7 +204,7 @@ foreach chain {{3 3 0.5 0.7} {5 3.6 1.25 1.4}} {
         set stage 0
         foreach width [lindex [::classe::driver::widths {*}$chain] 0] {
             set target [expr {$first * pow($taper, $stage)}]
-            set slack [expr {0.01 * [::classe::devices::fingers $width 3.9] + 1e-9}]
+            set slack [expr {0.01 * [::classe::devices::fingers $width $::classe::driver::widest] + 1e-9}]
             if {abs($width - $target) > $slack} {
                 lappend misses "stage $stage: $width um against $target um"
             }
@@ -209,12 +214,12 @@ foreach chain {{3 3 0.5 0.7} {5 3.6 1.25 1.4}} {
     } -result {}
 }
 
-test driver-widths-pn-ratio {PMOS is 1.5 times NMOS, and the last stage takes its own ratio} -body {
+test driver-widths-pn-ratio {PMOS is 0.75 times NMOS in the NAND, 1.5 times in the inverters, and the last stage takes its own ratio} -body {
     lassign [::classe::driver::widths 3 3 0.6] wn wp
     set misses {}
-    foreach n $wn p $wp ratio {1.5 1.5 1.5 0.6} {
+    foreach n $wn p $wp ratio {0.75 1.5 1.5 0.6} {
         set target [expr {$n * $ratio}]
-        if {abs($p - $target) > 0.01 * [::classe::devices::fingers $p 3.9] + 1e-9} {
+        if {abs($p - $target) > 0.01 * [::classe::devices::fingers $p $::classe::driver::widest] + 1e-9} {
             lappend misses "PMOS $p um against $target um"
         }
     }
@@ -306,6 +311,7 @@ test driver-figures-hand {figures of settled.txt match the hand values} -body {
         power_mw      1.495              1e-9 rel \
         pin_mw        0.01               1e-9 rel \
         qgate_pc      0.2                1e-9 rel \
+        duty_pct      49.5               1e-9 rel \
         phase         6.793939e-10       1e-6 rel]
 } -result {}
 
@@ -314,6 +320,7 @@ foreach {name key value pattern} {
     qdd-zero     qdd_2    0             {VDD charge}
     qdd-positive qdd_2    5.00000e-13   {VDD charge}
     no-fall      t10_2    7.710101e-09  {falling edge}
+    rise-late    r50_2    7.760101e-09  {falls through VDD/2 before it rises}
 } {
     test driver-figures-refuses-$name "$key of $value is refused" -body {
         set values [settled]

@@ -10,7 +10,8 @@ source [file join $::support::root sizer matching.tcl]
 
 set tool   [file join $::support::root bin classe-size]
 set pi     [expr {acos(-1)}]
-set design [::classe::record::read [file join $::support::root designs pa990.tcl]]
+set design_path [file join $::support::cases designs pa990_hand.tcl]
+set design [::classe::record::read $design_path]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -74,6 +75,12 @@ test matching-hand {the network at pa990 equals a hand calculation} -body {
         ls [expr {(3.0 + $qm) * 20.6 / $omega}] 1e-12 rel \
         ce [expr {1.0 / ($omega * (3.0 - $kx) * 20.6)}] 1e-12 rel]
 } -result {}
+
+# Whole-number resistances must not divide as integers: 50 / 20 is 2.5.
+test matching-whole-numbers {R_opt 20 into 50 ohm gives Q_m = sqrt(1.5)} -body {
+    set values [dict create r_opt 20 x 13 l0 9e-9 ce 5e-12]
+    format %.6f [dict get [::classe::matching::network $values 50 990e6] qm]
+} -result [format %.6f [expr {sqrt(1.5)}]]
 
 test matching-hand-figures {the pa990 values to four digits} -body {
     lassign [::classe::matching::step $design] network
@@ -161,7 +168,7 @@ test matching-missing-step1-key {step 1 values without x are refused} -body {
 test matching-command {step3 prints the three element values and the AC check} -body {
     set folder [::support::scratch]
     try {
-        set result [tool $folder step3 [file join $::support::root designs pa990.tcl] \
+        set result [tool $folder step3 $design_path \
             --run [file join $folder run]]
     } finally {
         ::support::discard $folder

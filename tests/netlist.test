@@ -547,6 +547,10 @@ test netlist-finger-count-both-views {switch fingers 10 : 20 : 40 reach the netl
 } -result {{10 20 40} {10 20 40} {}}
 
 ::support::discard_cases
+test netlist-width-digits {a width of 109.62 um keeps its last digit in the netlist} -body {
+    ::classe::netlist::um 109.62
+} -result 109.62u
+
 test netlist-driver-blocks-odd {an odd NMOS count splits with the larger half first} -body {
     ::classe::layout::driver_blocks 17 14
 } -result {n 9 p 14 n 8}

@@ -361,7 +361,7 @@ foreach {width expected} {0.98e-3 {14 28 56} 1.23e-3 {18 36 72} 1e-5 {1 2 4}} {
 # ----------------------------------------------------------------------------
 # Step 2
 # ----------------------------------------------------------------------------
-set design_path [file join $::support::root designs pa990.tcl]
+set design_path [file join $::support::cases designs pa990_hand.tcl]
 set record_path [file join $::support::root designs pa990.record.tcl]
 set limits_path [file join $::support::root signoff classe_pa.limits.toml]
 
@@ -435,7 +435,9 @@ test switch-step-folder-exists {an existing run folder is refused} -body {
 } -result {}
 
 # Steps 1 and 2 end to end on the kit, with the driver search cut to one
-# candidate to keep the case short.
+# candidate to keep the case short. The first case's candidate was chosen
+# when each segment had its own search, and the second's after the search
+# moved to the widest segment.
 test switch-step-run {step 2 on pa990 with one driver candidate} -body {
     set folder [::support::scratch]
     set saved [lmap name {counts tapers ratios firsts} {set ::classe::driver::$name}]
@@ -444,6 +446,31 @@ test switch-step-run {step 2 on pa990 with one driver candidate} -body {
         set ::classe::driver::tapers {3 {4}}
         set ::classe::driver::ratios {0.6}
         set ::classe::driver::firsts {2.8}
+        set result [::classe::switch::step [::classe::record::read $design_path] $limits_path \
+            [file join $folder run] -workers 2]
+    } finally {
+        foreach name {counts tapers ratios firsts} value $saved {
+            set ::classe::driver::$name $value
+        }
+        ::support::discard $folder
+    }
+    set history [dict get $result history]
+    set ss [dict get $result corners ss_hot_low]
+    list [dict get $result segments] [dict get $result rule] [llength $history] \
+        [expr {[dict get [lindex $history 1] alpha] == [dict get $ss alpha]}] \
+        [expr {[dict get $ss alpha] > 1.0}] \
+        [expr {[dict get $ss ceiling] < [dict get $result corners tt ceiling]}] \
+        [llength [lindex [dict get $result driver entries drv2_wn] 0]]
+} -result {{20 40 80} conduction 2 1 1 1 4}
+
+test switch-step-run-widest {step 2 on pa990 with one candidate that can drive the widest segment} -body {
+    set folder [::support::scratch]
+    set saved [lmap name {counts tapers ratios firsts} {set ::classe::driver::$name}]
+    try {
+        set ::classe::driver::counts {3}
+        set ::classe::driver::tapers {3 {3}}
+        set ::classe::driver::ratios {0.6}
+        set ::classe::driver::firsts {5.6}
         set result [::classe::switch::step [::classe::record::read $design_path] $limits_path \
             [file join $folder run] -workers 2]
     } finally {
@@ -507,9 +534,30 @@ test switch-driver-command-nokit {driver --corner nokit exits non-zero naming no
     list [dict get $result status] [string match *nokit* [dict get $result stderr]]
 } -result {1 1}
 
-test switch-step2-record-builds {step 2's committed record passes its check and gives a netlist} -body {
-    set record [::classe::record::check [::classe::record::read \
-        [file join $::support::root designs pa990.step2.record.tcl]]]
+test switch-figures-current-ratio {a current ratio of 0.62 scales I_DC, W_opt and the conduction width} -body {
+    set entry [dict create name tt vdd 3.3 a 2.2e-9 b 1.4e-3 params {vcc_scale 1.0}]
+    set set [::classe::designset::solve 0.5 1.05]
+    set full [::classe::switch::corner_figures $entry $set 20.0 1.0 1e9 2.0 0.15]
+    set part [::classe::switch::corner_figures $entry $set 20.0 1.0 1e9 2.0 0.15 0.62]
+    lmap key {idc wopt conduction_width ceiling} {
+        format %.4f [expr {[dict get $part $key] / [dict get $full $key]}]
+    }
+} -result {0.6200 0.6200 0.6200 1.0000}
+
+foreach {name value pattern} {
+    above    1.05  {current_ratio: 1.05 is above 1}
+    zero     0     {current_ratio: 0 is not positive}
+    garbled  0,62  {current_ratio: not a number}
+} {
+    test switch-step-current-ratio-$name "step 2 refuses a current ratio of $value before any run" -body {
+        set design [::classe::record::read $design_path]
+        dict set design current_ratio [list $value -]
+        refused {::classe::switch::step $design $limits_path /nonexistent/step2} $pattern
+    } -result {}
+}
+
+test switch-record-builds {the committed record of steps 1 to 3 passes its check and gives a netlist} -body {
+    set record [::classe::record::check [::classe::record::read $record_path]]
     set wide {}
     foreach device [::classe::devices::all $record] {
         if {[dict get $device role] in {nand inverter last} && [dict get $device finger] > 3.9 + 1e-9} {
@@ -517,8 +565,9 @@ test switch-step2-record-builds {step 2's committed record passes its check and 
         }
     }
     set netlist [::classe::netlist::write $record]
-    list [::classe::record::value $record origin] [lmap segment {0 1 2} {
-        ::classe::record::value $record sw_nf$segment}] $wide [regexp {XSW2 } $netlist]
-} -result {step2 {20 40 80} {} 1}
+    set unit [::classe::record::value $record sw_nf0]
+    list [::classe::record::value $record origin] \
+        [expr {[::classe::record::value $record sw_nf2] == 4 * $unit}] $wide [regexp {XSW2 } $netlist]
+} -result {all 1 {} 1}
 
 cleanupTests

@@ -2,17 +2,16 @@
 
 RioSwitchSizer is a Tcl sizing tool for class-E power amplifiers with a
 finite dc-feed inductance, and `classe_pa`, the 990 MHz single-ended stage in
-IHP SG13G2 that proves it. The macro holds a 1 mm sg13_hv_nmos switch in three
+IHP SG13G2 that proves it. The macro holds a 1.1 mm sg13_hv_nmos switch in three
 binary segments, a non-inverting tapered driver and an enable latch for each
 segment, and the MIM capacitors of the load network (C_SH, C_e, C_P). The
 dc-feed inductor L_SH, the series inductor L_s and the 50 ohm load stay
 outside as a stated lumped model. One design record
 (designs/pa990.record.tcl) drives the schematic netlist, the Magic layout and
-the testbenches. The present record is hand-sized. Of the tool's four
-sizing steps, step 1 (the analytic design set) and step 2 (switch
-parameters, widths and driver chains) are built, and so is the network
-computation of step 3, and doc/sizing.rst gives their results. Step 3's
-`all` pipeline and step 4 are still to come.
+the testbenches. Steps 1 to 3 of the tool (the analytic design set, the
+switch and its driver chains, and the output network) write that record
+from the design file designs/pa990.tcl, and doc/sizing.rst gives their
+results. Step 4, the local search on the extracted stage, is still to come.
 
 ## Set-up
 
@@ -35,11 +34,12 @@ ideal-switch check, `space` prints the design-space table, and
 `wopt` computes W_opt from given a, b and alpha, `driver --corner NAME`
 runs the driver testbench on a record's chains, and
 `step2 DESIGN --from RECORD --record PATH` measures, sizes the switch and
-its driver chains (several minutes on eight cores) and writes a record.
-Step 2's result for pa990 is designs/pa990.step2.record.tcl (`make step2`);
-it is not the record that builds the views (doc/sizing.rst, section 3.6).
-`step3 DESIGN` computes the output L-section and series resonator from a
-design file and checks the drain impedance in an ngspice AC run.
+its driver chains and writes a record. `step3 DESIGN` computes the output
+L-section and series resonator from a design file and checks the drain
+impedance in an ngspice AC run. `all DESIGN` runs steps 1 to 3 and writes
+the design record (`make record`, about two minutes on eight cores), and
+`make record-check` runs it again into build/ and compares the result with
+the committed record, as CI does.
 
 Other targets: `make study`, `make views` (netlist, bench values and GDS under build/),
 `make netlist` (rewrites the committed cells/classe_pa.spice and
@@ -53,7 +53,7 @@ built. The studies take several minutes and are not part of CI.
 | Path | Contents |
 |---|---|
 | designs/ | design files and design records |
-| sizer/ | the Tcl package `classe` (record, design set, switch measurement, driver search, output network, ngspice runner, device list, netlist writer) |
+| sizer/ | the Tcl package `classe` (record, design set, switch measurement, driver search, output network, steps 1 to 3 into the record, ngspice runner, device list, netlist writer) |
 | bin/ | `classe-size`, the command line of the sizing tool |
 | cells/ | generated schematic netlist of the macro |
 | layout/ | Magic Tcl layout generator and its device columns |
