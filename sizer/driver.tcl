@@ -636,7 +636,7 @@ proc ::classe::driver::size {unit folder args} {
         set factor [expr {4.0 * $unit / [dict get ${-chain} fingers]}]
         set chosen [dict merge ${-chain} [dict create \
             wn [scaled [dict get ${-chain} wn] $factor] wp [scaled [dict get ${-chain} wp] $factor]]]
-        set found [dict create runs 0 failed 0 met {}]
+        set found [dict create runs 0 failed 0]
     } else {
         set found [search [file join $folder grid] [dict get $settings ${-corner}] 2 [expr {4 * $unit}] \
             ${-workers} $given]
@@ -684,8 +684,7 @@ proc ::classe::driver::size {unit folder args} {
             corners $corners]
     }
     return [dict create entries $entries segments $segments runs $runs targets $given \
-        grid_met [dict get $found met] chain [dict filter $chosen key count taper first \
-            last_ratio wn wp fingers]]
+        chain [dict filter $chosen key count taper first last_ratio wn wp fingers]]
 }
 
 # The scaled chains of the n and 2n segments are run at the sizing corner
