@@ -933,9 +933,11 @@ added to C_SH. Those records are not kept in the tree.
   current_ratio, the stage's measured supply current at ss_hot_low over
   the lossless one. The stage draws only 0.62 to 0.70 of the lossless
   current there, so the lossless current sized for a current the switch
-  never carries. It gave start widths of 1.22 to 1.31 mm, and in trial
-  runs switches wider than about 1.05 mm added driver power at
-  ss_hot_low without adding PAE.
+  never carries. With it and a 30 % share the start width came out at
+  1.22 to 1.31 mm, where trial runs showed that switches wider than about
+  1.05 mm added driver power at ss_hot_low without adding PAE. With the
+  measured current a 20 % share gives 1.09 mm at pout = 56.7 mW (record B)
+  and 1.22 mm at 62 mW (record E).
 
 Where no candidate of the first twelve has smaller chains that meet the
 targets, step 2 takes the first whose chains ran and prints met 0 for the
@@ -1045,8 +1047,8 @@ Step 1 takes pout and V_CC and gives R_opt, L_SH and the total C_SH. Step
 2 runs at that R_opt and V_CC (sections 3.1 to 3.5 and 3.7). The output
 capacitance of the three switch segments is then measured at tt, each as
 drawn (ng equal to its fingers), as the drain charge from 0 to step 1's
-peak with the gate at 0 over that peak. It comes to 0.38 pF/mm for 14
-fingers. The MIM part of C_SH is the total less that capacitance and the
+peak with the gate at 0 over that peak. For pa990 it comes to 0.37 pF/mm
+over 0 to 3.04 V. The MIM part of C_SH is the total less that capacitance and the
 wiring, and a part of zero or less stops the tool (key csh). Step 3 gives
 L_s, C_e and C_P. Each capacitor is drawn as the fewest cap_cmim units of
 width cap_w whose length stays within 30 um, with the length to 10 nm,
@@ -1059,9 +1061,9 @@ in the file (both are set by the pipeline) each stop the tool with the key
 named, and the record is only written, by a rename, once every step has
 passed. ``make record`` writes designs/pa990.record.tcl, and ``make
 record-check`` writes the record again under build/size and compares it
-with the committed one line by line, which CI does on every run. The
-result does not depend on the number of workers, because every run has its
-own folder and the results are taken in task order.
+with the committed one line by line, which CI does on every run. Every
+run has its own folder and the results are taken in task order, so the
+number of workers does not enter the record (section 4.4 gives a check).
 
 4.4 pa990
 ---------
@@ -1188,9 +1190,8 @@ the ratios measured on B. Record D adds a 3.3 um finger limit and the
 trial of the smaller segments' chains of section 3.7, because record C
 overloaded a PMOS drain stripe. Record E, the committed record of section
 4.4, has the 3.0 um limit, because record D overloaded an NMOS drain stripe
-by 0.3 %. The
-rc-extracted figures are given in the following table, power bench at the
-record's duty.
+by 0.3 %. The rc-extracted figures are given in the following table, power
+bench at the record's duty.
 
 .. list-table::
    :header-rows: 1
@@ -1383,8 +1384,8 @@ the same units of cap_cmim at 0.5, 2.2 and 10.8 pF, each within 0.1 %, and
 one unit of 30 x 30 um with the hand value of 1.3548 pF. The switch output
 capacitance of 14 fingers is compared with the small-signal drain
 capacitance integrated over the drain bias, within 2 %. V_CC from the peak
-limit, the MIM part of C_SH and the record's values are compared with
-hand calculations. The cases just inside and just past each edge are: one
+limit and the MIM part of C_SH are compared with hand calculations, and
+the record's values with the step 1 and step 3 values they come from. The cases just inside and just past each edge are: one
 unit of 30 x 30 um and 0.1 % more, a MIM part of 1 fF and of zero, a
 drain_wiring of 0 and -0.1 fF, a current ratio above 1, driver targets of
 85 % and 200 ps and 45 % duty with candidates 0.01 past each, and unequal
@@ -1392,7 +1393,8 @@ candidates in both orders. A design file with a missing key and a garbled
 one each stop ``all`` before any run and leave the old record unchanged.
 tests/matching.test also holds a case with whole-number resistances
 (R_opt = 20 ohm into 50 ohm), which an integer division in Q_m got wrong
-before it was found. Two cases fail and are listed in tests/known_misses.txt:
+before it was found, and tests/driver.test and tests/pipeline.test the same
+for a 14 um driver stage. Two cases fail and are listed in tests/known_misses.txt:
 switch-step-run, whose single driver candidate no longer drives the widest
 segment, and pipeline-chain-given, whose single-inverter chain does not
 settle on the testbench, which stops the whole size step.
