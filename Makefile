@@ -18,7 +18,7 @@ all: study views signoff
 study:
 	tclsh bin/classe-size study
 
-# Steps 1 to 3 write the record. The driver grid takes about two minutes
+# Steps 1 to 3 write the record. The driver grid takes one to two minutes
 # on eight cores, so the record is committed and record-check compares it
 # with a fresh run.
 record:

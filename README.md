@@ -2,7 +2,7 @@
 
 RioSwitchSizer is a Tcl sizing tool for class-E power amplifiers with a
 finite dc-feed inductance, and `classe_pa`, the 990 MHz single-ended stage in
-IHP SG13G2 that proves it. The macro holds a 1.1 mm sg13_hv_nmos switch in three
+IHP SG13G2 that proves it. The macro holds a 1.19 mm sg13_hv_nmos switch in three
 binary segments, a non-inverting tapered driver and an enable latch for each
 segment, and the MIM capacitors of the load network (C_SH, C_e, C_P). The
 dc-feed inductor L_SH, the series inductor L_s and the 50 ohm load stay
@@ -37,7 +37,7 @@ runs the driver testbench on a record's chains, and
 its driver chains and writes a record. `step3 DESIGN` computes the output
 L-section and series resonator from a design file and checks the drain
 impedance in an ngspice AC run. `all DESIGN` runs steps 1 to 3 and writes
-the design record (`make record`, about two minutes on eight cores), and
+the design record (`make record`, about a minute on eight cores), and
 `make record-check` runs it again into build/ and compares the result with
 the committed record, as CI does.
 
