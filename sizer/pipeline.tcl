@@ -6,8 +6,6 @@ namespace eval ::classe::pipeline {
     # cap_cmim, kit model card cmim_core: CJ per um2 and CJSW per um
     variable area      1.5e-15
     variable perimeter 4e-17
-    variable shortest  2.0
-    variable longest   30.0
 
     # corner of the record's nominal values
     variable nominal   tt
@@ -48,8 +46,7 @@ proc ::classe::pipeline::mim_value {count width length} {
 proc ::classe::pipeline::mim {role capacitance width} {
     variable area
     variable perimeter
-    variable shortest
-    variable longest
+    lassign $::classe::record::mim_sides shortest longest
     number $role $capacitance
     positive ${role}_w $width
     if {$width < $shortest || $width > $longest} {

@@ -74,6 +74,9 @@ proc ::classe::record::unit {record key} {
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
+# Side range of a cap_cmim unit (um).
+variable ::classe::record::mim_sides {2 30}
+
 # Every key the views need, with its unit.
 variable ::classe::record::required {
     f0 Hz  duty -  duty_tol -  vcc_nom V  vdd_nom V  r_load ohm
@@ -149,11 +152,12 @@ proc ::classe::record::check {record} {
             error "record: key drv${segment}_wn: $stages stages make the gate path inverting"
         }
     }
+    lassign $::classe::record::mim_sides shortest longest
     foreach prefix {csh ce cp} {
         foreach side {w l} {
             set size [value $record ${prefix}_$side]
-            if {$size < 2 || $size > 30} {
-                error "record: key ${prefix}_$side: $size um is outside the cap_cmim range 2 to 30 um"
+            if {$size < $shortest || $size > $longest} {
+                error "record: key ${prefix}_$side: $size um is outside the cap_cmim range $shortest to $longest um"
             }
         }
     }
