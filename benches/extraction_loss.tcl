@@ -380,6 +380,7 @@ proc ::loss::main {folder width} {
     variable groups
     cd $root
     source [file join $root sizer record.tcl]
+    source [file join $root sizer switch.tcl]
     set record [::classe::record::check [::classe::record::read designs/pa990.record.tcl]]
     set top [::classe::record::value $record sw_wf]
     file mkdir $folder [file join $folder logs]
@@ -391,7 +392,8 @@ proc ::loss::main {folder width} {
     set netlist [slurp build/extracted/classe_pa.spice]
     set positions [positions [file join $magic flat.res.ext] [port_labels $netlist $ports]]
 
-    set corners {tt ss_hot_low ff_cold_high}
+    set limits [::classe::switch::limits signoff/classe_pa.limits.toml]
+    set corners [lmap corner [dict get $limits corners] {dict get $corner name}]
     set study ss_hot_low
     set shorted [lmap {name nets} $groups {set name}]
     set jobs {}

@@ -135,7 +135,10 @@ proc ::measure::harmonic {time values n f0 first last} {
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-proc ::measure::powers {data load first last} {
+# P_out is the power of the fundamental in the load, because the harmonics
+# are not useful output. The whole load power is kept as pload.
+proc ::measure::powers {data load f0 first last} {
+    set time  [column $data time]
     set out   [column $data v(rfout)]
     set vcc   [column $data v(vcc)]
     set vdd   [column $data v(vdd)]
@@ -149,11 +152,14 @@ proc ::measure::powers {data load first last} {
         lappend pushed [expr {$value < 0 ? -$value : 0.0}]
     }
 
-    set pout [expr {[mean_product $out $out $first $last] / $load}]
-    set pvcc [expr {-[mean_product $vcc $icc $first $last]}]
-    set pvdd [expr {-[mean_product $vdd $idd $first $last]}]
-    set pin  [mean_product $vdd $pushed $first $last]
-    return [dict create pout $pout pvcc $pvcc pvdd $pvdd pin $pin]
+    set fundamental [harmonic $time $out 1 $f0 $first $last]
+    set pout  [expr {$fundamental**2 / (2.0 * $load)}]
+    set pload [expr {[mean_product $out $out $first $last] / $load}]
+    set pvcc  [expr {-[mean_product $vcc $icc $first $last]}]
+    set pvdd  [expr {-[mean_product $vdd $idd $first $last]}]
+    set pin   [mean_product $vdd $pushed $first $last]
+    return [dict create pout $pout pload $pload pvcc $pvcc pvdd $pvdd pin $pin \
+        fundamental $fundamental]
 }
 
 proc ::measure::dbm {watts} {
@@ -189,17 +195,15 @@ proc ::measure::all {data f0 load periods} {
     lassign [window $time $f0 $periods] first last step
     lassign [window $time $f0 $periods $periods] early_first early_last
 
-    set power [powers $data $load $first $last]
-    set early [powers $data $load $early_first $early_last]
+    set power [powers $data $load $f0 $first $last]
+    set early [powers $data $load $f0 $early_first $early_last]
     dict with power {}
     if {$pvcc <= 0 || $pvdd + $pvcc <= 0} {
         error "measure: supply power is not positive"
     }
 
-    set out [column $data v(rfout)]
-    set first_harmonic  [harmonic $time $out 1 $f0 $first $last]
-    set second_harmonic [harmonic $time $out 2 $f0 $first $last]
-    if {$first_harmonic <= 0 || $second_harmonic <= 0} {
+    set second_harmonic [harmonic $time [column $data v(rfout)] 2 $f0 $first $last]
+    if {$fundamental <= 0 || $second_harmonic <= 0} {
         error "measure: a harmonic of the output is zero"
     }
 
@@ -215,17 +219,18 @@ proc ::measure::all {data f0 load periods} {
     }
 
     return [dict create \
-        pout_dbm       [dbm $pout] \
-        drain_eff_pct  [expr {100.0 * $pout / $pvcc}] \
-        pae_pct        [expr {100.0 * ($pout - $pin) / ($pvcc + $pvdd)}] \
-        vdrain_peak    [tcl::mathfunc::max {*}$drain] \
-        h2_dbc         [expr {20.0 * log10($second_harmonic / $first_harmonic)}] \
-        pvcc_mw        [expr {1e3 * $pvcc}] \
-        pvdd_mw        [expr {1e3 * $pvdd}] \
-        pin_mw         [expr {1e3 * $pin}] \
-        gate_high_pct  [expr {100.0 * [tcl::mathfunc::min {*}$high] / $vdd}] \
-        gate_fall_ps   [expr {1e12 * [tcl::mathfunc::max {*}$fall]}] \
-        pout_drift_db  [expr {[dbm $pout] - [dbm [dict get $early pout]]}]]
+        pout_dbm         [dbm $pout] \
+        pload_total_dbm  [dbm $pload] \
+        drain_eff_pct    [expr {100.0 * $pout / $pvcc}] \
+        pae_pct          [expr {100.0 * ($pout - $pin) / ($pvcc + $pvdd)}] \
+        vdrain_peak      [tcl::mathfunc::max {*}$drain] \
+        h2_dbc           [expr {20.0 * log10($second_harmonic / $fundamental)}] \
+        pvcc_mw          [expr {1e3 * $pvcc}] \
+        pvdd_mw          [expr {1e3 * $pvdd}] \
+        pin_mw           [expr {1e3 * $pin}] \
+        gate_high_pct    [expr {100.0 * [tcl::mathfunc::min {*}$high] / $vdd}] \
+        gate_fall_ps     [expr {1e12 * [tcl::mathfunc::max {*}$fall]}] \
+        pout_drift_db    [expr {[dbm $pout] - [dbm [dict get $early pout]]}]]
 }
 
 # ----------------------------------------------------------------------------

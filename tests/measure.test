@@ -28,8 +28,10 @@ proc hand {} {
     dict with params {}
     set pi [expr {acos(-1)}]
 
-    # output: half of each source tone across the matched load
-    set pout [expr {($a1**2 + $a2**2) / (2.0 * $r_load)}]
+    # output: half of each source tone across the matched load, and of the
+    # fundamental alone for P_out
+    set pout  [expr {$a1**2 / (2.0 * $r_load)}]
+    set pload [expr {($a1**2 + $a2**2) / (2.0 * $r_load)}]
 
     # VCC: vcc0 + vcc1 sin(wt) across r_feed + r_drain
     set pvcc [expr {($vcc0**2 + $vcc1**2 / 2.0) / ($r_feed + $r_drain)}]
@@ -59,6 +61,7 @@ proc hand {} {
 
     return [dict create \
         pout_mw        [expr {1e3 * $pout}] \
+        pload_mw       [expr {1e3 * $pload}] \
         pvcc_mw        [expr {1e3 * $pvcc}] \
         pvdd_mw        [expr {1e3 * $pvdd}] \
         pin_mw         [expr {1e3 * $pin}] \
@@ -94,11 +97,15 @@ proc fourier_h2 {log} {
     return [expr {20.0 * log10([dict get $magnitude 2] / [dict get $magnitude 1])}]
 }
 
-test measure-pout {P_out of the resistive deck against the hand value} -body {
+test measure-pout {P_out and the whole load power of the resistive deck} -body {
     set figures [dict get [resistive] figures]
-    set pout [expr {10.0 ** ([dict get $figures pout_dbm] / 10.0)}]
-    ::support::compare [dict create pout_mw $pout] \
-        [list pout_mw [dict get [hand] pout_mw] 0.005 rel]
+    set want [hand]
+    set got [dict create \
+        pout_mw  [expr {10.0 ** ([dict get $figures pout_dbm] / 10.0)}] \
+        pload_mw [expr {10.0 ** ([dict get $figures pload_total_dbm] / 10.0)}]]
+    ::support::compare $got [list \
+        pout_mw  [dict get $want pout_mw]  0.005 rel \
+        pload_mw [dict get $want pload_mw] 0.005 rel]
 } -result {}
 
 test measure-supply-powers {P_VCC and P_VDD against the hand values} -body {
@@ -347,8 +354,72 @@ test measure-window-drift-falling {pout_drift_db: a falling output gives a negat
 } -result {}
 
 # ----------------------------------------------------------------------------
-# Settling rows
+# Output power at the fundamental
 # ----------------------------------------------------------------------------
+# Synthetic supplies: 50 mW from VCC, 6.6 mW from VDD, and IN pushing out
+# 1 mA sin(wt) while positive, which is 3.3 mW / pi.
+proc tone_hand {fundamental others} {
+    set pin [expr {3.3e-3 / acos(-1)}]
+    set pout [expr {$fundamental**2 / 100.0}]
+    set pload $pout
+    foreach level $others {
+        set pload [expr {$pload + $level**2 / 100.0}]
+    }
+    return [dict create \
+        pout_dbm         [expr {10.0 * log10($pout / 1e-3)}] \
+        pload_total_dbm  [expr {10.0 * log10($pload / 1e-3)}] \
+        drain_eff_pct    [expr {100.0 * $pout / 50e-3}] \
+        pae_pct          [expr {100.0 * ($pout - $pin) / 56.6e-3}]]
+}
+
+test measure-fundamental-harmonics {P_out is the fundamental of an output with a strong second and third harmonic} -body {
+    set figures [synthetic_figures tones {1 1.0 0 2 0.5 40 3 0.2 -70}]
+    set want [tone_hand 1.0 {0.5 0.2}]
+    set misses [::support::compare $figures [list \
+        pout_dbm         [dict get $want pout_dbm]        1e-4 abs \
+        pload_total_dbm  [dict get $want pload_total_dbm] 1e-4 abs \
+        drain_eff_pct    [dict get $want drain_eff_pct]   1e-4 rel \
+        pae_pct          [dict get $want pae_pct]         1e-4 rel \
+        h2_dbc           [expr {20.0 * log10(0.5)}]       1e-4 abs]]
+
+    # the whole load power is 1.1 dB above the fundamental here
+    if {abs([dict get $want pload_total_dbm] - [dict get $want pout_dbm] - 1.106) > 1e-3} {
+        lappend misses "hand: total and fundamental are not 1.106 dB apart"
+    }
+    return $misses
+} -result {}
+
+test measure-fundamental-pure-sine {a pure sine gives the same P_out and load power} -body {
+    set figures [synthetic_figures tones {1 0.8 25} amplitudes {1.0 1.0}]
+    set want [expr {10.0 * log10(0.64 / 100.0 / 1e-3)}]
+    ::support::compare $figures [list \
+        pout_dbm         $want 1e-4 abs \
+        pload_total_dbm  $want 1e-4 abs]
+} -result {}
+
+test measure-fundamental-odd-samples {499 samples a period, an odd count} -body {
+    set figures [synthetic_figures samples 499 tones {1 1.0 0 2 0.5 40}]
+    set want [tone_hand 1.0 {0.5}]
+    ::support::compare $figures [list \
+        pout_dbm         [dict get $want pout_dbm]        1e-4 abs \
+        pload_total_dbm  [dict get $want pload_total_dbm] 1e-4 abs \
+        pae_pct          [dict get $want pae_pct]         1e-4 rel]
+} -result {}
+
+# Between the two windows the second harmonic goes and the fundamental
+# stays, or the load power stays and the fundamental rises, so a drift of
+# the whole load power would read -0.969 dB and 0 dB.
+test measure-fundamental-drift-harmonic-gone {the drift follows the fundamental, not the load power} -body {
+    set figures [synthetic_figures tones {1 1.0 0 2 0.5 0} tones_after {1 1.0 0}]
+    ::support::compare $figures {pout_drift_db 0.0 1e-5 abs}
+} -result {}
+
+test measure-fundamental-drift-load-constant {the drift of a rising fundamental under a constant load power} -body {
+    set after [expr {sqrt(1.09)}]
+    set figures [synthetic_figures tones {1 1.0 0 2 0.3 0} tones_after [list 1 $after 0]]
+    ::support::compare $figures [list pout_drift_db [expr {20.0 * log10($after)}] 1e-5 abs]
+} -result {}
+
 # The drift of a synthetic output whose amplitude steps between the two
 # windows, just inside and just past the bounds of the pout_settled row.
 proc settled_bounds {} {

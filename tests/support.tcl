@@ -160,12 +160,15 @@ proc ::support::compare {figures expected} {
 # ----------------------------------------------------------------------------
 # Synthetic waveform files
 # ----------------------------------------------------------------------------
-# The step is 1/(500 f0) cut to six significant digits, as ngspice
-# substitutes it into the power bench.
+# The step is 1/(samples f0) cut to six significant digits, as ngspice
+# substitutes it into the power bench. The output is a sum of tones, each a
+# harmonic number, an amplitude and a phase in degrees, scaled by the
+# window's amplitude. From period `change` on, tones_after replaces tones.
 proc ::support::synthetic {path args} {
     set options [dict merge {
         f0          990e6
         periods     8
+        samples     500
         vdd         3.3
         highs       {3.3 3.3 3.3}
         falls       {100e-12 100e-12 100e-12}
@@ -174,13 +177,18 @@ proc ::support::synthetic {path args} {
         drain       1.0
         peaks       {}
         amplitudes  {1.0 1.0}
+        tones       {1 1.0 0 2 0.01 0}
+        tones_after {}
         change      4
     } $args]
     dict with options {}
+    if {$tones_after eq ""} {
+        set tones_after $tones
+    }
 
     set pi [expr {acos(-1)}]
     set period [expr {1.0 / $f0}]
-    set step [format %.6g [expr {$period / 500}]]
+    set step [format %.6g [expr {$period / $samples}]]
     set count [expr {int(round($periods * $period / $step)) + 1}]
     set names {time v(drain) v(rfout) i(vvcc) i(vvdd) i(vin)
         v(xdut.g0) v(xdut.g1) v(xdut.g2) v(vcc) v(vdd)}
@@ -191,8 +199,13 @@ proc ::support::synthetic {path args} {
         set angle [expr {2 * $pi * $f0 * $t}]
         set phase [expr {fmod($t, $period)}]
 
-        set amplitude [lindex $amplitudes [expr {$index < 500 * $change ? 0 : 1}]]
-        set out [expr {$amplitude * (sin($angle) + 0.01 * sin(2 * $angle))}]
+        set later [expr {$index >= $samples * $change}]
+        set amplitude [lindex $amplitudes $later]
+        set out 0.0
+        foreach {harmonic level degrees} [expr {$later ? $tones_after : $tones}] {
+            set out [expr {$out + $amplitude * $level
+                * sin($harmonic * $angle + $degrees * $pi / 180.0)}]
+        }
 
         set drain_level $drain
         foreach {at peak} $peaks {
