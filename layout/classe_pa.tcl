@@ -190,11 +190,12 @@ proc ::classe::layout::switch_segment {x top count finger length} {
 # ----------------------------------------------------------------------------
 # Last driver stage
 # ----------------------------------------------------------------------------
-# The NMOS and PMOS of the last inverter sit side by side above their
-# segment, gates on top. Drain lines drop on Metal2 onto the segment's gate
-# strap, NMOS sources drop on Metal3 into the upper source band and PMOS
-# sources rise on Metal3 into the supply rail. Both devices get taps on
-# either side.
+# The last inverter sits above its segment, gates on top. Its NMOS is split
+# into two halves on either side of its PMOS (from two fingers up), so the
+# gate charge does not cross the whole segment sideways on the strap. Drain
+# lines drop on Metal2 onto the segment's gate strap, NMOS sources drop on
+# Metal3 into the upper source band and PMOS sources rise on Metal3 into the
+# supply rail. Every block gets taps on either side.
 proc ::classe::layout::driver {stage left right edge band rail strap} {
     foreach name {left right edge band rail strap} {
         set $name [expr [set $name]]
