@@ -37,7 +37,7 @@ The macro ports are listed in the following table.
      - 990 MHz pulse, 0 to VDD, high for 50 % +- 2 % of the period (505 +- 20
        ps). The switch conducts while IN is high. The input capacitance is
        about 89 fF, from the IN power of 0.96 mW at tt in the
-       sign-off run of section 5, against 62 fF for the hand-sized stage;
+       sign-off run of section 5.2, against 62 fF for the hand-sized stage;
        the driving source must allow 100 fF.
    * - EN0, EN1, EN2
      - input
@@ -72,10 +72,11 @@ The rules below keep the switch off whenever IN cannot clock the latches.
   bits when they open, and by one LSB at a time at least three IN periods
   apart.
 
-A latch that held 1 with IN high drew 358 mA from VCC at tt, and the drain
-rang to 8.24 V at the next fall of IN (tests/cases/in_held_high.sp, run with
-ngspice on the schematic netlist). The macro has no asynchronous clear of the
-latches yet, so these rules are binding.
+With every latch forced to 1 and IN held high, the stage drew 401 mA from
+VCC at tt, and the drain rang to 7.77 V at the next fall of IN
+(tests/cases/in_held_high.sp, ngspice on the schematic netlist, run at
+commit 19a3964). The macro has no asynchronous clear of the latches yet, so
+these rules are binding.
 
 4. Devices
 ==========
@@ -124,13 +125,14 @@ L = 0.45 um and PMOS at L = 0.40 um.
 
 Driver devices have fingers of at most 3.0 um. The capacitances are the
 kit's nominal 1.5 fF/um2 and 0.04 fF/um of edge (the hand-sized release's
-datasheet gave 0.19 fF/um, which is not the model's figure). The
-extracted layout adds 1.07 pF of wiring capacitance from DRAIN to VSS (9.0 fF
-a switch finger, against the 8.8 fF that the design file takes from the
-hand-sized layout), most of it between the stacked drain and source stripes
-of the switch and under the TopMetal2 source plate. With the switch output
-capacitance of 0.44 pF, the drain sees 6.1 pF, step 1's C_SH. The last stage of each driver is drawn with its
-NMOS in two halves on either side of its PMOS.
+datasheet gave 0.19 fF/um, which is not the model's figure). The extracted
+layout (rc extraction of commit 19a3964) adds 1.07 pF of wiring capacitance
+from DRAIN to VSS (9.0 fF a switch finger, against the 8.8 fF that the
+design file takes from the hand-sized layout), most of it between the
+stacked drain and source stripes of the switch and under the TopMetal2
+source plate. With the switch output capacitance of 0.44 pF, the drain sees
+6.1 pF, step 1's C_SH. The last stage of each driver is drawn with its NMOS
+in two halves on either side of its PMOS.
 
 The benches place the outside elements below, each as the lumped model
 models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
@@ -158,86 +160,189 @@ models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
 5. Performance
 ==============
 
+5.1 Corners
+-----------
+
+The stage is judged at the five corners of the specification, listed in
+the following table. VCC is the record's 0.8398 V times the corner's
+factor. Each extreme corner comes twice, with the MIM and inductor
+tolerances turned both ways, because the direction that raises the drain
+peak or lowers PAE changes once the network leaves the nominal class-E
+point. Every inductor has Q = 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 14 12 12
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - VCC
+     - Temp (C)
+     - cap_cmim
+     - L_SH
+     - L_s
+   * - tt
+     - tt
+     - 3.3
+     - 1.0 x
+     - 27
+     - typical
+     - 1.0 x
+     - 1.0 x
+   * - ss_hot_low
+     - ss
+     - 3.0
+     - 0.9 x
+     - 85
+     - bcs
+     - 1.05 x
+     - 0.95 x
+   * - ss_hot_low_wcs
+     - ss
+     - 3.0
+     - 0.9 x
+     - 85
+     - wcs
+     - 0.95 x
+     - 1.05 x
+   * - ff_cold_high
+     - ff
+     - 3.6
+     - 1.1 x
+     - -40
+     - wcs
+     - 0.95 x
+     - 1.05 x
+   * - ff_cold_high_bcs
+     - ff
+     - 3.6
+     - 1.1 x
+     - -40
+     - bcs
+     - 0.95 x
+     - 0.95 x
+
+5.2 Figures
+-----------
+
 The figures below come from the sign-off run of the committed record
-(``signoff run signoff/classe_pa.toml`` on a copy of this tree, record E of
-the sizing document, section 4.5), power bench on the netlist that Magic
-extracts with wire resistance and capacitance. The power figures are
-averages over the last four of twelve periods, with all segments enabled
-and IN at a 50 % duty. P_in is VDD times the average current that the IN
+(record E of the sizing document, section 4.5) at commit 19a3964, power
+bench on the netlist that Magic extracts with wire resistance and
+capacitance. The power figures are averages over the last four of twelve
+periods, with all segments enabled and IN at a 50 % duty. The output power
+is the power of the fundamental in the 50 ohm load, and drain efficiency
+and PAE are taken with it. The whole load power, harmonics included, is
+given on its own line. P_in is VDD times the average current that the IN
 source pushes out, so charging the IN capacitance is counted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 14 24
+   :widths: 28 11 11 11 11 11 17
 
    * - Figure
      - tt
      - ss_hot_low
+     - ss_hot_low_wcs
      - ff_cold_high
+     - ff_cold_high_bcs
      - Row
-   * - Output power (dBm)
+   * - Output power at the fundamental (dBm)
+     - 14.70
+     - 12.94
+     - 12.50
+     - 15.70
+     - 16.20
+     - at least 14 at tt, 12
+   * - Whole load power (dBm)
      - 14.73
      - 12.98
+     - 12.53
      - 15.73
-     - at least 14 at tt, 12
+     - 16.25
+     - 
    * - Drain efficiency (%)
-     - 62.1
-     - 57.8
-     - 64.0
+     - 61.6
+     - 57.2
+     - 50.8
+     - 63.5
+     - 68.6
      - at least 50
    * - PAE (%)
+     - 31.1
+     - 28.3
+     - **25.2**
      - 31.3
-     - **28.5**
-     - 31.6
+     - 34.5
      - at least 35, missed
    * - Peak drain voltage (V)
      - 2.55
      - 2.04
+     - 2.22
      - 3.12
+     - 2.95
      - at most 3.3
    * - Peak drain voltage at 52 % duty (V)
      - 2.57
      - 2.08
+     - 2.24
      - 3.12
+     - 2.97
      - at most 3.3
    * - Output power drift, last window (dB)
-     - +0.0040
-     - +0.0009
+     - +0.0039
+     - +0.0008
+     - +0.0037
      - +0.0128
+     - -0.0006
      - within +-0.02
    * - Output power drift at 52 % duty (dB)
      - +0.0053
-     - +0.0022
+     - +0.0020
+     - +0.0029
      - +0.0126
+     - +0.0001
      - within +-0.02
    * - Second harmonic (dBc)
      - -21.0
      - -20.3
+     - -21.3
      - -21.0
+     - -19.6
      - at most -30, stretch, missed
    * - VCC power (mW)
      - 47.9
      - 34.4
+     - 35.0
      - 58.5
+     - 60.8
      - 
    * - VDD power (mW)
      - 43.9
      - 32.6
+     - 32.6
      - 56.3
+     - 56.6
      - 
    * - IN power (mW)
      - 0.96
      - 0.75
+     - 0.75
+     - 1.18
      - 1.18
      - 
    * - Gate high level (% of VDD)
      - 96.3
      - 90.9
+     - 91.5
      - 99.7
+     - 99.5
      - 
    * - Gate fall time, 90 to 10 % (ps)
      - 126
      - 154
+     - 154
+     - 104
      - 104
      - 
 
@@ -245,44 +350,40 @@ The drift is the output power of the last four periods over that of the
 four periods before, so a deck that had not settled would fail the two
 settling rows.
 
+PAE misses its row at every corner, and most at ss_hot_low_wcs (25.2 %).
+That corner differs from ss_hot_low only in its passives (cap_cmim wcs,
+L_SH x 0.95, L_s x 1.05), and drain efficiency falls there from 57.2 % to
+50.8 %, 0.8 points above its row. The output power
+there is 12.50 dBm against the 12 dBm row. The highest drain peak is still
+at ff_cold_high (3.12 V), and ff_cold_high_bcs peaks at 2.95 V. The
+harmonics hold 0.8 % of the load power at tt (0.035 dB).
+
 Under the eight mismatch samples at tt the output power is at least
-14.72 dBm. The macro covers 34966 um2 and its wiring capacitance is
+14.69 dBm. The macro covers 34966 um2 and its wiring capacitance is
 1771 fF. The same run's verdict is SIGNOFF OPEN: PAE and the drain peak
 through code steps (no codes bench yet) stand in signoff/pending, and both
 planted faults are caught.
 
-The hand-sized record of the release before (sign-off run of .ci/run at
-commit 2418ced) gave 37.4, 33.6 and 40.0 % PAE and 64.2, 57.5 and 68.5 %
-drain efficiency at tt, ss_hot_low and ff_cold_high, with 15.24, 13.42 and
-16.66 dBm and a peak of 3.12 V at ff_cold_high. Its network sat far from
-the nominal class-E point and ran at VCC = 1.06 V. The record of steps 1 to
-3 sits at that point, whose peak factor holds VCC to 0.84 V, and it gives 5
-points less PAE at ss_hot_low (sizing document, section 4.5). The driver
+The record of steps 1 to 3 sits at the nominal class-E point, whose peak
+factor holds VCC to 0.84 V. The hand-sized stage that it replaced ran at
+1.06 V with a network far from that point and gave about 5 points more PAE
+at ss_hot_low (studies of the hand-sized stage, section 1). The driver
 draws nearly as much as the drain supply at every corner.
 
 6. Extraction loss
 ==================
 
-The study of this section was run on the hand-sized stage (commits 9a56155
-and a28fa6b) and not again on the record of steps 1 to 3. On that record,
-the schematic power bench with the drain wiring capacitance added to C_SH
-gave 31.3 % PAE at ss_hot_low for record D against 28.4 % after rc
-extraction, and record E, committed, gives 28.5 % (sizing document, section
-4.5).
-
 The layout costs PAE in two ways. Wiring capacitance loads the gates and
 detunes the drain, and wiring resistance dissipates part of the switch and
-load currents. The power bench was run on three netlists of the same record
-at the three locked corners: the schematic, the layout extracted with
+load currents. The power bench was run on three netlists of the committed
+record at the five locked corners: the schematic, the layout extracted with
 capacitance only, and the layout extracted with resistance and capacitance,
 which is the netlist that sign-off judges. The tables below were made by
-``make extraction-loss`` (benches/extraction_loss.tcl), which simulates each
-netlist through ``signoff sim`` with the sign-off corners and the nominal and
-longest IN duty.
-
-The first table is the layout of the first landing, run on its geometry
-(commit 9a56155, which draws exactly the first landing's GDS) with the study
-script of this release.
+``make extraction-loss`` (benches/extraction_loss.tcl) at commit 19a3964,
+which simulates each netlist through ``signoff sim`` with the sign-off
+corners and the nominal and longest IN duty. The output power is the
+fundamental, and the R and C rows agree with section 5.2 to the last digit
+shown.
 
 .. list-table::
    :header-rows: 1
@@ -301,223 +402,176 @@ script of this release.
      - Gate fall (ps)
    * - Schematic
      - tt
-     - 41.0
-     - 66.9
-     - 15.68
-     - 2.83
-     - 2.88
-     - 55.3
-     - 34.2
-     - 95.8
-     - 168
+     - 34.4
+     - 62.2
+     - 15.33
+     - 2.89
+     - 2.90
+     - 54.9
+     - 42.6
+     - 97.7
+     - 151
    * - Schematic
      - ss_hot_low
-     - 37.1
-     - 61.4
-     - 13.64
+     - 31.5
+     - 58.4
+     - 13.52
      - 2.34
-     - 2.43
-     - 37.6
-     - 24.1
-     - 84.0
-     - 203
+     - 2.38
+     - 38.5
+     - 31.6
+     - 92.7
+     - 186
    * - Schematic
      - ff_cold_high
-     - 43.5
-     - 70.8
-     - 17.18
-     - 3.40
-     - 3.44
-     - 73.8
-     - 45.5
-     - 99.7
-     - 132
-   * - C only
-     - tt
-     - 39.4
-     - 66.4
-     - 15.53
-     - 2.66
-     - 2.72
-     - 53.9
-     - 35.3
-     - 96.2
-     - 137
-   * - C only
-     - ss_hot_low
-     - 35.1
-     - 59.4
-     - 13.66
-     - 2.23
-     - 2.34
-     - 39.1
-     - 25.5
-     - 86.0
-     - 170
-   * - C only
-     - ff_cold_high
-     - 42.4
-     - 71.1
-     - 16.98
-     - 3.19
-     - 3.23
-     - 70.1
-     - 45.7
-     - 100.3
-     - 111
-   * - R and C
-     - tt
-     - 36.9
-     - 63.2
-     - 15.13
-     - 2.63
-     - 2.68
-     - 51.6
-     - 35.0
-     - 95.6
-     - 141
-   * - R and C
-     - ss_hot_low
-     - 33.3
-     - 56.9
-     - 13.33
-     - 2.20
-     - 2.31
-     - 37.8
-     - 25.2
-     - 85.2
-     - 173
-   * - R and C
-     - ff_cold_high
-     - 39.1
-     - 67.0
-     - 16.51
-     - 3.15
-     - 3.19
-     - 66.8
-     - 45.7
-     - 100.1
+     - 34.5
+     - 63.6
+     - 16.36
+     - 3.52
+     - 3.50
+     - 68.1
+     - 55.4
+     - 100.4
      - 116
-
-The second table is the repaired layout at commit a28fa6b, whose driver
-fingers were 5 um. Its R and C rows agree with the sign-off figures of this
-release (section 5) within 0.04 dB and about 0.1 point of PAE and drain
-efficiency.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 12 7 7 7 7 7 7 7 7 7
-
-   * - Netlist
-     - Corner
-     - PAE (%)
-     - Drain eff. (%)
-     - P_out (dBm)
-     - Peak (V)
-     - Peak, long duty (V)
-     - P_VCC (mW)
-     - P_VDD (mW)
-     - Gate high (%)
-     - Gate fall (ps)
    * - Schematic
-     - tt
-     - 41.0
-     - 66.9
-     - 15.68
-     - 2.83
-     - 2.88
-     - 55.3
-     - 34.2
-     - 95.8
-     - 168
+     - ss_hot_low_wcs
+     - 27.9
+     - 51.1
+     - 13.09
+     - 2.48
+     - 2.50
+     - 39.9
+     - 31.6
+     - 93.2
+     - 187
    * - Schematic
-     - ss_hot_low
-     - 37.1
-     - 61.4
-     - 13.64
-     - 2.34
-     - 2.43
-     - 37.6
-     - 24.1
-     - 84.0
-     - 203
-   * - Schematic
-     - ff_cold_high
-     - 43.5
-     - 70.8
-     - 17.18
-     - 3.40
+     - ff_cold_high_bcs
+     - 38.0
+     - 69.1
+     - 16.87
+     - 3.43
      - 3.44
-     - 73.8
-     - 45.5
-     - 99.7
-     - 132
-   * - C only
-     - tt
-     - 39.1
-     - 66.2
-     - 15.51
-     - 2.65
-     - 2.71
-     - 53.7
-     - 35.6
-     - 95.7
-     - 138
-   * - C only
-     - ss_hot_low
-     - 34.8
-     - 59.1
-     - 13.62
-     - 2.22
-     - 2.33
-     - 39.0
-     - 25.7
-     - 84.9
-     - 171
-   * - C only
-     - ff_cold_high
-     - 42.1
-     - 71.0
-     - 16.96
-     - 3.18
-     - 3.22
-     - 69.9
-     - 46.1
+     - 70.4
+     - 55.6
      - 100.2
-     - 112
+     - 116
+   * - C only
+     - tt
+     - 33.5
+     - 64.9
+     - 15.11
+     - 2.60
+     - 2.62
+     - 50.0
+     - 44.2
+     - 96.9
+     - 122
+   * - C only
+     - ss_hot_low
+     - 30.0
+     - 59.6
+     - 13.30
+     - 2.08
+     - 2.12
+     - 35.9
+     - 33.0
+     - 91.5
+     - 151
+   * - C only
+     - ff_cold_high
+     - 34.0
+     - 67.7
+     - 16.13
+     - 3.19
+     - 3.20
+     - 60.5
+     - 56.4
+     - 100.0
+     - 100
+   * - C only
+     - ss_hot_low_wcs
+     - 27.1
+     - 53.8
+     - 12.91
+     - 2.27
+     - 2.29
+     - 36.3
+     - 33.0
+     - 92.1
+     - 151
+   * - C only
+     - ff_cold_high_bcs
+     - 37.1
+     - 72.1
+     - 16.60
+     - 3.01
+     - 3.04
+     - 63.4
+     - 56.7
+     - 99.9
+     - 100
    * - R and C
      - tt
-     - 37.4
-     - 64.3
-     - 15.23
-     - 2.61
-     - 2.66
-     - 51.8
-     - 35.3
-     - 95.1
-     - 142
+     - 31.1
+     - 61.6
+     - 14.70
+     - 2.55
+     - 2.57
+     - 47.9
+     - 43.9
+     - 96.3
+     - 126
    * - R and C
      - ss_hot_low
-     - 33.6
-     - 57.6
-     - 13.38
-     - 2.18
-     - 2.29
-     - 37.8
-     - 25.4
-     - 84.1
-     - 174
+     - 28.3
+     - 57.2
+     - 12.94
+     - 2.04
+     - 2.08
+     - 34.4
+     - 32.6
+     - 90.9
+     - 154
    * - R and C
      - ff_cold_high
-     - 40.0
-     - 68.6
-     - 16.66
+     - 31.3
+     - 63.5
+     - 15.70
      - 3.12
-     - 3.16
-     - 67.6
-     - 46.1
-     - 99.9
-     - 116
+     - 3.12
+     - 58.5
+     - 56.3
+     - 99.7
+     - 104
+   * - R and C
+     - ss_hot_low_wcs
+     - 25.2
+     - 50.8
+     - 12.50
+     - 2.22
+     - 2.24
+     - 35.0
+     - 32.6
+     - 91.5
+     - 154
+   * - R and C
+     - ff_cold_high_bcs
+     - 34.5
+     - 68.6
+     - 16.20
+     - 2.95
+     - 2.97
+     - 60.8
+     - 56.6
+     - 99.5
+     - 104
+
+At ss_hot_low the layout costs 3.2 points of PAE, 1.5 of them in capacitance
+(schematic to capacitance-only) and 1.7 in resistance. The schematic alone
+peaks at 3.52 V at ff_cold_high, above the 3.3 V row, and the DRAIN wiring
+capacitance of the layout (1.07 pF, section 4) brings the extracted stage to
+3.12 V, so a layout change that removes that capacitance must be followed by
+a new C_SH or VCC.
 
 The wiring resistance was split by net group at ss_hot_low. Each rc-GROUP
 netlist is the rc netlist with every wire resistor of that group shorted and
@@ -532,8 +586,6 @@ shares overlap and do not add up to 100 %, because a shorted group changes
 the currents in the others. Shorting every group gives the capacitance-only
 figures to the last digit, which checks the method.
 
-The first group table is the first landing's layout.
-
 .. list-table::
    :header-rows: 1
    :widths: 14 9 9 10 9 9 9 9 9 9
@@ -549,246 +601,111 @@ The first group table is the first landing's layout.
      - Gate high (%)
      - Gate fall (ps)
    * - rc
-     - 33.31
+     - 28.26
      - +0.00
      - 0
-     - 56.94
+     - 57.24
      - +0.00
-     - 13.33
-     - 25.2
-     - 85.2
-     - 173
+     - 12.94
+     - 32.6
+     - 90.9
+     - 154
    * - rc-drain
-     - 33.69
-     - +0.38
-     - 21
-     - 57.43
-     - +0.50
-     - 13.39
-     - 25.2
-     - 85.2
-     - 173
+     - 28.73
+     - +0.47
+     - 27
+     - 57.92
+     - +0.68
+     - 13.03
+     - 32.6
+     - 90.9
+     - 154
    * - rc-source
-     - 34.62
-     - +1.31
-     - 73
-     - 58.95
-     - +2.01
-     - 13.52
-     - 25.3
-     - 85.0
-     - 172
+     - 29.36
+     - +1.10
+     - 63
+     - 58.99
+     - +1.74
+     - 13.14
+     - 32.7
+     - 90.9
+     - 152
    * - rc-ground
-     - 33.81
-     - +0.50
-     - 28
-     - 57.55
-     - +0.61
-     - 13.43
-     - 25.3
-     - 85.4
-     - 173
+     - 28.90
+     - +0.64
+     - 37
+     - 58.18
+     - +0.94
+     - 13.07
+     - 32.7
+     - 90.9
+     - 154
    * - rc-gates
-     - 33.32
-     - +0.01
-     - 1
-     - 56.97
-     - +0.03
-     - 13.33
-     - 25.3
-     - 85.2
-     - 173
-   * - rc-vdd
-     - 33.28
-     - -0.02
-     - -1
-     - 57.09
-     - +0.16
-     - 13.31
-     - 25.3
-     - 85.3
-     - 173
-   * - rc-output
-     - 33.34
-     - +0.03
-     - 2
-     - 56.99
-     - +0.05
-     - 13.33
-     - 25.2
-     - 85.2
-     - 173
-   * - rc-logic
-     - 33.35
-     - +0.04
-     - 2
-     - 56.71
-     - -0.22
-     - 13.38
-     - 25.3
-     - 85.7
-     - 173
-   * - rc-all
-     - 35.10
-     - +1.79
-     - 100
-     - 59.36
-     - +2.42
-     - 13.66
-     - 25.5
-     - 86.0
-     - 170
-   * - c
-     - 35.10
-     - +1.79
-     - 100
-     - 59.36
-     - +2.42
-     - 13.66
-     - 25.5
-     - 86.0
-     - 170
-
-The second group table is the repaired layout.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 9 9 10 9 9 9 9 9 9
-
-   * - Netlist
-     - PAE (%)
-     - PAE gained
-     - Share of rc PAE loss (%)
-     - Drain eff. (%)
-     - Drain eff. gained
-     - P_out (dBm)
-     - P_VDD (mW)
-     - Gate high (%)
-     - Gate fall (ps)
-   * - rc
-     - 33.60
-     - +0.00
-     - 0
-     - 57.60
-     - +0.00
-     - 13.38
-     - 25.4
-     - 84.1
-     - 174
-   * - rc-drain
-     - 33.98
-     - +0.38
-     - 32
-     - 58.10
-     - +0.50
-     - 13.44
-     - 25.4
-     - 84.1
-     - 174
-   * - rc-source
-     - 34.33
-     - +0.73
-     - 61
-     - 58.71
-     - +1.11
-     - 13.49
-     - 25.5
-     - 84.0
-     - 173
-   * - rc-ground
-     - 34.08
-     - +0.48
-     - 40
-     - 58.20
-     - +0.60
-     - 13.48
-     - 25.5
-     - 84.3
-     - 173
-   * - rc-gates
-     - 33.61
+     - 28.27
      - +0.01
      - 0
-     - 57.61
-     - +0.01
-     - 13.38
-     - 25.4
-     - 84.2
-     - 174
+     - 57.26
+     - +0.02
+     - 12.94
+     - 32.6
+     - 91.0
+     - 153
    * - rc-vdd
-     - 33.57
+     - 28.23
      - -0.03
      - -2
-     - 57.77
-     - +0.17
-     - 13.36
-     - 25.5
-     - 84.2
-     - 173
+     - 57.30
+     - +0.06
+     - 12.94
+     - 32.7
+     - 91.2
+     - 154
    * - rc-output
-     - 33.64
-     - +0.03
-     - 3
-     - 57.65
-     - +0.05
-     - 13.38
-     - 25.4
-     - 84.1
-     - 174
+     - 28.34
+     - +0.08
+     - 4
+     - 57.37
+     - +0.12
+     - 12.95
+     - 32.6
+     - 90.9
+     - 154
    * - rc-logic
-     - 33.64
-     - +0.04
+     - 28.31
+     - +0.05
      - 3
-     - 57.36
-     - -0.24
-     - 13.43
-     - 25.5
-     - 84.6
-     - 174
+     - 56.94
+     - -0.30
+     - 12.99
+     - 32.7
+     - 91.2
+     - 153
    * - rc-all
-     - 34.80
-     - +1.20
+     - 30.00
+     - +1.74
      - 100
-     - 59.11
-     - +1.51
-     - 13.62
-     - 25.7
-     - 84.9
-     - 171
+     - 59.63
+     - +2.39
+     - 13.30
+     - 33.0
+     - 91.5
+     - 151
    * - c
-     - 34.80
-     - +1.20
+     - 30.00
+     - +1.74
      - 100
-     - 59.11
-     - +1.51
-     - 13.62
-     - 25.7
-     - 84.9
-     - 171
+     - 59.63
+     - +2.39
+     - 13.30
+     - 33.0
+     - 91.5
+     - 151
 
-In the first landing, the switch source took about three quarters of the
-resistive loss. A map of the power dissipated in each wire resistor of the
-rc netlist at ss_hot_low, made once with a script outside the project,
-showed most of it in two places: the horizontal run
-of the source bands from the far segments to the spine at the left edge, and
-the ground of C_P, which crossed the capacitor bank on a 6 um TopMetal2
-strap and met it through a TopMetal1 landing with TopVia2 at one end only.
-The repair puts a TopMetal2 plate over the switch and both bands, tied to
-the upper band and the spine along their whole length, and brings C_P's
-ground up on a 24 um strap from a landing whose TopVia1 and TopVia2 rows
-each run the group's full width. Together they raised rc PAE at ss_hot_low
-from 33.3 % to 33.8 % in a run of the same study on that intermediate
-layout, which was not committed. The driver repair of section 7 then took
-back 0.17 points, to 33.6 %.
-
-The layout cannot take back a further point. What is left of the wiring
-resistance costs 1.2 points at ss_hot_low, spread over the drain bus (0.38),
-the source stripes and bands (0.73) and the driver and rail grounds (0.48),
-none of them in one strap that a wider or doubled metal would relieve. The
-larger part of the layout's cost is capacitance (2.3 points from schematic
-to capacitance-only at ss_hot_low). The drain wiring capacitance holds the
-ff_cold_high peak (3.40 V on the schematic, 3.12 V extracted), and the gate
-wiring capacitance is the driver's load, which step 2 sizes for.
+The switch source takes about two thirds of the resistive loss (1.10
+points), the driver and rail grounds 0.64 points and the drain bus 0.47
+points, as on the hand-sized stage, whose tables are given in the studies
+of the hand-sized stage, section 2. The gate lines, VDD and the output
+nets cost less than 0.1 point each.
 
 7. Current density
 ==================
@@ -831,62 +748,36 @@ where its first layer reaches its own limit.
 7.2 Switch
 ----------
 
-Each segment's stripes are sized for that segment alone carrying the whole
-switch current, because at codes 1, 2 and 4 one segment conducts alone. A
-schematic run at ff_cold_high with IN at 52 % duty gave the currents below
-(ngspice on the schematic netlist with a 0 V probe in each segment's drain,
-first landing, 14, 28 and 56 fingers at VCC = 1.06 V). It was not run again
-on the record of steps 1 to 3, whose segments have 17, 34 and 68 fingers at
-VCC = 0.84 V and draw 63 mA dc from VCC at ff_cold_high with all segments
-on, against 65.3 mA in the table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20 30
-
-   * - Case
-     - dc (mA)
-     - rms (mA)
-     - rms a finger (mA)
-   * - Segment 0 alone (code 1)
-     - 29.0
-     - 42.0
-     - 3.0
-   * - Segment 1 alone (code 2)
-     - 46.3
-     - 65.4
-     - 2.3
-   * - Segment 2 alone (code 4)
-     - 59.2
-     - 83.4
-     - 1.5
-   * - All segments (code 7)
-     - 65.3
-     - 93.9
-     - 0.89 to 0.98
-
+Each segment's stripes are drawn for that segment alone carrying the whole
+switch current, because at codes 1, 2 and 4 one segment conducts alone.
 Every finger's stripes are drawn for 3.57 mA rms, or 7.14 mA in a drain
 stripe shared by two fingers: 29 contacts, Metal2 to Metal4 stripes of 0.59
 um stacked with 21 to 24 vias a level, into a Metal5 plate under each
-segment. The plates reach the 14 um TopMetal1 drain bus through 112, 224
-and 448 TopVia1. The bus is rated 210 mA. Source stripes leave at both ends
-into two source bands, tied by an 8 um TopMetal1 spine and by the TopMetal2
-source plate over the switch.
+segment. The plates reach the TopMetal1 drain bus through 136, 272 and 544
+TopVia1, eight a finger (counted in the GDS of commit 19a3964). Source
+stripes leave at both ends into two source bands, tied by a TopMetal1 spine
+and by the TopMetal2 source plate over the switch.
+
+The switch currents of the committed record have not been run. With all
+segments on it draws 63.4 mA dc from VCC at ff_cold_high (section 5.2).
+The study at codes 1 and 7 on the extracted stage stands in
+signoff/pending. On the first landing, with 14 fingers in segment 0 and
+VCC = 1.06 V, a schematic run found at most 3.0 mA rms a finger, at code 1
+(studies of the hand-sized stage, section 3).
 
 7.3 Driver and supply rail
 --------------------------
 
 The currents below come from ``make metal-current``
-(benches/metal_current.tcl) on the committed record (record E of the
-sizing document, section 4.5, on the same copy of the tree as its sign-off
-run). It runs the power bench's own deck, as ``signoff sim`` composes it for
-ff_cold_high at the longest IN duty (52 %), on the rc-extracted netlist with
-a 0 V probe at the drain and source of every last-stage finger. The gate
-strap current is the largest rms, over the last four periods and over every
-line drawn across the strap, of the summed wire currents that cross that
-line. The VDD rail current without probes is 20.56 mA rms. A stripe between
-two fingers carries both, so its current is taken as twice the worst
-finger's.
+(benches/metal_current.tcl) on the committed record (record E of the sizing
+document, section 4.5), run at commit 19a3964. It runs the power bench's own
+deck, as ``signoff sim`` composes it for ff_cold_high at the longest IN duty
+(52 %), on the rc-extracted netlist with a 0 V probe at the drain and source
+of every last-stage finger. The gate strap current is the largest rms, over
+the last four periods and over every line drawn across the strap, of the
+summed wire currents that cross that line. The VDD rail current without
+probes is 20.56 mA rms. A stripe between two fingers carries both, so its
+current is taken as twice the worst finger's.
 
 .. list-table::
    :header-rows: 1
@@ -906,10 +797,10 @@ finger's.
      - 38
    * - Gate strap, segment 0
      - Metal2, 3.25 um, over Metal1, 2.86 um
-     - 1.91
-     - 6.6
+     - 1.86
+     - 6.5
      - 6.9
-     - 28
+     - 27
    * - Gate strap, segment 1
      - Metal2, 3.25 um, over Metal1, 2.86 um
      - 3.27
@@ -955,26 +846,13 @@ finger's.
 
 Every last-stage finger is 2.92 um wide, because driver fingers are at most
 3.0 um, and each drain stripe meets its rule on Metal2 alone with 9 % margin
-at the NMOS. The limit was 3.9 um for the hand-sized stage, whose NMOS drain
-stripe used 99.8 % of its rating (commit 2418ced). Two records of steps 1
-to 3 with wider fingers overloaded a drain stripe: 3.76 um PMOS fingers
-carried 1.20 mA in a PMOS drain stripe (111 %), and 3.25 um NMOS fingers
-1.184 mA in an NMOS drain stripe (100.3 %), both in runs of this study on
-copies of the tree (sizing document, section 3.7). Metal3 on the drain
-stripes would cost PAE, because its coupling to the source lines beside it
-loads the gate lines, and a variant with it on 5 um fingers lost 0.46
-points at ss_hot_low (power bench through ``signoff sim`` on the rc netlist
-of that variant, which was not committed).
-
-The gate straps were 1.0 um of Metal2 over 0.66 um of Metal1 in the first
-landing, rated 1.9 mA, with the last stage's NMOS and PMOS side by side, so
-the gate charge crossed half the segment sideways. The same study on that
-layout (commit 9a56155) gave up to 6.99 mA rms in a strap. The repair draws
-the NMOS in two halves on either side of the PMOS, fills the space between
-the switch and the drivers with the Metal2 strap and lays a 2.86 um Metal1
-strap under it, and gives every source stripe Metal4 beside its Metal3. The
-via rating counts the cuts that Magic's via arrays (0.19 um cuts at 0.22 um
-spacing) place along a 2.92 um finger.
+at the NMOS. Two records of steps 1 to 3 with wider fingers overloaded a
+drain stripe (sizing document, section 3.7), and Metal3 on the drain stripes
+would load the gate lines (studies of the hand-sized stage, section 4). The
+gate straps fill the space between the switch and the drivers on Metal2
+over a 2.86 um Metal1 strap, and every source stripe has Metal4 beside its
+Metal3. The via rating counts the cuts that Magic's via arrays (0.19 um cuts
+at 0.22 um spacing) place along a 2.92 um finger.
 
 8. Device stress
 ================

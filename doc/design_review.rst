@@ -13,7 +13,9 @@ S1 to S6 come from a second review, which worked by reading only; each was
 checked here by the shortest simulation named in its row. Findings F1 to F4
 come from the review of the first landing, which ran its extracted and
 schematic netlists at the locked corners. Findings P1 to P5 come from a
-reading of the plan's register, power-up clear and step 4 sections.
+reading of the plan's register, power-up clear and step 4 sections, and
+findings Q1 to Q5 from a review of the two-level step 4, which ran record
+E's rc-extracted netlist again before the plan was changed.
 Findings T1 to T4 were found while step 1 of the tool was built and run,
 T5 to T8 while step 2 was, and T9 to T17 while step 3 and the pipeline of
 steps 1 to 3 were. A row whose part is not built yet also
@@ -55,9 +57,11 @@ The findings are listed in the following table.
        driver's own alpha). Finding T5 shows what those targets cost.
      - Power bench at the three corners on the rc-extracted netlist, in
        every ``signoff run``. Attempt 1 is the hand-sized record of the
-       first landing: 33.3 % at ss_hot_low (classe_pa datasheet, section 5).
-       Attempts 3 and 3b are step 2's sizings (sizing document, section
-       3.6), and attempt 4 the record of steps 1 to 3 (section 4.5). tests/switch.test covers the ceiling (switch-ceiling-hand,
+       first landing: 33.3 % at ss_hot_low (studies of the hand-sized
+       stage, section 2). Attempts 3 and 3b are step 2's sizings (sizing
+       document, section 3.6), and attempt 4 the record of steps 1 to 3
+       (section 4.5), at five corners in the classe_pa datasheet, section
+       5.2. tests/switch.test covers the ceiling (switch-ceiling-hand,
        its factor-of-2 and swapped-supply cases, and
        switch-ceiling-transistor-run) and tests/driver.test the driver
        choice.
@@ -119,8 +123,9 @@ The findings are listed in the following table.
        can wake at 1, so a segment conducts dc through L_SH. The same holds
        when EN is cleared in IN's last high phase and IN then stays high.
      - high
-     - Held: with the latches forced to 1 and IN high, VCC drew 358 mA at tt
-       and the drain rang to 8.24 V at the next fall of IN. Not fixed in the
+     - Held: with the latches forced to 1 and IN high, VCC drew 401 mA at tt
+       and the drain rang to 7.77 V at the next fall of IN (record E, run at
+       commit 19a3964). Not fixed in the
        circuit: the macro has no port or cell that clears the latches at
        power-up. The datasheet now requires IN low while VDD ramps and until
        VCC is applied, and a full low phase of IN after EN reaches 0 before
@@ -151,8 +156,10 @@ The findings are listed in the following table.
      - Fixed: every segment's stripes, vias and source metal are drawn for
        50 mA rms in segment 0's 14 fingers. A schematic run at ff_cold_high
        found at most 3.0 mA rms a finger, in segment 0 at code 1.
-     - Schematic probe run in the classe_pa datasheet, section 7.2. The codes bench
-       will give the currents at every code once it exists.
+     - Schematic probe run of the first landing (studies of the hand-sized
+       stage, section 3). It was not run again on record E, whose segments
+       have 17, 34 and 68 fingers; the study at codes 1 and 7 stands in
+       signoff/pending (plan:metal_current_codes, finding Q3).
    * - S5
      - The segment register can load any code at once, and a reset jumps
        from 7 to 0, while the codes bench ramps the codes itself.
@@ -184,8 +191,10 @@ The findings are listed in the following table.
        the drain bus, the source stripes and the bands, and PAE stays in
        signoff/pending as attempt 2. Judging candidates with the layout's parasitics belongs
        to step 4, not built yet.
-     - ``make extraction-loss`` (benches/extraction_loss.tcl), table in
-       classe_pa datasheet, section 6; tests/extraction.test for the group
+     - ``make extraction-loss`` (benches/extraction_loss.tcl), tables of
+       the hand-sized stage in the studies of the hand-sized stage, section
+       2, and of record E in the classe_pa datasheet, section 6;
+       tests/extraction.test for the group
        shorting; spec:pae in every ``signoff run``.
    * - F2
      - The schematic alone puts the ff_cold_high peak above 3.3 V (3.40 V,
@@ -436,3 +445,60 @@ The findings are listed in the following table.
        limit to its workers, which used their own default before.
      - ``make metal-current`` on the committed record, datasheet, section
        7.3.
+   * - Q1
+     - Once the network leaves the nominal class-E point, ff_cold_high
+       (cap_cmim wcs) is no longer the highest drain peak: with VCC x 1.40
+       and L_s x 0.64, ff with cap_cmim bcs peaked at 3.52 to 3.72 V. At
+       ss_hot_low, cap_cmim wcs with L_SH x 0.95 and L_s x 1.05 lost about
+       3 points of PAE.
+     - high
+     - The lock gained ss_hot_low_wcs and ff_cold_high_bcs, the extreme
+       corners with the passives turned the other way, and every row is
+       judged at five corners. On record E every row that was met stays
+       met. PAE is worst at ss_hot_low_wcs (25.2 %), drain efficiency
+       there is 50.8 % and the output power 12.50 dBm, and ff_cold_high_bcs
+       peaks at 2.95 V against 3.12 V at ff_cold_high. The peak rows at the
+       four inductor-end combinations of both fast corners come with the
+       outside level of step 4.
+     - Every ``signoff run`` (five corners); sign-off run at commit 19a3964,
+       classe_pa datasheet, section 5.2. The inductor-end rows are not built
+       yet (plan:peak_inductor_ends in signoff/pending).
+   * - Q2
+     - A search that judges the drain peak only at the record's duty walks
+       past a point whose peak at the longest duty is 15 mV from the limit.
+     - high
+     - Not built yet. Every outside candidate of step 4 is judged at the
+       record's duty and at the longest duty allowed.
+     - Not built yet (plan:step4 in signoff/pending). Sign-off already holds
+       the peak at the longest duty (vdrain_peak_long_duty).
+   * - Q3
+     - Higher VCC raises the switch currents on a fixed layout, and at code
+       1 segment 0 carries the whole switch current in its own fingers. No
+       check sees either.
+     - high
+     - Not built yet. The metal-current study runs at codes 1 and 7 at the
+       fast corners after each sign-off of a new record, and a candidate
+       over a rating is never best.
+     - Not built yet (plan:metal_current_codes in signoff/pending).
+   * - Q4
+     - P_out, drain efficiency and PAE averaged the whole load power,
+       harmonics included. Record E at tt put 0.8 % of its load power in
+       harmonics (14.731 dBm in all, 14.696 dBm at the fundamental).
+     - high
+     - P_out is the power of the fundamental in the load, over the same
+       whole periods, and drain efficiency, PAE and the settling drift use
+       it. The whole load power is printed as pload_total_dbm.
+     - tests/measure.test: measure-fundamental-harmonics (hand Fourier sum
+       with second and third harmonics), measure-fundamental-pure-sine,
+       measure-fundamental-odd-samples (499 samples a period), the two
+       measure-fundamental-drift cases and measure-pout on the resistive
+       deck; sign-off run at commit 19a3964.
+   * - Q5
+     - A CI check of the record against a search log would compare a
+       schematic estimate with an extraction, and would not see a layout
+       change made after the search.
+     - medium
+     - Not built yet. Every log row names its level and a digest of its
+       netlist, the best point is taken only from rows judged on the final
+       extraction, and CI compares the record's figures with sign-off's.
+     - Not built yet (plan:step4 in signoff/pending).

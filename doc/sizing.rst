@@ -737,16 +737,20 @@ The testbench was checked against the power bench of the whole stage.
 record. On the hand-sized record of commit a28fa6b, with 5 um driver
 fingers, it gives 24.26, 33.89 and 44.93 mW at ss_hot_low, tt and
 ff_cold_high, against P_VDD of 24.1, 34.2 and 45.5 mW from the power bench
-on the schematic netlist of the same record (datasheet, section 6), within
-1.3 %. On the hand-sized record of commit 2418ced, whose driver fingers
+on the schematic netlist of the same record (studies of the hand-sized
+stage, section 2), within 1.3 %. On the hand-sized record of commit 2418ced, whose driver fingers
 are 3.9 um, it gives 24.33, 33.96 and 45.05 mW.
 
 3.6 Stage with step 2's sizing
 ------------------------------
 
 Two records were built into the stage and run through ``signoff run
-signoff/classe_pa.toml`` on copies of this tree, with the views rebuilt by
-``make netlist views``. Attempt 3 is step 2's record,
+signoff/classe_pa.toml``, with the views rebuilt by ``make netlist views``.
+Neither record was committed, so the runs were made on working copies
+during the work that landed at commit 2418ced and have no commit of their
+own. The power figures of this section take the whole load power as the
+output, as the bench did before commit 790ce24, at the three corners of the
+lock of that time. Attempt 3 is step 2's record,
 designs/pa990.step2.record.tcl: the 1.40 mm switch of section 3.4 with the
 chains of section 3.5 and every other key of the hand-sized record. Attempt
 3b keeps the hand-sized 0.98 mm switch (14, 28 and 56 fingers) and takes
@@ -1180,8 +1184,15 @@ The chains draw 32.1 mW at ss_hot_low on the testbench, and alpha is 1.64.
 ---------
 
 The stage was drawn from five records of the pipeline and run through
-``signoff run signoff/classe_pa.toml`` on copies of this tree, with the
-views rebuilt by ``make netlist views``. Record A is the first pipeline
+``signoff run signoff/classe_pa.toml``, with the views rebuilt by ``make
+netlist views``. Records A to D were never committed, and their runs were
+made on working copies during the work that landed at commit 9d27949.
+Record E was committed there. Its sign-off run at commit 19a3964 gives the
+table's whole load power, drain peak, supply powers and gate levels to the
+last digit shown. The table takes the
+whole load power as the output, as the bench did before commit 790ce24, at
+the three corners of the lock of that time. Record E at the fundamental and
+at five corners is given in the classe_pa datasheet, section 5.2. Record A is the first pipeline
 (the NAND with the inverters' P/N ratio, chains scaled by splitting the
 scaled width, pout 56.7 mW, peak ratio 1.03, current ratio 0.62). Record B
 adds the NAND ratio of 0.75 and the scaling by whole fingers of section 3.7.

@@ -61,4 +61,4 @@ built. The studies take several minutes and are not part of CI.
 | benches/ | ngspice testbenches, their measurement script and the study scripts |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests, their inputs and the planted faults |
-| doc/ | datasheet, sizing document and design review |
+| doc/ | datasheet, sizing document, design review and the studies of the hand-sized stage (doc/studies/) |
