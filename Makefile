@@ -2,15 +2,24 @@
 # Makefile : views, tests and sign-off of the classe_pa stage
 # ============================================================================
 
-DESIGN  ?= designs/pa990.tcl
-RECORD  ?= designs/pa990.record.tcl
-WORKERS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DESIGN   ?= designs/pa990.tcl
+RECORD   ?= designs/pa990.record.tcl
+WORKERS  ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+export PDK_ROOT
 export PDK := ihp-sg13g2
 
 .PHONY: all study record record-check views netlist layout test signoff studies extraction-loss metal-current clean
 
 all: study views signoff
+
+# Every target but clean runs ngspice or Magic on the kit.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error no ihp-sg13g2 kit under PDK_ROOT=$(PDK_ROOT); set PDK_ROOT to the folder that holds it)
+endif
+endif
 
 # ----------------------------------------------------------------------------
 # Sizing

@@ -15,7 +15,9 @@ come from the review of the first landing, which ran its extracted and
 schematic netlists at the locked corners. Findings P1 to P5 come from a
 reading of the plan's register, power-up clear and step 4 sections, and
 findings Q1 to Q5 from a review of the two-level step 4, which ran record
-E's rc-extracted netlist again before the plan was changed.
+E's rc-extracted netlist again before the plan was changed. Findings U1 to
+U6 come from the same review, which tried the tool as a new user would on a
+clean clone with an empty HOME.
 Findings T1 to T4 were found while step 1 of the tool was built and run,
 T5 to T8 while step 2 was, and T9 to T17 while step 3 and the pipeline of
 steps 1 to 3 were. A row whose part is not built yet also
@@ -337,7 +339,8 @@ The findings are listed in the following table.
        running, and the next search could read their results as its own.
      - low
      - Every folder is checked before the first worker starts.
-     - tests/driver.test, case driver-parallel-folder-exists-later.
+     - tests/workers.test, case workers-folder-exists-later (the pool moved
+       into sizer/workers.tcl).
    * - T8
      - The driver testbench has an ideal drain waveform and no layout, so
        its power could differ from the stage's.
@@ -502,3 +505,58 @@ The findings are listed in the following table.
        netlist, the best point is taken only from rows judged on the final
        extraction, and CI compares the record's figures with sign-off's.
      - Not built yet (plan:step4 in signoff/pending).
+   * - U1
+     - Tcl reads 0x3E, 0b11 and 0o7 as numbers, 062 as octal 50 and 1e400
+       as Inf. 062 as pout in a design file gave a complete 50 mW design
+       with exit 0, csh_n 010 in a record wrote 8 capacitors, and 1e400
+       reached the record as inf.
+     - medium
+     - One reader of numbers for the design file, the record, the limits
+       file and every option: plain decimal and exponent forms within the
+       double range, and whole numbers without sign or leading zero for
+       counts. Step 1 and the record writer refuse a value that comes out
+       infinite, with its key.
+     - tests/record.test (the ``record-number-*`` cases), tests/designset.test and
+       tests/pipeline.test (the ``number_*`` design cases, accepted 62.0 and
+       6.2e1), tests/switch.test (switch-wopt-refuses-hex-a and the other
+       option forms, switch-wopt-number-forms), tests/workers.test
+       (the ``workers-count-*`` cases).
+   * - U2
+     - ``--record`` to a folder wrote DIR/DIR.tmp, and an unwritable place
+       gave a Tcl stack trace.
+     - low
+     - step1, step2 and all check the record path before any run and stop
+       with one line; the writer refuses a folder and removes its temporary
+       file when a write fails, so an existing record stays as it was.
+     - tests/designset.test (designset-record-folder, -under-file, -kept),
+       tests/pipeline.test (pipeline-all-record-folder).
+   * - U3
+     - ``step1 designs/pa990.tcl``, as the README documents it, was refused,
+       and no design file served both step1 and all.
+     - low
+     - step1 takes a design file of the pipeline's form (the peak limit and
+       its ratio) and derives VCC as all does.
+     - tests/designset.test, case designset-file-pipeline-form.
+   * - U4
+     - ``make test`` without PDK_ROOT failed 12 cases with Tcl traces, and
+       ``make`` stopped in Magic.
+     - low
+     - The Makefile takes /opt/pdk when PDK_ROOT is not given, exports it,
+       and stops with one line naming PDK_ROOT where the kit is not found.
+       The README says where the results land and what a listed miss is.
+     - tests/setup.test; ``make test`` on a clean clone with PDK_ROOT unset.
+   * - U5
+     - ``all`` printed nothing for 6.5 minutes on a loaded machine.
+     - low
+     - ``all`` and ``step2`` print a line on stderr as each step, corner and
+       driver-search round ends, and at each tenth of the driver grid. The
+       record does not change.
+     - ``make record-check`` in CI (same record, line for line).
+   * - U6
+     - The process pool sat in sizer/driver.tcl though the command line used
+       it too, and the segment weights were written in four places.
+     - low
+     - The pool is sizer/workers.tcl with its own tests. The weights are one
+       list of the record package, from which the record check, step 2's
+       segments, the driver search and the pipeline take them.
+     - tests/workers.test; ``make record-check`` in CI.

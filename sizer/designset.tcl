@@ -587,6 +587,9 @@ proc ::classe::designset::step {file_values} {
     foreach {key value unit} $entries {
         if {$unit ne "-" || $key in {duty q q_loaded p kl kc kx kp peak_factor rdc_ratio isw_rms_ratio}} {
             set value [format %.6g $value]
+            if {![::classe::record::finite $value]} {
+                error "designset: key $key: $value is not a finite number"
+            }
         }
         dict set record $key [list $value $unit]
     }

@@ -465,71 +465,19 @@ proc ::classe::driver::candidates {} {
     return $list
 }
 
-# Bench runs in child processes, at most workers at a time, each in its own
-# folder. Returns the figures, or error and message, in task order.
-proc ::classe::driver::parallel {tasks workers} {
+# Bench runs through the worker pool. Returns the figures, or error and
+# message, in task order.
+proc ::classe::driver::parallel {tasks workers {label ""}} {
     variable here
-    variable results
-    variable running
-    if {![string is integer -strict $workers] || $workers < 1 || $workers > 8} {
-        error "driver: workers must be 1 to 8, not $workers"
-    }
-    set script [file join $here driver.tcl]
-    foreach task $tasks {
-        if {[file exists [dict get $task folder]]} {
-            error "driver: [dict get $task folder] already exists"
-        }
-    }
-    array unset results
-    set running 0
-    set next 0
-    set total [llength $tasks]
-
-    while {$next < $total || $running > 0} {
-        while {$running < $workers && $next < $total} {
-            set task [lindex $tasks $next]
-            set folder [dict get $task folder]
-            file mkdir $folder
-            set path [file join $folder task.tcl]
-            set handle [open $path w]
-            puts $handle [list $task]
-            close $handle
-            set pipe [open |[list [info nameofexecutable] $script bench $path \
-                2> [file join $folder worker.err]] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list ::classe::driver::collect $pipe $next $folder]
-            incr running
-            incr next
-        }
-        vwait ::classe::driver::running
-    }
-
+    set command [list [info nameofexecutable] [file join $here driver.tcl] bench]
     set list {}
-    for {set index 0} {$index < $total} {incr index} {
-        lappend list $results($index)
+    foreach result [::classe::workers::run $tasks $workers $command $label] {
+        if {![dict exists $result error] && ![dict exists $result fall_ps]} {
+            set result [dict create error "worker output has no fall_ps: [string range $result 0 200]"]
+        }
+        lappend list $result
     }
     return $list
-}
-
-proc ::classe::driver::collect {pipe index folder} {
-    variable results
-    variable running
-    append results(text$index) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set text $results(text$index)
-    unset results(text$index)
-    if {[catch {close $pipe}]} {
-        set message [string trim [::classe::spice::slurp [file join $folder worker.err]]]
-        set results($index) [dict create error [expr {$message eq "" ? "worker failed" : $message}]]
-    } elseif {[catch {dict size [set figures [string trim $text]]}] || ![dict exists $figures fall_ps]} {
-        set results($index) [dict create error "worker output unparsed: [string range $text 0 200]"]
-    } else {
-        set results($index) $figures
-    }
-    incr running -1
 }
 
 # Every grid candidate for one segment, at the setting's corner.
@@ -543,7 +491,7 @@ proc ::classe::driver::search {folder setting segment fingers {workers 8} {given
             wn [dict get $candidate wn] wp [dict get $candidate wp]]
     }
     set table {}
-    foreach candidate $grid result [parallel $tasks $workers] {
+    foreach candidate $grid result [parallel $tasks $workers "driver grid"] {
         lappend table [dict merge $candidate $result]
     }
     lassign [pick $table $given] chosen met
@@ -612,12 +560,16 @@ proc ::classe::driver::size {unit folder args} {
     }
     dict with options {}
     set given [targets ${-targets}]
-    if {![string is integer -strict $unit] || $unit < 1} {
+    if {![::classe::record::whole $unit] || $unit < 1} {
         error "driver: unit of $unit fingers is not a whole number of at least 1"
     }
     if {[file exists $folder]} {
         error "driver: $folder already exists"
     }
+    set fingers [::classe::record::segment_fingers $unit]
+    set indices [lsearch -all $fingers *]
+    set widest_segment [lindex $indices end]
+    set widest_fingers [lindex $fingers end]
     set limits [::classe::switch::limits ${-limits}]
     set names [concat [list ${-corner}] ${-others}]
     set settings [dict create]
@@ -633,39 +585,43 @@ proc ::classe::driver::size {unit folder args} {
                 error "driver: the given chain has no $key"
             }
         }
-        set factor [expr {4.0 * $unit / [dict get ${-chain} fingers]}]
+        set factor [expr {double($widest_fingers) / [dict get ${-chain} fingers]}]
         set chosen [dict merge ${-chain} [dict create \
             wn [scaled [dict get ${-chain} wn] $factor] wp [scaled [dict get ${-chain} wp] $factor]]]
         set found [dict create runs 0 failed 0]
     } else {
-        set found [search [file join $folder grid] [dict get $settings ${-corner}] 2 [expr {4 * $unit}] \
-            ${-workers} $given]
+        set found [search [file join $folder grid] [dict get $settings ${-corner}] $widest_segment \
+            $widest_fingers ${-workers} $given]
+        ::classe::workers::progress "driver: grid of [llength [dict get $found table]] chains\
+            run for $widest_fingers fingers at ${-corner}"
         lassign [smaller $found $unit [file join $folder smaller] [dict get $settings ${-corner}] \
             $given ${-workers}] chosen tried
         dict incr found runs [expr {2 * $tried}]
+        ::classe::workers::progress "driver: smaller segments tried on [expr {$tried / 2}] chains"
     }
-    dict set chosen fingers [expr {4 * $unit}]
+    dict set chosen fingers $widest_fingers
     set runs [dict get $found runs]
 
     set tasks {}
     set chains [dict create]
-    foreach segment {0 1 2} {
-        set factor [expr {(1 << $segment) / 4.0}]
+    foreach segment $indices count $fingers {
+        set factor [expr {double($count) / $widest_fingers}]
         set wn [scaled [dict get $chosen wn] $factor]
         set wp [scaled [dict get $chosen wp] $factor]
         dict set chains $segment [list $wn $wp]
         foreach name $names {
             lappend tasks [dict create folder [file join $folder s$segment $name] \
                 setting [dict get $settings $name] segment $segment \
-                fingers [expr {$unit << $segment}] wn $wn wp $wp]
+                fingers $count wn $wn wp $wp]
         }
     }
     set results [parallel $tasks ${-workers}]
     incr runs [expr {2 * [llength $results]}]
+    ::classe::workers::progress "driver: chains run at [join $names {, }]"
 
     set entries [dict create drv_wf [list $widest um]]
     set segments [dict create]
-    foreach segment {0 1 2} {
+    foreach segment $indices count $fingers {
         lassign [dict get $chains $segment] wn wp
         dict set entries drv${segment}_wn [list $wn um]
         dict set entries drv${segment}_wp [list $wp um]
@@ -677,7 +633,7 @@ proc ::classe::driver::size {unit folder args} {
             }
             dict set corners $name [figures_of $result]
         }
-        dict set segments $segment [dict create fingers [expr {$unit << $segment}] \
+        dict set segments $segment [dict create fingers $count \
             met [meets [dict get $corners ${-corner}] $given] \
             count [dict get $chosen count] taper [dict get $chosen taper] first [lindex $wn 0] \
             last_ratio [dict get $chosen last_ratio] failed [dict get $found failed] \
@@ -697,13 +653,15 @@ proc ::classe::driver::smaller {found unit folder setting given workers} {
     set ranked [rank [dict get $found table] $given]
     set fallback {}
     set tried 0
+    set fingers [::classe::record::segment_fingers $unit]
+    set widest [lindex $fingers end]
     foreach entry [lrange $ranked 0 [expr {$tries - 1}]] {
         lassign $entry candidate met
         set tasks {}
-        foreach segment {0 1} {
-            set factor [expr {(1 << $segment) / 4.0}]
+        foreach segment [lrange [lsearch -all $fingers *] 0 end-1] count [lrange $fingers 0 end-1] {
+            set factor [expr {double($count) / $widest}]
             lappend tasks [dict create folder [file join $folder [format t%02d $tried] s$segment] \
-                setting $setting segment $segment fingers [expr {$unit << $segment}] \
+                setting $setting segment $segment fingers $count \
                 wn [scaled [dict get $candidate wn] $factor] wp [scaled [dict get $candidate wp] $factor]]
         }
         set results [parallel $tasks $workers]
@@ -758,15 +716,13 @@ proc ::classe::driver::figures_of {row} {
 # tclsh sizer/driver.tcl bench TASK          one bench, as a search worker
 # tclsh sizer/driver.tcl size UNIT FOLDER [WORKERS]
 if {[info exists argv0] && [file tail $argv0] eq "driver.tcl"} {
-    foreach file {record.tcl devices.tcl netlist.tcl spice.tcl designset.tcl switch.tcl} {
+    foreach file {record.tcl devices.tcl netlist.tcl spice.tcl workers.tcl designset.tcl switch.tcl} {
         source [file join $::classe::driver::here $file]
     }
     set command [lindex $argv 0]
     if {$command eq "bench" && [llength $argv] == 2} {
         if {[catch {
-            set handle [open [lindex $argv 1] r]
-            set task [lindex [read $handle] 0]
-            close $handle
+            set task [::classe::workers::task [lindex $argv 1]]
             dict with task {}
             set result [::classe::driver::bench $folder $setting $segment $fingers $wn $wp]
         } message]} {

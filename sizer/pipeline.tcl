@@ -150,6 +150,7 @@ proc ::classe::pipeline::run {design limits folder args} {
     }
 
     lassign [::classe::designset::step $design] first set circuit
+    ::classe::workers::progress "step 1: design set"
     set r_opt [::classe::record::value $first r_opt]
     set sized [dict merge [dict remove $design pout] [dict create r_opt [list $r_opt ohm]]]
 
@@ -157,6 +158,7 @@ proc ::classe::pipeline::run {design limits folder args} {
         duty_min [dict get $values duty_min]]
     set second [::classe::switch::step $sized $limits [file join $folder step2] \
         -workers [dict get $options -workers] -targets $targets]
+    ::classe::workers::progress "step 2: switch and driver chains"
 
     set sw_l  [lindex [dict get $design sw_l] 0]
     set sw_wf [lindex [dict get $design sw_wf] 0]
@@ -167,12 +169,14 @@ proc ::classe::pipeline::run {design limits folder args} {
         set coss [expr {$coss + [::classe::switch::output [file join $folder output s$segment] \
             $table $nominal $vpeak $count -length $sw_l -finger $sw_wf]}]
     }
-    set fingers [expr {7 * [lindex [dict get $second segments] 0]}]
+    ::classe::workers::progress "step 2: switch output capacitance"
+    set fingers [::tcl::mathop::+ {*}[dict get $second segments]]
     set wiring [expr {[dict get $values drain_wiring] * 1e-15 * $fingers}]
 
     lassign [::classe::matching::step $sized] network
     set csh [dict get $circuit csh]
     set mim [shunt $csh $coss $wiring]
+    ::classe::workers::progress "step 3: output network"
     return [dict create first $first set $set circuit $circuit second $second \
         network $network values $values design $design \
         coss $coss wiring $wiring fingers $fingers csh $csh mim $mim]
@@ -213,7 +217,7 @@ proc ::classe::pipeline::record {result} {
 variable ::classe::pipeline::sections {
     {Operating point, steps 1 and 2}
         {design origin f0 duty duty_tol vcc_nom vdd_nom r_load}
-    {Switch, sg13_hv_nmos, weights 1 : 2 : 4, step 2}
+    {Switch, sg13_hv_nmos, weights @WEIGHTS@, step 2}
         {sw_l sw_wf sw_nf0 sw_nf1 sw_nf2}
     {Driver chains, step 2; each series NMOS of the NAND has the listed width}
         {drv_ln drv_lp drv_wf drv0_wn drv0_wp drv1_wn drv1_wp drv2_wn drv2_wp}
@@ -224,3 +228,5 @@ variable ::classe::pipeline::sections {
     {Outside inductors, steps 1 and 3}
         {lsh ls}
 }
+set ::classe::pipeline::sections [string map \
+    [list @WEIGHTS@ [join $::classe::record::weights { : }]] $::classe::pipeline::sections]

@@ -6,6 +6,7 @@ package ifneeded classe 0.1 [list apply {{dir} {
     source [file join $dir devices.tcl]
     source [file join $dir netlist.tcl]
     source [file join $dir spice.tcl]
+    source [file join $dir workers.tcl]
     source [file join $dir designset.tcl]
     source [file join $dir switch.tcl]
     source [file join $dir driver.tcl]

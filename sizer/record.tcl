@@ -9,9 +9,21 @@ namespace eval ::classe::record {
 # ----------------------------------------------------------------------------
 # Numbers
 # ----------------------------------------------------------------------------
-# string is double also takes Inf and NaN, which no design value may be.
+# Only plain decimal and exponent forms are numbers here. Tcl's own reader
+# also takes 0x3E, 0b11, 0o7, Inf and NaN, and reads 062 as octal 50, so a
+# mistyped value would pass as another number. A value past the double range
+# (1e400) reads as Inf and is refused too.
 proc ::classe::record::finite {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {inf|nan} $value]}]
+    if {![regexp {^[+-]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
+            || [catch {expr {double($value)}} number]} {
+        return 0
+    }
+    return [expr {abs($number) <= 1.7976931348623157e308}]
+}
+
+# Counts are whole numbers without a sign or a leading zero.
+proc ::classe::record::whole {value} {
+    return [regexp {^(0|[1-9][0-9]*)$} $value]
 }
 
 # ----------------------------------------------------------------------------
@@ -44,7 +56,7 @@ proc ::classe::record::read {path} {
         }
         if {$unit ne "-"} {
             foreach item $value {
-                if {![string is double -strict $item]} {
+                if {![finite $item]} {
                     error "record: $path line $number: key $key: not a number: $item"
                 }
             }
@@ -76,6 +88,15 @@ proc ::classe::record::unit {record key} {
 # ----------------------------------------------------------------------------
 # Side range of a cap_cmim unit (um).
 variable ::classe::record::mim_sides {2 30}
+
+# Switch segment weights, EN0 to EN2
+variable ::classe::record::weights {1 2 4}
+
+# Finger counts of the segments for a unit segment of UNIT fingers.
+proc ::classe::record::segment_fingers {unit} {
+    variable weights
+    return [lmap weight $weights {expr {$weight * $unit}}]
+}
 
 # Every key the views need, with its unit.
 variable ::classe::record::required {
@@ -136,9 +157,14 @@ proc ::classe::record::check {record} {
             error "record: key $key: $count is not a whole number"
         }
     }
-    set unit [value $record sw_nf0]
-    if {[value $record sw_nf1] != 2 * $unit || [value $record sw_nf2] != 4 * $unit} {
-        error "record: keys sw_nf0 sw_nf1 sw_nf2: segments are not 1 : 2 : 4"
+    variable weights
+    set keys [lmap index [lsearch -all $weights *] {string cat sw_nf $index}]
+    set counts [lmap key $keys {value $record $key}]
+    set unit [expr {[lindex $counts 0] / double([lindex $weights 0])}]
+    foreach count $counts expected [segment_fingers $unit] {
+        if {$count != $expected} {
+            error "record: keys $keys: segments are not [join $weights { : }]"
+        }
     }
     foreach segment {0 1 2} {
         set stages [llength [value $record drv${segment}_wn]]
@@ -254,6 +280,11 @@ proc ::classe::record::write {path record header banner {sections {}}} {
                     || [string first \n $value] >= 0} {
                 error "record: cannot write $path: key $key: value '$value' unit '$unit'"
             }
+            foreach item $value {
+                if {($unit ne "-" || [string is double -strict $item]) && ![finite $item]} {
+                    error "record: cannot write $path: key $key: not a finite number: $item"
+                }
+            }
             if {$count != 1} {
                 set value [list $value]
             }
@@ -261,10 +292,19 @@ proc ::classe::record::write {path record header banner {sections {}}} {
         }
     }
 
+    # A rename onto a folder would move the file into it.
+    if {[file isdirectory $path]} {
+        error "record: cannot write $path: it is a folder"
+    }
     file mkdir [file dirname $path]
-    set handle [open $path.tmp w]
-    puts $handle [join $lines \n]
-    close $handle
-    file rename -force $path.tmp $path
+    if {[catch {
+        set handle [open $path.tmp w]
+        puts $handle [join $lines \n]
+        close $handle
+        file rename -force $path.tmp $path
+    } message]} {
+        file delete -force $path.tmp
+        error "record: cannot write $path: $message"
+    }
     return $path
 }

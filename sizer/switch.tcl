@@ -16,7 +16,7 @@ proc ::classe::switch::toml_value {text where} {
     if {[regexp {^"([^"]*)"$} $text -> string]} {
         return $string
     }
-    if {[string is double -strict $text]} {
+    if {[::classe::record::finite $text]} {
         return $text
     }
     if {[regexp {^\{(.*)\}$} $text -> body]} {
@@ -250,7 +250,7 @@ proc ::classe::switch::output {folder limits name vpeak count args} {
     set options [options $args [dict create -length 0.45 -finger 10]]
     dict with options {}
     positive vpeak $vpeak
-    if {![string is integer -strict $count] || $count < 1} {
+    if {![::classe::record::whole $count] || $count < 1} {
         error "switch: $count fingers is not a whole number of at least 1"
     }
 
@@ -323,11 +323,13 @@ proc ::classe::switch::start_width {wopt pae_target conduction_width} {
     return [list $conduction_width conduction]
 }
 
-# Unit finger count of the 1 : 2 : 4 segments nearest the width (m).
+# Finger counts of the weighted segments whose total is nearest the width
+# (m).
 proc ::classe::switch::segments {width finger} {
     positive width $width sw_wf $finger
-    set unit [expr {max(1, int(round($width / (7 * $finger * 1e-6))))}]
-    return [list $unit [expr {2 * $unit}] [expr {4 * $unit}]]
+    set total [::tcl::mathop::+ {*}$::classe::record::weights]
+    set unit [expr {max(1, int(round($width / ($total * $finger * 1e-6))))}]
+    return [::classe::record::segment_fingers $unit]
 }
 
 # ----------------------------------------------------------------------------
@@ -424,6 +426,7 @@ proc ::classe::switch::step {design path folder args} {
         set entry [corner $limits $name]
         set values [measure [file join $folder measure $name] $limits $name -length $sw_l]
         dict set measured $name [dict merge $entry $values]
+        ::classe::workers::progress "step 2: a and b measured at $name"
     }
 
     set history {}
@@ -445,6 +448,8 @@ proc ::classe::switch::step {design path folder args} {
         set next [segments $width $sw_wf]
         lappend history [dict create round $round alpha [dict get $alphas $sizing] \
             width $width rule $rule unit [lindex $next 0]]
+        ::classe::workers::progress [format "step 2: round %d, start width %.4f mm, segments %s" \
+            $round [expr {1e3 * $width}] [join $next :]]
         if {$next eq $unit} {
             break
         }

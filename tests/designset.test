@@ -396,17 +396,107 @@ foreach {name key reason} {
     garbled_fields r_opt     {expected 'key value unit'}
     wrong_unit     r_opt     {unit kohm}
     unknown_key    q_load    {not a design key}
+    number_hex_r          r_opt  {not a number: 0x3E}
+    number_octal_pout     pout   {not a number: 062}
+    number_binary_q       q      {not a number: 0b1}
+    number_overflow_r     r_opt  {not a number: 1e400}
+    number_infinite_pout  pout   {not a finite number}
 } {
     test designset-file-refuses-$name "design case $name fails naming $key and writes no record" -body {
         refused $name $key $reason
     } -result {}
 }
 
-foreach name {duty_low_inside duty_high_inside kp_floor_inside ql_above_kx} {
+foreach name {duty_low_inside duty_high_inside kp_floor_inside ql_above_kx
+        number_pout_point number_pout_exponent} {
     test designset-file-accepts-$name "design case $name is accepted" -body {
         accepted $name
     } -result {}
 }
+
+test designset-file-number-forms {pout written 62.0 and 6.2e1 give the same design} -body {
+    set folder [::support::scratch]
+    try {
+        set point    [figures [tool $folder step1 [design_case number_pout_point]]]
+        set exponent [figures [tool $folder step1 [design_case number_pout_exponent]]]
+    } finally {
+        ::support::discard $folder
+    }
+    list [dict get $point pout] [expr {$point eq $exponent}]
+} -result {62 1}
+
+# ----------------------------------------------------------------------------
+# Design file of the pipeline
+# ----------------------------------------------------------------------------
+# designs/pa990.tcl gives the peak limit, not VCC, and step 1 must take VCC
+# from it as `all` does, so its values are the committed record's.
+test designset-file-pipeline-form {step1 on designs/pa990.tcl gives the record's VCC and L_SH} -body {
+    set folder [::support::scratch]
+    try {
+        set figures [figures [tool $folder step1 [file join $::support::root designs pa990.tcl]]]
+    } finally {
+        ::support::discard $folder
+    }
+    set record [::classe::record::read [file join $::support::root designs pa990.record.tcl]]
+    ::support::compare $figures [list \
+        vcc_nom [::classe::record::value $record vcc_nom] 1e-6 rel \
+        lsh     [::classe::record::value $record lsh]     1e-4 rel]
+} -result {}
+
+# ----------------------------------------------------------------------------
+# Output record
+# ----------------------------------------------------------------------------
+# A record path that is a folder, or lies under a file, stops with one line
+# before any work and writes nothing.
+proc write_refused {folder target} {
+    set result [tool $folder step1 [design_case valid] --record $target]
+    set message [string trim [dict get $result stderr]]
+    list [expr {[dict get $result status] != 0}] [llength [split $message \n]] \
+        [regexp {key record} $message] [string trim [dict get $result stdout]]
+}
+
+test designset-record-folder {--record to a folder is refused and leaves the folder empty} -body {
+    set folder [::support::scratch]
+    try {
+        set target [file join $folder out]
+        file mkdir $target
+        concat [write_refused $folder $target] [glob -nocomplain -directory $target *]
+    } finally {
+        ::support::discard $folder
+    }
+} -result {1 1 1 {}}
+
+test designset-record-under-file {--record under a plain file is refused} -body {
+    set folder [::support::scratch]
+    try {
+        set blocker [::support::write_lines [file join $folder blocker] {{# a file}}]
+        write_refused $folder [file join $blocker out.record.tcl]
+    } finally {
+        ::support::discard $folder
+    }
+} -result {1 1 1 {}}
+
+# /sys takes no new files, even from root, so the write itself fails there.
+test designset-record-unwritable {--record in a folder that takes no files is refused in one line} -body {
+    set folder [::support::scratch]
+    try {
+        write_refused $folder /sys/rioswitch-test.record.tcl
+    } finally {
+        ::support::discard $folder
+    }
+} -result {1 1 1 {}}
+
+test designset-record-kept {a refused design leaves an existing record as it was} -body {
+    set folder [::support::scratch]
+    try {
+        set target [::support::write_lines [file join $folder out.record.tcl] {{# earlier}}]
+        set result [tool $folder step1 [design_case number_hex_r] --record $target]
+        list [expr {[dict get $result status] != 0}] [::support::read_lines $target] \
+            [glob -nocomplain -directory $folder *.tmp]
+    } finally {
+        ::support::discard $folder
+    }
+} -result {1 {{# earlier}} {}}
 
 test designset-file-missing {a design file that does not exist fails} -body {
     set folder [::support::scratch]

@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-foreach file {record.tcl devices.tcl netlist.tcl spice.tcl designset.tcl switch.tcl driver.tcl} {
+foreach file {record.tcl devices.tcl netlist.tcl spice.tcl workers.tcl designset.tcl switch.tcl driver.tcl} {
     source [file join $::support::root sizer $file]
 }
 
@@ -419,44 +419,8 @@ test driver-bench-figures {a bench at tt gives every figure, alpha above 1 and a
 } -result {{} 1 1}
 
 # ----------------------------------------------------------------------------
-# Parallel workers
+# Bench runs through the worker pool
 # ----------------------------------------------------------------------------
-foreach workers {0 9} {
-    test driver-parallel-workers-$workers "$workers workers are refused" -body {
-        refused {::classe::driver::parallel {} $workers} {workers must be 1 to 8}
-    } -result {}
-}
-
-test driver-parallel-folder-exists {a task folder that exists is refused} -body {
-    set folder [::support::scratch]
-    try {
-        file mkdir [file join $folder taken]
-        refused {::classe::driver::parallel [list [task [file join $folder taken] garbled]] 1} \
-            {already exists}
-    } finally {
-        ::support::discard $folder
-    }
-} -result {}
-
-# A clash found only as the second task is launched leaves the first worker
-# running, and its result then lands in the next call. The cleanup waits for
-# that worker before the folder goes.
-test driver-parallel-folder-exists-later {a clash on a later task folder is refused before any worker starts} -setup {
-    set folder [::support::scratch]
-} -body {
-    file mkdir [file join $folder taken]
-    set tasks [list [task [file join $folder first] garbled] [task [file join $folder taken] garbled]]
-    list [refused {::classe::driver::parallel $tasks 2} {already exists}] \
-        [file exists [file join $folder first]]
-} -cleanup {
-    set guard [after 20000 {set ::classe::driver::running 0}]
-    while {[info exists ::classe::driver::running] && $::classe::driver::running > 0} {
-        vwait ::classe::driver::running
-    }
-    after cancel $guard
-    ::support::discard $folder
-} -result {{} 0}
-
 test driver-parallel-garbled-setting {a worker given a garbled setting gives an error entry} -body {
     set folder [::support::scratch]
     try {

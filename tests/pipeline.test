@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-foreach file {record.tcl devices.tcl netlist.tcl spice.tcl designset.tcl switch.tcl driver.tcl \
+foreach file {record.tcl devices.tcl netlist.tcl spice.tcl workers.tcl designset.tcl switch.tcl driver.tcl \
         matching.tcl pipeline.tcl} {
     source [file join $::support::root sizer $file]
 }
@@ -222,6 +222,15 @@ test pipeline-inputs-vcc {VCC is the peak limit over the ratio and the peak fact
     ::support::compare [dict create vcc $vcc] [list vcc [expr {3.3 / (0.95 * 3.6056)}] 1e-4 abs]
 } -result {}
 
+test pipeline-inputs-number-forms {pout written 50.0 and 5.0e1 give the same VCC and pout} -body {
+    set verdicts {}
+    foreach name {valid number_pout_point number_pout_exponent} {
+        lassign [::classe::pipeline::inputs [design_case $name]] design
+        lappend verdicts [list [dict get $design vcc_nom] [expr {[lindex [dict get $design pout] 0] == 50}]]
+    }
+    list [llength [lsort -unique $verdicts]] [lindex $verdicts 0 1]
+} -result {1 1}
+
 test pipeline-inputs-zero-wiring {drain_wiring 0 is taken} -body {
     dict get [lindex [::classe::pipeline::inputs [design_case zero_wiring]] 1] drain_wiring
 } -result 0
@@ -235,6 +244,10 @@ foreach {name pattern} {
     negative_wiring      {key drain_wiring: -0.1 is negative}
     ratio_not_measured   {key peak_ratio: 2.5 is above 2}
     vcc_given            {key vcc_nom: set by the pipeline}
+    number_octal_pout    {key pout: not a number: 062}
+    number_hex_pout      {key pout: not a number: 0x3E}
+    number_binary_ratio  {key peak_ratio: not a number: 0b1}
+    number_overflow_pout {key pout: not a number: 1e400}
 } {
     test pipeline-inputs-refused-$name "the design file case $name is refused" -body {
         refused {::classe::pipeline::inputs [design_case $name]} $pattern
@@ -319,6 +332,34 @@ foreach {name pattern} {
         list [expr {[dict get $run status] != 0}] [regexp -- $pattern [dict get $run stderr]] \
             [expr {$before eq $after}] [file exists [file join $folder run]]
     } -result {1 1 1 0}
+}
+
+test pipeline-all-record-folder {all refuses a record path that is a folder before any run} -body {
+    set folder [::support::scratch]
+    try {
+        set target [file join $folder out]
+        file mkdir $target
+        set run [tool $folder all [::support::record_case valid pipeline] --record $target \
+            --run [file join $folder run]]
+        list [expr {[dict get $run status] != 0}] [regexp {key record} [dict get $run stderr]] \
+            [llength [split [string trim [dict get $run stderr]] \n]] \
+            [glob -nocomplain -directory $target *] [file exists [file join $folder run]]
+    } finally {
+        ::support::discard $folder
+    }
+} -result {1 1 1 {} 0}
+
+foreach {name value} {octal 09 hex 0x8 sign +4} {
+    test pipeline-all-workers-$name "all refuses --workers $value" -body {
+        set folder [::support::scratch]
+        try {
+            set run [tool $folder all [::support::record_case valid pipeline] --workers $value \
+                --run [file join $folder run]]
+        } finally {
+            ::support::discard $folder
+        }
+        list [dict get $run status] [regexp {key workers} [dict get $run stderr]]
+    } -result {2 1}
 }
 
 test pipeline-all-workers {all refuses nine workers} -body {

@@ -192,8 +192,71 @@ test record-missing-file {a record that is not there is refused} -body {
 } -result {}
 
 # ----------------------------------------------------------------------------
+# Number forms
+# ----------------------------------------------------------------------------
+# Tcl reads 0x3E, 0b11 and 062 (octal) as numbers and 1e400 as Inf, so each
+# would pass as another value.
+test record-number-hex {a hexadecimal VCC names its key} -body {
+    refused number_hex {key vcc_nom\M.*0x3E}
+} -result {}
+
+test record-number-octal-count {a MIM count with a leading zero is refused, not read as 8} -body {
+    refused number_octal_count {key csh_n\M.*010}
+} -result {}
+
+test record-number-binary {a binary switch length is refused} -body {
+    refused number_binary {key sw_l\M.*0b11}
+} -result {}
+
+test record-number-overflow {a VCC past the double range is refused} -body {
+    refused number_overflow {key vcc_nom\M.*1e400}
+} -result {}
+
+test record-number-octal-duty {a duty with a leading zero is refused} -body {
+    refused number_octal_duty {key duty\M.*00.5}
+} -result {}
+
+test record-number-exponent {a VCC in exponent form is accepted} -body {
+    accepted number_plain
+} -result {}
+
+test record-number-point {a MIM count written 4.0 is accepted} -body {
+    accepted number_point
+} -result {}
+
+test record-number-forms {plain decimal and exponent forms only} -body {
+    set verdicts {}
+    foreach value {62 62.0 6.2e1 6.2E+1 .5 5. -1e-3 +2 0 0.0 1e300} {
+        lappend verdicts [::classe::record::finite $value]
+    }
+    foreach value {0x3E 062 0b11 0o7 00 1e400 -1e400 Inf NaN {} . e5 1e { 1} 1_0 0,5} {
+        lappend verdicts [::classe::record::finite $value]
+    }
+    foreach value {0 8 12} {
+        lappend verdicts [::classe::record::whole $value]
+    }
+    foreach value {010 0x8 -1 +1 1.0 {}} {
+        lappend verdicts [::classe::record::whole $value]
+    }
+    return $verdicts
+} -result {1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 0 0 0 0 0 0}
+
+# ----------------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------------
+test record-write-refuses-infinite {an infinite value fails with its key and keeps the old file} -body {
+    set folder [::support::scratch]
+    try {
+        set path [::support::write_lines [file join $folder old.record.tcl] {{# old}}]
+        set power [expr {1e300 * 1e300}]
+        set failed [catch {::classe::record::write $path \
+            [dict create pout [list $power mW]] "header" "banner"} message]
+        list $failed [regexp {key pout\M} $message] [::support::read_lines $path]
+    } finally {
+        ::support::discard $folder
+    }
+} -result {1 1 {{# old}}}
+
 test record-write-round-trip {the design record written out reads back the same} -body {
     set folder [::support::scratch]
     try {

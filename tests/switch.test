@@ -9,6 +9,7 @@ source [file join $::support::root sizer designset.tcl]
 source [file join $::support::root sizer switch.tcl]
 source [file join $::support::root sizer devices.tcl]
 source [file join $::support::root sizer netlist.tcl]
+source [file join $::support::root sizer workers.tcl]
 source [file join $::support::root sizer driver.tcl]
 
 set tool   [file join $::support::root bin classe-size]
@@ -210,10 +211,28 @@ test switch-wopt-command {wopt prints W_opt_mm for the slides' inputs at alpha =
     ::support::compare [dict create width $width] {width 2.63 0.005 rel}
 } -result {}
 
+test switch-wopt-number-forms {wopt gives the same width for 7.8 and 78e-1, 990e6 and 990000000.0} -body {
+    set folder [::support::scratch]
+    try {
+        set plain [tool $folder wopt --a 7.8 --b 4.3 --alpha 1 --vdd 1.8 --f 990e6 \
+            --duty 0.5 --q 1.05 --r 3.87 --vcc 0.535]
+        set other [tool $folder wopt --a 78e-1 --b 4.30 --alpha 1.0 --vdd 1.8 --f 990000000.0 \
+            --duty .5 --q 1.05 --r 3.87 --vcc 5.35E-1]
+    } finally {
+        ::support::discard $folder
+    }
+    list [dict get $plain status] [expr {[dict get $plain stdout] eq [dict get $other stdout]}]
+} -result {0 1}
+
 foreach {name words key} {
     missing-alpha {wopt --a 7.8 --b 4.3 --vdd 1.8 --f 990e6 --duty 0.5 --q 1.05 --r 3.87 --vcc 0.535} alpha
     garbled-b     {wopt --a 7.8 --b 4,3 --alpha 1 --vdd 1.8 --f 990e6 --duty 0.5 --q 1.05 --r 3.87 --vcc 0.535} b
     zero-a        {wopt --a 0 --b 4.3 --alpha 1 --vdd 1.8 --f 990e6 --duty 0.5 --q 1.05 --r 3.87 --vcc 0.535} a
+    hex-a         {wopt --a 0x8 --b 4.3 --alpha 1 --vdd 1.8 --f 990e6 --duty 0.5 --q 1.05 --r 3.87 --vcc 0.535} a
+    octal-vcc     {wopt --a 7.8 --b 4.3 --alpha 1 --vdd 1.8 --f 990e6 --duty 0.5 --q 1.05 --r 3.87 --vcc 00.535} vcc
+    binary-alpha  {wopt --a 7.8 --b 4.3 --alpha 0b1 --vdd 1.8 --f 990e6 --duty 0.5 --q 1.05 --r 3.87 --vcc 0.535} alpha
+    overflow-f    {wopt --a 7.8 --b 4.3 --alpha 1 --vdd 1.8 --f 1e400 --duty 0.5 --q 1.05 --r 3.87 --vcc 0.535} f
+    octal-q       {wopt --a 7.8 --b 4.3 --alpha 1 --vdd 1.8 --f 990e6 --duty 0.5 --q 01 --r 3.87 --vcc 0.535} q
 } {
     test switch-wopt-refuses-$name "wopt with $name fails naming $key" -body {
         set folder [::support::scratch]

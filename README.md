@@ -16,20 +16,32 @@ results. Step 4, the local search on the extracted stage, is still to come.
 ## Set-up
 
 The project needs the machine's ngspice, Magic, Netgen, KLayout, Tcl 8.6 with
-tcllib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
-command, whose last line decides: only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending.
+tcllib, the IHP SG13G2 PDK and `signoff`, the sign-off command, whose last
+line decides: only `SIGNOFF PASS` is signed off. The kit is looked for
+under `$PDK_ROOT`, which the Makefile sets to /opt/pdk when it is not given,
+and make stops with one line naming PDK_ROOT where the kit is not there.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the study case of step 1 (`bin/classe-size study`), builds every view of the default design (pa990) and runs `signoff run signoff/classe_pa.toml` |
 | `make test` | runs the tests under tests/ |
 
+`make` ends with the sign-off verdict. While signoff/pending holds rows it
+is `SIGNOFF OPEN`, which means that everything that failed is listed there
+with its reason. The sign-off table is written to
+build/signoff/classe_pa/spec/table.md, the figures and checks to
+build/signoff/classe_pa/report.json, and the layout to
+build/gds/classe_pa.gds. `make test` ends with a line of passed and failed
+cases. A listed miss is a case that fails and is kept, with its reason, in
+tests/known_misses.txt; it is printed as a known miss and does not fail the
+run.
+
 The sizing tool is `bin/classe-size`: `designset --duty D --q Q` prints the
 design set, `study` runs the reference slides' study case with its
 ideal-switch check, `space` prints the design-space table, and
-`step1 DESIGN --record PATH` runs step 1 from a design file. For step 2,
+`step1 DESIGN --record PATH` runs step 1 from a design file, either one
+that gives two of R_opt, P_out and V_CC (designs/study990.tcl) or one that
+gives the peak limit as `all` takes it (designs/pa990.tcl). For step 2,
 `measure --corner NAME` prints a and b of the switch device at a corner,
 `wopt` computes W_opt from given a, b and alpha, `driver --corner NAME`
 runs the driver testbench on a record's chains, and
@@ -37,9 +49,14 @@ runs the driver testbench on a record's chains, and
 its driver chains and writes a record. `step3 DESIGN` computes the output
 L-section and series resonator from a design file and checks the drain
 impedance in an ngspice AC run. `all DESIGN` runs steps 1 to 3 and writes
-the design record (`make record`, about a minute on eight cores), and
+the design record (`make record`, 213 s with two workers on two cores in
+the .ci/run of commit 19a3964), and
 `make record-check` runs it again into build/ and compares the result with
-the committed record, as CI does.
+the committed record, as CI does. `all` and `step2` print a progress line
+on stderr as each step, corner and driver-search round ends. Every number
+that the tool reads is a plain decimal or exponent form (62, 62.0, 6.2e1);
+hexadecimal, binary, octal and leading-zero forms and values past the
+double range are refused with the key named.
 
 Other targets: `make study`, `make views` (netlist, bench values and GDS under build/),
 `make netlist` (rewrites the committed cells/classe_pa.spice and
@@ -53,7 +70,7 @@ built. The studies take several minutes and are not part of CI.
 | Path | Contents |
 |---|---|
 | designs/ | design files and design records |
-| sizer/ | the Tcl package `classe` (record, design set, switch measurement, driver search, output network, steps 1 to 3 into the record, ngspice runner, device list, netlist writer) |
+| sizer/ | the Tcl package `classe` (record, design set, switch measurement, driver search, output network, steps 1 to 3 into the record, ngspice runner, worker pool, device list, netlist writer) |
 | bin/ | `classe-size`, the command line of the sizing tool |
 | cells/ | generated schematic netlist of the macro |
 | layout/ | Magic Tcl layout generator and its device columns |
