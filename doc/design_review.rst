@@ -19,9 +19,9 @@ E's rc-extracted netlist again before the plan was changed. Findings U1 to
 U6 come from the same review, which tried the tool as a new user would on a
 clean clone with an empty HOME.
 Findings T1 to T4 were found while step 1 of the tool was built and run,
-T5 to T8 while step 2 was, and T9 to T17 while step 3 and the pipeline of
-steps 1 to 3 were. A row whose part is not built yet also
-stands in signoff/pending.
+T5 to T8 while step 2 was, T9 to T17 while step 3 and the pipeline of
+steps 1 to 3 were, and T18 while the five-corner lock was taken in. A row
+whose part is not built yet also stands in signoff/pending.
 
 2. Findings
 ===========
@@ -448,6 +448,21 @@ The findings are listed in the following table.
        limit to its workers, which used their own default before.
      - ``make metal-current`` on the committed record, datasheet, section
        7.3.
+   * - T18
+     - With five corners, .ci/run on a clean clone pinned to two cores
+       (taskset -c 6,7) took 2525 s at commit bbfc8b6: 201 s for the record
+       check, 1370 s for the spec rows (18 power-bench runs) and 900 s for
+       the planted faults, whose five csh_shrunk runs took 355 to 530 s each
+       against about 150 s for a spec run on the same cores. That leaves
+       about 3 minutes of the 45-minute target for the codes bench, which
+       is not enough for it at five corners.
+     - medium
+     - None yet, because no part of the bench is weakened to gain time. A
+       run of the tt power bench with a 10 ps step cap in place of 5 ps
+       took 80 s against 139 s, with output power 0.004 dB, PAE 0.03 points
+       and the drain peak 1.4 mV lower; a 20 ps cap took 51 s and moved the
+       peak 9 mV. The codes bench must be sized with this budget in view.
+     - .ci/run wall time in each landing note.
    * - Q1
      - Once the network leaves the nominal class-E point, ff_cold_high
        (cap_cmim wcs) is no longer the highest drain peak: with VCC x 1.40
