@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all study record record-check views netlist layout test signoff studies extraction-loss metal-current clean
+.PHONY: all study record record-check views netlist layout test signoff studies extraction-loss loss-budget metal-current clean
 
 all: study views signoff
 
@@ -73,15 +73,26 @@ signoff: views
 # ----------------------------------------------------------------------------
 # Studies
 # ----------------------------------------------------------------------------
-# Power-bench losses by netlist and net group, and the driver and rail
-# currents at ff_cold_high, both on the views just built.
-studies: extraction-loss metal-current
+# Power-bench losses by netlist and net group, the loss budget at the
+# sizing corners, and the metal currents at codes 1 and 7 at both fast
+# corners, all on the views just built. Each run has its own folder.
+BUDGET_CORNERS  := ss_hot_low ff_cold_high
+CURRENT_CORNERS := ff_cold_high ff_cold_high_bcs
+
+studies: extraction-loss loss-budget metal-current
 
 extraction-loss: views
 	tclsh benches/extraction_loss.tcl build/study/extraction_loss
 
+loss-budget: views
+	for corner in $(BUDGET_CORNERS); do \
+		tclsh benches/loss_budget.tcl build/study/loss_budget/$$corner $$corner || exit 1; \
+	done
+
 metal-current: views
-	tclsh benches/metal_current.tcl build/study/metal_current
+	for corner in $(CURRENT_CORNERS); do for code in 1 7; do \
+		tclsh benches/metal_current.tcl build/study/metal_current/$$corner-$$code $$corner $$code || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

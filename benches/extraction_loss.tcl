@@ -108,6 +108,24 @@ proc ::loss::split_node {node} {
     return [list [string range $node 0 [expr {$at - 1}]] [string range $node [expr {$at + 2}] end]]
 }
 
+# The composed run of the corner at the given duty (nominal or long) that
+# signoff sim left, whatever parameters its name carries.
+proc ::loss::composed {sim corner duty} {
+    set found {}
+    foreach path [glob -nocomplain -type d -directory [file join $sim spec power] ${corner}*] {
+        set name [file tail $path]
+        set long [string match *duty_shift_1* $name]
+        if {$long == ($duty eq "long") && [regexp "^${corner}(_|\$)" $name]
+                && ![regexp {_sample_} $name] && ![regexp "^${corner}_(wcs|bcs)" $name]} {
+            lappend found $path
+        }
+    }
+    if {[llength $found] != 1} {
+        error "loss: [llength $found] composed runs of $corner at the $duty duty in $sim"
+    }
+    return [lindex $found 0]
+}
+
 # ----------------------------------------------------------------------------
 # Shorting one group
 # ----------------------------------------------------------------------------

@@ -1,20 +1,44 @@
 # ============================================================================
 # metal_current.tcl : driver and rail currents of the extracted stage
 # ============================================================================
-# tclsh benches/metal_current.tcl [FOLDER [REACH]]
+# tclsh benches/metal_current.tcl [FOLDER [CORNER [CODE [NAME=VALUE ...]]]]
 # Run from the project root after `make views`. The power bench's own deck,
-# as `signoff sim` composes it for ff_cold_high at the longest IN duty, is
-# run again with a 0 V probe at the drain and source of every last-stage
-# finger of the rc-extracted netlist.
+# as `signoff sim` composes it for CORNER (ff_cold_high) at the longest IN
+# duty with the given parameters set as `signoff sim --at` sets them, is
+# run again at the segment code CODE (7) with a 0 V probe at the
+# drain and source of every last-stage finger and every switch finger of
+# the rc-extracted netlist.
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] extraction_loss.tcl]
+source [file join [file dirname [info script]] .. sizer record.tcl]
 
 namespace eval ::current {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable corner ff_cold_high
-    variable run    ff_cold_high_duty_shift_1
     variable gates  {g0 g1 g2}
+
+    # how far above the switch fingers' top edge the gate straps reach (um)
+    variable reach  3.7
+
+    # Ratings in mA of the metal behind each row, SG13G2 Process
+    # Specification, section 2.15, at the drawn widths (datasheet, section
+    # 7). A stripe between two driver fingers carries both, so those rows
+    # count twice the finger current. Every switch finger's stripes are
+    # drawn for 3.57 mA. The drain bus is 14 um of TopMetal1; the switch
+    # source returns on the TopMetal2 plate and the 8 um TopMetal1 spine,
+    # rated here by the spine alone.
+    variable ratings {
+        vdd_rail     {1 53.6}
+        strap        {1 6.9}
+        ns_finger    {2 2.36}
+        ps_finger    {2 2.16}
+        nd_finger    {2 1.18}
+        pd_finger    {2 1.08}
+        sw_drain     {1 3.57}
+        sw_source    {1 3.57}
+        drain_bus    {1 210}
+        vss_spine    {1 120}
+    }
 }
 
 proc ::current::net {node} {
@@ -31,6 +55,7 @@ proc ::current::probe {netlist} {
     variable gates
     set out {}
     set probes {}
+    set switches {}
     set counts [dict create]
     set number 0
     foreach line [split $netlist \n] {
@@ -55,6 +80,20 @@ proc ::current::probe {netlist} {
             set segment [lsearch -exact $gates [net $source]]
             set swapped 1
         }
+        # switch finger: its gate on a gate net and a terminal on DRAIN
+        set driven [lsearch -exact $gates [net $gate]]
+        if {$kind eq "n" && $driven >= 0 && "drain" in [list [net $drain] [net $source]]} {
+            if {[net $drain] ne "drain"} {
+                lassign [list $source $drain] drain source
+                set words [lreplace $words 1 3 $drain $gate $source]
+            }
+            dict incr counts sw$driven
+            set tag ${driven}_[dict get $counts sw$driven]
+            lappend out "vwd_$tag $drain wd_$tag 0" "vws_$tag $source ws_$tag 0"
+            lappend out [join [lreplace $words 1 3 wd_$tag $gate ws_$tag] " "]
+            lappend switches vwd_$tag vws_$tag
+            continue
+        }
         if {$segment < 0 || [net $gate] in $gates} {
             lappend out $line
             continue
@@ -73,7 +112,30 @@ proc ::current::probe {netlist} {
     if {![llength $probes]} {
         error "current: no last-stage finger found on the gate nets"
     }
-    return [list [join $out \n] $probes]
+    return [list [join $out \n] $probes $switches]
+}
+
+# The composed deck with the enables of the given code: the segments whose
+# bit is clear have their EN source at 0.
+proc ::current::code {text code} {
+    if {![::classe::record::whole $code] || $code < 1 || $code > 7} {
+        error "current: code $code is not 1 to 7"
+    }
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(ven([0-2])\s+en[0-2]\s+0\s+)\S+\s*$} $line -> head bit]} {
+            incr found
+            if {!($code >> $bit & 1)} {
+                set line "${head}0"
+            }
+        }
+        lappend lines $line
+    }
+    if {$found != 3} {
+        error "current: the composed deck has $found enable sources, expected 3"
+    }
+    return [join $lines \n]
 }
 
 # The composed deck with the wrdata line of its control block replaced by
@@ -240,7 +302,7 @@ proc ::current::sum {waves} {
     return $total
 }
 
-proc ::current::figures {data probes f0 {edges {}}} {
+proc ::current::figures {data probes f0 {edges {}} {switches {}}} {
     set time [::measure::column $data time]
     lassign [::measure::window $time $f0 4] first last
 
@@ -272,33 +334,99 @@ proc ::current::figures {data probes f0 {edges {}}} {
             lappend rows [list strap_$segment $value $most [format "at x = %.1f um" $cut]]
         }
     }
+
+    # switch fingers by segment, and their sums in the drain bus and the
+    # source return
+    if {[llength $switches]} {
+        set sums [dict create d {} s {}]
+        foreach segment {0 1 2} {
+            foreach terminal {d s} name {sw_drain sw_source} {
+                set worst_rms 0.0
+                set worst_peak 0.0
+                set found [lsearch -all -inline -glob $switches vw${terminal}_${segment}_*]
+                if {![llength $found]} {
+                    error "current: no switch finger probes of segment $segment"
+                }
+                foreach probe $found {
+                    set wave [column $data *$probe#branch]
+                    dict lappend sums $terminal $wave
+                    set worst_rms  [expr {max($worst_rms,  [rms $wave $first $last])}]
+                    set worst_peak [expr {max($worst_peak, [peak $wave $first $last])}]
+                }
+                lappend rows [list ${name}_$segment $worst_rms $worst_peak]
+            }
+        }
+        foreach terminal {d s} name {drain_bus vss_spine} {
+            set total [sum [dict get $sums $terminal]]
+            lappend rows [list $name [rms $total $first $last] [peak $total $first $last]]
+        }
+    }
     return $rows
+}
+
+# Use of each rated row, in %, from its rms current: the rows with the
+# rating's name and the use appended.
+proc ::current::use {rows} {
+    variable ratings
+    set rated {}
+    foreach row $rows {
+        lassign $row name rms
+        regsub {_[0-2]$} $name "" kind
+        if {![dict exists $ratings $kind]} {
+            continue
+        }
+        lassign [dict get $ratings $kind] factor rating
+        if {![string is double -strict $rms] || $rms < 0} {
+            error "current: row $name has no current"
+        }
+        lappend rated [list $name [expr {100.0 * $factor * 1e3 * $rms / $rating}]]
+    }
+    return $rated
+}
+
+# The row of the highest use, and the rows over their rating.
+proc ::current::verdict {rated} {
+    set worst {}
+    set over {}
+    foreach row $rated {
+        lassign $row name percent
+        if {$worst eq "" || $percent > [lindex $worst 1]} {
+            set worst $row
+        }
+        if {$percent > 100.0} {
+            lappend over $name
+        }
+    }
+    return [list $worst $over]
 }
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-proc ::current::main {folder reach} {
+proc ::current::main {folder reach corner code settings} {
     variable root
-    variable corner
-    variable run
     cd $root
     file mkdir $folder
 
     # signoff sim exits non-zero when a row is missed at this corner, so its
     # status says nothing here. A run that did not finish leaves no composed
     # deck, which the reads below refuse.
-    puts "composing the power bench at $corner"
-    file delete -force [file join build signoff classe_pa.sim.power]
-    catch {exec signoff sim signoff/classe_pa.toml power --corner $corner --samples 0 >@ stdout 2>@ stderr}
-    set composed [file join build signoff classe_pa.sim.power spec power $run]
-    set init [file join build signoff classe_pa.sim.power spice .spiceinit]
+    puts "composing the power bench at $corner [join $settings { }]"
+    set sim [file join $folder sim]
+    file delete -force $sim
+    set at {}
+    foreach setting $settings {
+        lappend at --at $setting
+    }
+    catch {exec signoff sim signoff/classe_pa.toml power --corner $corner --samples 0 {*}$at \
+        --out $sim >@ stdout 2>@ stderr}
+    set composed [::loss::composed $sim $corner long]
+    set init [file join $sim spice .spiceinit]
 
     set extracted [::loss::slurp [file join $composed cells.spice]]
-    set resext [file join build signoff classe_pa.sim.power cells classe_pa rc flat.res.ext]
+    set resext [file join $sim cells classe_pa rc flat.res.ext]
     set positions [::loss::positions $resext \
         [::loss::port_labels $extracted {VSS VDD DRAIN g0 g1 g2}]]
-    source [file join $root sizer record.tcl]
     set record [::classe::record::check [::classe::record::read designs/pa990.record.tcl]]
     lassign [straps $extracted $positions [::classe::record::value $record sw_wf] $reach] nodes edges
     foreach segment {0 1 2} {
@@ -311,12 +439,13 @@ proc ::current::main {folder reach} {
         lappend names {*}[dict keys [dict get $nodes $segment]]
     }
 
-    lassign [probe $extracted] netlist probes
+    lassign [probe $extracted] netlist probes switches
     ::loss::spit [file join $folder cells.spice] $netlist
-    ::loss::spit [file join $folder run.sp] [deck [::loss::slurp [file join $composed run.sp]] $names]
+    ::loss::spit [file join $folder run.sp] \
+        [deck [code [::loss::slurp [file join $composed run.sp]] $code] $names]
     file copy -force $init [file join $folder .spiceinit]
 
-    puts "running ngspice with [llength $probes] probes"
+    puts "running ngspice at code $code with [expr {[llength $probes] + [llength $switches]}] probes"
     set here [pwd]
     cd $folder
     try {
@@ -332,24 +461,34 @@ proc ::current::main {folder reach} {
         }
         set data [dict merge $data $more]
     }
-    set rows [figures $data $probes 990e6 $edges]
+    set rows [figures $data $probes 990e6 $edges $switches]
 
-    # The probes must leave the circuit as it was: the rail current of the
-    # power bench's own run, without them, agrees within 2 %.
-    set plain [::measure::load [file join $composed power.dat]]
-    lassign [::measure::window [::measure::column $plain time] 990e6 4] first last
-    set check [rms [::measure::column $plain i(vvdd)] $first $last]
-    set probed [lindex [lsearch -inline -index 0 $rows vdd_rail] 1]
-    if {abs($probed - $check) > 0.02 * $check} {
-        error [format "current: VDD rail %.3f mA rms with probes, %.3f mA in the power bench" \
-            [expr {1e3 * $probed}] [expr {1e3 * $check}]]
+    # The probes must leave the circuit as it was: at code 7, the rail
+    # current of the power bench's own run, without them, agrees within 2 %.
+    if {$code == 7} {
+        set plain [::measure::load [file join $composed power.dat]]
+        lassign [::measure::window [::measure::column $plain time] 990e6 4] first last
+        set check [rms [::measure::column $plain i(vvdd)] $first $last]
+        set probed [lindex [lsearch -inline -index 0 $rows vdd_rail] 1]
+        if {abs($probed - $check) > 0.02 * $check} {
+            error [format "current: VDD rail %.3f mA rms with probes, %.3f mA in the power bench" \
+                [expr {1e3 * $probed}] [expr {1e3 * $check}]]
+        }
+        puts [format "VDD rail without probes: %.3f mA rms" [expr {1e3 * $check}]]
     }
-    puts [format "VDD rail without probes: %.3f mA rms" [expr {1e3 * $check}]]
+    set rated [use $rows]
     set lines {}
     foreach row $rows {
         lassign $row name rms peak where
-        lappend lines [string trimright [format "%-16s rms_ma = %8.3f  peak_ma = %8.3f  %s" \
-            $name [expr {1e3 * $rms}] [expr {1e3 * $peak}] $where]]
+        set found [lsearch -inline -index 0 $rated $name]
+        set percent [expr {$found eq "" ? "" : [format "use %5.1f %%" [lindex $found 1]]}]
+        lappend lines [string trimright [format "%-16s rms_ma = %8.3f  peak_ma = %8.3f  %-11s %s" \
+            $name [expr {1e3 * $rms}] [expr {1e3 * $peak}] $percent $where]]
+    }
+    lassign [verdict $rated] worst over
+    lappend lines [format "highest use: %s at %.1f %% of its rating" {*}$worst]
+    if {[llength $over]} {
+        lappend lines "over the rating: [join $over {, }]"
     }
     ::loss::spit [file join $folder currents.txt] [join $lines \n]\n
     puts [join $lines \n]
@@ -357,8 +496,10 @@ proc ::current::main {folder reach} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set folder [expr {[llength $argv] ? [lindex $argv 0] : "build/currents"}]
-    set reach  [expr {[llength $argv] > 1 ? [lindex $argv 1] : 3.7}]
-    if {[catch {::current::main [file normalize $folder] $reach} message]} {
+    set corner [expr {[llength $argv] > 1 ? [lindex $argv 1] : "ff_cold_high"}]
+    set code   [expr {[llength $argv] > 2 ? [lindex $argv 2] : 7}]
+    if {[catch {::current::main [file normalize $folder] $::current::reach $corner $code \
+            [lrange $argv 3 end]} message]} {
         puts stderr $message
         exit 1
     }

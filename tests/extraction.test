@@ -147,12 +147,92 @@ X4 RFOUT VSS cap_cmim w=30u l=30u
 .ends classe_pa
 }
 
-test current-probe-last-stage {fingers driving a gate net get drain and source probes, the switch none} -body {
+test current-probe-last-stage {fingers driving a gate net get drain and source probes} -body {
     lassign [::current::probe $stage] text probes
     set lines [split $text \n]
-    list $probes [lsearch -inline -regexp $lines {^X2 }] [lsearch -inline -regexp $lines {^vpd_0_n_1 }] \
-        [llength [lsearch -all -regexp $lines {^X1 DRAIN__label9xt1 g0__label0xt1 VSS__label7xt1 }]]
-} -result {{vpd_0_n_1 vps_0_n_1 vpd_1_p_1 vps_1_p_1} {X2 pd_0_n_1 d0s2__a_10_20t1 ps_0_n_1 VSS sg13_hv_nmos w=5u l=0.45u} {vpd_0_n_1 g0__label0xt2 pd_0_n_1 0} 1}
+    list $probes [lsearch -inline -regexp $lines {^X2 }] [lsearch -inline -regexp $lines {^vpd_0_n_1 }]
+} -result {{vpd_0_n_1 vps_0_n_1 vpd_1_p_1 vps_1_p_1} {X2 pd_0_n_1 d0s2__a_10_20t1 ps_0_n_1 VSS sg13_hv_nmos w=5u l=0.45u} {vpd_0_n_1 g0__label0xt2 pd_0_n_1 0}}
+
+test current-probe-switch {a switch finger gets its own drain and source probes} -body {
+    lassign [::current::probe $stage] text probes switches
+    set lines [split $text \n]
+    list $switches [lsearch -inline -regexp $lines {^X1 }] [lsearch -inline -regexp $lines {^vwd_0_1 }]
+} -result {{vwd_0_1 vws_0_1} {X1 wd_0_1 g0__label0xt1 ws_0_1 VSS sg13_hv_nmos w=10u l=0.45u} {vwd_0_1 DRAIN__label9xt1 wd_0_1 0}}
+
+test current-probe-switch-swapped {a switch finger listed with DRAIN as its source} -body {
+    lassign [::current::probe "X9 VSS__label7xt5 g2__label2xt1 DRAIN__label9xt4 VSS sg13_hv_nmos w=10u l=0.45u\n$stage"] \
+        text probes switches
+    list [lindex $switches 0] [lsearch -inline -regexp [split $text \n] {^vwd_2_1 }]
+} -result {vwd_2_1 {vwd_2_1 DRAIN__label9xt4 wd_2_1 0}}
+
+# ----------------------------------------------------------------------------
+# Composed runs
+# ----------------------------------------------------------------------------
+proc composed_case {names corner duty} {
+    set folder [::support::scratch]
+    try {
+        foreach name $names {
+            file mkdir [file join $folder spec power $name]
+        }
+        set path [::loss::composed $folder $corner $duty]
+        return [file tail $path]
+    } finally {
+        ::support::discard $folder
+    }
+}
+
+set runs {ss_hot_low ss_hot_low_duty_shift_1 ss_hot_low_wcs ss_hot_low_wcs_duty_shift_1
+    tt tt_sample_1 ff_cold_high_bcs_duty_shift_1_ls_scale_0.608_vcc_scale_1.54
+    ff_cold_high_bcs_ls_scale_0.608_vcc_scale_1.54}
+
+foreach {corner duty expected} {
+    ss_hot_low       nominal ss_hot_low
+    ss_hot_low       long    ss_hot_low_duty_shift_1
+    ss_hot_low_wcs   nominal ss_hot_low_wcs
+    ss_hot_low_wcs   long    ss_hot_low_wcs_duty_shift_1
+    tt               nominal tt
+    ff_cold_high_bcs long    ff_cold_high_bcs_duty_shift_1_ls_scale_0.608_vcc_scale_1.54
+    ff_cold_high_bcs nominal ff_cold_high_bcs_ls_scale_0.608_vcc_scale_1.54
+} {
+    test loss-composed-$corner-$duty "the composed run of $corner at the $duty duty" -body {
+        composed_case $runs $corner $duty
+    } -result $expected
+}
+
+test loss-composed-none {a corner that did not run is refused} -body {
+    composed_case $runs ff_cold_high nominal
+} -returnCodes error -match glob -result {*0 composed runs of ff_cold_high*}
+
+test loss-composed-two {two runs of one corner and duty are refused} -body {
+    composed_case {tt tt_vcc_scale_1.2} tt nominal
+} -returnCodes error -match glob -result {*2 composed runs of tt*}
+
+# ----------------------------------------------------------------------------
+# Segment code
+# ----------------------------------------------------------------------------
+set enables "Ven0  en0 0 {vdd}\nVen1  en1 0 {vdd}\nVen2  en2 0 {vdd}\nVin in 0 0"
+
+test current-code-1 {code 1 keeps EN0 and sets EN1 and EN2 to 0} -body {
+    split [::current::code $enables 1] \n
+} -result {{Ven0  en0 0 {vdd}} {Ven1  en1 0 0} {Ven2  en2 0 0} {Vin in 0 0}}
+
+test current-code-6 {code 6 sets EN0 alone to 0} -body {
+    lrange [split [::current::code $enables 6] \n] 0 2
+} -result {{Ven0  en0 0 0} {Ven1  en1 0 {vdd}} {Ven2  en2 0 {vdd}}}
+
+test current-code-7 {code 7 leaves the deck as it was} -body {
+    expr {[::current::code $enables 7] eq $enables}
+} -result 1
+
+foreach code {0 8 07 x} {
+    test current-code-refused-$code "code $code is refused" -body {
+        ::current::code $enables $code
+    } -returnCodes error -match glob -result {*is not 1 to 7}
+}
+
+test current-code-missing-enable {a deck with two enable sources is refused} -body {
+    ::current::code "Ven0 en0 0 {vdd}\nVen1 en1 0 {vdd}" 1
+} -returnCodes error -match glob -result {*2 enable sources*}
 
 test current-probe-swapped {a finger listed with its gate-net side as source} -body {
     lassign [::current::probe "X7 VSS__label7xt3 d2s2 g2__label2xt8 VSS sg13_hv_nmos w=5u l=0.45u"] text probes
@@ -238,6 +318,89 @@ test current-figures-gate-sum {gate current is the sum of the stage's drain fing
 test current-figures-missing-probe {a probe with no column in the data} -body {
     ::current::figures [sines {vvdd#branch 0.01 0}] {vpd_0_n_1 vps_0_n_1} 990e6
 } -returnCodes error -match glob -result {*0 vectors match*}
+
+# ----------------------------------------------------------------------------
+# Switch fingers and ratings
+# ----------------------------------------------------------------------------
+# Two fingers in segment 0 of the given amplitudes, one of 1 mA in each of
+# the others, and sources of half the drain amplitude.
+proc switch_rows {first second {with {0 1 2}}} {
+    set columns [list vvdd#branch 0.01 0 v.xdut.vpd_0_n_1#branch 1e-3 0 v.xdut.vps_0_n_1#branch 1e-3 0]
+    set switches {}
+    foreach segment $with {
+        set count [expr {$segment == 0 ? 2 : 1}]
+        for {set index 1} {$index <= $count} {incr index} {
+            set amplitude [expr {$segment > 0 ? 1e-3 : ($index == 1 ? $first : $second)}]
+            lappend columns v.xdut.vwd_${segment}_$index#branch $amplitude 0 \
+                v.xdut.vws_${segment}_$index#branch [expr {-0.5 * $amplitude}] 0
+            lappend switches vwd_${segment}_$index vws_${segment}_$index
+        }
+    }
+    foreach segment {1 2} {
+        foreach kind {n p} {
+            lappend columns v.xdut.vpd_${segment}_${kind}_1#branch 1e-3 0 v.xdut.vps_${segment}_${kind}_1#branch 1e-3 0
+        }
+    }
+    lappend columns v.xdut.vpd_0_p_1#branch 1e-3 0 v.xdut.vps_0_p_1#branch 1e-3 0
+    set probes {}
+    foreach segment {0 1 2} {
+        foreach kind {n p} {
+            lappend probes vpd_${segment}_${kind}_1 vps_${segment}_${kind}_1
+        }
+    }
+    return [::current::figures [sines $columns] $probes 990e6 {} $switches]
+}
+
+test current-switch-worst-first {worst switch drain finger when the first is larger} -body {
+    row_of [switch_rows 4e-3 2e-3] sw_drain_0
+} -result {2.8284 4.0000}
+
+test current-switch-worst-second {worst switch drain finger when the second is larger} -body {
+    row_of [switch_rows 2e-3 4e-3] sw_drain_0
+} -result {2.8284 4.0000}
+
+test current-switch-source {source fingers are taken on their own} -body {
+    row_of [switch_rows 2e-3 4e-3] sw_source_0
+} -result {1.4142 2.0000}
+
+test current-switch-bus {the drain bus carries the sum of every switch finger} -body {
+    row_of [switch_rows 2e-3 4e-3] drain_bus
+} -result {5.6569 8.0000}
+
+test current-switch-missing-segment {a segment without switch probes is refused} -body {
+    switch_rows 2e-3 4e-3 {0 1}
+} -returnCodes error -match glob -result {*no switch finger probes of segment*}
+
+# rms values just under and just over a rating, for a row counted once and
+# for a shared driver stripe counted twice
+foreach {name row rms over} {
+    switch-under  sw_drain_0   3.569e-3 {}
+    switch-over   sw_drain_0   3.571e-3 sw_drain_0
+    stripe-under  nd_finger_1  0.589e-3 {}
+    stripe-over   nd_finger_1  0.591e-3 nd_finger_1
+    bus-under     drain_bus    209.9e-3 {}
+    bus-over      drain_bus    210.1e-3 drain_bus
+} {
+    test current-rating-$name "$row at [expr {1e3 * $rms}] mA rms" -body {
+        lindex [::current::verdict [::current::use [list [list $row $rms 0.0]]]] 1
+    } -result $over
+}
+
+foreach {name order} {forward {0 1} reverse {1 0}} {
+    test current-rating-worst-$name "the row of the higher use is the worst ($name order)" -body {
+        set rows [list {sw_drain_0 2.0e-3 0.0} {nd_finger_2 0.5e-3 0.0}]
+        lassign [::current::verdict [::current::use [lmap index $order {lindex $rows $index}]]] worst
+        list [lindex $worst 0] [format %.1f [lindex $worst 1]]
+    } -result {nd_finger_2 84.7}
+}
+
+test current-rating-unrated {a row without a rating is left out of the use} -body {
+    ::current::use {{gate_0 5e-3 9e-3}}
+} -result {}
+
+test current-rating-garbled {a row whose current is not a number is refused} -body {
+    ::current::use {{sw_drain_0 n/a 0.0}}
+} -returnCodes error -match glob -result {*has no current*}
 
 proc strap_data {left middle right} {
     return [sines [list v(xdut.ga) $left 0 v(xdut.gb) $middle 0 v(xdut.gc) $right 0]]
