@@ -184,7 +184,8 @@ proc ::budget::control {fingers gate_probes supply_probes groups mims} {
             [node $drain] [node $source] [node $body]
     }
     foreach segment {0 1 2} {
-        lappend lets "let psw$segment = 0" "let isw$segment = 0" "let ig$segment = 0"
+        lappend lets "let psw$segment = 0" "let isw$segment = 0" "let ig$segment = 0" \
+            "let pg$segment = 0"
     }
     foreach finger $fingers {
         lassign $finger segment name drain source body
@@ -196,10 +197,14 @@ proc ::budget::control {fingers gate_probes supply_probes groups mims} {
             + ($d - $b) * $device\[idb\] + ($s - $b) * $device\[isb\]"
         lappend lets "let isw$segment = isw$segment + $device\[ids\]"
     }
+    # Power that enters a finger through its gate: the gate-to-drain
+    # capacitance hands part of it to the channel.
     dict for {segment probes} $gate_probes {
         foreach probe $probes {
-            lappend saves "i(v.xdut.$probe)"
-            lappend lets "let ig$segment = ig$segment + i(v.xdut.$probe)"
+            regsub {^vg_[0-2]_} $probe pg_ node
+            lappend saves "i(v.xdut.$probe)" "v(xdut.$node)"
+            lappend lets "let ig$segment = ig$segment + i(v.xdut.$probe)" \
+                "let pg$segment = pg$segment + v(xdut.$node) * i(v.xdut.$probe)"
         }
     }
     set written {}
@@ -233,7 +238,8 @@ proc ::budget::control {fingers gate_probes supply_probes groups mims} {
 
     set bench {v(drain) v(rfout) i(vvcc) i(vvdd) i(vin) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(vcc) v(vdd)}
     lappend saves {*}$bench
-    set written [concat $bench psw0 psw1 psw2 isw0 isw1 isw2 ig0 ig1 ig2 $written pmim plsh pls]
+    set written [concat $bench psw0 psw1 psw2 isw0 isw1 isw2 ig0 ig1 ig2 pg0 pg1 pg2 \
+        $written pmim plsh pls]
 
     set lines {}
     for {set index 0} {$index < [llength $saves]} {incr index 40} {
@@ -373,6 +379,14 @@ proc ::budget::parts {data f0 load} {
     foreach phase {conduction turn_on turn_off off} {
         lappend vcc_parts switch_$phase [dict get $phases $phase]
     }
+
+    # The switch's channel also burns what its gate takes in, which the
+    # VDD split counts with the gate charge, so it comes off here.
+    set gate_fed 0.0
+    foreach segment {0 1 2} {
+        set gate_fed [expr {$gate_fed + [mean_of $data pg$segment $first $last]}]
+    }
+    lappend vcc_parts switch_fed_by_gate [expr {-$gate_fed}]
     foreach group {drain source output} {
         lappend vcc_parts wiring_$group [mean_of $data pw_$group $first $last]
     }

@@ -370,8 +370,173 @@ factor holds VCC to 0.84 V. The hand-sized stage that it replaced ran at
 at ss_hot_low (studies of the hand-sized stage, section 1). The driver
 draws nearly as much as the drain supply at every corner.
 
-6. Extraction loss
-==================
+6. Losses
+=========
+
+6.1 Loss budget
+---------------
+
+The supply powers of the extracted stage were split by where they are
+dissipated. ``make loss-budget`` (benches/loss_budget.tcl) runs the power
+bench's own deck, as ``signoff sim`` composes it for the corner at the
+record's duty, on the rc-extracted netlist with a 0 V probe in the gate
+lead of every switch finger and in the supply lead of every PMOS. It saves
+the channel and junction currents of every switch finger and the power of
+every resistor, and averages over the same four periods as the power bench.
+The tables below come from that study at commit b7e369e.
+
+The switch power is split by the gate of its own segment: turn-on while
+the gate rises between 10 % and 90 % of its high level, conduction above
+90 %, turn-off while it falls between 90 % and 10 %, and off below 10 %.
+Wiring is the power in the extracted wire resistors of the drain, switch
+source and output net groups of section 6.2. The study fails when its parts
+miss the power bench's P_VCC or P_VDD by more than 1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - P_VCC part
+     - ss_hot_low (mW)
+     - (%)
+     - ff_cold_high (mW)
+     - (%)
+   * - Output, fundamental
+     - 19.68
+     - 57.2
+     - 37.15
+     - 63.5
+   * - Load, harmonics
+     - 0.18
+     - 0.5
+     - 0.30
+     - 0.5
+   * - L_SH series resistance
+     - 1.98
+     - 5.8
+     - 4.08
+     - 7.0
+   * - L_s series resistance
+     - 1.52
+     - 4.4
+     - 4.25
+     - 7.2
+   * - Switch, conduction
+     - 3.67
+     - 10.7
+     - 5.83
+     - 9.9
+   * - Switch, turn-on
+     - 4.50
+     - 13.1
+     - 1.11
+     - 1.9
+   * - Switch, turn-off
+     - 1.70
+     - 5.0
+     - 1.70
+     - 2.9
+   * - Switch, off
+     - 0.00
+     - 0.0
+     - 0.00
+     - 0.0
+   * - Wiring, drain
+     - 0.36
+     - 1.0
+     - 0.88
+     - 1.5
+   * - Wiring, switch source
+     - 0.90
+     - 2.6
+     - 2.46
+     - 4.2
+   * - Wiring, TANK and RFOUT
+     - 0.05
+     - 0.1
+     - 0.14
+     - 0.2
+   * - MIM series resistance
+     - 0.02
+     - 0.1
+     - 0.07
+     - 0.1
+   * - Sum of the parts
+     - 34.58
+     - +0.58
+     - 57.97
+     - -0.96
+
+P_VDD is split by the load that each PMOS supply lead serves. The charge
+into the switch gates is VDD times the average of the current that flows
+into the switch fingers' gates, and the rest of the last stages' supply
+current covers their own drains, the gate wiring and the current that
+crosses them while both devices conduct.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - P_VDD part
+     - ss_hot_low (mW)
+     - (%)
+     - ff_cold_high (mW)
+     - (%)
+   * - Charge into the switch gates
+     - 17.73
+     - 54.4
+     - 32.84
+     - 58.3
+   * - Last stages, the rest
+     - 4.30
+     - 13.2
+     - 5.25
+     - 9.3
+   * - Second inverters
+     - 5.88
+     - 18.0
+     - 10.16
+     - 18.1
+   * - First inverters
+     - 3.09
+     - 9.5
+     - 5.31
+     - 9.4
+   * - NANDs
+     - 1.23
+     - 3.8
+     - 2.16
+     - 3.8
+   * - Latches
+     - 0.00
+     - 0.0
+     - 0.00
+     - 0.0
+   * - IN buffer
+     - 0.37
+     - 1.1
+     - 0.58
+     - 1.0
+   * - Sum of the parts
+     - 32.61
+     - +0.00
+     - 56.29
+     - +0.01
+
+The two corners differ most in turn-on. At ss_hot_low the drain is still
+at 1.45 V when the gate of segment 2 passes 10 % of its high level on the
+way up, and the switch spends 13.1 % of P_VCC discharging it, against
+0.36 V and 1.9 % at ff_cold_high. At turn-off the switch carries 90.6 mA at
+ss_hot_low and 157.9 mA at ff_cold_high as its gate leaves 90 %. More than
+half of P_VDD charges the switch gates at both corners. The listed parts
+of P_VCC add up to 0.58 % more than P_VCC at ss_hot_low and 0.96 % less at
+ff_cold_high, inside the 1 % bound. The difference was not traced further.
+It may hold the VSS wiring that the switch current shares with the
+drivers, which section 6.2 counts in the ground group, and power that
+crosses between the supplies through the gate-to-drain capacitance.
+
+6.2 Extraction loss
+-------------------
 
 The layout costs PAE in two ways. Wiring capacitance loads the gates and
 detunes the drain, and wiring resistance dissipates part of the switch and

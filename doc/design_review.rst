@@ -195,7 +195,7 @@ The findings are listed in the following table.
        to step 4, not built yet.
      - ``make extraction-loss`` (benches/extraction_loss.tcl), tables of
        the hand-sized stage in the studies of the hand-sized stage, section
-       2, and of record E in the classe_pa datasheet, section 6;
+       2, and of record E in the classe_pa datasheet, section 6.2;
        tests/extraction.test for the group
        shorting; spec:pae in every ``signoff run``.
    * - F2

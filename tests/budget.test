@@ -105,11 +105,12 @@ test budget-phases-flat-gate {a gate that never rises is refused} -body {
 # Whole split on synthetic waveforms
 # ----------------------------------------------------------------------------
 # Eight periods of 200 samples. VCC 1 V draws 50 mA, VDD 3 V draws 10 mA,
-# and every part is a constant, so the hand split is the parts as given.
+# and every part is a constant, so the hand split is the parts as given;
+# the power fed through the gates comes off the switch's share.
 proc synthetic_data {args} {
     set options [dict merge {
         output 20e-3 lsh 3e-3 ls 2e-3 wire_drain 1e-3 wire_source 2e-3 wire_output 0.5e-3
-        mim 0.5e-3 switch 21e-3 idd 10e-3 isup {last 6e-3 nand 1e-3 stage1 1e-3 latch 1e-3 buffer 1e-3}
+        mim 0.5e-3 switch 21.5e-3 gate_fed 0.5e-3 idd 10e-3 isup {last 6e-3 nand 1e-3 stage1 1e-3 latch 1e-3 buffer 1e-3}
         gate_charge 2e-3 drop {}} $args]
     dict with options {}
     set f0 990e6
@@ -117,7 +118,7 @@ proc synthetic_data {args} {
     set periods 8
     set step [expr {1.0 / ($f0 * $samples)}]
     set names {time v(drain) v(rfout) i(vvcc) i(vvdd) i(vin) v(xdut.g0) v(xdut.g1) v(xdut.g2)
-        v(vcc) v(vdd) psw0 psw1 psw2 isw0 isw1 isw2 ig0 ig1 ig2
+        v(vcc) v(vdd) psw0 psw1 psw2 isw0 isw1 isw2 ig0 ig1 ig2 pg0 pg1 pg2
         pw_drain pw_source pw_output pw_ground pmim plsh pls}
     foreach role [dict keys $isup] {
         lappend names isup_$role
@@ -138,7 +139,7 @@ proc synthetic_data {args} {
             psw0 [expr {$switch / 3.0}] psw1 [expr {$switch / 3.0}] psw2 [expr {$switch / 3.0}] \
             isw0 0.01 isw1 0.02 isw2 0.04 \
             ig0 [expr {$phase < 100 ? 2.0 * $gate_charge / 3.0 : -2.0 * $gate_charge / 3.0}] \
-            ig1 0.0 ig2 0.0 \
+            ig1 0.0 ig2 0.0 pg0 $gate_fed pg1 0.0 pg2 0.0 \
             pw_drain $wire_drain pw_source $wire_source pw_output $wire_output pw_ground 1e-3 \
             pmim $mim plsh $lsh pls $ls]
         dict for {role current} $isup {
@@ -166,12 +167,13 @@ test budget-parts-hand {every part of the synthetic stage comes back as put in} 
         wiring_drain     1e-3   1e-9 rel
         wiring_source    2e-3   1e-9 rel
         wiring_output    0.5e-3 1e-9 rel
-        mim              0.5e-3 1e-9 rel}]
+        mim              0.5e-3 1e-9 rel
+        switch_fed_by_gate -0.5e-3 1e-9 rel}]
     set switch 0.0
     foreach phase {conduction turn_on turn_off off} {
         set switch [expr {$switch + [dict get $vcc switch_$phase]}]
     }
-    lappend misses {*}[::support::compare [dict create switch $switch] {switch 21e-3 1e-9 rel}]
+    lappend misses {*}[::support::compare [dict create switch $switch] {switch 21.5e-3 1e-9 rel}]
     # gate current 4/3 mA for half the period: 3 V x 2/3 mA into the gates
     lappend misses {*}[::support::compare $vdd {
         switch_gates  2e-3  1e-9 rel
@@ -190,6 +192,7 @@ test budget-parts-hand {every part of the synthetic stage comes back as put in} 
 
 foreach {name column pattern} {
     switch   psw1          {no vector psw1}
+    gate_fed pg2           {no vector pg2}
     gate     v(xdut.g2)    {no vector v\(xdut.g2\)}
     latch    isup_latch    {no supply current of the latch devices}
     inductor plsh          {no vector plsh}
