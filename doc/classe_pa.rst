@@ -383,7 +383,7 @@ record's duty, on the rc-extracted netlist with a 0 V probe in the gate
 lead of every switch finger and in the supply lead of every PMOS. It saves
 the channel and junction currents of every switch finger and the power of
 every resistor, and averages over the same four periods as the power bench.
-The tables below come from that study at commit b7e369e.
+The tables below come from that study at commit e72f433.
 
 The switch power is split by the gate of its own segment: turn-on while
 the gate rises between 10 % and 90 % of its high level, conduction above
@@ -441,6 +441,11 @@ miss the power bench's P_VCC or P_VDD by more than 1 %.
      - 0.0
      - 0.00
      - 0.0
+   * - Switch, power fed through its gate (taken off)
+     - -0.17
+     - -0.5
+     - 0.19
+     - 0.3
    * - Wiring, drain
      - 0.36
      - 1.0
@@ -461,11 +466,11 @@ miss the power bench's P_VCC or P_VDD by more than 1 %.
      - 0.1
      - 0.07
      - 0.1
-   * - Sum of the parts
-     - 34.58
-     - +0.58
-     - 57.97
-     - -0.96
+   * - Sum of the parts, against P_VCC
+     - 34.41
+     - +0.09
+     - 58.16
+     - -0.65
 
 P_VDD is split by the load that each PMOS supply lead serves. The charge
 into the switch gates is VDD times the average of the current that flows
@@ -517,7 +522,7 @@ crosses them while both devices conduct.
      - 1.1
      - 0.58
      - 1.0
-   * - Sum of the parts
+   * - Sum of the parts, against P_VDD
      - 32.61
      - +0.00
      - 56.29
@@ -525,15 +530,20 @@ crosses them while both devices conduct.
 
 The two corners differ most in turn-on. At ss_hot_low the drain is still
 at 1.45 V when the gate of segment 2 passes 10 % of its high level on the
-way up, and the switch spends 13.1 % of P_VCC discharging it, against
-0.36 V and 1.9 % at ff_cold_high. At turn-off the switch carries 90.6 mA at
+way up, and turn-on takes 13.1 % of P_VCC, against 0.36 V and 1.9 % at
+ff_cold_high. At turn-off the switch carries 90.6 mA at
 ss_hot_low and 157.9 mA at ff_cold_high as its gate leaves 90 %. More than
-half of P_VDD charges the switch gates at both corners. The listed parts
-of P_VCC add up to 0.58 % more than P_VCC at ss_hot_low and 0.96 % less at
-ff_cold_high, inside the 1 % bound. The difference was not traced further.
-It may hold the VSS wiring that the switch current shares with the
-drivers, which section 6.2 counts in the ground group, and power that
-crosses between the supplies through the gate-to-drain capacitance.
+half of P_VDD charges the switch gates at both corners.
+
+The switch's channel also dissipates power that enters its fingers
+through the gates, because the gate-to-drain capacitance couples the
+drain swing into the gate line. That power is counted with the gate
+charge under P_VDD and is taken off the switch's share of P_VCC: 0.17 mW
+into the switch at ss_hot_low and 0.19 mW out of it at ff_cold_high. The
+listed parts of P_VCC then add up to 0.09 % more than P_VCC at ss_hot_low
+and 0.65 % less at ff_cold_high, inside the 1 % bound. The rest was not
+traced further. It may hold the VSS wiring that the switch current shares
+with the drivers, which section 6.2 counts in the ground group.
 
 6.2 Extraction loss
 -------------------
@@ -910,8 +920,8 @@ specification (section 2.13: 110 mOhm/sq for Metal1, 88 mOhm/sq for Metal2
 to Metal5 and 18 mOhm/sq for TopMetal1). The stack is rated at the current
 where its first layer reaches its own limit.
 
-7.2 Switch
-----------
+7.2 Switch, buses and drivers at codes 1 and 7
+----------------------------------------------
 
 Each segment's stripes are drawn for that segment alone carrying the whole
 switch current, because at codes 1, 2 and 4 one segment conducts alone.
@@ -923,12 +933,99 @@ TopVia1, eight a finger (counted in the GDS of commit 19a3964). Source
 stripes leave at both ends into two source bands, tied by a TopMetal1 spine
 and by the TopMetal2 source plate over the switch.
 
-The switch currents of the committed record have not been run. With all
-segments on it draws 63.4 mA dc from VCC at ff_cold_high (section 5.2).
-The study at codes 1 and 7 on the extracted stage stands in
-signoff/pending. On the first landing, with 14 fingers in segment 0 and
-VCC = 1.06 V, a schematic run found at most 3.0 mA rms a finger, at code 1
-(studies of the hand-sized stage, section 3).
+The currents at codes 1 and 7 at both fast corners, at the longest IN
+duty, are given in the following table. They come from ``make
+metal-current`` (benches/metal_current.tcl) at commit b7e369e, which runs
+the power bench's deck at the code on the rc-extracted netlist with a 0 V
+probe at the drain and source of every switch finger and every last-stage
+finger. At code 1 only EN0 is high, so segment 0's 17 fingers carry the
+whole switch current. The VCC current at code 1 moved by 0.04 % at
+ff_cold_high and 0.03 % at ff_cold_high_bcs between the last four periods
+and the four before, so those runs had settled as well as the power bench. A row gives the worst finger of
+every segment, and a driver stripe between two fingers carries both, so
+its current is twice the worst finger's. The drain bus is 14 um of
+TopMetal1 (measured in the GDS of commit 19a3964). The switch source
+returns on the TopMetal2 plate and the 8 um TopMetal1 spine, and the table
+rates the return by the spine alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 15 15 15 15
+
+   * - Path
+     - Rated (mA)
+     - ff_cold_high, code 1, rms mA (use %)
+     - ff_cold_high_bcs, code 1, rms mA (use %)
+     - ff_cold_high, code 7, rms mA (use %)
+     - ff_cold_high_bcs, code 7, rms mA (use %)
+   * - Switch finger drain, worst segment
+     - 3.57
+     - 2.83 (79.3)
+     - 2.63 (73.6)
+     - 0.90 (25.2)
+     - 0.83 (23.4)
+   * - Switch finger source, worst segment
+     - 3.57
+     - 2.82 (78.9)
+     - 2.62 (73.5)
+     - 0.85 (23.8)
+     - 0.82 (22.9)
+   * - Drain bus, TopMetal1 14 um
+     - 210
+     - 47.89 (22.8)
+     - 44.21 (21.1)
+     - 98.77 (47.0)
+     - 93.26 (44.4)
+   * - Switch source return, TopMetal1 spine 8 um
+     - 120
+     - 47.41 (39.5)
+     - 44.09 (36.7)
+     - 92.86 (77.4)
+     - 92.15 (76.8)
+   * - VDD rail at its port
+     - 53.6
+     - 3.23 (6.0)
+     - 3.24 (6.0)
+     - 20.56 (38.4)
+     - 20.57 (38.4)
+   * - Gate strap, worst segment
+     - 6.9
+     - 1.85 (26.8)
+     - 1.86 (26.9)
+     - 5.21 (75.5)
+     - 5.20 (75.4)
+   * - Last-stage NMOS drain stripe (2 fingers)
+     - 1.18
+     - 1.01 (85.6)
+     - 1.02 (86.2)
+     - 1.07 (90.9)
+     - 1.07 (90.8)
+   * - Last-stage PMOS drain stripe (2 fingers)
+     - 1.08
+     - 0.84 (78.1)
+     - 0.84 (78.0)
+     - 0.86 (79.8)
+     - 0.86 (80.0)
+   * - Last-stage NMOS source stripe (2 fingers)
+     - 2.36
+     - 1.10 (46.8)
+     - 1.11 (47.0)
+     - 1.16 (49.3)
+     - 1.16 (49.2)
+   * - Last-stage PMOS source stripe (2 fingers)
+     - 2.16
+     - 0.87 (40.5)
+     - 0.87 (40.4)
+     - 0.89 (41.3)
+     - 0.89 (41.4)
+
+No piece is over its rating. The highest use is 90.9 % in a last-stage
+NMOS drain stripe at code 7, and the switch fingers use 79 % of their
+stripes at code 1 at ff_cold_high, against 25 % at code 7. The switch
+source return at code 7 uses 77 % of the spine alone. On the first
+landing, with 14 fingers in segment 0 and VCC = 1.06 V, a schematic run
+found at most 3.0 mA rms a finger at code 1 (studies of the hand-sized
+stage, section 3).
 
 7.3 Driver and supply rail
 --------------------------

@@ -20,7 +20,8 @@ U6 come from the same review, which tried the tool as a new user would on a
 clean clone with an empty HOME.
 Findings T1 to T4 were found while step 1 of the tool was built and run,
 T5 to T8 while step 2 was, T9 to T17 while step 3 and the pipeline of
-steps 1 to 3 were, and T18 while the five-corner lock was taken in. A row
+steps 1 to 3 were, T18 while the five-corner lock was taken in, and T19
+while the loss budget was. A row
 whose part is not built yet also stands in signoff/pending.
 
 2. Findings
@@ -463,6 +464,20 @@ The findings are listed in the following table.
        and the drain peak 1.4 mV lower; a 20 ps cap took 51 s and moved the
        peak 9 mV. The codes bench must be sized with this budget in view.
      - .ci/run wall time in each landing note.
+   * - T19
+     - The loss budget split P_VCC by element and missed P_VCC by +2.25 %
+       at VCC x 1.40 with L_s x 0.64 at ss_hot_low, where the drain is at
+       2.3 V when the switch turns on, though it closed within 0.6 % on the
+       record.
+     - low
+     - The power that enters the switch fingers through their gates, which
+       the gate-to-drain capacitance hands to the channel and which P_VDD
+       already counts with the gate charge, is taken off the switch's share.
+       The record then closes within +0.09 % and -0.65 %, and the route
+       misses the 1 % bound by 0.005 points. The rest was not traced.
+     - tests/budget.test (``budget-parts-hand`` with the gate-fed power);
+       ``make loss-budget`` at commit e72f433 and the route runs of the
+       sizing document, section 5.1.
    * - Q1
      - Once the network leaves the nominal class-E point, ff_cold_high
        (cap_cmim wcs) is no longer the highest drain peak: with VCC x 1.40
@@ -494,10 +509,17 @@ The findings are listed in the following table.
        1 segment 0 carries the whole switch current in its own fingers. No
        check sees either.
      - high
-     - Not built yet. The metal-current study runs at codes 1 and 7 at the
-       fast corners after each sign-off of a new record, and a candidate
-       over a rating is never best.
-     - Not built yet (plan:metal_current_codes in signoff/pending).
+     - The metal-current study runs at codes 1 and 7 at both fast corners
+       with a probe in every switch finger's drain and source, and prints
+       the use of every rated piece and the highest. On record E no piece
+       is over its rating: segment 0's fingers use 79 % at code 1, and at
+       VCC x 1.40 with L_s x 0.64 the switch source return uses 86 % of the
+       spine alone. That a candidate over a rating is never best belongs to
+       step 4, not built yet.
+     - ``make metal-current`` at commit b7e369e, classe_pa datasheet,
+       section 7.2; tests/extraction.test (the ``current-switch-*``,
+       ``current-code-*`` and ``current-rating-*`` cases); sizing document,
+       section 5.1. The step 4 part is in plan:step4.
    * - Q4
      - P_out, drain efficiency and PAE averaged the whole load power,
        harmonics included. Record E at tt put 0.8 % of its load power in

@@ -32,7 +32,8 @@ The steps and their state are listed in the following table.
      - built, section 4; ``all`` runs steps 1 to 3 and writes the record
    * - 4 Optimisation
      - ``optimise``
-     - not built yet (plan:step4 in signoff/pending)
+     - not built yet (plan:step4 in signoff/pending); its bounds are in
+       section 5
 
 Every ngspice run of the tool has its own folder with its own .spiceinit,
 which holds ngspice to one thread, and a HOME inside the folder, so that no
@@ -1409,3 +1410,171 @@ for a 14 um driver stage. Two cases fail and are listed in tests/known_misses.tx
 switch-step-run, whose single driver candidate no longer drives the widest
 segment, and pipeline-chain-given, whose single-inverter chain does not
 settle on the testbench, which stops the whole size step.
+
+5. Step 4: bounds of the outside level
+======================================
+
+5.1 The route of the review
+---------------------------
+
+The second design review found that VCC x 1.40 with L_s x 0.64 raises PAE
+at ss_hot_low and breaks the drain peak at the fast corners. Both were run
+again on the rc-extracted stage of record E with the loss budget of the
+classe_pa datasheet, section 6.1 (commit e72f433), and the metal-current
+study of section 7.2, with the corner's own vcc_scale and ls_scale
+multiplied by 1.40 and 0.64 through ``signoff sim --at``.
+
+The power-bench figures and the loss budget at the route are given in the
+following table, with the committed point (VCC and L_s as recorded) for
+comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - ss_hot_low, record
+     - ss_hot_low, route
+     - ff_cold_high_bcs, record
+     - ff_cold_high_bcs, route
+   * - PAE (%)
+     - 28.3
+     - 33.9
+     - 34.5
+     - 40.5
+   * - Drain efficiency (%)
+     - 57.2
+     - 55.4
+     - 68.6
+     - 67.0
+   * - Output power (dBm)
+     - 12.94
+     - 14.87
+     - 16.20
+     - 17.95
+   * - Peak drain voltage, longest duty (V)
+     - 2.08
+     - 2.70
+     - 2.97
+     - **3.72**
+   * - Switch turn-on (% of P_VCC)
+     - 13.1
+     - 25.6
+     - n/a
+     - 14.5
+   * - Drain voltage at turn-on (V)
+     - 1.45
+     - 2.31
+     - n/a
+     - 2.05
+   * - Loss-budget parts against P_VCC (%)
+     - +0.09
+     - **+1.00, over the 1 % bound**
+     - n/a
+     - +0.74
+
+PAE rises by 5.6 points at ss_hot_low, and the drain peaks at 3.72 V at
+ff_cold_high_bcs at the longest duty, 0.42 V over the row. The shorter L_s
+moves the stage further from zero-voltage switching: turn-on takes a
+quarter of P_VCC at ss_hot_low, and the drain is at 2.3 V when the gate
+starts to rise. The budget at ss_hot_low misses its own 1 % bound by
+0.005 points there (55.999 mW of parts against 55.442 mW), so that split is
+not exact to the bound, and what it leaves was not traced. The record's
+own points were not run at ff_cold_high_bcs (n/a); the datasheet's
+tables hold ss_hot_low and ff_cold_high.
+
+The metal currents at the route at ff_cold_high_bcs (metal-current study,
+codes 1 and 7, commit b7e369e) stay within every rating. The highest use is
+the last-stage NMOS drain stripe at 91.0 %, which VCC does not move. The
+switch fingers of segment 0 carry 2.79 mA rms at code 1 (78 % of 3.57 mA),
+and the switch source return 103 mA rms at code 7 (86 % of the TopMetal1
+spine's 120 mA, with the TopMetal2 plate beside it not counted).
+
+5.2 VCC at the first row
+------------------------
+
+The drain peak rises almost in proportion to VCC. The power bench was
+swept over VCC factors of 1.0 to 1.4 in steps of 0.1 with L_s x 0.64 at both
+fast corners and both duties (``signoff sim`` on the views of commit
+19a3964, which draw the same stage).
+The peak at the longest duty of ff_cold_high_bcs binds first, as design
+review Q1 expected.
+
+Peak drain voltage and PAE over VCC, L_s x 0.64, are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 18 22 14
+
+   * - Corner
+     - VCC factor
+     - Peak (V)
+     - Peak, longest duty (V)
+     - PAE (%)
+   * - ff_cold_high
+     - 1.0
+     - 2.320
+     - 2.388
+     - 32.7
+   * - ff_cold_high
+     - 1.1
+     - 2.541
+     - 2.614
+     - 35.5
+   * - ff_cold_high
+     - 1.2
+     - 2.760
+     - 2.839
+     - 38.0
+   * - ff_cold_high
+     - 1.3
+     - 2.979
+     - 3.063
+     - 40.2
+   * - ff_cold_high
+     - 1.4
+     - 3.196
+     - 3.285
+     - 42.2
+   * - ff_cold_high_bcs
+     - 1.0
+     - 2.613
+     - 2.704
+     - 29.6
+   * - ff_cold_high_bcs
+     - 1.1
+     - 2.861
+     - 2.960
+     - 32.8
+   * - ff_cold_high_bcs
+     - 1.2
+     - 3.107
+     - 3.216
+     - 35.6
+   * - ff_cold_high_bcs
+     - 1.3
+     - 3.351
+     - 3.469
+     - 38.2
+   * - ff_cold_high_bcs
+     - 1.4
+     - 3.594
+     - 3.721
+     - 40.5
+
+At ff_cold_high_bcs the peak at the longest duty reaches 3.3 V at a VCC
+factor of 1.233 (linear between the runs at 1.2 and 1.3), and at the
+record's duty at 1.279. At ff_cold_high it is still 3.285 V at 1.4. The
+first row that the route meets is therefore vdrain_peak_long_duty at
+ff_cold_high_bcs, at VCC = 1.233 x 0.8398 V = 1.035 V with L_s x 0.64.
+No metal rating binds before it.
+
+At that bound (vcc_scale 1.11 at the slow corners, with L_s x 0.64), the
+power bench on the rc-extracted stage (``signoff sim`` on the views of
+commit c0c89c4) gives 30.9 % PAE, 55.5 % drain efficiency and 13.89 dBm at
+ss_hot_low, and 31.3 % PAE, 50.5 % drain efficiency and 14.59 dBm at
+ss_hot_low_wcs, where drain efficiency is 0.5 points above its row. The
+outside level of step 4 therefore starts with VCC at most 1.23 times the
+record's where L_s is 0.64 times it, and the drain-efficiency row at
+ss_hot_low_wcs as its second bound.

@@ -61,9 +61,14 @@ double range are refused with the key named.
 Other targets: `make study`, `make views` (netlist, bench values and GDS under build/),
 `make netlist` (rewrites the committed cells/classe_pa.spice and
 benches/design.sp from the record), `make signoff`, and `make studies`,
-which runs the extraction-loss study (`make extraction-loss`) and the metal
-current study (`make metal-current`) of the datasheet on the views just
-built. The studies take several minutes and are not part of CI.
+which runs the studies of the datasheet on the views just built: the
+extraction-loss study (`make extraction-loss`), the loss budget at
+ss_hot_low and ff_cold_high (`make loss-budget`) and the metal currents at
+codes 1 and 7 at both fast corners (`make metal-current`). Each study run
+has its own folder under build/study/ and takes several minutes, and none
+is part of CI. The loss budget and the metal-current study also take a
+corner and `NAME=VALUE` parameters on their own command lines, as
+`signoff sim --at` sets them (for example `vcc_scale=1.26 ls_scale=0.608`).
 
 ## Layout of the repository
 
