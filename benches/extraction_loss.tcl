@@ -108,6 +108,39 @@ proc ::loss::split_node {node} {
     return [list [string range $node 0 [expr {$at - 1}]] [string range $node [expr {$at + 2}] end]]
 }
 
+# The power bench composed by signoff sim for one corner in FOLDER/sim,
+# with the given NAME=VALUE settings as `signoff sim --at` takes them.
+# signoff sim exits non-zero when a row is missed at this corner, so its
+# status says nothing here. A run that did not finish leaves no composed
+# deck, which the reads that follow refuse. Returns the sim folder.
+proc ::loss::compose {folder corner settings} {
+    puts "composing the power bench at $corner [join $settings { }]"
+    set sim [file join $folder sim]
+    file delete -force $sim
+    set at {}
+    foreach setting $settings {
+        lappend at --at $setting
+    }
+    catch {exec signoff sim signoff/classe_pa.toml power --corner $corner --samples 0 {*}$at \
+        --out $sim >@ stdout 2>@ stderr}
+    return $sim
+}
+
+# ngspice on FOLDER/run.sp with a HOME of its own and one thread. An error
+# line in its log fails the run.
+proc ::loss::ngspice {folder} {
+    set here [pwd]
+    cd $folder
+    try {
+        exec env HOME=[pwd] OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>@1
+    } finally {
+        cd $here
+    }
+    if {[regexp -line {^.*(Error|error:).*$} [slurp [file join $folder run.log]] line]} {
+        error "loss: ngspice in $folder: $line"
+    }
+}
+
 # The composed run of the corner at the given duty (nominal or long) that
 # signoff sim left, whatever parameters its name carries.
 proc ::loss::composed {sim corner duty} {

@@ -473,18 +473,7 @@ proc ::budget::main {folder corner settings} {
     cd $root
     file mkdir $folder
 
-    # signoff sim exits non-zero when a row is missed at this corner, so its
-    # status says nothing here. A run that did not finish leaves no composed
-    # deck, which the reads below refuse.
-    puts "composing the power bench at $corner [join $settings { }]"
-    set sim [file join $folder sim]
-    file delete -force $sim
-    set at {}
-    foreach setting $settings {
-        lappend at --at $setting
-    }
-    catch {exec signoff sim signoff/classe_pa.toml power --corner $corner --samples 0 {*}$at \
-        --out $sim >@ stdout 2>@ stderr}
+    set sim [::loss::compose $folder $corner $settings]
     set composed [::loss::composed $sim $corner nominal]
 
     set extracted [::loss::slurp [file join $composed cells.spice]]
@@ -504,16 +493,7 @@ proc ::budget::main {folder corner settings} {
     file copy -force [file join $sim spice .spiceinit] [file join $folder .spiceinit]
 
     puts "running ngspice with [llength $fingers] switch fingers and [llength $wires] wire resistors"
-    set here [pwd]
-    cd $folder
-    try {
-        exec env HOME=[pwd] OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>@1
-    } finally {
-        cd $here
-    }
-    if {[regexp -line {^.*(Error|error:).*$} [::loss::slurp [file join $folder run.log]] line]} {
-        error "budget: ngspice: $line"
-    }
+    ::loss::ngspice $folder
 
     set bench [dict create]
     foreach line [split [string trim [::loss::slurp [file join $composed post.log]]] \n] {

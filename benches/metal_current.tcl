@@ -408,18 +408,7 @@ proc ::current::main {folder reach corner code settings} {
     cd $root
     file mkdir $folder
 
-    # signoff sim exits non-zero when a row is missed at this corner, so its
-    # status says nothing here. A run that did not finish leaves no composed
-    # deck, which the reads below refuse.
-    puts "composing the power bench at $corner [join $settings { }]"
-    set sim [file join $folder sim]
-    file delete -force $sim
-    set at {}
-    foreach setting $settings {
-        lappend at --at $setting
-    }
-    catch {exec signoff sim signoff/classe_pa.toml power --corner $corner --samples 0 {*}$at \
-        --out $sim >@ stdout 2>@ stderr}
+    set sim [::loss::compose $folder $corner $settings]
     set composed [::loss::composed $sim $corner long]
     set init [file join $sim spice .spiceinit]
 
@@ -446,13 +435,7 @@ proc ::current::main {folder reach corner code settings} {
     file copy -force $init [file join $folder .spiceinit]
 
     puts "running ngspice at code $code with [expr {[llength $probes] + [llength $switches]}] probes"
-    set here [pwd]
-    cd $folder
-    try {
-        exec env HOME=[pwd] OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>@1
-    } finally {
-        cd $here
-    }
+    ::loss::ngspice $folder
     set data [::measure::load [file join $folder currents.dat]]
     foreach path [glob -nocomplain -directory $folder nodes*.dat] {
         set more [::measure::load $path]
