@@ -95,7 +95,7 @@ proc ::classe::workers::collect {pipe index folder} {
     set text [string trim $results(text$index)]
     unset results(text$index)
     if {[catch {close $pipe}]} {
-        set message [string trim [slurp [file join $folder worker.err]]]
+        set message [string trim [::classe::spice::slurp [file join $folder worker.err]]]
         set results($index) [dict create error [expr {$message eq "" ? "worker failed" : $message}]]
     } elseif {[catch {dict size $text} size] || $size == 0} {
         set results($index) [dict create error "worker output unparsed: [string range $text 0 200]"]
@@ -103,16 +103,6 @@ proc ::classe::workers::collect {pipe index folder} {
         set results($index) $text
     }
     incr running -1
-}
-
-proc ::classe::workers::slurp {path} {
-    if {![file readable $path]} {
-        return ""
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # A task file as a worker reads it.

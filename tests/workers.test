@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-foreach file {record.tcl workers.tcl} {
+foreach file {record.tcl spice.tcl workers.tcl} {
     source [file join $::support::root sizer $file]
 }
 
