@@ -4,13 +4,14 @@
 
 DESIGN   ?= designs/pa990.tcl
 RECORD   ?= designs/pa990.record.tcl
+SEARCH   ?= doc/reports/pa990_outside.txt
 WORKERS  ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all study record record-check views netlist layout test signoff studies extraction-loss loss-budget metal-current clean
+.PHONY: all study record record-start record-check optimise search-check views netlist layout test signoff studies extraction-loss loss-budget metal-current clean
 
 all: study views signoff
 
@@ -27,18 +28,33 @@ endif
 study:
 	tclsh bin/classe-size study
 
-# Steps 1 to 3 write the record. The driver grid takes one to two minutes
-# on eight cores, so the record is committed and record-check compares it
-# with a fresh run.
-record:
-	tclsh bin/classe-size all $(DESIGN) --record $(RECORD) --workers $(WORKERS)
+# Steps 1 to 3 write the record that step 4 starts from, and the outside
+# level of step 4 moves VCC, L_SH and L_s in it. The driver grid takes one
+# to two minutes on eight cores and the search hours of core time, so the
+# record and the search log are committed. record-check runs steps 1 to 3
+# again and checks every key against the record, and VCC, L_SH and L_s
+# against the log.
+START := build/size/$(notdir $(RECORD))
 
-record-check:
+record-start:
 	rm -rf build/size/all
 	mkdir -p build/size
-	tclsh bin/classe-size all $(DESIGN) --record build/size/$(notdir $(RECORD)) \
-		--run build/size/all --workers $(WORKERS)
-	diff -u $(RECORD) build/size/$(notdir $(RECORD))
+	tclsh bin/classe-size all $(DESIGN) --record $(START) --run build/size/all --workers $(WORKERS)
+
+record: record-start
+	cp $(START) $(RECORD)
+
+record-check: record-start
+	tclsh bin/classe-size check-record $(START) $(RECORD) $(SEARCH)
+
+# signoff composes the power bench on the extracted views first.
+optimise: record-start views
+	tclsh bin/classe-size optimise $(DESIGN) --level outside --from $(START) \
+		--record $(RECORD) --log $(SEARCH) --run build/size/optimise --workers $(WORKERS)
+	$(MAKE) netlist
+
+search-check:
+	tclsh bin/classe-size check-search $(SEARCH) build/signoff/classe_pa
 
 # ----------------------------------------------------------------------------
 # Views

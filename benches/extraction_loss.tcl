@@ -142,14 +142,15 @@ proc ::loss::ngspice {folder} {
 }
 
 # The composed run of the corner at the given duty (nominal or long) that
-# signoff sim left, whatever parameters its name carries.
+# signoff sim left, whatever parameters its name carries. The runs of the
+# inductor-end row (lsh_scale swept) are left out.
 proc ::loss::composed {sim corner duty} {
     set found {}
     foreach path [glob -nocomplain -type d -directory [file join $sim spec power] ${corner}*] {
         set name [file tail $path]
         set long [string match *duty_shift_1* $name]
         if {$long == ($duty eq "long") && [regexp "^${corner}(_|\$)" $name]
-                && ![regexp {_sample_} $name] && ![regexp "^${corner}_(wcs|bcs)" $name]} {
+                && ![regexp {_sample_|_lsh_scale_} $name] && ![regexp "^${corner}_(wcs|bcs)" $name]} {
             lappend found $path
         }
     }

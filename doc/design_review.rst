@@ -20,8 +20,9 @@ U6 come from the same review, which tried the tool as a new user would on a
 clean clone with an empty HOME.
 Findings T1 to T4 were found while step 1 of the tool was built and run,
 T5 to T8 while step 2 was, T9 to T17 while step 3 and the pipeline of
-steps 1 to 3 were, T18 while the five-corner lock was taken in, and T19
-while the loss budget was. A row
+steps 1 to 3 were, T18 while the five-corner lock was taken in, T19
+while the loss budget was, and T20 to T22 while the outside level of step 4
+was. A row
 whose part is not built yet also stands in signoff/pending.
 
 2. Findings
@@ -478,6 +479,40 @@ The findings are listed in the following table.
      - tests/budget.test (``budget-parts-hand`` with the gate-fed power);
        ``make loss-budget`` at commit e72f433 and the route runs of the
        sizing document, section 5.1.
+   * - T20
+     - A pattern search that polls VCC, L_SH and L_s along their axes
+       stops on the edge of the peak rows: VCC up breaks the peak, L_s down
+       alone lowers PAE, and the peak couples the two. On the same shape in
+       closed form it stopped far from the optimum, and on x y under
+       x + y <= 2 at (1.49, 0.51).
+     - high
+     - The outside level polls L_SH and L_s only and sets VCC at each
+       point from the highest peak of the fast corners at the longest duty,
+       because PAE rises with VCC on a fixed network and the peak is close
+       to proportional to it. A full judgement whose only misses are peak
+       rows scales VCC once more and is judged again.
+     - tests/optimise.test: optimise-ridge-projected; optimise-ridge-both
+       and optimise-closed-form-bound are listed misses of the search on
+       its own.
+   * - T21
+     - Two extractions of one GDS by signoff number the pieces of DRAIN
+       differently (842 lines of 10421 differ, with the same 9157 wire
+       resistors and the same values), so a digest of the netlist file
+       differs from one sign-off run to the next.
+     - medium
+     - The digest is taken over the netlist with element names cut to
+       their letter and nodes cut to their net, lines sorted. Five
+       extractions of the views of commits 19a3964 to a414da2 gave one
+       digest.
+     - tests/optimise.test (optimise-digest-renumbered,
+       optimise-digest-value, optimise-digest-empty).
+   * - T22
+     - The inductor-end row gives every fast corner several composed runs
+       at the longest duty, and the loss-budget and metal-current studies,
+       which took the only one, stopped.
+     - low
+     - The studies leave out the runs with lsh_scale in their name.
+     - tests/extraction.test (loss-composed-inductor-ends).
    * - Q1
      - Once the network leaves the nominal class-E point, ff_cold_high
        (cap_cmim wcs) is no longer the highest drain peak: with VCC x 1.40
@@ -500,10 +535,15 @@ The findings are listed in the following table.
      - A search that judges the drain peak only at the record's duty walks
        past a point whose peak at the longest duty is 15 mV from the limit.
      - high
-     - Not built yet. Every outside candidate of step 4 is judged at the
-       record's duty and at the longest duty allowed.
-     - Not built yet (plan:step4 in signoff/pending). Sign-off already holds
-       the peak at the longest duty (vdrain_peak_long_duty).
+     - Every candidate of the outside level is judged in full at the
+       record's duty and at the longest duty allowed, at all five corners
+       and at the four inductor ends of both fast corners, with 0.10 V of
+       margin on each peak row. VCC is set from the highest end of each
+       fast corner at the longest duty.
+     - tests/optimise.test (optimise-long-duty-only, optimise-one-end-only,
+       optimise-peak-inside); the outside level's log, sizing document,
+       section 5.4. The codes bench at the final point is not built yet
+       (plan:codes_bench).
    * - Q3
      - Higher VCC raises the switch currents on a fixed layout, and at code
        1 segment 0 carries the whole switch current in its own fingers. No
@@ -538,10 +578,16 @@ The findings are listed in the following table.
        schematic estimate with an extraction, and would not see a layout
        change made after the search.
      - medium
-     - Not built yet. Every log row names its level and a digest of its
-       netlist, the best point is taken only from rows judged on the final
-       extraction, and CI compares the record's figures with sign-off's.
-     - Not built yet (plan:step4 in signoff/pending).
+     - Every log row names its level and the digest of the extracted
+       netlist it was judged on. The best point is taken only from rows
+       judged in full on the netlist that the sign-off run of CI extracted,
+       the record must hold it, and its figures at every run must agree
+       with that sign-off run's within the tolerances of the sizing
+       document, section 5.3.
+     - tests/optimise.test (the ``optimise-check-*`` and
+       ``optimise-log-*`` cases: a garbled log, a stale digest, figures off
+       in both senses just past their tolerance); ``make record-check`` and
+       ``make search-check`` in CI.
    * - U1
      - Tcl reads 0x3E, 0b11 and 0o7 as numbers, 062 as octal 50 and 1e400
        as Inf. 062 as pout in a design file gave a complete 50 mW design

@@ -1411,8 +1411,8 @@ switch-step-run, whose single driver candidate no longer drives the widest
 segment, and pipeline-chain-given, whose single-inverter chain does not
 settle on the testbench, which stops the whole size step.
 
-5. Step 4: bounds of the outside level
-======================================
+5. Step 4: outside level
+========================
 
 5.1 The route of the review
 ---------------------------
@@ -1578,3 +1578,102 @@ ss_hot_low_wcs, where drain efficiency is 0.5 points above its row. The
 outside level of step 4 therefore starts with VCC at most 1.23 times the
 record's where L_s is 0.64 times it, and the drain-efficiency row at
 ss_hot_low_wcs as its second bound.
+
+5.3 Method
+----------
+
+The outside level searches VCC, L_SH and L_s on the rc-extracted netlist
+of the committed layout, where they are exact because they sit outside
+the macro. ``bin/classe-size optimise designs/pa990.tcl --level outside``
+starts from a record of steps 1 to 3 and from the power bench that
+``signoff sim`` composes on the extracted views. Every candidate is a copy
+of each composed deck with the candidate's design values in place of
+benches/design.sp, run by ngspice with one thread in its own folder and
+measured by the bench's own post script. The start point is run again in
+this way, which times one run and checks the copy against signoff's own
+runs.
+
+A candidate is judged at 16 runs: the five locked corners at the record's
+duty and at the longest duty, and the three inductor ends of each fast
+corner that are not the corner's own (lsh_scale and ls_scale at 0.95 and
+1.05, longest duty). Its objective is the lowest PAE of the five
+nominal-duty runs. It is feasible when every binding row holds with the
+margin of the following table, at every run where sign-off judges it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Row
+     - Margin
+     - Held within
+   * - vdrain_peak, vdrain_peak_long_duty, vdrain_peak_inductor_ends
+     - 0.10 V
+     - 3.20 V
+   * - drain_efficiency
+     - 0.5 points
+     - 50.5 %
+   * - pout_corners, pout_typical
+     - 0.2 dB
+     - 12.2 and 14.2 dBm
+   * - pout_settled, pout_settled_long_duty
+     - 0.005 dB
+     - 0.015 dB either way
+
+The peak margin leaves room for the code steps and start-up that the
+switching row judges on top of the steady state. A failed run makes the
+candidate failed, and a failed candidate is never best.
+
+The search is a pattern search over the factors of L_SH (0.6 to 1.6) and
+L_s (0.5 to 1.3) on the start point, with a first step of 20 %. It polls
+each factor up and down, and after a better point it repeats the move once
+(the pattern point) in place of the polls that would undo it. A poll with
+no better point is followed by one of the four paired moves at the same
+step, and then the step is halved. VCC is not polled, because PAE rises
+with VCC on a fixed network while the peak rows couple VCC to L_s, so
+that a poll along single axes stops on the edge of the peak row (review
+T20). Each point is run first at the best point's VCC at the highest end
+of each fast corner at the longest duty (ff_cold_high as it stands, and
+ff_cold_high_bcs with ls_scale 1.05 and lsh_scale 0.95). VCC is then
+scaled by 3.195 V over the higher of the two peaks, held to 0.9 to 1.6
+times the start, and the two slow corners are run at that VCC. The points
+whose screen beats the best so far are judged in full, best first, until
+one is better. A full judgement whose only misses are peak rows scales VCC
+once more by the worst peak and is judged again.
+
+The evaluation count follows from a budget of core-hours after the start
+point is timed: one evaluation costs its four screen runs and a quarter
+of the fourteen further runs of a full judgement, as a poll holds up to
+four points and at most one is judged in full unless it fails. Every evaluation is logged
+with its level, the digest of the extracted netlist, its point, its stage
+and the figures of its runs, and the log of the committed record is
+doc/reports/pa990_outside.txt. The digest is taken over the netlist with
+element names cut to their letter and nodes cut to their net, because
+Magic numbers the pieces of a net differently from one extraction to the
+next (review T21).
+
+CI does not run the search. ``make record-check`` runs steps 1 to 3 again
+and requires every key of the committed record but vcc_nom, lsh and ls to
+be as they give it, their vcc_nom, lsh and ls to be the log's start, and
+the record's vcc_nom, lsh and ls to be the log's best point among the
+evaluations judged in full. After the sign-off run, ``make search-check``
+requires the log's digest to be that of the netlist that the sign-off run
+extracted, and the best point's figures at every run to agree with the
+run's spec/values.csv, and the worst of each row with its report.json,
+within the tolerances of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Figure
+     - Tolerance
+   * - PAE, drain efficiency
+     - 0.1 points
+   * - Output power
+     - 0.02 dB
+   * - Peak drain voltage
+     - 5 mV
+   * - Output power drift
+     - 0.003 dB
+

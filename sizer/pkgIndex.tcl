@@ -12,5 +12,6 @@ package ifneeded classe 0.1 [list apply {{dir} {
     source [file join $dir driver.tcl]
     source [file join $dir matching.tcl]
     source [file join $dir pipeline.tcl]
+    source [file join $dir optimise.tcl]
     package provide classe 0.1
 }} $dir]

@@ -429,18 +429,21 @@ test designset-file-number-forms {pout written 62.0 and 6.2e1 give the same desi
 # Design file of the pipeline
 # ----------------------------------------------------------------------------
 # designs/pa990.tcl gives the peak limit, not VCC, and step 1 must take VCC
-# from it as `all` does, so its values are the committed record's.
-test designset-file-pipeline-form {step1 on designs/pa990.tcl gives the record's VCC and L_SH} -body {
+# from it as `all` does, so its values are those that step 4 started from.
+test designset-file-pipeline-form {step1 on designs/pa990.tcl gives the VCC and L_SH of steps 1 to 3} -body {
     set folder [::support::scratch]
     try {
         set figures [figures [tool $folder step1 [file join $::support::root designs pa990.tcl]]]
     } finally {
         ::support::discard $folder
     }
-    set record [::classe::record::read [file join $::support::root designs pa990.record.tcl]]
+    set handle [open [file join $::support::root doc reports pa990_outside.txt] r]
+    set text [read $handle]
+    close $handle
+    regexp -line {^start\s+(\{.*\})$} $text -> start
     ::support::compare $figures [list \
-        vcc_nom [::classe::record::value $record vcc_nom] 1e-6 rel \
-        lsh     [::classe::record::value $record lsh]     1e-4 rel]
+        vcc_nom [dict get [lindex $start 0] vcc_nom] 1e-6 rel \
+        lsh     [dict get [lindex $start 0] lsh]     1e-4 rel]
 } -result {}
 
 # ----------------------------------------------------------------------------

@@ -199,6 +199,13 @@ foreach {corner duty expected} {
     } -result $expected
 }
 
+set ends {ff_cold_high ff_cold_high_duty_shift_1 ff_cold_high_duty_shift_1_ls_scale_0.95_lsh_scale_0.95
+    ff_cold_high_duty_shift_1_ls_scale_1.05_lsh_scale_1.05 ff_cold_high_bcs_duty_shift_1}
+
+test loss-composed-inductor-ends {the runs of the inductor-end row are left out} -body {
+    list [composed_case $ends ff_cold_high long] [composed_case $ends ff_cold_high nominal]
+} -result {ff_cold_high_duty_shift_1 ff_cold_high}
+
 test loss-composed-none {a corner that did not run is refused} -body {
     composed_case $runs ff_cold_high nominal
 } -returnCodes error -match glob -result {*0 composed runs of ff_cold_high*}

@@ -10,8 +10,11 @@ outside as a stated lumped model. One design record
 (designs/pa990.record.tcl) drives the schematic netlist, the Magic layout and
 the testbenches. Steps 1 to 3 of the tool (the analytic design set, the
 switch and its driver chains, and the output network) write that record
-from the design file designs/pa990.tcl, and doc/sizing.rst gives their
-results. Step 4, the local search on the extracted stage, is still to come.
+from the design file designs/pa990.tcl. The outside level of step 4 then
+searches VCC, L_SH and L_s on the rc-extracted stage and writes them into
+the record, with the log of its evaluations in doc/reports/. doc/sizing.rst
+gives the results of every step. The macro level of step 4 is still to
+come.
 
 ## Set-up
 
@@ -52,7 +55,18 @@ impedance in an ngspice AC run. `all DESIGN` runs steps 1 to 3 and writes
 the design record (`make record`, 213 s with two workers on two cores in
 the .ci/run of commit 19a3964), and
 `make record-check` runs it again into build/ and compares the result with
-the committed record, as CI does. `all` and `step2` print a progress line
+the committed record, as CI does. `optimise DESIGN --level outside` runs
+the outside level of step 4 (`make optimise`, which first runs steps 1 to
+3 into build/ and then has `signoff sim` compose the power bench on the
+extracted views). It times the start point, sets its evaluation count from
+`--budget` core-hours (6 unless given) and rewrites only vcc_nom, lsh and
+ls in the record, and the log in doc/reports/pa990_outside.txt.
+`check-record FRESH COMMITTED LOG` is the record check: every key of the
+committed record as steps 1 to 3 give it, and the three moved keys as the
+log's best point. `check-search LOG FOLDER` (`make search-check`, run by CI
+after the sign-off) checks that the log was judged on the netlist that the
+sign-off run in FOLDER extracted, and that the best point's figures agree
+with that run's report.json and spec/values.csv. `all` and `step2` print a progress line
 on stderr as each step, corner and driver-search round ends. Every number
 that the tool reads is a plain decimal or exponent form (62, 62.0, 6.2e1);
 hexadecimal, binary, octal and leading-zero forms and values past the
@@ -75,7 +89,7 @@ corner and `NAME=VALUE` parameters on their own command lines, as
 | Path | Contents |
 |---|---|
 | designs/ | design files and design records |
-| sizer/ | the Tcl package `classe` (record, design set, switch measurement, driver search, output network, steps 1 to 3 into the record, ngspice runner, worker pool, device list, netlist writer) |
+| sizer/ | the Tcl package `classe` (record, design set, switch measurement, driver search, output network, steps 1 to 3 into the record, the step 4 search, ngspice runner, worker pool, device list, netlist writer) |
 | bin/ | `classe-size`, the command line of the sizing tool |
 | cells/ | generated schematic netlist of the macro |
 | layout/ | Magic Tcl layout generator and its device columns |
@@ -83,4 +97,4 @@ corner and `NAME=VALUE` parameters on their own command lines, as
 | benches/ | ngspice testbenches, their measurement script and the study scripts |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests, their inputs and the planted faults |
-| doc/ | datasheet, sizing document, design review and the studies of the hand-sized stage (doc/studies/) |
+| doc/ | datasheet, sizing document, design review, the studies of the hand-sized stage (doc/studies/) and the step 4 search log (doc/reports/) |
