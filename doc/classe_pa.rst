@@ -13,7 +13,8 @@ capacitors C_SH, C_e and C_P of the load network. The dc-feed inductor L_SH,
 the series inductor L_s and the 50 ohm load are placed outside the macro.
 The design record designs/pa990.record.tcl holds every size. Steps 1 to 3
 of the sizing tool write it from the design file designs/pa990.tcl, and
-step 4 will replace it.
+the outside level of step 4 sets VCC, L_SH and L_s in it on the extracted
+stage (sizing document, section 5.4).
 
 The switch conducts while IN is high. Each segment's gate is IN AND its
 latched enable, so a stopped IN that rests low leaves every segment off. An
@@ -145,16 +146,16 @@ models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
      - Value
      - Notes
    * - L_SH
-     - 2.9453 nH, Q = 30
+     - 3.8878 nH, Q = 30
      - VCC to DRAIN, 5 % tolerance in the corners
    * - L_s
-     - 5.5963 nH, Q = 30
+     - 4.6636 nH, Q = 30
      - TANK to RFOUT, 5 % tolerance in the corners
    * - Load
      - 50 ohm
      - RFOUT to ground
    * - VCC
-     - 0.8398 V nominal
+     - 1.0569 V nominal
      - 0.9 and 1.1 times nominal at the extreme corners
 
 5. Performance
@@ -164,7 +165,7 @@ models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
 -----------
 
 The stage is judged at the five corners of the specification, listed in
-the following table. VCC is the record's 0.8398 V times the corner's
+the following table. VCC is the record's 1.0569 V times the corner's
 factor. Each extreme corner comes twice, with the MIM and inductor
 tolerances turned both ways, because the direction that raises the drain
 peak or lowers PAE changes once the network leaves the nominal class-E

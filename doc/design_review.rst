@@ -525,12 +525,12 @@ The findings are listed in the following table.
        judged at five corners. On record E every row that was met stays
        met. PAE is worst at ss_hot_low_wcs (25.2 %), drain efficiency
        there is 50.8 % and the output power 12.50 dBm, and ff_cold_high_bcs
-       peaks at 2.95 V against 3.12 V at ff_cold_high. The peak rows at the
-       four inductor-end combinations of both fast corners come with the
-       outside level of step 4.
-     - Every ``signoff run`` (five corners); sign-off run at commit 19a3964,
-       classe_pa datasheet, section 5.2. The inductor-end rows are not built
-       yet (plan:peak_inductor_ends in signoff/pending).
+       peaks at 2.95 V against 3.12 V at ff_cold_high. The project row
+       vdrain_peak_inductor_ends holds the peak at the four inductor-end
+       combinations of both fast corners at the longest duty, and the
+       outside level of step 4 judges every candidate there.
+     - Every ``signoff run`` (five corners and the inductor ends);
+       classe_pa datasheet, section 5.2.
    * - Q2
      - A search that judges the drain peak only at the record's duty walks
        past a point whose peak at the longest duty is 15 mV from the limit.

@@ -1677,3 +1677,353 @@ within the tolerances of the following table.
    * - Output power drift
      - 0.003 dB
 
+5.4 pa990
+---------
+
+The outside level was run on the views of commit a414da2, which draw the
+same layout as the commit of its log (95cea98), with a budget of 8
+core-hours on eight cores. The start point took 181 s a run with eight
+runs at once, which set the count to 21 evaluations. The search used 138
+ngspice runs in 71 minutes. Its log could not be written at the end,
+because the tool did not yet make the folder doc/reports, so it was
+replayed from its run folders with ``--resume yes --evaluations 21``, which
+took every run as it stood and followed the same path. The start point's
+own 16 runs gave exactly the figures of signoff's composed runs.
+
+The evaluations of the log are given in the following table. The factors
+are on the start point (VCC 0.8398 V, L_SH 2.9453 nH, L_s 5.5963 nH), the
+peak is that of the peak screen at the best point's VCC before VCC was
+scaled, and the PAE is the lowest of the runs judged (the two slow corners
+for a screened point, all five corners for a point judged in full).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 10 10 10 10 12 10 24
+
+   * - No.
+     - Round
+     - VCC (V)
+     - L_SH (nH)
+     - L_s (nH)
+     - Stage
+     - Trial peak (V)
+     - PAE (%)
+     - Rows missed
+   * - 0
+     - 0
+     - 0.8398
+     - 2.945
+     - 5.596
+     - full
+     - 
+     - 25.2
+     - 
+   * - 1
+     - 1
+     - 0.9147
+     - 3.534
+     - 5.596
+     - screen
+     - 2.933
+     - 27.8
+     - 
+   * - 2
+     - 1
+     - 0.7838
+     - 2.454
+     - 5.596
+     - screen
+     - 3.423
+     - 22.6
+     - drain efficiency, output power
+   * - 3
+     - 1
+     - 0.7934
+     - 2.945
+     - 6.716
+     - screen
+     - 3.382
+     - 18.7
+     - drain efficiency, output power
+   * - 4
+     - 1
+     - 0.9424
+     - 2.945
+     - 4.664
+     - full
+     - 2.847
+     - 30.3
+     - 
+   * - 5
+     - 2
+     - 1.0022
+     - 2.945
+     - 3.886
+     - screen
+     - 3.004
+     - 30.9
+     - 
+   * - 6
+     - 2
+     - 1.0204
+     - 3.534
+     - 4.664
+     - full
+     - 2.951
+     - 31.7
+     - 
+   * - 7
+     - 2
+     - 0.8585
+     - 2.454
+     - 4.664
+     - screen
+     - 3.507
+     - 27.8
+     - drain efficiency
+   * - 8
+     - 3
+     - 1.0840
+     - 4.241
+     - 4.664
+     - screen
+     - 3.007
+     - 31.7
+     - 
+   * - 9
+     - 3
+     - 1.0883
+     - 3.534
+     - 3.886
+     - screen
+     - 2.996
+     - 31.1
+     - drain efficiency
+   * - 10
+     - 4
+     - 0.9670
+     - 4.241
+     - 5.596
+     - screen
+     - 3.371
+     - 29.3
+     - 
+   * - 11
+     - 4
+     - 1.1570
+     - 4.241
+     - 3.886
+     - screen
+     - 2.818
+     - 30.5
+     - drain efficiency
+   * - 12
+     - 5
+     - **1.0569**
+     - **3.888**
+     - **4.664**
+     - full
+     - 3.085
+     - **31.8**
+     - 
+   * - 13
+     - 5
+     - 0.9833
+     - 3.213
+     - 4.664
+     - screen
+     - 3.316
+     - 31.3
+     - 
+   * - 14
+     - 5
+     - 0.9593
+     - 3.534
+     - 5.130
+     - screen
+     - 3.398
+     - 30.2
+     - 
+   * - 15
+     - 5
+     - 1.0652
+     - 3.534
+     - 4.240
+     - screen
+     - 3.061
+     - 31.6
+     - 
+   * - 16
+     - 6
+     - 1.0875
+     - 4.277
+     - 4.664
+     - screen
+     - 3.105
+     - 31.7
+     - 
+   * - 17
+     - 6
+     - 1.0875
+     - 4.277
+     - 4.664
+     - screen
+     - 3.105
+     - 31.7
+     - 
+   * - 18
+     - 6
+     - 0.9887
+     - 3.888
+     - 5.130
+     - screen
+     - 3.415
+     - 30.9
+     - 
+   * - 19
+     - 6
+     - 1.1049
+     - 3.888
+     - 4.240
+     - screen
+     - 3.056
+     - 31.6
+     - drain efficiency
+   * - 20
+     - 7
+     - 1.0163
+     - 4.277
+     - 5.130
+     - screen
+     - 3.323
+     - 31.3
+     - 
+
+The best point is evaluation 12: VCC 1.0569 V (x 1.259), L_SH 3.8878 nH
+(x 1.320) and L_s 4.6636 nH (x 0.833), with 31.8 % PAE at its worst corner
+against 25.2 % at the start. A shorter L_s lowers the peak factor, so VCC
+can rise, until drain efficiency at ss_hot_low_wcs falls under its margin
+(evaluations 9, 11 and 19), and a longer L_SH adds a little more. Past
+round 3 no point gained more than 0.1 point, and the search stopped at its
+count with the step at 5 %. Evaluations 16 and 17 are the pattern point
+and a poll point that differ by 0.1 pH in L_SH after rounding, so one
+evaluation of the 21 was spent twice.
+
+The best point's runs are given in the following table (search log, commit
+95cea98). The peak rows hold 3.20 V, and the highest peak, 3.192 V at
+ff_cold_high at the longest duty, is 108 mV under the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Run
+     - PAE (%)
+     - Drain efficiency (%)
+     - Output power (dBm)
+     - Peak (V)
+     - Drift (dB)
+   * - tt
+     - 36.65
+     - 59.35
+     - 16.52
+     - 2.561
+     - -0.0012
+   * - ss_hot_low
+     - **31.80**
+     - 53.27
+     - 14.40
+     - 2.145
+     - +0.0004
+   * - ss_hot_low_wcs
+     - 32.56
+     - 51.90
+     - 14.83
+     - 2.267
+     - +0.0034
+   * - ff_cold_high
+     - 40.71
+     - 64.13
+     - 18.24
+     - 3.154
+     - +0.0108
+   * - ff_cold_high_bcs
+     - 38.56
+     - 65.10
+     - 17.58
+     - 2.969
+     - -0.0043
+   * - tt, longest duty
+     - 
+     - 
+     - 
+     - 2.615
+     - +0.0000
+   * - ss_hot_low, longest duty
+     - 
+     - 
+     - 
+     - 2.242
+     - +0.0008
+   * - ss_hot_low_wcs, longest duty
+     - 
+     - 
+     - 
+     - 2.311
+     - +0.0044
+   * - ff_cold_high, longest duty (L_SH x 0.95, L_s x 1.05)
+     - 
+     - 
+     - 
+     - **3.192**
+     - +0.0126
+   * - ff_cold_high_bcs, longest duty (L_SH x 0.95, L_s x 0.95)
+     - 
+     - 
+     - 
+     - 3.051
+     - -0.0034
+   * - ff_cold_high, L_SH x 0.95, L_s x 0.95
+     - 
+     - 
+     - 
+     - 2.958
+     - 
+   * - ff_cold_high, L_SH x 1.05, L_s x 0.95
+     - 
+     - 
+     - 
+     - 2.873
+     - 
+   * - ff_cold_high, L_SH x 1.05, L_s x 1.05
+     - 
+     - 
+     - 
+     - 3.101
+     - 
+   * - ff_cold_high_bcs, L_SH x 1.05, L_s x 0.95
+     - 
+     - 
+     - 
+     - 2.952
+     - 
+   * - ff_cold_high_bcs, L_SH x 0.95, L_s x 1.05
+     - 
+     - 
+     - 
+     - 3.184
+     - 
+   * - ff_cold_high_bcs, L_SH x 1.05, L_s x 1.05
+     - 
+     - 
+     - 
+     - 3.079
+     - 
+
+PAE now misses its 35 % row only at the slow corners, by 3.2 points at
+ss_hot_low. Both slow corners run at 90 % of VCC with VDD at 3.0 V, where
+the gate reaches about 91 % of VDD and P_VDD stays near 32.6 mW at every
+point searched while P_VCC grows with VCC squared. The outside level can
+move only VCC, L_SH and L_s on the fixed macro, and VCC stands at its peak
+bound, so the rest belongs to the macro level.
+
