@@ -11,7 +11,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all study record record-start record-check optimise search-check views netlist layout test signoff studies extraction-loss loss-budget metal-current clean
+.PHONY: all study record record-start record-check optimise search-check views netlist layout test signoff studies extraction-loss loss-budget metal-current latch-window clean
 
 all: study views signoff
 
@@ -61,7 +61,9 @@ search-check:
 # ----------------------------------------------------------------------------
 # netlist rewrites the committed schematic and bench values from the record;
 # views builds fresh copies under build/ for the rebuilt comparison.
-views: build/cells/classe_pa.spice build/benches/design.sp build/gds/classe_pa.gds
+REGISTER := build/register/segment_register.so
+
+views: build/cells/classe_pa.spice build/benches/design.sp build/gds/classe_pa.gds $(REGISTER)
 
 netlist:
 	tclsh sizer/netlist.tcl $(RECORD) cells/classe_pa.spice benches/design.sp
@@ -86,6 +88,20 @@ test:
 signoff: views
 	signoff run signoff/classe_pa.toml
 
+# The codes bench's register model wakes at 7, the worst power-up state, so
+# that every run goes through the power-on clear. d_cosim takes the ports in
+# Verilator's order, which the deck follows and this rule checks.
+$(REGISTER): rtl/segment_register.v
+	rm -rf build/register
+	mkdir -p build/register
+	cp rtl/segment_register.v build/register/
+	cd build/register && ngspice vlnggen -- -DWAKE_AT_SEVEN segment_register.v >vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -s $@ || { cat build/register/vlnggen.log; exit 1; }
+	test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' \
+		build/register/segment_register_obj_dir/inputs.h build/register/segment_register_obj_dir/outputs.h \
+		| tr '\n' ' ')" = "in sclk por_n sdi load rst en "
+
 # ----------------------------------------------------------------------------
 # Studies
 # ----------------------------------------------------------------------------
@@ -95,7 +111,7 @@ signoff: views
 BUDGET_CORNERS  := ss_hot_low ff_cold_high
 CURRENT_CORNERS := ff_cold_high ff_cold_high_bcs
 
-studies: extraction-loss loss-budget metal-current
+studies: extraction-loss loss-budget metal-current latch-window
 
 extraction-loss: views
 	tclsh benches/extraction_loss.tcl build/study/extraction_loss
@@ -109,6 +125,11 @@ metal-current: views
 	for corner in $(CURRENT_CORNERS); do for code in 1 7; do \
 		tclsh benches/metal_current.tcl build/study/metal_current/$$corner-$$code $$corner $$code || exit 1; \
 	done; done
+
+# Setup and hold of the EN0 latch on the extracted stage, at most four
+# ngspice runs at once.
+latch-window: views
+	tclsh benches/latch_window.tcl build/study/latch_window ss_hot_low ff_cold_high
 
 clean:
 	rm -rf build

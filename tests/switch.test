@@ -575,7 +575,7 @@ foreach {name value pattern} {
     } -result {}
 }
 
-test switch-record-builds {the committed record of steps 1 to 3 passes its check and gives a netlist} -body {
+test switch-record-builds {the committed record, written by the outside level of step 4, passes its check and gives a netlist} -body {
     set record [::classe::record::check [::classe::record::read $record_path]]
     set wide {}
     foreach device [::classe::devices::all $record] {
@@ -587,6 +587,6 @@ test switch-record-builds {the committed record of steps 1 to 3 passes its check
     set unit [::classe::record::value $record sw_nf0]
     list [::classe::record::value $record origin] \
         [expr {[::classe::record::value $record sw_nf2] == 4 * $unit}] $wide [regexp {XSW2 } $netlist]
-} -result {all 1 {} 1}
+} -result {outside 1 {} 1}
 
 cleanupTests

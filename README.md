@@ -18,8 +18,8 @@ come.
 
 ## Set-up
 
-The project needs the machine's ngspice, Magic, Netgen, KLayout, Tcl 8.6 with
-tcllib, the IHP SG13G2 PDK and `signoff`, the sign-off command, whose last
+The project needs the machine's ngspice, Magic, Netgen, KLayout, Icarus
+Verilog, Verilator with g++, Tcl 8.6 with tcllib, the IHP SG13G2 PDK and `signoff`, the sign-off command, whose last
 line decides: only `SIGNOFF PASS` is signed off. The kit is looked for
 under `$PDK_ROOT`, which the Makefile sets to /opt/pdk when it is not given,
 and make stops with one line naming PDK_ROOT where the kit is not there.
@@ -72,7 +72,8 @@ that the tool reads is a plain decimal or exponent form (62, 62.0, 6.2e1);
 hexadecimal, binary, octal and leading-zero forms and values past the
 double range are refused with the key named.
 
-Other targets: `make study`, `make views` (netlist, bench values and GDS under build/),
+Other targets: `make study`, `make views` (netlist, bench values, GDS and
+the register model under build/),
 `make netlist` (rewrites the committed cells/classe_pa.spice and
 benches/design.sp from the record), `make signoff`, and `make studies`,
 which runs the studies of the datasheet on the views just built: the
@@ -89,6 +90,7 @@ corner and `NAME=VALUE` parameters on their own command lines, as
 | Path | Contents |
 |---|---|
 | designs/ | design files and design records |
+| rtl/ | the segment-enable register, which the codes bench runs as a Verilator model through d_cosim |
 | sizer/ | the Tcl package `classe` (record, design set, switch measurement, driver search, output network, steps 1 to 3 into the record, the step 4 search, ngspice runner, worker pool, device list, netlist writer) |
 | bin/ | `classe-size`, the command line of the sizing tool |
 | cells/ | generated schematic netlist of the macro |
