@@ -96,6 +96,8 @@ Xlsh  vcc  drain inductor_q l={lsh*lsh_scale} q={q_inductor}
 Xls   tank rfout inductor_q l={ls*ls_scale}   q={q_inductor}
 Rload rfout 0 {r_load}
 
+* 10 ps step cap, as in the power bench. On the schematic at ff_cold_high
+* the peak of the whole run moved by 0.8 mV against 5 ps.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -39,11 +39,14 @@ Rload rfout 0 {r_load}
 * slow ramp of the supply current. rdc_start estimates VCC over I_DC.
 Ifeed drain vcc pwl(0 {vcc_nom*vcc_scale/rdc_start} {trf} 0)
 
+* A 10 ps step cap in place of 5 ps cuts the run time of the extracted
+* stage by about 40 %. At tt it moved the output power by 0.004 dB, PAE by
+* 0.03 points and the drain peak by 1.4 mV, downwards.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran $&tstep $&tstop 0 5p
+tran $&tstep $&tstop 0 10p
 linearize
 wrdata power.dat v(drain) v(rfout) i(vvcc) i(vvdd) i(vin) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(vcc) v(vdd)
 .endc

@@ -69,15 +69,23 @@ The rules below keep the switch off whenever IN cannot clock the latches.
   from VCC through L_SH.
 * Before IN stops, EN must be 0 and IN must complete one low phase after
   that. IN must then stop low.
-* EN must change only while IN is high, so that the latches see settled
-  bits when they open, and by one LSB at a time at least three IN periods
+* EN must come from the segment-enable register of section 9 or follow its
+  timing: all three bits change together after IN's rising edge and are
+  settled while IN is high, by one LSB at a time at least three IN periods
   apart.
 
-With every latch forced to 1 and IN held high, the stage drew 401 mA from
-VCC at tt, and the drain rang to 7.77 V at the next fall of IN
-(tests/cases/in_held_high.sp, ngspice on the schematic netlist, run at
-commit 19a3964). The macro has no asynchronous clear of the latches yet, so
-these rules are binding.
+With IN held high while VDD ramps and EN at 0, the extracted macro drew
+73 mA from VCC at tt and 290 mA at ff_cold_high through latches that woke
+at 1, and the drain rang to 6.14 V at ff_cold_high when IN fell (codes
+bench with in_hold = 1, section 9.4). The macro has no power-up clear of
+the latches yet, so the first rule is binding. A register that jumps from
+0 to 7 at once took the drain to 3.42 V at ff_cold_high_bcs, against the
+3.3 V row, which is why the register steps.
+
+At ss_hot_low and ss_hot_low_wcs the latches of the extracted macro
+cannot be written at all, because their clock INB is too slow there
+(design review, finding T23). Until the INB buffer is enlarged, the stage
+does not follow EN at the slow corners.
 
 4. Devices
 ==========
@@ -227,15 +235,16 @@ point. Every inductor has Q = 30.
 5.2 Figures
 -----------
 
-The figures below come from the sign-off run of the committed record
-(record E of the sizing document, section 4.5) at commit 19a3964, power
-bench on the netlist that Magic extracts with wire resistance and
-capacitance. The power figures are averages over the last four of twelve
-periods, with all segments enabled and IN at a 50 % duty. The output power
-is the power of the fundamental in the 50 ohm load, and drain efficiency
-and PAE are taken with it. The whole load power, harmonics included, is
-given on its own line. P_in is VDD times the average current that the IN
-source pushes out, so charging the IN capacitance is counted.
+The figures below come from the sign-off run at commit 23546e4 of the
+committed record, which the outside level of step 4 wrote (sizing
+document, section 5.4). The power bench runs on the netlist that Magic
+extracts with wire resistance and capacitance. The power figures are
+averages over the last four of twelve periods, with all segments enabled
+and IN at a 50 % duty. The output power is the power of the fundamental
+in the 50 ohm load, and drain efficiency and PAE are taken with it. The
+whole load power, harmonics included, is given on its own line. P_in is
+VDD times the average current that the IN source pushes out, so charging
+the IN capacitance is counted.
 
 .. list-table::
    :header-rows: 1
@@ -249,81 +258,81 @@ source pushes out, so charging the IN capacitance is counted.
      - ff_cold_high_bcs
      - Row
    * - Output power at the fundamental (dBm)
-     - 14.70
-     - 12.94
-     - 12.50
-     - 15.70
-     - 16.20
+     - 16.52
+     - 14.40
+     - 14.83
+     - 18.24
+     - 17.58
      - at least 14 at tt, 12
    * - Whole load power (dBm)
-     - 14.73
-     - 12.98
-     - 12.53
-     - 15.73
-     - 16.25
+     - 16.54
+     - 14.43
+     - 14.85
+     - 18.26
+     - 17.62
      - 
    * - Drain efficiency (%)
-     - 61.6
-     - 57.2
-     - 50.8
-     - 63.5
-     - 68.6
+     - 59.3
+     - 53.3
+     - 51.9
+     - 64.1
+     - 65.1
      - at least 50
    * - PAE (%)
-     - 31.1
-     - 28.3
-     - **25.2**
-     - 31.3
-     - 34.5
+     - 36.7
+     - **31.8**
+     - 32.6
+     - 40.7
+     - 38.6
      - at least 35, missed
    * - Peak drain voltage (V)
-     - 2.55
-     - 2.04
-     - 2.22
-     - 3.12
-     - 2.95
-     - at most 3.3
-   * - Peak drain voltage at 52 % duty (V)
-     - 2.57
-     - 2.08
-     - 2.24
-     - 3.12
+     - 2.56
+     - 2.14
+     - 2.27
+     - 3.15
      - 2.97
      - at most 3.3
+   * - Peak drain voltage at 52 % duty (V)
+     - 2.61
+     - 2.24
+     - 2.31
+     - 3.19
+     - 3.05
+     - at most 3.3
    * - Output power drift, last window (dB)
-     - +0.0039
-     - +0.0008
-     - +0.0037
-     - +0.0128
-     - -0.0006
+     - -0.0012
+     - +0.0004
+     - +0.0034
+     - +0.0108
+     - -0.0043
      - within +-0.02
    * - Output power drift at 52 % duty (dB)
-     - +0.0053
-     - +0.0020
-     - +0.0029
+     - +0.0000
+     - +0.0008
+     - +0.0044
      - +0.0126
-     - +0.0001
+     - -0.0034
      - within +-0.02
    * - Second harmonic (dBc)
+     - -23.4
+     - -21.4
+     - -23.7
+     - -23.5
      - -21.0
-     - -20.3
-     - -21.3
-     - -21.0
-     - -19.6
      - at most -30, stretch, missed
    * - VCC power (mW)
-     - 47.9
-     - 34.4
-     - 35.0
-     - 58.5
-     - 60.8
+     - 75.5
+     - 51.7
+     - 58.6
+     - 103.9
+     - 88.0
      - 
    * - VDD power (mW)
-     - 43.9
+     - 44.2
      - 32.6
-     - 32.6
-     - 56.3
-     - 56.6
+     - 32.5
+     - 56.9
+     - 57.5
      - 
    * - IN power (mW)
      - 0.96
@@ -333,43 +342,69 @@ source pushes out, so charging the IN capacitance is counted.
      - 1.18
      - 
    * - Gate high level (% of VDD)
-     - 96.3
-     - 90.9
-     - 91.5
-     - 99.7
-     - 99.5
+     - 95.8
+     - 90.4
+     - 91.1
+     - 99.4
+     - 99.2
      - 
    * - Gate fall time, 90 to 10 % (ps)
-     - 126
-     - 154
+     - 125
+     - 153
      - 154
      - 104
-     - 104
+     - 103
      - 
 
 The drift is the output power of the last four periods over that of the
 four periods before, so a deck that had not settled would fail the two
 settling rows.
 
-PAE misses its row at every corner, and most at ss_hot_low_wcs (25.2 %).
-That corner differs from ss_hot_low only in its passives (cap_cmim wcs,
-L_SH x 0.95, L_s x 1.05), and drain efficiency falls there from 57.2 % to
-50.8 %, 0.8 points above its row. The output power
-there is 12.50 dBm against the 12 dBm row. The highest drain peak is still
-at ff_cold_high (3.12 V), and ff_cold_high_bcs peaks at 2.95 V. The
-harmonics hold 0.8 % of the load power at tt (0.035 dB).
+The drain peak is also held at the four ends of the L_SH and L_s
+tolerance at both fast corners, at the longest duty, as given in the
+following table (same run, volts).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - L_SH x 0.95, L_s x 0.95
+     - L_SH x 0.95, L_s x 1.05
+     - L_SH x 1.05, L_s x 0.95
+   * - ff_cold_high
+     - 2.958
+     - **3.192**
+     - 2.873
+   * - ff_cold_high_bcs
+     - 3.051
+     - 3.184
+     - 2.952
+
+The fourth end, both inductors at 1.05, gives 3.101 V at ff_cold_high and
+3.079 V at ff_cold_high_bcs. The highest peak of every row is 3.192 V, at
+ff_cold_high with its own inductor ends at the longest duty, 108 mV under
+the row.
+
+PAE misses its row at both slow corners, most at ss_hot_low (31.8 %), and
+meets it at tt and both fast corners. Both slow corners run at 90 % of VCC
+with VDD at 3.0 V, where the gate reaches about 90 % of VDD and the driver
+draws 32.6 mW against 51.7 mW for the drain supply. Drain efficiency is
+lowest at ss_hot_low_wcs (51.9 %), 1.9 points above its row, and it is
+that row which holds L_s from going shorter. The harmonics hold 0.5 % of
+the load power at tt (0.020 dB).
 
 Under the eight mismatch samples at tt the output power is at least
-14.69 dBm. The macro covers 34966 um2 and its wiring capacitance is
+16.51 dBm. The macro covers 34966 um2 and its wiring capacitance is
 1771 fF. The same run's verdict is SIGNOFF OPEN: PAE and the drain peak
-through code steps (no codes bench yet) stand in signoff/pending, and both
-planted faults are caught.
+through code steps (no codes bench at that commit) stand in
+signoff/pending, and both planted faults of that commit are caught.
 
 The record of steps 1 to 3 sits at the nominal class-E point, whose peak
-factor holds VCC to 0.84 V. The hand-sized stage that it replaced ran at
-1.06 V with a network far from that point and gave about 5 points more PAE
-at ss_hot_low (studies of the hand-sized stage, section 1). The driver
-draws nearly as much as the drain supply at every corner.
+factor holds VCC to 0.84 V and gave 25.2 % PAE at ss_hot_low_wcs (sign-off
+run at commit 19a3964). The outside level raised VCC to 1.0569 V with
+L_SH longer and L_s shorter, which lowers the peak factor, for 6.6 points
+more at the worst corner.
 
 6. Losses
 =========
@@ -936,18 +971,17 @@ and by the TopMetal2 source plate over the switch.
 
 The currents at codes 1 and 7 at both fast corners, at the longest IN
 duty, are given in the following table. They come from ``make
-metal-current`` (benches/metal_current.tcl) at commit b7e369e, which runs
-the power bench's deck at the code on the rc-extracted netlist with a 0 V
-probe at the drain and source of every switch finger and every last-stage
-finger. At code 1 only EN0 is high, so segment 0's 17 fingers carry the
-whole switch current. The VCC current at code 1 moved by 0.04 % at
-ff_cold_high and 0.03 % at ff_cold_high_bcs between the last four periods
-and the four before, so those runs had settled as well as the power bench. A row gives the worst finger of
-every segment, and a driver stripe between two fingers carries both, so
-its current is twice the worst finger's. The drain bus is 14 um of
-TopMetal1 (measured in the GDS of commit 19a3964). The switch source
-returns on the TopMetal2 plate and the 8 um TopMetal1 spine, and the table
-rates the return by the spine alone.
+metal-current`` (benches/metal_current.tcl) at commit 23546e4, on the
+record that the outside level of step 4 wrote, which runs the power
+bench's deck at the code on the rc-extracted netlist with a 0 V probe at
+the drain and source of every switch finger and every last-stage finger.
+At code 1 only EN0 is high, so segment 0's 17 fingers carry the whole
+switch current. A row gives the worst finger of every segment, and a
+driver stripe between two fingers carries both, so its current is twice
+the worst finger's. The drain bus is 14 um of TopMetal1 (measured in the
+GDS of commit 19a3964). The switch source returns on the TopMetal2 plate
+and the 8 um TopMetal1 spine, and the table rates the return by the spine
+alone.
 
 .. list-table::
    :header-rows: 1
@@ -961,72 +995,76 @@ rates the return by the spine alone.
      - ff_cold_high_bcs, code 7, rms mA (use %)
    * - Switch finger drain, worst segment
      - 3.57
-     - 2.83 (79.3)
-     - 2.63 (73.6)
-     - 0.90 (25.2)
-     - 0.83 (23.4)
+     - 3.11 (87.2)
+     - 2.82 (79.0)
+     - 1.12 (31.3)
+     - 0.93 (26.0)
    * - Switch finger source, worst segment
      - 3.57
-     - 2.82 (78.9)
-     - 2.62 (73.5)
-     - 0.85 (23.8)
-     - 0.82 (22.9)
+     - 3.11 (87.2)
+     - 2.83 (79.3)
+     - 1.11 (31.1)
+     - 0.95 (26.7)
    * - Drain bus, TopMetal1 14 um
      - 210
-     - 47.89 (22.8)
-     - 44.21 (21.1)
-     - 98.77 (47.0)
-     - 93.26 (44.4)
+     - 52.49 (25.0)
+     - 47.27 (22.5)
+     - 126.69 (60.3)
+     - 105.12 (50.1)
    * - Switch source return, TopMetal1 spine 8 um
      - 120
-     - 47.41 (39.5)
-     - 44.09 (36.7)
-     - 92.86 (77.4)
-     - 92.15 (76.8)
+     - 52.49 (43.7)
+     - 47.65 (39.7)
+     - **126.26 (105.2)**
+     - 108.37 (90.3)
    * - VDD rail at its port
      - 53.6
      - 3.23 (6.0)
-     - 3.24 (6.0)
-     - 20.56 (38.4)
-     - 20.57 (38.4)
+     - 3.26 (6.1)
+     - 20.66 (38.5)
+     - 20.79 (38.8)
    * - Gate strap, worst segment
      - 6.9
-     - 1.85 (26.8)
-     - 1.86 (26.9)
-     - 5.21 (75.5)
-     - 5.20 (75.4)
+     - 1.78 (25.8)
+     - 1.80 (26.1)
+     - 5.19 (75.3)
+     - 5.20 (75.3)
    * - Last-stage NMOS drain stripe (2 fingers)
      - 1.18
-     - 1.01 (85.6)
-     - 1.02 (86.2)
-     - 1.07 (90.9)
-     - 1.07 (90.8)
+     - 1.01 (85.3)
+     - 1.01 (86.0)
+     - 1.07 (90.5)
+     - 1.07 (90.5)
    * - Last-stage PMOS drain stripe (2 fingers)
      - 1.08
-     - 0.84 (78.1)
+     - 0.84 (77.6)
      - 0.84 (78.0)
-     - 0.86 (79.8)
-     - 0.86 (80.0)
+     - 0.87 (80.7)
+     - 0.88 (81.4)
    * - Last-stage NMOS source stripe (2 fingers)
      - 2.36
-     - 1.10 (46.8)
-     - 1.11 (47.0)
-     - 1.16 (49.3)
-     - 1.16 (49.2)
+     - 1.10 (46.6)
+     - 1.11 (46.9)
+     - 1.16 (49.0)
+     - 1.16 (49.0)
    * - Last-stage PMOS source stripe (2 fingers)
      - 2.16
-     - 0.87 (40.5)
+     - 0.87 (40.2)
      - 0.87 (40.4)
-     - 0.89 (41.3)
-     - 0.89 (41.4)
+     - 0.90 (41.7)
+     - 0.91 (42.0)
 
-No piece is over its rating. The highest use is 90.9 % in a last-stage
-NMOS drain stripe at code 7, and the switch fingers use 79 % of their
-stripes at code 1 at ff_cold_high, against 25 % at code 7. The switch
-source return at code 7 uses 77 % of the spine alone. On the first
-landing, with 14 fingers in segment 0 and VCC = 1.06 V, a schematic run
-found at most 3.0 mA rms a finger at code 1 (studies of the hand-sized
-stage, section 3).
+The switch source return at code 7 at ff_cold_high carries 126.3 mA rms,
+105.2 % of the rating of the spine taken alone, and stands in
+signoff/pending (plan:vss_spine_current). The TopMetal2 plate over the
+switch returns part of that current too, so the use of the whole return
+path is lower, but it is not rated here. Every other piece is under its
+rating. The highest of them is 90.5 % in a last-stage NMOS drain stripe
+at code 7, and the switch fingers use 87 % of their stripes at code 1 at
+ff_cold_high, against 31 % at code 7. At record E (VCC 0.84 V, commit
+b7e369e) the spine carried 92.9 mA at the same corner and code. A wider
+spine changes the extracted netlist, so it waits for the next run of the
+outside level.
 
 7.3 Driver and supply rail
 --------------------------
@@ -1123,5 +1161,108 @@ at 0.22 um spacing) place along a 2.92 um finger.
 The switch gate and every driver gate see VDD, up to 3.6 V at ff_cold_high,
 as the kit's own 3.3 V I/O cells do at their fast corner. The model card's
 safe-operating flags read 3.0 V, but they are not ratings. The drain is held
-to 3.3 V by the two steady-state peak rows and, once the codes bench exists,
-by vdrain_peak_switching.
+to 3.3 V by the steady-state peak rows and, through start-up and every code
+step, by vdrain_peak_switching (section 9.4).
+
+9. Segment-enable register
+==========================
+
+The register rtl/segment_register.v sets the code EN2..EN0 of the macro.
+It sits outside the macro, in the digital supply domain of the chip, and
+is clocked by the stage's own IN. A code is shifted in on SCLK and SDI and
+taken on a LOAD strobe as the target, and the outputs then step towards
+it by one LSB on IN's rising edge, at least three IN periods apart. A
+reset steps them back to 0 the same way, and POR_N clears them at once.
+
+9.1 Ports
+---------
+
+The register's ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - IN
+     - input
+     - the stage's IN; every step is launched from its rising edge
+   * - SCLK
+     - input
+     - serial clock; SDI is shifted in on its rising edge
+   * - SDI
+     - input
+     - serial code, EN2's bit first
+   * - LOAD
+     - input
+     - a rising edge makes the shifted code the target. It passes two
+       flops clocked by IN, so SCLK must stay still from LOAD's rise
+       until three IN periods later.
+   * - RST
+     - input
+     - while high, the target is 0 and the outputs step down to it. It
+       passes two flops clocked by IN and wins over LOAD.
+   * - POR_N
+     - input
+     - asynchronous clear, active low: the outputs, the target, the step
+       spacing and both synchronizers go to 0 at once, with IN running or
+       stopped
+   * - EN[2:0]
+     - output
+     - to EN2, EN1 and EN0 of the macro
+
+9.2 Timing
+----------
+
+The register's timing is given in the following table, in IN periods
+(1.01 ns at 990 MHz) where no unit is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value
+   * - Step size
+     - one LSB, all three bits launched together from IN's rising edge
+   * - Spacing of two steps
+     - at least 3
+   * - LOAD or RST rise to the first step
+     - the third rising edge of IN after it, or later where the spacing
+       holds the step
+   * - LOAD of 7 at code 0 to EN at 7
+     - 21 rising edges of IN, at the earliest
+   * - POR_N low to EN at 0
+     - no IN edge needed
+
+9.3 Codes bench
+---------------
+
+The codes bench (benches/codes.sp) runs the register as a Verilator model
+through ngspice's d_cosim on the rc-extracted macro with the outside
+inductors and the 50 ohm load, at every corner of section 5.1, with IN at
+the longest duty allowed (52 %). IN is read by a bridge at half of VDD.
+The model launches EN 100 ps after IN crosses half of VDD, and each EN
+bridge ramps in 50 ps to VDD. The model wakes at 7, the worst state a
+register can wake in, so every run goes through its clear. The run is as
+follows.
+
+#. From rest, VDD ramps to its corner value in 2 ns and VCC in the 2 ns
+   after the first, with IN low. EN stands at 7 until POR_N clears the
+   register at 3 ns.
+#. Code 7 is shifted in and loaded 0.3 ns before IN starts at 6 ns, and
+   the register steps from 0 to 7.
+#. RST rises half a period after code 7 is launched, and the register
+   steps back to 0. Its last step falls in IN's last high phase, IN
+   completes one low phase and stops low.
+#. After 12 ns at rest, the largest VCC current over the last nanosecond
+   is taken.
+
+A second run at every corner holds IN high while VDD ramps, with POR_N
+asserted from the start so that EN is 0, and lets IN fall after 12 ns.
+It gives the largest VCC current over the nanosecond before IN falls.
+The code held in each IN period is read from the switch gates, not from
+EN, and a project row requires the latches to hold each of codes 1 to 7
+for a whole period.

@@ -21,8 +21,8 @@ clean clone with an empty HOME.
 Findings T1 to T4 were found while step 1 of the tool was built and run,
 T5 to T8 while step 2 was, T9 to T17 while step 3 and the pipeline of
 steps 1 to 3 were, T18 while the five-corner lock was taken in, T19
-while the loss budget was, and T20 to T22 while the outside level of step 4
-was. A row
+while the loss budget was, T20 to T22 while the outside level of step 4
+was, and T23 to T25 while the register and the codes bench were. A row
 whose part is not built yet also stands in signoff/pending.
 
 2. Findings
@@ -46,10 +46,14 @@ The findings are listed in the following table.
        on-phase also overshot.
      - high
      - IN to gate is non-inverting (gate = IN AND EN, a NAND and three
-       inverters), and each EN passes a latch only while IN is low.
+       inverters), and each EN passes a latch only while IN is low. The codes
+       bench starts from rest with IN low, steps the codes 0 to 7 and back
+       through the register, stops IN low and gives the largest VCC current
+       over the last nanosecond: 13.8 uA at tt and 56 uA at ff_cold_high on the
+       extracted macro (signoff sim at commit 7ef9227).
      - tests/netlist.test counts the inversions from IN to each gate in the
-       written netlist. The codes bench (start-up, code steps, VCC current at
-       rest) is not built yet and is listed in signoff/pending.
+       written netlist. spec:vdrain_peak_switching and the project row
+       icc_rest (codes bench) in ``signoff run``.
    * - R2
      - PAE at ss_hot_low stays at 30 to 34 %, under the 35 % row, because the
        driver was sized at tt only.
@@ -127,24 +131,29 @@ The findings are listed in the following table.
        can wake at 1, so a segment conducts dc through L_SH. The same holds
        when EN is cleared in IN's last high phase and IN then stays high.
      - high
-     - Held: with the latches forced to 1 and IN high, VCC drew 401 mA at tt
-       and the drain rang to 7.77 V at the next fall of IN (record E, run at
-       commit 19a3964). Not fixed in the
-       circuit: the macro has no port or cell that clears the latches at
-       power-up. The datasheet now requires IN low while VDD ramps and until
-       VCC is applied, and a full low phase of IN after EN reaches 0 before
-       IN stops low. Still open, listed in signoff/pending.
-     - tests/cases/in_held_high.sp (ngspice, schematic, tt). The codes-bench
-       cases are not built yet.
+     - Held, and now seen on the extracted macro: with IN held high while VDD
+       ramps and EN at 0 from the start, VCC drew 73 mA at tt and 290 mA at
+       ff_cold_high through latches that woke at 1, and the drain rang to 6.14
+       V at ff_cold_high when IN fell; at ss_hot_low the latches woke at 0
+       (codes bench with in_hold = 1, signoff sim at commit 7ef9227). Not
+       fixed in the circuit: the macro has no power-up clear yet. The datasheet
+       requires IN low while VDD ramps and until VCC is applied, and a full low
+       phase of IN after EN reaches 0 before IN stops low. The codes bench's
+       main run follows that rule, with the reset's last step in IN's last high
+       phase.
+     - Project rows vdrain_peak_in_held_high and icc_in_held_high (codes
+       bench, in signoff/pending with plan:power_up_clear);
+       tests/cases/in_held_high.sp (schematic, tt).
    * - S2
      - The port table asked for a square wave, while the peak depends on the
        duty, and no duty tolerance was stated.
      - medium
      - Fixed: the record holds the duty and its tolerance (50 % +- 2 %), the
        datasheet states both, and a project row holds the steady-state peak
-       at the longest duty. The peak at ff_cold_high rose from 3.15 V to
-       3.19 V there. The codes bench must do the same once it exists.
-     - spec:vdrain_peak_long_duty in ``signoff run``.
+       at the longest duty. The codes bench runs at the longest duty by
+       default, so vdrain_peak_switching is judged there.
+     - spec:vdrain_peak_long_duty and spec:vdrain_peak_switching in
+       ``signoff run``.
    * - S3
      - P_in as the average power of an ideal IN source is near zero, so
        driver power moved onto IN would vanish from PAE.
@@ -168,10 +177,17 @@ The findings are listed in the following table.
      - The segment register can load any code at once, and a reset jumps
        from 7 to 0, while the codes bench ramps the codes itself.
      - medium
-     - The register is not built yet. Its description in signoff/pending
-       requires stepping towards a loaded code and towards 0 on a running
-       reset, one LSB at least three periods apart.
-     - Not built yet (signoff/pending).
+     - Fixed: rtl/segment_register.v steps one LSB at a time, at least three
+       IN periods apart, towards a loaded code and towards 0 on a reset while
+       running. The codes bench loads 7 from 0 and resets from 7 through the
+       register's Verilator model. A copy that jumps at once took the drain
+       to 3.32 V at ff_cold_high and 3.42 V at ff_cold_high_bcs (codes bench,
+       commit 7ef9227), against 3.20 V for the stepping register at
+       ff_cold_high, so the jump is planted as a fault.
+     - tests/register.test (Icarus testbench tests/register_tb.v: every pair
+       of codes, a reset from 7, a load during a step, strobes on both sides of
+       IN's edge, and three mutants that must fail); the register_jump fault,
+       caught by spec:vdrain_peak_switching.
    * - S6
      - Enable bits that change near IN's rising edge are latched as a wrong
        code, or give a short gate pulse.
@@ -247,10 +263,12 @@ The findings are listed in the following table.
      - With IN stopped low the latches are transparent, so a register that
        wakes at 7 switches every segment on at the first IN edge.
      - high
-     - Not built yet. The register needs an asynchronous power-on clear of
-       its outputs and step state.
-     - Not built yet (plan:segment_register, plan:power_up_clear in
-       signoff/pending).
+     - Fixed in the register: POR_N clears the outputs, the target, the step
+       spacing and the synchronizers at once, with no IN edge. The codes
+       bench's register model wakes at 7 and is cleared before IN starts, in
+       every run.
+     - tests/register.test (cases from X and from 7 with IN stopped); the
+       codes bench in ``signoff run``.
    * - P2
      - One candidate on extracted views costs at least 450 core-seconds at
        three corners, so a search over 14 to 16 variables does not fit.
@@ -278,7 +296,8 @@ The findings are listed in the following table.
        not on a 1 ms ramp.
      - medium
      - Not built yet. A level-sensing clear, a power-up deck with IN held
-       high and slow ramps, and a DC sweep of VDD.
+       high and slow ramps, and a DC sweep of VDD. The codes bench's in_hold
+       runs show the hazard that the clear must remove (S1).
      - Not built yet (plan:power_up_clear in signoff/pending).
    * - T1
      - The linear solve of step 1 without row exchanges (tcllib's
@@ -513,6 +532,44 @@ The findings are listed in the following table.
      - low
      - The studies leave out the runs with lsh_scale in their name.
      - tests/extraction.test (loss-composed-inductor-ends).
+   * - T23
+     - At ss_hot_low and ss_hot_low_wcs the enable latches of the
+       extracted macro cannot be written: EN steps through every code and
+       no switch gate rises. The INB clock of the three latches comes from
+       one 1.2/2 um inverter, and on the rc-extracted INB wire it swings
+       from -0.97 V after IN falls to about 2.2 V before IN rises, so the
+       latch's input stage loses to its feedback. The schematic holds every
+       code at the same corner, and the power bench, whose EN is at VDD
+       from the operating point, never writes a latch.
+     - high
+     - Not fixed yet: a larger INB buffer and a shorter INB wire change
+       the extracted netlist, so they go with the next run of the outside
+       level of step 4. The codes bench reads the code from the switch
+       gates, and the project row codes_held requires all seven codes.
+     - Project row codes_held (codes bench) in ``signoff run``, listed in
+       signoff/pending; tests/codes.test (codes-gates-never-on).
+   * - T24
+     - The search log of the outside level named netlist 4b6d895f, and
+       every extraction on the machine of this landing gives ea72baad for
+       the same GDS, with the best point's figures 0.001 points of PAE and
+       0.1 mV of peak apart. ``make search-check`` failed on the digest.
+     - medium
+     - The outside level was run again on this machine from the same start
+       point with the same count of 21 evaluations, and its log replaced
+       the earlier one. A digest that follows the extraction is kept,
+       because the check must fail when the netlist judged is not the one
+       signed off.
+     - ``make search-check`` in CI.
+   * - T25
+     - The register holds each code for three IN periods, which do not
+       settle the stage: PAE over the third period at tt went 42.7 % at
+       code 4 and 36.3 % at code 5.
+     - low
+     - The codes bench gives those figures as ramp figures only. With
+       steady = 1 it drives EN itself for a given number of periods at
+       each code and gives the settled power, efficiency and drift over
+       the last four periods, for the datasheet's power-against-code table.
+     - tests/codes.test (codes-settled-* and codes-ramp-*).
    * - Q1
      - Once the network leaves the nominal class-E point, ff_cold_high
        (cap_cmim wcs) is no longer the highest drain peak: with VCC x 1.40
@@ -552,14 +609,15 @@ The findings are listed in the following table.
      - The metal-current study runs at codes 1 and 7 at both fast corners
        with a probe in every switch finger's drain and source, and prints
        the use of every rated piece and the highest. On record E no piece
-       is over its rating: segment 0's fingers use 79 % at code 1, and at
-       VCC x 1.40 with L_s x 0.64 the switch source return uses 86 % of the
-       spine alone. That a candidate over a rating is never best belongs to
-       step 4, not built yet.
-     - ``make metal-current`` at commit b7e369e, classe_pa datasheet,
+       was over its rating. At the outside level's point (VCC 1.0569 V) the
+       switch source return at code 7 at ff_cold_high carries 126.3 mA rms,
+       105.2 % of the spine taken alone, while segment 0's fingers use 87 % at
+       code 1. The search does not run the study on its candidates, so the
+       miss is listed in signoff/pending with its figure (plan:vss_spine_current)
+       and a wider spine waits for the next run of the outside level.
+     - ``make metal-current`` at commit 23546e4, classe_pa datasheet,
        section 7.2; tests/extraction.test (the ``current-switch-*``,
-       ``current-code-*`` and ``current-rating-*`` cases); sizing document,
-       section 5.1. The step 4 part is in plan:step4.
+       ``current-code-*`` and ``current-rating-*`` cases).
    * - Q4
      - P_out, drain efficiency and PAE averaged the whole load power,
        harmonics included. Record E at tt put 0.8 % of its load power in

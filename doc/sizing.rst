@@ -2027,3 +2027,17 @@ point searched while P_VCC grows with VCC squared. The outside level can
 move only VCC, L_SH and L_s on the fixed macro, and VCC stands at its peak
 bound, so the rest belongs to the macro level.
 
+
+5.5 Currents at the best point
+------------------------------
+
+The metal-current study ran at the best point at codes 1 and 7 at both
+fast corners (``make metal-current`` at commit 23546e4, classe_pa
+datasheet, section 7.2). The switch source return at code 7 at
+ff_cold_high carries 126.3 mA rms, 105.2 % of the rating of its TopMetal1
+spine taken alone, against 92.9 mA on record E. Every other rated piece
+is under its rating, the highest at 90.5 % in a last-stage NMOS drain
+stripe. The search does not run the study on its candidates, so the point
+was kept and the miss stands in signoff/pending with its figure. A wider
+spine changes the extracted netlist and goes with the next run of this
+level.

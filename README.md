@@ -14,7 +14,9 @@ from the design file designs/pa990.tcl. The outside level of step 4 then
 searches VCC, L_SH and L_s on the rc-extracted stage and writes them into
 the record, with the log of its evaluations in doc/reports/. doc/sizing.rst
 gives the results of every step. The macro level of step 4 is still to
-come.
+come. The segment-enable register (rtl/segment_register.v) sets the code;
+the power bench and the codes bench, which runs the register's Verilator
+model through start-up and every code step, judge the extracted stage.
 
 ## Set-up
 
@@ -79,7 +81,9 @@ benches/design.sp from the record), `make signoff`, and `make studies`,
 which runs the studies of the datasheet on the views just built: the
 extraction-loss study (`make extraction-loss`), the loss budget at
 ss_hot_low and ff_cold_high (`make loss-budget`) and the metal currents at
-codes 1 and 7 at both fast corners (`make metal-current`). Each study run
+codes 1 and 7 at both fast corners (`make metal-current`) and the setup
+and hold of the enable latches at ss_hot_low and ff_cold_high (`make
+latch-window`). Each study run
 has its own folder under build/study/ and takes several minutes, and none
 is part of CI. The loss budget and the metal-current study also take a
 corner and `NAME=VALUE` parameters on their own command lines, as
