@@ -32,9 +32,10 @@
 * IN stops after pulse 42: 2 for the load to pass its flops, then 7 steps
 * up and 7 down, 3 periods apart.
 .param pulses     = {steady_mode ? 7*dwell + 1 : 42}
-.param t_rest     = 12n
-.param t_held     = 12n
-.csparam tstop    = {in_mode ? t_held + t_rest : t_in + pulses/f0 + t_rest}
+.param t_rest     = 10n
+.param t_held     = 9n
+.param t_fall     = 4n
+.csparam tstop    = {in_mode ? t_held + t_fall : t_in + pulses/f0 + t_rest}
 .csparam tstep    = {1/(200*f0)}
 
 * supplies

@@ -1,10 +1,11 @@
 # ============================================================================
 # latch_window.tcl : setup and hold of the enable latches
 # ============================================================================
-# tclsh benches/latch_window.tcl [FOLDER [CORNER ...]]
+# tclsh benches/latch_window.tcl [report] [FOLDER [CORNER ...]]
 # Run from the project root after `make views`. The power bench composed by
 # `signoff sim` at each corner gives the header of benches/latch_window.sp,
-# which is run once for every EN0 shift and direction.
+# which is run once for every EN0 shift and direction. With `report`, the
+# runs already in FOLDER are classified again without ngspice.
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] extraction_loss.tcl]
@@ -440,24 +441,24 @@ proc ::latch::launch {windows f0 shortest} {
 }
 
 proc ::latch::summary {windows missing f0 shortest} {
+    set lines {}
     if {[llength $missing]} {
-        set lines [list "No clock-to-output range is stated, because these sweeps give no setup or hold:"]
+        lappend lines "No clock-to-output range is stated for the macro, because these sweeps give no setup or hold:"
         foreach item $missing {
             lappend lines "  $item"
         }
-        if {[llength $windows]} {
-            set hold [tcl::mathfunc::max {*}[lmap window $windows {lindex $window 1}]]
-            lappend lines [format "The sweeps that give both ask for a clock-to-output delay of at least %d ps." $hold]
+        if {![llength $windows]} {
+            return $lines
         }
-        return $lines
+        lappend lines "The lines below hold for the other sweeps alone."
     }
     lassign [launch $windows $f0 $shortest] earliest latest plan
     if {$earliest > $latest} {
-        set lines [list [format "No clock-to-output delay serves: the hold needs %d ps, the setup allows %.1f ps." \
-            $earliest $latest]]
+        lappend lines [format "No clock-to-output delay serves: the hold needs %d ps, the setup allows %.1f ps." \
+            $earliest $latest]
     } else {
-        set lines [list [format "Clock-to-output range of the EN launch: %d to %.1f ps after IN's rising edge." \
-            $earliest $latest]]
+        lappend lines [format "Clock-to-output range of the EN launch: %d to %.1f ps after IN's rising edge." \
+            $earliest $latest]
     }
     if {$earliest > $plan} {
         lappend lines [format "No delay settles EN within IN's shortest high phase (%.1f ps): the hold needs %d ps." \
@@ -469,67 +470,10 @@ proc ::latch::summary {windows missing f0 shortest} {
     return $lines
 }
 
-# ----------------------------------------------------------------------------
-# Main
-# ----------------------------------------------------------------------------
-proc ::latch::main {folder corners width} {
-    variable root
-    variable shifts
-    variable placed
-    cd $root
-    narrow $width
-    set record [::classe::record::check [::classe::record::read designs/pa990.record.tcl]]
-    set f0 [::classe::record::value $record f0]
-    set shortest [expr {[::classe::record::value $record duty] - [::classe::record::value $record duty_tol]}]
-    set commit [exec git -C $root log --oneline -1]
-    set changed [exec git -C $root status --porcelain --untracked-files=no]
-    set body [::loss::slurp benches/latch_window.sp]
-    file mkdir $folder
-
-    # compose and write every deck
-    set jobs {}
-    foreach corner $corners {
-        set base [file join $folder $corner]
-        file delete -force $base
-        file mkdir $base
-        set sim [::loss::compose $base $corner {}]
-        set composed [::loss::composed $sim $corner nominal]
-        lassign [frame [::loss::slurp [file join $composed run.sp]]] header trailer
-        set cells [file join $composed cells.spice]
-        set init [file join $sim spice .spiceinit]
-        foreach direction {rise fall} rise {1 0} {
-            foreach shift $shifts {
-                set run [file join $base [format %s_%+04d $direction $shift]]
-                file mkdir $run
-                ::loss::spit [file join $run run.sp] [deck $header $body $trailer $shift $rise]
-                file copy -force $cells [file join $run cells.spice]
-                file copy -force $init [file join $run .spiceinit]
-                lappend jobs [list $corner $direction $rise $shift $run]
-            }
-        }
-    }
-
-    puts "running ngspice [llength $jobs] times, $width at once"
-    run_all [lmap job $jobs {lindex $job 4}] $width
-
-    # classes
-    set results [dict create]
-    foreach job $jobs {
-        lassign $job corner direction rise shift run
-        set result [classify [::measure::load [file join $run latch_window.dat]] $rise]
-        set measured [dict get $result shift]
-        if {abs($measured - 1e-12 * $shift) > $placed} {
-            error [format "latch: %s: EN0 crosses %.1f ps from IN's edge, set %d ps" \
-                $run [expr {1e12 * $measured}] $shift]
-        }
-        dict lappend results $corner $direction [list $shift $result]
-    }
-
-    # tables and summary
-    set lines [list "Latch window of classe_pa, rc-extracted, at $commit" "Runs in $folder"]
-    if {$changed ne ""} {
-        lappend lines "Tracked files changed from that commit: [join [lmap line [split $changed \n] {string range $line 3 end}] {, }]"
-    }
+# Report text and the sweeps that give no setup or hold. RESULTS maps
+# {corner direction} to rows of shift (ps) and classify's dict.
+proc ::latch::report {results corners f0 shortest heading} {
+    set lines $heading
     lappend lines "rise_ps is g0's rising VDD/2 crossing after IN's in period 4, whole_ps and lag_ps" \
         "the time above VDD/2 and the rising crossing of the whole pulse it is compared with."
     set windows {}
@@ -538,7 +482,10 @@ proc ::latch::main {folder corners width} {
     set summary [list [format "%-14s %-9s %9s %8s" corner direction setup_ps hold_ps]]
     foreach corner $corners {
         foreach direction {rise fall} {
-            set rows [dict get $results $corner $direction]
+            if {![dict exists $results [list $corner $direction]]} {
+                error "latch: no runs of $corner, EN0 $direction"
+            }
+            set rows [lsort -integer -index 0 [dict get $results [list $corner $direction]]]
             lappend lines "" [table $corner $direction $rows]
             set classes [lmap row $rows {list [lindex $row 0] [dict get [lindex $row 1] class]}]
             set named [expr {$direction eq "rise" ? "rising" : "falling"}]
@@ -565,7 +512,111 @@ proc ::latch::main {folder corners width} {
     if {[llength $notes]} {
         lappend lines "" {*}$notes
     }
-    set text [join $lines \n]\n
+    return [list [join $lines \n]\n $missing]
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+# Every run of the sweep: corner, direction, en_rise, shift (ps), folder.
+proc ::latch::jobs {folder corners} {
+    variable shifts
+    set jobs {}
+    foreach corner $corners {
+        foreach direction {rise fall} rise {1 0} {
+            foreach shift $shifts {
+                set run [file join $folder $corner [format %s_%+04d $direction $shift]]
+                lappend jobs [list $corner $direction $rise $shift $run]
+            }
+        }
+    }
+    return $jobs
+}
+
+# The composed power bench of each corner and the decks of its runs.
+proc ::latch::compose {folder corners} {
+    set body [::loss::slurp benches/latch_window.sp]
+    foreach corner $corners {
+        set base [file join $folder $corner]
+        file delete -force $base
+        file mkdir $base
+        set sim [::loss::compose $base $corner {}]
+        set composed [::loss::composed $sim $corner nominal]
+        lassign [frame [::loss::slurp [file join $composed run.sp]]] header trailer
+        set cells [file join $composed cells.spice]
+        set init [file join $sim spice .spiceinit]
+        foreach job [jobs $folder [list $corner]] {
+            lassign $job - - rise shift run
+            file mkdir $run
+            ::loss::spit [file join $run run.sp] [deck $header $body $trailer $shift $rise]
+            file copy -force $cells [file join $run cells.spice]
+            file copy -force $init [file join $run .spiceinit]
+        }
+    }
+}
+
+proc ::latch::collect {jobs} {
+    variable placed
+    set results [dict create]
+    foreach job $jobs {
+        lassign $job corner direction rise shift run
+        set result [classify [::measure::load [file join $run latch_window.dat]] $rise]
+        set measured [dict get $result shift]
+        if {abs($measured - 1e-12 * $shift) > $placed} {
+            error [format "latch: %s: EN0 crosses %.1f ps from IN's edge, set %d ps" \
+                $run [expr {1e12 * $measured}] $shift]
+        }
+        dict lappend results [list $corner $direction] [list $shift $result]
+    }
+    return $results
+}
+
+# The commit and the changed tracked files, one line each.
+proc ::latch::state {} {
+    variable root
+    set commit [exec git -C $root log --oneline -1]
+    set changed [exec git -C $root status --porcelain --untracked-files=no]
+    return [list $commit [join [lmap line [split $changed \n] {string range $line 3 end}] {, }]]
+}
+
+# With SWEEP false the runs already in FOLDER are classified again, and
+# sweep.txt names the commit they were made at.
+proc ::latch::main {folder corners width sweep} {
+    variable root
+    cd $root
+    set record [::classe::record::check [::classe::record::read designs/pa990.record.tcl]]
+    set f0 [::classe::record::value $record f0]
+    set shortest [expr {[::classe::record::value $record duty] - [::classe::record::value $record duty_tol]}]
+    set jobs [jobs $folder $corners]
+    set now [state]
+    set made [file join $folder sweep.txt]
+
+    if {$sweep} {
+        narrow $width
+        file mkdir $folder
+        file delete $made
+        compose $folder $corners
+        puts "running ngspice [llength $jobs] times, $width at once"
+        run_all [lmap job $jobs {lindex $job 4}] $width
+        ::loss::spit $made [join $now \n]\n
+    }
+
+    set lines [split [string trimright [::loss::slurp $made] \n] \n]
+    if {[llength $lines] != 2} {
+        error "latch: $made: expected a commit line and a line of changed files"
+    }
+    lassign $lines commit changed
+    set heading [list "Latch window of classe_pa, rc-extracted, run at $commit" "Runs in $folder"]
+    if {$changed ne ""} {
+        lappend heading "Tracked files changed from that commit: $changed"
+    }
+    if {$now ne $lines} {
+        lappend heading "Classified again at [lindex $now 0]"
+        if {[lindex $now 1] ne ""} {
+            lappend heading "with tracked files changed: [lindex $now 1]"
+        }
+    }
+    lassign [report [collect $jobs] $corners $f0 $shortest $heading] text missing
     ::loss::spit [file join $folder latch_window.txt] $text
     puts $text
     if {[llength $missing]} {
@@ -585,9 +636,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         exit 0
     }
+    set sweep [expr {[lindex $argv 0] ne "report"}]
+    if {!$sweep} {
+        set argv [lrange $argv 1 end]
+    }
     set folder  [expr {[llength $argv] ? [lindex $argv 0] : "build/study/latch_window"}]
     set corners [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : $::latch::corners}]
-    if {[catch {::latch::main [file normalize $folder] $corners $::latch::width} message]} {
+    if {[catch {::latch::main [file normalize $folder] $corners $::latch::width $sweep} message]} {
         puts stderr $message
         exit 1
     }

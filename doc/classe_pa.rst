@@ -1236,6 +1236,41 @@ The register's timing is given in the following table, in IN periods
      - 21 rising edges of IN, at the earliest
    * - POR_N low to EN at 0
      - no IN edge needed
+   * - Clock-to-output, IN's rising crossing of VDD/2 to EN at VDD/2
+     - 0 to 0.48 ns, so that EN settles within IN's shortest high phase
+
+The clock-to-output range comes from the window of the enable latches,
+which ``make latch-window`` measured on the rc-extracted macro at commit
+5dc4474 by sweeping an EN0 edge across IN's rising edge in 20 ps steps.
+It is given in the following table, in ps before IN's rising crossing of
+VDD/2, with the other two segments enabled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Corner
+     - EN0 edge
+     - Runt or late pulse
+     - Clean
+   * - ff_cold_high
+     - rising
+     - 280 to 40
+     - 300 and earlier (taken), 20 and later (held)
+   * - ff_cold_high
+     - falling
+     - 220 to 180
+     - 240 and earlier (taken), 160 and later (held)
+   * - ss_hot_low
+     - both
+     - none taken
+     - the latch keeps its old value at every shift
+
+At ff_cold_high, EN may change from 20 ps before IN's rising crossing and
+must be settled 300 ps before the next one, so any clock-to-output delay
+from 0 to 0.71 ns works there; the table above keeps EN inside IN's high
+phase, as the plan asks. At ss_hot_low the latches cannot be written at
+all (design review, finding T23), so no window exists there yet.
 
 9.3 Codes bench
 ---------------
@@ -1257,12 +1292,79 @@ follows.
 #. RST rises half a period after code 7 is launched, and the register
    steps back to 0. Its last step falls in IN's last high phase, IN
    completes one low phase and stops low.
-#. After 12 ns at rest, the largest VCC current over the last nanosecond
+#. After 10 ns at rest, the largest VCC current over the last nanosecond
    is taken.
 
 A second run at every corner holds IN high while VDD ramps, with POR_N
-asserted from the start so that EN is 0, and lets IN fall after 12 ns.
-It gives the largest VCC current over the nanosecond before IN falls.
+asserted from the start so that EN is 0, lets IN fall after 9 ns and
+runs 4 ns more. It gives the largest VCC current over the nanosecond
+before IN falls.
 The code held in each IN period is read from the switch gates, not from
 EN, and a project row requires the latches to hold each of codes 1 to 7
 for a whole period.
+
+9.5 Power against code
+----------------------
+
+The output power, drain efficiency and PAE at each settled code at tt are
+given in the following table. They come from the codes bench with
+steady = 1 at the record's duty, in which the bench drives EN itself for
+12 IN periods at each code and takes the last four of them (``signoff
+sim signoff/classe_pa.toml codes --corner tt --at steady=1 --at
+duty_shift=0`` on the extracted macro, commit 7ef9227, run again with
+ngspice alone after signoff's 30-minute limit stopped it on a loaded
+machine). The drift is the output power of those four periods over the
+four before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Code
+     - Output power (dBm)
+     - Drain efficiency (%)
+     - PAE (%)
+     - Drift (dB)
+   * - 1
+     - 7.98
+     - 25.1
+     - 17.2
+     - -0.006
+   * - 2
+     - 12.37
+     - 38.7
+     - 28.7
+     - -0.008
+   * - 3
+     - 14.08
+     - 46.7
+     - 33.4
+     - -0.003
+   * - 4
+     - 15.02
+     - 51.5
+     - 35.8
+     - -0.014
+   * - 5
+     - 15.67
+     - 54.8
+     - 36.4
+     - -0.002
+   * - 6
+     - 16.18
+     - 57.5
+     - 37.0
+     - -0.003
+   * - 7
+     - 16.51
+     - 59.3
+     - 36.7
+     - -0.001
+
+At code 7 the codes bench gives 16.51 dBm, 59.3 % and 36.7 %, against
+16.52 dBm, 59.3 % and 36.7 % from the power bench at tt (section 5.2), so
+the two benches agree. The output power spans 8.5 dB from code 1 to code
+7, and PAE is highest at code 6. The register's own ramp holds each code
+for three periods only, which do not settle the stage, so the figures
+that the main run prints over the third period (pae_ramp_code1_pct and
+so on) are not used here.

@@ -192,11 +192,18 @@ The findings are listed in the following table.
      - Enable bits that change near IN's rising edge are latched as a wrong
        code, or give a short gate pulse.
      - medium
-     - The register is not built yet. Its description in signoff/pending
-       requires all three bits launched together from IN's rising edge, and
-       the datasheet limits EN changes to IN's high phase. The setup time of
-       the latches at ss_hot_low is not measured yet.
-     - Not built yet (signoff/pending).
+     - Fixed in the register: all three bits are launched together from
+       IN's rising edge. The latch window was measured on the extracted macro
+       (``make latch-window`` at commit 5dc4474): at ff_cold_high an EN0 edge
+       from 280 ps to 40 ps before IN's rising crossing of VDD/2 gives a runt
+       or late gate pulse when rising, and from 220 ps to 180 ps before it
+       when falling. EN must therefore be settled 300 ps before IN rises and
+       may change from 20 ps before it, so a launch from IN's rising edge that
+       settles within IN's high phase (485 ps at the shortest duty) is inside
+       the window. At ss_hot_low no EN edge is taken at all (T23).
+     - ``make latch-window`` (benches/latch_window.tcl, classe_pa datasheet,
+       section 9.2); tests/latch_window.test; tests/register.test (launch
+       edge).
    * - F1
      - The same record gives 37.1 % PAE at ss_hot_low on the schematic,
        35.1 % with capacitance-only extraction and 33.3 % with rc
@@ -288,9 +295,15 @@ The findings are listed in the following table.
      - The latch window cannot be measured with EN launched one bridge delay
        after IN's edge.
      - medium
-     - Not built yet. A stated clock-to-output range in the bridges and an
-       EN edge swept across IN's rising edge on the extracted macro.
-     - Not built yet (plan:codes_bench in signoff/pending).
+     - Fixed: the codes bench states its launch (EN 100 ps after IN crosses
+       VDD/2, 50 ps ramps), and a separate study sweeps an EN0 edge from 300
+       ps before to 300 ps after IN's rising edge in 20 ps steps on the
+       extracted macro at ss_hot_low and ff_cold_high. The allowed
+       clock-to-output range at ff_cold_high is from -20 ps to 710 ps after
+       IN's rising crossing. At ss_hot_low there is no range, because the
+       latches cannot be written (T23).
+     - ``make latch-window`` at commit 5dc4474 (classe_pa datasheet, section
+       9.2).
    * - P5
      - A clear that acts through coupling works on a 10 ns supply ramp and
        not on a 1 ms ramp.

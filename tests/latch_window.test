@@ -228,6 +228,61 @@ test latch-window-unknown-class {a class that is none of new, old and runt} -bod
 } -returnCodes error -match glob -result {*not a class: late*}
 
 # ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+proc sweep {classes} {
+    set rows {}
+    foreach {shift class} $classes {
+        lappend rows [list $shift [dict create class $class peak 3.0 on 500e-12 start 160e-12 \
+            reference 500e-12 lag 150e-12 shift ${shift}e-12]]
+    }
+    return $rows
+}
+
+proc report_of {results} {
+    ::latch::report $results {slow fast} 990e6 0.48 {heading}
+}
+
+set clean [dict create \
+    {slow rise} [sweep {20 old -40 new -20 runt 0 old}] \
+    {slow fall} [sweep {-60 new -40 new -20 old 0 old}] \
+    {fast rise} [sweep {-60 new -40 runt -20 runt 0 old}] \
+    {fast fall} [sweep {-60 new -40 new -20 new 0 old}]]
+
+test latch-report-summary {setup and hold rows of every sweep} -body {
+    lassign [report_of $clean] text missing
+    list $missing [regexp -all -inline -line {^(?:slow|fast) .*$} $text]
+} -result {{} {{slow           rising           40        0} {slow           falling          40      -20} {fast           rising           60        0} {fast           falling          20        0}}}
+
+test latch-report-range {clock-to-output range from the longest setup and hold} -body {
+    lassign [report_of $clean] text
+    regexp -all -inline -line -nocase {^.*range.*$} $text
+} -result {{Clock-to-output range of the EN launch: 0 to 950.1 ps after IN's rising edge.} {Range that settles EN within IN's shortest high phase (48 % of 990 MHz): 0 to 484.8 ps.}}
+
+test latch-report-missing {a sweep without setup leaves the range unstated} -body {
+    set results $clean
+    dict set results {slow rise} [sweep {-40 runt -20 old 0 old}]
+    lassign [report_of $results] text missing
+    list $missing [regexp -inline -line {^No clock-to-output range.*$} $text]
+} -result {{{slow, EN0 rising: the earliest shift, -40 ps, is not new, so the sweep gives no setup}} {{No clock-to-output range is stated for the macro, because these sweeps give no setup or hold:}}}
+
+test latch-report-partial {the range of the sweeps that give both} -body {
+    set results $clean
+    dict set results {fast rise} [sweep {-40 runt -20 old 0 old}]
+    lassign [report_of $results] text
+    regexp -all -inline -line {^(?:The lines|Clock-to-output).*$} $text
+} -result {{The lines below hold for the other sweeps alone.} {Clock-to-output range of the EN launch: 0 to 970.1 ps after IN's rising edge.}}
+
+test latch-report-no-runs {a corner without runs} -body {
+    report_of [dict remove $clean {fast fall}]
+} -returnCodes error -match glob -result {*no runs of fast, EN0 fall}
+
+test latch-jobs {one folder a corner, direction and shift} -body {
+    set jobs [::latch::jobs out {slow}]
+    list [llength $jobs] [lindex $jobs 0] [lindex $jobs end]
+} -result {62 {slow rise 1 -300 out/slow/rise_-300} {slow fall 0 300 out/slow/fall_+300}}
+
+# ----------------------------------------------------------------------------
 # Refused waveforms
 # ----------------------------------------------------------------------------
 test latch-missing-column {waveforms without g0} -body {
