@@ -416,30 +416,27 @@ module register_tb;
         close_scenario;
     endtask
 
+    // one strobe at a given delay after an IN rising edge
+    task automatic strobe_near(input integer code, input integer delay, input string side,
+                               input string label);
+        shift(code);
+        @(posedge in);
+        #(delay);
+        strobe;
+        check({"target taken ", side}, target_edge == strobe_edges + 3 || target_edge == strobe_edges + 4,
+              $sformatf("strobe at IN edge %0d, target at edge %0d", strobe_edges, target_edge));
+        wait_until(settle_time(code));
+        check({label, " ramp"}, ramp_ok(code), trace_text());
+        check({label, " reached"}, en === code[2:0], $sformatf("en is %0d", en));
+    endtask
+
     task automatic strobe_edge;
         scenario = "strobe-edge";
         if (en !== 3'd0)
             move(0, "load 0");
 
-        shift(5);
-        @(posedge in);
-        #(PERIOD - NEAR);
-        strobe;
-        check("target taken before", target_edge == strobe_edges + 3 || target_edge == strobe_edges + 4,
-              $sformatf("strobe at IN edge %0d, target at edge %0d", strobe_edges, target_edge));
-        wait_until(settle_time(5));
-        check("0 to 5 ramp", ramp_ok(5), trace_text());
-        check("0 to 5 reached", en === 3'd5, $sformatf("en is %0d", en));
-
-        shift(2);
-        @(posedge in);
-        #NEAR;
-        strobe;
-        check("target taken after", target_edge == strobe_edges + 3 || target_edge == strobe_edges + 4,
-              $sformatf("strobe at IN edge %0d, target at edge %0d", strobe_edges, target_edge));
-        wait_until(settle_time(2));
-        check("5 to 2 ramp", ramp_ok(2), trace_text());
-        check("5 to 2 reached", en === 3'd2, $sformatf("en is %0d", en));
+        strobe_near(5, PERIOD - NEAR, "before", "0 to 5");
+        strobe_near(2, NEAR, "after", "5 to 2");
         close_scenario;
     endtask
 
