@@ -452,13 +452,17 @@ proc ::latch::summary {windows missing f0 shortest} {
         }
         lappend lines "The lines below hold for the other sweeps alone."
     }
-    lassign [launch $windows $f0 $shortest] earliest latest plan
+    lassign [launch $windows $f0 $shortest] hold latest plan
+    set earliest [expr {max($hold, 0)}]
     if {$earliest > $latest} {
         lappend lines [format "No clock-to-output delay serves: the hold needs %d ps, the setup allows %.1f ps." \
             $earliest $latest]
     } else {
         lappend lines [format "Clock-to-output range of the EN launch: %d to %.1f ps after IN's rising edge." \
             $earliest $latest]
+    }
+    if {$hold < 0} {
+        lappend lines [format "The hold lets EN change up to %d ps before IN's rising edge." [expr {-$hold}]]
     }
     if {$earliest > $plan} {
         lappend lines [format "No delay settles EN within IN's shortest high phase (%.1f ps): the hold needs %d ps." \
@@ -579,6 +583,15 @@ proc ::latch::state {} {
     return [list $commit [join [lmap line [split $changed \n] {string range $line 3 end}] {, }]]
 }
 
+# The commit line and the line of changed files (empty on a clean tree)
+# that the sweep wrote.
+proc ::latch::sweep_state {path} {
+    if {![regexp {^([^\n]+)\n([^\n]*)\n$} [::loss::slurp $path] -> commit changed]} {
+        error "latch: $path: expected a commit line and a line of changed files"
+    }
+    return [list $commit $changed]
+}
+
 # With SWEEP false the runs already in FOLDER are classified again, and
 # sweep.txt names the commit they were made at.
 proc ::latch::main {folder corners width sweep} {
@@ -601,10 +614,7 @@ proc ::latch::main {folder corners width sweep} {
         ::loss::spit $made [join $now \n]\n
     }
 
-    set lines [split [string trimright [::loss::slurp $made] \n] \n]
-    if {[llength $lines] != 2} {
-        error "latch: $made: expected a commit line and a line of changed files"
-    }
+    set lines [sweep_state $made]
     lassign $lines commit changed
     set heading [list "Latch window of classe_pa, rc-extracted, run at $commit" "Runs in $folder"]
     if {$changed ne ""} {

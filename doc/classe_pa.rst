@@ -163,7 +163,7 @@ models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
      - 50 ohm
      - RFOUT to ground
    * - VCC
-     - 1.0569 V nominal
+     - 1.0575 V nominal
      - 0.9 and 1.1 times nominal at the extreme corners
 
 5. Performance
@@ -173,7 +173,7 @@ models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
 -----------
 
 The stage is judged at the five corners of the specification, listed in
-the following table. VCC is the record's 1.0569 V times the corner's
+the following table. VCC is the record's 1.0575 V times the corner's
 factor. Each extreme corner comes twice, with the MIM and inductor
 tolerances turned both ways, because the direction that raises the drain
 peak or lowers PAE changes once the network leaves the nominal class-E
@@ -236,8 +236,13 @@ point. Every inductor has Q = 30.
 -----------
 
 The figures below come from the sign-off run at commit 23546e4 of the
-committed record, which the outside level of step 4 wrote (sizing
-document, section 5.4). The power bench runs on the netlist that Magic
+record that the first run of the outside level of step 4 wrote, with VCC
+at 1.0569 V and the power bench at a 5 ps step cap. The level was run
+again at the bench's 10 ps cap and moved VCC to 1.0575 V with the same
+inductors (sizing document, section 5.4). Its best point's runs agree with
+this table to 0.03 points of PAE, 0.01 dB of output power and 1 mV of
+drain peak, and ``make search-check`` holds each sign-off run of CI to
+them. The power bench runs on the netlist that Magic
 extracts with wire resistance and capacitance. The power figures are
 averages over the last four of twelve periods, with all segments enabled
 and IN at a 50 % duty. The output power is the power of the fundamental
@@ -402,7 +407,7 @@ signoff/pending, and both planted faults of that commit are caught.
 
 The record of steps 1 to 3 sits at the nominal class-E point, whose peak
 factor holds VCC to 0.84 V and gave 25.2 % PAE at ss_hot_low_wcs (sign-off
-run at commit 19a3964). The outside level raised VCC to 1.0569 V with
+run at commit 19a3964). The outside level raised VCC to 1.0575 V with
 L_SH longer and L_s shorter, which lowers the peak factor, for 6.6 points
 more at the worst corner.
 
@@ -1302,6 +1307,74 @@ before IN falls.
 The code held in each IN period is read from the switch gates, not from
 EN, and a project row requires the latches to hold each of codes 1 to 7
 for a whole period.
+
+9.4 Results at the corners
+--------------------------
+
+The codes bench's figures at the five corners are given in the following
+table. They come from the sign-off run of .ci/run at commit e8b1e43, on
+the rc-extracted macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ss_hot_low_wcs
+     - ff_cold_high
+     - ff_cold_high_bcs
+   * - Peak drain voltage, start-up and code steps (V)
+     - 2.679
+     - 1.021
+     - 1.012
+     - **3.194**
+     - 3.064
+   * - Codes held by the latches
+     - 7
+     - **0**
+     - **0**
+     - 7
+     - 7
+   * - VCC current at rest, IN stopped (uA)
+     - 50
+     - 0.0004
+     - 0.001
+     - 170
+     - 31
+   * - IN held high: peak drain voltage (V)
+     - 2.353
+     - 1.096
+     - 1.124
+     - **6.140**
+     - **6.422**
+   * - IN held high: VCC current (uA)
+     - **73 629**
+     - 136
+     - 450
+     - **290 353**
+     - **290 053**
+
+The peak through start-up and every code step is 3.194 V at ff_cold_high,
+106 mV under the row and 3.5 mV above the steady-state peak at the longest
+duty in the same run (3.191 V), so the stepping register adds almost
+nothing to the drain stress.
+A copy of the register that jumps from 0 to 7 and back at once took the
+drain to 3.321 V at ff_cold_high and 3.423 V at ff_cold_high_bcs (signoff
+sim of the codes bench on a patched copy of commit 7ef9227's tree), and
+that copy is the planted fault register_jump. The VCC current at rest is
+the largest magnitude over the last nanosecond, 10 ns after IN stops, and
+is mostly what is left of the ring of L_SH with the drain capacitance.
+
+At both slow corners the latches hold no code, because they cannot be
+written (section 3), so those two peaks do not test the code steps. With
+IN held high while VDD ramps, the latches of the extracted macro woke at 1
+at tt and both fast corners and at 0 at both slow corners. Which state a
+latch wakes in is decided by small differences in the run: at tt with the
+IN stimulus of the steady-code run, unused while IN is held, the latches
+woke at 0. The rule that IN rests low while VDD ramps stands until the
+macro has its power-up clear.
 
 9.5 Power against code
 ----------------------

@@ -1680,15 +1680,16 @@ within the tolerances of the following table.
 5.4 pa990
 ---------
 
-The outside level was run on the views of commit a414da2, which draw the
-same layout as the commit of its log (95cea98), with a budget of 8
-core-hours on eight cores. The start point took 181 s a run with eight
-runs at once, which set the count to 21 evaluations. The search used 138
-ngspice runs in 71 minutes. Its log could not be written at the end,
-because the tool did not yet make the folder doc/reports, so it was
-replayed from its run folders with ``--resume yes --evaluations 21``, which
-took every run as it stood and followed the same path. The start point's
-own 16 runs gave exactly the figures of signoff's composed runs.
+The outside level was run on the views of commit 5dc4474, with the power
+bench at its 10 ps step cap, on six cores with ``--evaluations 21``,
+the count that a budget of 8 core-hours gave for the first run of this
+level at 181 s a run. The start point took 227 s a run with six runs at
+once and other work on the machine. The search used 138 ngspice runs in
+114 minutes. Its log was then replayed from its run folders with
+``--resume yes``, which took every run as it stood, so that it carries the
+netlist digest of design review T24. An earlier run of this level on the
+5 ps bench (commit 95cea98) followed the same path to VCC 1.0569 V, with
+the same inductors.
 
 The evaluations of the log are given in the following table. The factors
 are on the start point (VCC 0.8398 V, L_SH 2.9453 nH, L_s 5.5963 nH), the
@@ -1720,43 +1721,43 @@ for a screened point, all five corners for a point judged in full).
      - 
    * - 1
      - 1
-     - 0.9147
+     - 0.9152
      - 3.534
      - 5.596
      - screen
-     - 2.933
+     - 2.932
      - 27.8
      - 
    * - 2
      - 1
-     - 0.7838
+     - 0.7845
      - 2.454
      - 5.596
      - screen
-     - 3.423
+     - 3.420
      - 22.6
      - drain efficiency, output power
    * - 3
      - 1
-     - 0.7934
+     - 0.7940
      - 2.945
      - 6.716
      - screen
-     - 3.382
+     - 3.379
      - 18.7
      - drain efficiency, output power
    * - 4
      - 1
-     - 0.9424
+     - 0.9429
      - 2.945
      - 4.664
      - full
-     - 2.847
+     - 2.846
      - 30.3
      - 
    * - 5
      - 2
-     - 1.0022
+     - 1.0030
      - 2.945
      - 3.886
      - screen
@@ -1765,7 +1766,7 @@ for a screened point, all five corners for a point judged in full).
      - 
    * - 6
      - 2
-     - 1.0204
+     - 1.0207
      - 3.534
      - 4.664
      - full
@@ -1774,25 +1775,25 @@ for a screened point, all five corners for a point judged in full).
      - 
    * - 7
      - 2
-     - 0.8585
+     - 0.8592
      - 2.454
      - 4.664
      - screen
-     - 3.507
+     - 3.506
      - 27.8
      - drain efficiency
    * - 8
      - 3
-     - 1.0840
+     - 1.0843
      - 4.241
      - 4.664
      - screen
-     - 3.007
+     - 3.008
      - 31.7
      - 
    * - 9
      - 3
-     - 1.0883
+     - 1.0886
      - 3.534
      - 3.886
      - screen
@@ -1801,7 +1802,7 @@ for a screened point, all five corners for a point judged in full).
      - drain efficiency
    * - 10
      - 4
-     - 0.9670
+     - 0.9673
      - 4.241
      - 5.596
      - screen
@@ -1810,7 +1811,7 @@ for a screened point, all five corners for a point judged in full).
      - 
    * - 11
      - 4
-     - 1.1570
+     - 1.1573
      - 4.241
      - 3.886
      - screen
@@ -1819,25 +1820,25 @@ for a screened point, all five corners for a point judged in full).
      - drain efficiency
    * - 12
      - 5
-     - **1.0569**
+     - **1.0575**
      - **3.888**
      - **4.664**
      - full
-     - 3.085
+     - 3.084
      - **31.8**
      - 
    * - 13
      - 5
-     - 0.9833
+     - 0.9839
      - 3.213
      - 4.664
      - screen
-     - 3.316
+     - 3.314
      - 31.3
      - 
    * - 14
      - 5
-     - 0.9593
+     - 0.9598
      - 3.534
      - 5.130
      - screen
@@ -1846,7 +1847,7 @@ for a screened point, all five corners for a point judged in full).
      - 
    * - 15
      - 5
-     - 1.0652
+     - 1.0655
      - 3.534
      - 4.240
      - screen
@@ -1855,34 +1856,34 @@ for a screened point, all five corners for a point judged in full).
      - 
    * - 16
      - 6
-     - 1.0875
+     - 1.0878
      - 4.277
      - 4.664
      - screen
-     - 3.105
+     - 3.106
      - 31.7
      - 
    * - 17
      - 6
-     - 1.0875
+     - 1.0878
      - 4.277
      - 4.664
      - screen
-     - 3.105
+     - 3.106
      - 31.7
      - 
    * - 18
      - 6
-     - 0.9887
+     - 0.9890
      - 3.888
      - 5.130
      - screen
-     - 3.415
+     - 3.416
      - 30.9
      - 
    * - 19
      - 6
-     - 1.1049
+     - 1.1057
      - 3.888
      - 4.240
      - screen
@@ -1891,15 +1892,15 @@ for a screened point, all five corners for a point judged in full).
      - drain efficiency
    * - 20
      - 7
-     - 1.0163
+     - 1.0170
      - 4.277
      - 5.130
      - screen
-     - 3.323
+     - 3.322
      - 31.3
      - 
 
-The best point is evaluation 12: VCC 1.0569 V (x 1.259), L_SH 3.8878 nH
+The best point is evaluation 12: VCC 1.0575 V (x 1.259), L_SH 3.8878 nH
 (x 1.320) and L_s 4.6636 nH (x 0.833), with 31.8 % PAE at its worst corner
 against 25.2 % at the start. A shorter L_s lowers the peak factor, so VCC
 can rise, until drain efficiency at ss_hot_low_wcs falls under its margin
@@ -1909,9 +1910,9 @@ count with the step at 5 %. Evaluations 16 and 17 are the pattern point
 and a poll point that differ by 0.1 pH in L_SH after rounding, so one
 evaluation of the 21 was spent twice.
 
-The best point's runs are given in the following table (search log, commit
-95cea98). The peak rows hold 3.20 V, and the highest peak, 3.192 V at
-ff_cold_high at the longest duty, is 108 mV under the row.
+The best point's runs are given in the following table (search run at
+commit 5dc4474). The peak rows hold 3.20 V, and the highest peak, 3.193 V
+at ff_cold_high at the longest duty, is 107 mV under the row.
 
 .. list-table::
    :header-rows: 1
@@ -1924,33 +1925,33 @@ ff_cold_high at the longest duty, is 108 mV under the row.
      - Peak (V)
      - Drift (dB)
    * - tt
-     - 36.65
-     - 59.35
+     - 36.64
+     - 59.31
      - 16.52
      - 2.561
-     - -0.0012
+     - -0.0011
    * - ss_hot_low
-     - **31.80**
-     - 53.27
+     - **31.79**
+     - 53.24
      - 14.40
      - 2.145
      - +0.0004
    * - ss_hot_low_wcs
      - 32.56
-     - 51.90
+     - 51.88
      - 14.83
      - 2.267
      - +0.0034
    * - ff_cold_high
-     - 40.71
-     - 64.13
+     - 40.69
+     - 64.09
      - 18.24
-     - 3.154
-     - +0.0108
+     - 3.155
+     - +0.0109
    * - ff_cold_high_bcs
-     - 38.56
-     - 65.10
-     - 17.58
+     - 38.55
+     - 65.06
+     - 17.59
      - 2.969
      - -0.0043
    * - tt, longest duty
@@ -1963,7 +1964,7 @@ ff_cold_high at the longest duty, is 108 mV under the row.
      - 
      - 
      - 
-     - 2.242
+     - 2.243
      - +0.0008
    * - ss_hot_low_wcs, longest duty
      - 
@@ -1975,7 +1976,7 @@ ff_cold_high at the longest duty, is 108 mV under the row.
      - 
      - 
      - 
-     - **3.192**
+     - **3.193**
      - +0.0126
    * - ff_cold_high_bcs, longest duty (L_SH x 0.95, L_s x 0.95)
      - 
@@ -1987,7 +1988,7 @@ ff_cold_high at the longest duty, is 108 mV under the row.
      - 
      - 
      - 
-     - 2.958
+     - 2.959
      - 
    * - ff_cold_high, L_SH x 1.05, L_s x 0.95
      - 
@@ -1999,13 +2000,13 @@ ff_cold_high at the longest duty, is 108 mV under the row.
      - 
      - 
      - 
-     - 3.101
+     - 3.102
      - 
    * - ff_cold_high_bcs, L_SH x 1.05, L_s x 0.95
      - 
      - 
      - 
-     - 2.952
+     - 2.953
      - 
    * - ff_cold_high_bcs, L_SH x 0.95, L_s x 1.05
      - 
@@ -2017,7 +2018,7 @@ ff_cold_high at the longest duty, is 108 mV under the row.
      - 
      - 
      - 
-     - 3.079
+     - 3.080
      - 
 
 PAE now misses its 35 % row only at the slow corners, by 3.2 points at
@@ -2026,7 +2027,6 @@ the gate reaches about 91 % of VDD and P_VDD stays near 32.6 mW at every
 point searched while P_VCC grows with VCC squared. The outside level can
 move only VCC, L_SH and L_s on the fixed macro, and VCC stands at its peak
 bound, so the rest belongs to the macro level.
-
 
 5.5 Currents at the best point
 ------------------------------

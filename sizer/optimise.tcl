@@ -279,7 +279,8 @@ proc ::classe::optimise::bounds {paths} {
 
 # The runs of one candidate: name, corner, duty_shift, lsh_scale, ls_scale
 # and the rows judged there. An inductor-end run with the corner's own
-# scales is its long-duty run and is not repeated.
+# scales is its long-duty run and is not repeated; that run holds the
+# corner's own scales as own_ends.
 proc ::classe::optimise::runs {limits} {
     variable corners
     variable fast
@@ -293,11 +294,15 @@ proc ::classe::optimise::runs {limits} {
         lappend list [dict create name $corner corner $corner duty_shift 0 rows $rows]
     }
     foreach corner $corners {
-        set rows {vdrain_peak_long_duty pout_settled_long_duty}
+        set run [dict create name ${corner}_duty_shift_1 corner $corner duty_shift 1 \
+            rows {vdrain_peak_long_duty pout_settled_long_duty}]
         if {$corner in $fast} {
-            lappend rows vdrain_peak_inductor_ends
+            set params [dict get [::classe::switch::corner $limits $corner] params]
+            dict lappend run rows vdrain_peak_inductor_ends
+            dict set run own_ends [list ls_scale [dict get $params ls_scale] \
+                lsh_scale [dict get $params lsh_scale]]
         }
-        lappend list [dict create name ${corner}_duty_shift_1 corner $corner duty_shift 1 rows $rows]
+        lappend list $run
     }
     foreach corner $fast {
         set params [dict get [::classe::switch::corner $limits $corner] params]
@@ -394,12 +399,16 @@ proc ::classe::optimise::judge {figures runs bounds margins} {
 # ----------------------------------------------------------------------------
 # SHA-256 of the extracted netlist with element names cut to their letter
 # and nodes cut to their net, lines sorted. Magic numbers the pieces of a
-# net differently from one extraction of the same GDS to the next, while
-# every element and value stays the same.
+# net differently from one extraction of the same GDS to the next, and it
+# splits the wire of a driver net into different resistors too (design
+# review T24), so a resistor between two pieces of one net counts only by
+# its net. Every device and capacitor counts with its values, which a
+# change of the layout moves.
 proc ::classe::optimise::digest {path} {
     package require sha256
     set text [::classe::spice::slurp $path]
     set lines {}
+    set wires [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
@@ -407,12 +416,16 @@ proc ::classe::optimise::digest {path} {
         }
         regsub -all {__[A-Za-z0-9_]+} $line {} line
         regsub {^([A-Za-z])[A-Za-z]*[0-9]+ } $line {\1 } line
+        if {[regexp {^R (\S+) (\S+) \S+$} $line -> first second] && $first eq $second} {
+            dict set wires "R $first $first" 1
+            continue
+        }
         lappend lines $line
     }
-    if {[llength $lines] < 3} {
+    if {[llength $lines] + [dict size $wires] < 3} {
         error "optimise: $path holds no netlist"
     }
-    return [::sha2::sha256 -hex [join [lsort $lines] \n]]
+    return [::sha2::sha256 -hex [join [lsort [concat $lines [dict keys $wires]]] \n]]
 }
 
 # ----------------------------------------------------------------------------
@@ -1098,6 +1111,14 @@ proc ::classe::optimise::check_signoff {log folder runs} {
             set ours [dict get $figures $figure]
             set tolerance [dict get $tolerances $figure]
             set place [where $run]
+
+            # sign-off gives the long-duty run's peak under the inductor-end
+            # row at the corner's own ends, which the search does not repeat
+            if {$row eq "vdrain_peak_inductor_ends" && [dict exists $run own_ends]} {
+                dict for {key value} [dict get $run own_ends] {
+                    append place " $key=$value"
+                }
+            }
             if {![dict exists $values $row $place]} {
                 lappend problems "sign-off has no value of $row at $place"
                 continue

@@ -273,6 +273,15 @@ test latch-report-partial {the range of the sweeps that give both} -body {
     regexp -all -inline -line {^(?:The lines|Clock-to-output).*$} $text
 } -result {{The lines below hold for the other sweeps alone.} {Clock-to-output range of the EN launch: 0 to 970.1 ps after IN's rising edge.}}
 
+test latch-report-negative-hold {a hold before IN's edge starts the range at 0} -body {
+    set results $clean
+    dict set results {fast rise} [sweep {-60 new -40 old -20 old 0 old}]
+    dict set results {slow rise} [sweep {-60 new -40 new -20 old 0 old}]
+    dict set results {fast fall} [sweep {-60 new -40 new -20 old 0 old}]
+    lassign [report_of $results] text
+    regexp -all -inline -line {^(?:The hold|Clock-to-output).*$} $text
+} -result {{Clock-to-output range of the EN launch: 0 to 950.1 ps after IN's rising edge.} {The hold lets EN change up to 20 ps before IN's rising edge.}}
+
 test latch-report-no-runs {a corner without runs} -body {
     report_of [dict remove $clean {fast fall}]
 } -returnCodes error -match glob -result {*no runs of fast, EN0 fall}
@@ -281,6 +290,31 @@ test latch-jobs {one folder a corner, direction and shift} -body {
     set jobs [::latch::jobs out {slow}]
     list [llength $jobs] [lindex $jobs 0] [lindex $jobs end]
 } -result {62 {slow rise 1 -300 out/slow/rise_-300} {slow fall 0 300 out/slow/fall_+300}}
+
+proc state_of {text} {
+    set folder [::support::scratch]
+    try {
+        set path [file join $folder sweep.txt]
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+        return [::latch::sweep_state $path]
+    } finally {
+        ::support::discard $folder
+    }
+}
+
+test latch-sweep-clean {the sweep's commit on a clean tree} -body {
+    state_of "e8b1e43 Codes bench\n\n"
+} -result {{e8b1e43 Codes bench} {}}
+
+test latch-sweep-changed {the sweep's commit with changed files} -body {
+    state_of "e8b1e43 Codes bench\nMakefile, benches/power.sp\n"
+} -result {{e8b1e43 Codes bench} {Makefile, benches/power.sp}}
+
+test latch-sweep-garbled {a sweep file without its second line} -body {
+    state_of "e8b1e43 Codes bench\n"
+} -returnCodes error -match glob -result {*expected a commit line and a line of changed files}
 
 # ----------------------------------------------------------------------------
 # Refused waveforms

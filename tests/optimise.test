@@ -336,6 +336,40 @@ test optimise-digest-value {the digest sees a changed wire resistance} -setup {
     ::support::discard $folder
 } -result 0
 
+# The same net's wire split into other pieces and values, as Magic gave
+# for the driver nets D0S0 to D1S2 in two extractions of one GDS.
+test optimise-digest-split {the digest ignores how a net's wire is split into resistors} -setup {
+    set folder [::support::scratch]
+    ::classe::spice::save [file join $folder a.spice] $netlist_a
+    ::classe::spice::save [file join $folder s.spice] [string map {
+        "Rw2 DRAIN__label9xt5 DRAIN__label9xt32 0.25"
+        "Rw2 DRAIN__label9xt5 DRAIN__label9xt33 0.11\nRw3 DRAIN__label9xt33 DRAIN__label9xt32 0.19"} $netlist_a]
+} -body {
+    expr {[::classe::optimise::digest [file join $folder a.spice]] eq [::classe::optimise::digest [file join $folder s.spice]]}
+} -cleanup {
+    ::support::discard $folder
+} -result 1
+
+test optimise-digest-capacitance {the digest sees a changed wire capacitance} -setup {
+    set folder [::support::scratch]
+    ::classe::spice::save [file join $folder a.spice] $netlist_a
+    ::classe::spice::save [file join $folder c.spice] [string map {2.1e-13 2.2e-13} $netlist_a]
+} -body {
+    expr {[::classe::optimise::digest [file join $folder a.spice]] eq [::classe::optimise::digest [file join $folder c.spice]]}
+} -cleanup {
+    ::support::discard $folder
+} -result 0
+
+test optimise-digest-device {the digest sees a changed device size} -setup {
+    set folder [::support::scratch]
+    ::classe::spice::save [file join $folder a.spice] $netlist_a
+    ::classe::spice::save [file join $folder d.spice] [string map {w=10u w=5u} $netlist_a]
+} -body {
+    expr {[::classe::optimise::digest [file join $folder a.spice]] eq [::classe::optimise::digest [file join $folder d.spice]]}
+} -cleanup {
+    ::support::discard $folder
+} -result 0
+
 test optimise-digest-empty {an empty netlist has no digest} -setup {
     set folder [::support::scratch]
     ::classe::spice::save [file join $folder e.spice] "* nothing\n"
@@ -563,7 +597,15 @@ proc signoff_folder {folder figures {moves {}}} {
             if {[dict exists $moves $row]} {
                 set value [expr {$value + [dict get $moves $row]}]
             }
-            lappend lines "$row,[::classe::optimise::where $run],$value,-,layout"
+            # signoff names the inductor-end row's value at the corner's own
+            # ends with those ends, though it is the long-duty run
+            set place [::classe::optimise::where $run]
+            if {$row eq "vdrain_peak_inductor_ends" && ![dict exists $run lsh_scale]} {
+                set corner [dict get $run corner]
+                append place [dict get {ff_cold_high " ls_scale=1.05 lsh_scale=0.95"
+                    ff_cold_high_bcs " ls_scale=0.95 lsh_scale=0.95"} $corner]
+            }
+            lappend lines "$row,$place,$value,-,layout"
             dict lappend worst $row $value
         }
     }
