@@ -486,16 +486,20 @@ The findings are listed in the following table.
      - With five corners, .ci/run on a clean clone pinned to two cores
        (taskset -c 6,7) took 2525 s at commit bbfc8b6: 201 s for the record
        check, 1370 s for the spec rows (18 power-bench runs) and 900 s for
-       the planted faults, whose five csh_shrunk runs took 355 to 530 s each
-       against about 150 s for a spec run on the same cores. That leaves
-       about 3 minutes of the 45-minute target for the codes bench, which
-       is not enough for it at five corners.
+       the planted faults. The inductor-end row added 8 power-bench runs, and
+       the codes bench adds 10 runs of 42 IN periods at five corners plus the
+       register_jump fault's five.
      - medium
-     - None yet, because no part of the bench is weakened to gain time. A
-       run of the tt power bench with a 10 ps step cap in place of 5 ps
-       took 80 s against 139 s, with output power 0.004 dB, PAE 0.03 points
-       and the drain peak 1.4 mV lower; a 20 ps cap took 51 s and moved the
-       peak 9 mV. The codes bench must be sized with this budget in view.
+     - The power bench runs at a 10 ps step cap in place of 5 ps: at tt that
+       took 80 s against 139 s and moved the output power by 0.004 dB, PAE by
+       0.03 points and the drain peak by 1.4 mV, downwards; the outside level
+       was run again at that cap. The codes bench runs at 10 ps too; a 20 ps cap
+       took 386 s against 442 s for a codes run at ff_cold_high, too little to
+       be worth its error. At commit e8b1e43 the spec rows alone took 2567 s on
+       two cores while six other simulations ran on the machine, a codes run
+       took about 400 to 550 s against about 100 s for a power run, and the
+       whole of .ci/run is over the 45-minute target. Not met, and listed in
+       the closing note of the codes-bench landing with the measured time.
      - .ci/run wall time in each landing note.
    * - T19
      - The loss budget split P_VCC by element and missed P_VCC by +2.25 %
