@@ -1362,7 +1362,8 @@ duty in the same run (3.191 V), so the stepping register adds almost
 nothing to the drain stress.
 A copy of the register that jumps from 0 to 7 and back at once took the
 drain to 3.321 V at ff_cold_high and 3.423 V at ff_cold_high_bcs (signoff
-sim of the codes bench on a patched copy of commit 7ef9227's tree), and
+sim of the codes bench on a patched copy of the uncommitted tree that
+became commit 7ef9227), and
 that copy is the planted fault register_jump. The VCC current at rest is
 the largest magnitude over the last nanosecond, 10 ns after IN stops, and
 is mostly what is left of the ring of L_SH with the drain capacitance.

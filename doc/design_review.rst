@@ -49,8 +49,8 @@ The findings are listed in the following table.
        inverters), and each EN passes a latch only while IN is low. The codes
        bench starts from rest with IN low, steps the codes 0 to 7 and back
        through the register, stops IN low and gives the largest VCC current
-       over the last nanosecond: 13.8 uA at tt and 56 uA at ff_cold_high on the
-       extracted macro (signoff sim at commit 7ef9227).
+       over the last nanosecond, 10 ns after IN stops: 50 uA at tt and 170 uA
+       at ff_cold_high on the extracted macro (.ci/run at commit e8b1e43).
      - tests/netlist.test counts the inversions from IN to each gate in the
        written netlist. spec:vdrain_peak_switching and the project row
        icc_rest (codes bench) in ``signoff run``.
@@ -132,10 +132,12 @@ The findings are listed in the following table.
        when EN is cleared in IN's last high phase and IN then stays high.
      - high
      - Held, and now seen on the extracted macro: with IN held high while VDD
-       ramps and EN at 0 from the start, VCC drew 73 mA at tt and 290 mA at
-       ff_cold_high through latches that woke at 1, and the drain rang to 6.14
-       V at ff_cold_high when IN fell; at ss_hot_low the latches woke at 0
-       (codes bench with in_hold = 1, signoff sim at commit 7ef9227). Not
+       ramps and EN at 0 from the start, VCC drew 73.6 mA at tt and 290 mA at
+       both fast corners through latches that woke at 1, and the drain rang to
+       6.42 V at ff_cold_high_bcs when IN fell; at both slow corners the
+       latches woke at 0 (codes bench with in_hold = 1, .ci/run at commit
+       e8b1e43). Which state a latch wakes in follows small differences of the
+       run, so these runs show the hazard rather than bound it. Not
        fixed in the circuit: the macro has no power-up clear yet. The datasheet
        requires IN low while VDD ramps and until VCC is applied, and a full low
        phase of IN after EN reaches 0 before IN stops low. The codes bench's
@@ -181,9 +183,10 @@ The findings are listed in the following table.
        IN periods apart, towards a loaded code and towards 0 on a reset while
        running. The codes bench loads 7 from 0 and resets from 7 through the
        register's Verilator model. A copy that jumps at once took the drain
-       to 3.32 V at ff_cold_high and 3.42 V at ff_cold_high_bcs (codes bench,
-       commit 7ef9227), against 3.20 V for the stepping register at
-       ff_cold_high, so the jump is planted as a fault.
+       to 3.32 V at ff_cold_high and 3.42 V at ff_cold_high_bcs (codes bench
+       on the uncommitted tree that became commit 7ef9227), against 3.19 V
+       for the stepping register at ff_cold_high (.ci/run at commit
+       e8b1e43), so the jump is planted as a fault.
      - tests/register.test (Icarus testbench tests/register_tb.v: every pair
        of codes, a reset from 7, a load during a step, strobes on both sides of
        IN's edge, and three mutants that must fail); the register_jump fault,
