@@ -83,8 +83,8 @@ the latches yet, so the first rule is binding. A register that jumps from
 3.3 V row, which is why the register steps.
 
 At ss_hot_low and ss_hot_low_wcs the latches of the extracted macro
-cannot be written at all, because their clock INB is too slow there
-(design review, finding T23). Until the INB buffer is enlarged, the stage
+cannot be written to 1 within the codes bench's timing, because their
+clock INB is too slow there (design review, finding T23). Until the INB buffer is enlarged, the stage
 does not follow EN at the slow corners.
 
 4. Devices
@@ -1267,15 +1267,23 @@ VDD/2, with the other two segments enabled.
      - 220 to 180
      - 240 and earlier (taken), 160 and later (held)
    * - ss_hot_low
-     - both
+     - rising
      - none taken
-     - the latch keeps its old value at every shift
+     - 300 to 0 before and every later shift (held); never taken
+   * - ss_hot_low
+     - falling
+     - 300 and 280
+     - 260 and later (held); no shift of the sweep is taken
 
 At ff_cold_high, EN may change from 20 ps before IN's rising crossing and
 must be settled 300 ps before the next one, so any clock-to-output delay
 from 0 to 0.71 ns works there; the table above keeps EN inside IN's high
-phase, as the plan asks. At ss_hot_low the latches cannot be written at
-all (design review, finding T23), so no window exists there yet.
+phase, as the plan asks. At ss_hot_low a rising EN0 is not taken at any
+shift of the sweep, and runs outside the study took a falling EN0 only
+when it came 420 ps or more before IN's rising crossing, because INB lags
+IN by about 200 to 330 ps there on the extracted netlist (design review,
+finding T23). No clock-to-output range holds at that corner yet, and
+``make latch-window`` exits with an error that says so.
 
 9.3 Codes bench
 ---------------
@@ -1368,8 +1376,8 @@ that copy is the planted fault register_jump. The VCC current at rest is
 the largest magnitude over the last nanosecond, 10 ns after IN stops, and
 is mostly what is left of the ring of L_SH with the drain capacitance.
 
-At both slow corners the latches hold no code, because they cannot be
-written (section 3), so those two peaks do not test the code steps. With
+At both slow corners the latches hold no code, because they are not
+written within the bench's timing (section 3), so those two peaks do not test the code steps. With
 IN held high while VDD ramps, the latches of the extracted macro woke at 1
 at tt and both fast corners and at 0 at both slow corners. Which state a
 latch wakes in is decided by small differences in the run: at tt with the

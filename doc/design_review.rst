@@ -203,7 +203,8 @@ The findings are listed in the following table.
        when falling. EN must therefore be settled 300 ps before IN rises and
        may change from 20 ps before it, so a launch from IN's rising edge that
        settles within IN's high phase (485 ps at the shortest duty) is inside
-       the window. At ss_hot_low no EN edge is taken at all (T23).
+       the window. At ss_hot_low a rising EN0 is never taken in the sweep and a
+falling one only from 420 ps before the edge, outside it (T23).
      - ``make latch-window`` (benches/latch_window.tcl, classe_pa datasheet,
        section 9.2); tests/latch_window.test; tests/register.test (launch
        edge).
@@ -557,8 +558,9 @@ The findings are listed in the following table.
        extracted macro cannot be written: EN steps through every code and
        no switch gate rises. The INB clock of the three latches comes from
        one 1.2/2 um inverter, and on the rc-extracted INB wire it swings
-       from -0.97 V after IN falls to about 2.2 V before IN rises, so the
-       latch's input stage loses to its feedback. The schematic holds every
+       from -0.97 V after IN falls to about 2.2 V before IN rises and lags
+       IN by 200 to 330 ps, against 50 to 60 ps on the schematic, so the
+       latch's input stage loses to its feedback within IN's low phase. The schematic holds every
        code at the same corner, and the power bench, whose EN is at VDD
        from the operating point, never writes a latch.
      - high
