@@ -501,9 +501,14 @@ falling one only from 420 ps before the edge, outside it (T23).
        took 386 s against 442 s for a codes run at ff_cold_high, too little to
        be worth its error. At commit e8b1e43 the spec rows alone took 2567 s on
        two cores while six other simulations ran on the machine, a codes run
-       took about 400 to 550 s against about 100 s for a power run, and the
-       whole of .ci/run is over the 45-minute target. Not met, and listed in
-       the closing note of the codes-bench landing with the measured time.
+       took about 400 to 550 s against about 100 s for a power run. On six
+       cores .ci/run took 2478 s at commit a73e732 (spec rows 987 s, planted
+       faults 1312 s). Scaled to two cores that is about 75 to 80 minutes,
+       over the 45-minute target and over the 60-minute limit of .ci/run;
+       the codes bench's five runs and the register_jump fault's five take
+       about half of it. Not met: the run pinned to two cores at commit
+       8f9d4ec had not ended when this landing closed, and its state is in
+       the closing note.
      - .ci/run wall time in each landing note.
    * - T19
      - The loss budget split P_VCC by element and missed P_VCC by +2.25 %
