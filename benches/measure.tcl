@@ -10,7 +10,8 @@ namespace eval ::measure {}
 # ----------------------------------------------------------------------------
 # Waveform file
 # ----------------------------------------------------------------------------
-proc ::measure::load {path} {
+# SCALE names the first column: time, or v-sweep for a DC sweep.
+proc ::measure::load {path {scale time}} {
     if {![file readable $path]} {
         error "measure: cannot read $path"
     }
@@ -22,8 +23,8 @@ proc ::measure::load {path} {
     }
 
     set names [string tolower [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "measure: $path: header does not start with time"
+    if {[lindex $names 0] ne $scale} {
+        error "measure: $path: header does not start with $scale"
     }
     set columns [llength $names]
     set data [dict create]

@@ -286,6 +286,13 @@ proc ::classe::layout::logic_device {row spec x} {
         rect m1   $gate_x-0.15 $edge+0.14 $reach      $edge+0.6
         rect via1 $gate_x-0.1  $edge+0.3  $gate_x+0.1 $edge+0.5
         lappend pins [list [dict get $spec gate] $gate_x [expr {$edge + 0.25}]]
+    } elseif {[dict get $spec gate] eq "VDD"} {
+        # An NMOS held on by VDD takes a Metal4 strap straight down across
+        # the channel and the PMOS row, which use no Metal4 there, into the
+        # supply rail.
+        rect m1 $gate_x-0.15 $edge-0.6 $reach $edge-0.14
+        stack $gate_x $edge-0.5
+        rect m4 $gate_x-0.13 $vdd_top-0.3 $gate_x+0.13 $edge-0.12
     } else {
         rect m1 $gate_x-0.15 $edge-0.6 $reach $edge-0.14
         stack $gate_x $edge-0.5
@@ -416,7 +423,7 @@ proc ::classe::layout::build {} {
 
     # column positions
     set spine_left  0.0
-    set spine_right 8.0
+    set spine_right 9.0
     set start       [expr {$spine_right + 2.0}]
     set drain_left  [expr {$spine_right + 1.74}]
     set rail_left   [expr {$spine_right + 2.06}]
@@ -433,9 +440,9 @@ proc ::classe::layout::build {} {
     set pins {}
     foreach column $columns {
         set left [expr {[dict get $column left] + 0.3}]
-        lassign [place_row {type p edge 0 supply VDD rail 0 tap 0} [dict get $column prow] $left] end found
+        lassign [place_row {type p edge 0 supply VDD rail 0 tap 0 vdd_top 0} [dict get $column prow] $left] end found
         lappend pins {*}$found [list [dict get $column input] [expr {$end + 0.3}]]
-        lassign [place_row {type n edge 0 supply VSS rail 0 tap 0} [dict get $column nrow] $left] end found
+        lassign [place_row {type n edge 0 supply VSS rail 0 tap 0 vdd_top 0} [dict get $column nrow] $left] end found
         lappend pins {*}$found
     }
     set dry 0
@@ -610,8 +617,8 @@ proc ::classe::layout::build {} {
     tap_row n $start+0.2 $right_end-1.0 $ntap
     tap_row p $start+0.2 $right_end-1.0 $ptap
     rect nwell $start-0.5 $ntap-0.8 $right_end-0.2 $pedge+0.75
-    set prow [dict create type p edge $pedge supply VDD rail $vdd_high tap $ntap]
-    set nrow [dict create type n edge $nedge supply VSS rail $vss_low  tap $ptap]
+    set prow [dict create type p edge $pedge supply VDD rail $vdd_high tap $ntap vdd_top $vdd_high]
+    set nrow [dict create type n edge $nedge supply VSS rail $vss_low  tap $ptap vdd_top $vdd_high]
     set pins {}
     foreach column $columns {
         set left [expr {[dict get $column left] + 0.3}]
@@ -628,6 +635,9 @@ proc ::classe::layout::build {} {
         rect m3 $low-0.2 $y-0.13 $high+0.2 $y+0.13
         if {$net in {IN EN0 EN1 EN2}} {
             pin $net m3 $low+0.3 $y
+        } elseif {$net in {CLR PORX}} {
+            # labelled for the benches' probes, not ports
+            pin $net m3 $low+0.3 $y 0
         }
     }
     foreach pin $pins {

@@ -51,8 +51,32 @@ proc ::classe::devices::mim {name plus minus width length role} {
 # ----------------------------------------------------------------------------
 # Macro
 # ----------------------------------------------------------------------------
-# Devices in netlist order. The layout places the IN buffer at the head of
-# segment 0's rows, so the buffer is counted with segment 0.
+# The power-up clear senses VDD: PORX sits a PMOS threshold under VDD,
+# held down by a long NMOS, and three inverters turn it into CLR, which is
+# high while VDD is below about two thresholds and pulls every latch output
+# LQ to 0 (design review S1, P5). Its sizes are fixed, not sized by the
+# steps: {name kind drain gate source width length}.
+proc ::classe::devices::clear_devices {} {
+    return {
+        XPORPD  p  PORX  PORX  VDD  2.0  0.4
+        XPORNL  n  PORX  VDD   VSS  0.6  10.0
+        XPOR1N  n  PORA  PORX  VSS  0.6  0.45
+        XPOR1P  p  PORA  PORX  VDD  1.0  0.4
+        XPOR2N  n  PORB  PORA  VSS  0.6  0.45
+        XPOR2P  p  PORB  PORA  VDD  1.0  0.4
+        XPOR3N  n  CLR   PORB  VSS  1.2  0.45
+        XPOR3P  p  CLR   PORB  VDD  2.0  0.4
+    }
+}
+
+# Width of the NMOS that clears a latch output, in um.
+proc ::classe::devices::clear_width {} {
+    return 1.2
+}
+
+# Devices in netlist order. Each segment has its own IN buffer at the head
+# of its rows, so that the latch clock INB runs only inside its column.
+# The power-up clear stands at the end of segment 2's rows, the widest.
 proc ::classe::devices::all {record} {
     set get [list ::classe::record::value $record]
     set length [dict create n [{*}$get drv_ln] p [{*}$get drv_lp]]
@@ -60,14 +84,21 @@ proc ::classe::devices::all {record} {
     set wf     [{*}$get drv_wf]
     set devices {}
 
-    # IN buffer
-    foreach kind {n p} rail {VSS VDD} {
-        lappend devices [mos XINB[string toupper $kind] $kind INB IN $rail \
-            [expr {2 * [dict get $latch $kind]}] [dict get $length $kind] $wf \
-            segment 0 role buffer slot 0]
+    # power-up clear
+    set slot 30
+    foreach {name kind drain gate_net source width len} [clear_devices] {
+        lappend devices [mos $name $kind $drain $gate_net $source $width $len $wf \
+            segment 2 role clear slot [incr slot]]
     }
 
     foreach segment {0 1 2} {
+        # IN buffer of the segment's latch clock
+        foreach kind {n p} rail {VSS VDD} {
+            lappend devices [mos XINB$segment[string toupper $kind] $kind INB$segment IN $rail \
+                [expr {2 * [dict get $latch $kind]}] [dict get $length $kind] $wf \
+                segment $segment role buffer slot 0]
+        }
+
         set en   EN$segment
         set lb   LB$segment
         set lq   LQ$segment
@@ -75,6 +106,7 @@ proc ::classe::devices::all {record} {
         set lan  LA${segment}N
         set lbp  LB${segment}P
         set lbn  LB${segment}N
+        set inb  INB$segment
         set gate G$segment
         set wn   [{*}$get drv${segment}_wn]
         set wp   [{*}$get drv${segment}_wp]
@@ -83,12 +115,12 @@ proc ::classe::devices::all {record} {
         foreach {suffix kind drain gate_net source slot} [list \
             AP1  p  $lap  $en   VDD   1 \
             AP2  p  $lb   IN    $lap  2 \
-            AN2  n  $lb   INB   $lan  2 \
+            AN2  n  $lb   $inb  $lan  2 \
             AN1  n  $lan  $en   VSS   1 \
             QN   n  $lq   $lb   VSS   5 \
             QP   p  $lq   $lb   VDD   5 \
             BP1  p  $lbp  $lq   VDD   4 \
-            BP2  p  $lb   INB   $lbp  3 \
+            BP2  p  $lb   $inb  $lbp  3 \
             BN2  n  $lb   IN    $lbn  3 \
             BN1  n  $lbn  $lq   VSS   4 \
         ] {
@@ -96,14 +128,16 @@ proc ::classe::devices::all {record} {
                 [dict get $latch $kind] [dict get $length $kind] $wf \
                 segment $segment role latch slot $slot]
         }
+        lappend devices [mos XL${segment}CN n $lq CLR VSS [clear_width] [dict get $length n] $wf \
+            segment $segment role latch slot 6]
 
         # NAND, series NMOS each of the stage's full width
         set stage D${segment}S0
         foreach {suffix kind drain gate_net source slot} [list \
-            NN1  n  $stage         IN   D${segment}NX  7 \
-            NN2  n  D${segment}NX  $lq  VSS            6 \
-            NP1  p  $stage         IN   VDD            6 \
-            NP2  p  $stage         $lq  VDD            7 \
+            NN1  n  $stage         IN   D${segment}NX  8 \
+            NN2  n  D${segment}NX  $lq  VSS            7 \
+            NP1  p  $stage         IN   VDD            7 \
+            NP2  p  $stage         $lq  VDD            8 \
         ] {
             lappend devices [mos XD$segment$suffix $kind $drain $gate_net $source \
                 [lindex [set w$kind] 0] [dict get $length $kind] $wf \
@@ -119,7 +153,7 @@ proc ::classe::devices::all {record} {
                 set place [list role last]
             } else {
                 set stage D${segment}S$index
-                set place [list role inverter slot [expr {7 + $index}]]
+                set place [list role inverter slot [expr {8 + $index}]]
             }
             foreach kind {n p} rail {VSS VDD} {
                 set width [lindex [set w$kind] $index]

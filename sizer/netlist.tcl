@@ -29,8 +29,9 @@ proc ::classe::netlist::heading {device} {
     }
     set segment [dict get $device segment]
     switch -- $role {
-        buffer                  { return "IN buffer for the latch clocks" }
-        latch                   { return "segment $segment: latch, transparent while IN is low" }
+        clear                   { return "power-up clear: CLR is high while VDD is low" }
+        buffer                  { return "segment $segment: IN buffer for the latch clock" }
+        latch                   { return "segment $segment: latch, transparent while IN is low, cleared by CLR" }
         nand - inverter - last  { return "segment $segment: gate = IN AND latched enable" }
         switch                  { return "segment $segment: switch" }
     }

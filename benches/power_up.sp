@@ -1,0 +1,41 @@
+* power_up.sp : power-up clear of classe_pa with IN held high
+* ============================================================================
+* IN is tied to VDD, so the enable latches are opaque for the whole run and
+* only the power-up clear can set them; EN0 to EN2 stay at 0 and VCC is on
+* from the start, the worst order of the supplies. Three runs: a DC sweep of
+* VDD from 0 to 3.6 V, and VDD ramps from 0 to the corner's VDD in 10 us and
+* in 1 ms, each held 2 us (10 us ramp) or 50 us (1 ms ramp) at the top. No
+* 990 MHz signal runs, so the time step is not capped at the carrier's scale.
+* benches/power_up.tcl reads the three files and prints the figures.
+.param t_ramp = 10u
+.param t_top  = 2u
+
+* supplies and drive
+Vvdd  vdd 0 dc 0 pwl(0 0 {t_ramp} {vdd} {t_ramp+t_top} {vdd})
+Vvcc  vcc 0 {vcc_nom*vcc_scale}
+Vin   in  vdd 0
+Ven0  en0 0 0
+Ven1  en1 0 0
+Ven2  en2 0 0
+
+* stage and outside network
+Xdut  in en0 en1 en2 vdd 0 drain tank rfout classe_pa
+Xlsh  vcc  drain inductor_q l={lsh*lsh_scale} q={q_inductor}
+Xls   tank rfout inductor_q l={ls*ls_scale}   q={q_inductor}
+Rload rfout 0 {r_load}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+dc vvdd 0 3.6 0.01
+wrdata pu_dc.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
+tran 10n 12u 0 20n
+wrdata pu_10us.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
+alterparam t_ramp = 1m
+alterparam t_top = 50u
+reset
+tran 1u 1.05m 0 1u
+wrdata pu_1ms.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
+.endc
+.end
