@@ -31,7 +31,8 @@ namespace eval ::budget {
         nand     {^d([0-2])s0$}
         stage    {^d([0-2])s([1-9])$}
         latch    {^l[abq]([0-2])p?$}
-        buffer   {^inb$}
+        buffer   {^inb[0-2]$}
+        clear    {^(porx|pora|porb|clr)$}
     }
 }
 

@@ -25,7 +25,7 @@ namespace eval ::current {
     # 7). A stripe between two driver fingers carries both, so those rows
     # count twice the finger current. Every switch finger's stripes are
     # drawn for 3.57 mA. The drain bus is 14 um of TopMetal1; the switch
-    # source returns on the TopMetal2 plate and the 8 um TopMetal1 spine,
+    # source returns on the TopMetal2 plate and the 9 um TopMetal1 spine,
     # rated here by the spine alone.
     variable ratings {
         vdd_rail     {1 53.6}
@@ -37,7 +37,7 @@ namespace eval ::current {
         sw_drain     {1 3.57}
         sw_source    {1 3.57}
         drain_bus    {1 210}
-        vss_spine    {1 120}
+        vss_spine    {1 135}
     }
 }
 

@@ -24,10 +24,14 @@ Xlsh  vcc  drain inductor_q l={lsh*lsh_scale} q={q_inductor}
 Xls   tank rfout inductor_q l={ls*ls_scale}   q={q_inductor}
 Rload rfout 0 {r_load}
 
+* KLU, not the default sparse solver: on the extracted macro the default
+* solver lost the DC sweep's branch at some points (gmin stepping from
+* scratch set latches at 1 where the ramps keep them at 0), KLU did not.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+option klu
 dc vvdd 0 3.6 0.01
 wrdata pu_dc.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
 tran 10n 12u 0 20n

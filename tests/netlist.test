@@ -497,8 +497,21 @@ test netlist-uneven-segments-caught {segments 14 : 28 : 54 show as not 1 : 2 : 4
 
 test netlist-latch-not-static {the enable latch is not taken for a static gate} -body {
     set mos [devices [written valid]]
-    list [senses $mos LB0] [senses $mos D0S0] [senses $mos INB]
+    list [senses $mos LB0] [senses $mos D0S0] [senses $mos INB0]
 } -result {{} {IN -1 LQ0 -1} {IN -1}}
+
+# Each latch output has one NMOS to VSS gated by CLR, and CLR comes from the
+# power-up clear's last inverter.
+test netlist-clear-every-latch {LQ0 to LQ2 each pulled to VSS by CLR} -body {
+    set mos [devices [written valid]]
+    set found {}
+    foreach device $mos {
+        if {[dict get $device gate] eq "CLR"} {
+            lappend found [list [dict get $device drain] [dict get $device source] [dict get $device kind]]
+        }
+    }
+    list [lsort $found] [senses $mos CLR] [senses $mos INB1] [senses $mos INB2]
+} -result {{{LQ0 VSS n} {LQ1 VSS n} {LQ2 VSS n}} {PORB -1} {IN -1} {IN -1}}
 
 # ----------------------------------------------------------------------------
 # One device list for both views
@@ -534,8 +547,8 @@ test netlist-layout-rows {the layout's columns hold exactly the netlist's MOS de
 test netlist-layout-row-order {segment 0 rows in the layout's place order} -body {
     set column [lindex [::classe::layout::columns [::classe::devices::all [design]]] 0]
     lmap row {prow nrow} {lmap spec [dict get $column $row] {dict get $spec name}}
-} -result {{XINBP XL0AP1 XL0AP2 XL0BP2 XL0BP1 XL0QP XD0NP1 XD0NP2 XD0I1P XD0I2P}\
- {XINBN XL0AN1 XL0AN2 XL0BN2 XL0BN1 XL0QN XD0NN2 XD0NN1 XD0I1N XD0I2N}}
+} -result {{XINB0P XL0AP1 XL0AP2 XL0BP2 XL0BP1 XL0QP XD0NP1 XD0NP2 XD0I1P XD0I2P}\
+ {XINB0N XL0AN1 XL0AN2 XL0BN2 XL0BN1 XL0QN XL0CN XD0NN2 XD0NN1 XD0I1N XD0I2N}}
 
 test netlist-finger-count-both-views {switch fingers 10 : 20 : 40 reach the netlist and the layout} -body {
     set record [checked segments_rescaled]

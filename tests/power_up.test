@@ -104,12 +104,12 @@ test power_up-clean {gates at 1 mV, 1 nA, releases at 1.40, 1.41 and 1.39 V} -bo
     }
 } -result {}
 
-# The row's limit is 0.3 V: a gate 1 mV past it is printed as it is.
-test power_up-gate-past-limit {gate 2 at 0.301 V at VDD 2.5 V in the 1 ms run} -body {
+# The row's limit is 0.4 V: a gate 1 mV past it is printed as it is.
+test power_up-gate-past-limit {gate 2 at 0.401 V at VDD 2.5 V in the 1 ms run} -body {
     in_scratch {
         near [measured [pu_files $folder runs {
-            dc {1.40 {} {}} 10us {1.41 {} {}} 1ms {1.39 {{2 2.5 0.301}} {}}
-        }]] {gate_max_v 0.301 gate_max_1ms_v 0.301 gate_max_dc_v 0.001}
+            dc {1.40 {} {}} 10us {1.41 {} {}} 1ms {1.39 {{2 2.5 0.401}} {}}
+        }]] {gate_max_v 0.401 gate_max_1ms_v 0.401 gate_max_dc_v 0.001}
     }
 } -result {}
 
