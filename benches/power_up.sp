@@ -5,7 +5,8 @@
 * from the start, the worst order of the supplies. Three runs: a DC sweep of
 * VDD from 0 to 3.6 V, and VDD ramps from 0 to the corner's VDD in 10 us and
 * in 1 ms, each held 2 us (10 us ramp) or 50 us (1 ms ramp) at the top. No
-* 990 MHz signal runs, so the time step is not capped at the carrier's scale.
+* 990 MHz signal runs, so the time step is capped at 1 % of the ramp, not
+* at the carrier's scale.
 * benches/power_up.tcl reads the three files and prints the figures.
 .param t_ramp = 10u
 .param t_top  = 2u
@@ -24,22 +25,29 @@ Xlsh  vcc  drain inductor_q l={lsh*lsh_scale} q={q_inductor}
 Xls   tank rfout inductor_q l={ls*ls_scale}   q={q_inductor}
 Rload rfout 0 {r_load}
 
-* KLU, not the default sparse solver: on the extracted macro the default
-* solver lost the DC sweep's branch at some points (gmin stepping from
-* scratch set latches at 1 where the ramps keep them at 0), KLU did not.
+* The DC sweep runs in two parts. From 0 to 1.0 V the default solver finds
+* the all-off operating point at VDD = 0, which KLU did not. From 1.0 V up,
+* where CLR holds every latch at 0 so that the operating point is unique,
+* KLU takes over: on the extracted macro the default solver lost the
+* branch there (gmin stepping from scratch set latches at 1 that the ramps
+* keep at 0). The ramps run on the default solver again, which was several
+* times faster than KLU on them.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+dc vvdd 0 1.0 0.01
+wrdata pu_dc_low.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
 option klu
-dc vvdd 0 3.6 0.01
-wrdata pu_dc.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
-tran 10n 12u 0 20n
+dc vvdd 1.0 3.6 0.01
+wrdata pu_dc_high.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
+option sparse
+tran 10n 12u 0 100n
 wrdata pu_10us.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
 alterparam t_ramp = 1m
 alterparam t_top = 50u
 reset
-tran 1u 1.05m 0 1u
+tran 1u 1.05m 0 10u
 wrdata pu_1ms.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
 .endc
 .end

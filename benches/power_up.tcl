@@ -2,18 +2,43 @@
 # power_up.tcl : power-up clear figures from the three runs of power_up.sp
 # ============================================================================
 # tclsh benches/power_up.tcl DIR
-# DIR holds pu_dc.dat (DC sweep of VDD), pu_10us.dat and pu_1ms.dat (VDD
+# DIR holds pu_dc_low.dat and pu_dc_high.dat (the DC sweep of VDD in two
+# parts, 0 to 1.0 V and 1.0 to 3.6 V), pu_10us.dat and pu_1ms.dat (VDD
 # ramps), each with v(vdd), the three switch gates, i(vvcc) and CLR.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval ::power_up {
-    # run name, file, first column
+    # run name, its files in order, first column
     variable runs {
-        dc    pu_dc.dat    v-sweep
-        10us  pu_10us.dat  time
-        1ms   pu_1ms.dat   time
+        dc    {pu_dc_low.dat pu_dc_high.dat}  v-sweep
+        10us  pu_10us.dat                     time
+        1ms   pu_1ms.dat                      time
     }
+}
+
+# One run from its files, joined in order. The parts must have the same
+# columns and follow on: each part starts at or after the last VDD of the
+# one before it.
+proc ::power_up::load {dir files scale} {
+    set joined {}
+    foreach file $files {
+        set part [::measure::load [file join $dir $file] $scale]
+        if {$joined eq ""} {
+            set joined $part
+            continue
+        }
+        if {[lsort [dict keys $part]] ne [lsort [dict keys $joined]]} {
+            error "power_up: $file has other columns than [lindex $files 0]"
+        }
+        if {[lindex [dict get $part v(vdd)] 0] < [lindex [dict get $joined v(vdd)] end] - 1e-9} {
+            error "power_up: $file starts below the VDD where the part before it ends"
+        }
+        dict for {name values} $part {
+            dict lappend joined $name {*}$values
+        }
+    }
+    return $joined
 }
 
 # ----------------------------------------------------------------------------
@@ -65,8 +90,8 @@ proc ::power_up::all {dir} {
     set gates {}
     set iccs {}
     set releases {}
-    foreach {name file scale} $runs {
-        set one [figures [::measure::load [file join $dir $file] $scale]]
+    foreach {name files scale} $runs {
+        set one [figures [load $dir $files $scale]]
         dict with one {}
         if {$release < 0} {
             error "power_up: in the $name run CLR never lets go"

@@ -10,8 +10,9 @@ set script [file join $::support::root benches power_up.tcl]
 # ----------------------------------------------------------------------------
 # Synthetic runs
 # ----------------------------------------------------------------------------
-# Three files as power_up.sp writes them: the DC sweep of VDD from 0 to
-# 3.6 V in 10 mV steps, and two ramps of 361 samples from 0 to 3.6 V. In
+# Files as power_up.sp writes them: the DC sweep of VDD from 0 to 3.6 V in
+# 10 mV steps, in two parts that meet at 1.0 V, and two ramps of 361
+# samples from 0 to 3.6 V. In
 # each run CLR follows VDD up to the run's release voltage (the first
 # sample at or above it is low) and is 0 after it. `runs` gives per run
 # {release gates icc}: gates is a list of {bit vdd volts} single-sample
@@ -28,7 +29,7 @@ proc pu_files {folder args} {
         wiggle {}
     } $args]
     dict with options {}
-    foreach {name file scale} $::power_up::runs {
+    foreach {name files scale} $::power_up::runs {
         lassign [dict get $runs $name] release gates icc
         set lines [list [join [lmap column [list $scale v(vdd) v(xdut.g0) v(xdut.g1) \
             v(xdut.g2) i(vvcc) v(xdut.clr)] {format %-15s $column}] ""]]
@@ -60,7 +61,14 @@ proc pu_files {folder args} {
             lappend lines [join [lmap value [list $x $vdd {*}$g $current $clear] \
                 {format "% .7e" $value}] " "]
         }
-        ::support::write_lines [file join $folder $file] $lines
+        if {[llength $files] == 1} {
+            ::support::write_lines [file join $folder $files] $lines
+        } else {
+            # rows 0 to 1.0 V and 1.0 to 3.6 V, after the header
+            ::support::write_lines [file join $folder [lindex $files 0]] [lrange $lines 0 101]
+            ::support::write_lines [file join $folder [lindex $files 1]] \
+                [concat [lrange $lines 0 0] [lrange $lines 101 end]]
+        }
     }
     return $folder
 }
@@ -218,9 +226,9 @@ test power_up-refuses-never-released {CLR still high at 3.6 V in the 10 us run} 
     }
 } -result {}
 
-test power_up-refuses-missing-file {each of the three files left out in turn} -body {
+test power_up-refuses-missing-file {each of the four files left out in turn} -body {
     set misses {}
-    foreach file {pu_dc.dat pu_10us.dat pu_1ms.dat} {
+    foreach file {pu_dc_low.dat pu_dc_high.dat pu_10us.dat pu_1ms.dat} {
         in_scratch {
             pu_files $folder
             file delete [file join $folder $file]
@@ -250,7 +258,7 @@ test power_up-refuses-missing-column {each used column left out of the 1 ms run 
 
 test power_up-refuses-non-numeric {a letter in i(vvcc) of the DC run, nan in CLR of the 10 us run} -body {
     set misses {}
-    foreach {file column value} {pu_dc.dat 5 1.0O00000e-09 pu_10us.dat 6 nan} {
+    foreach {file column value} {pu_dc_high.dat 5 1.0O00000e-09 pu_10us.dat 6 nan} {
         in_scratch {
             pu_files $folder
             set path [file join $folder $file]
@@ -268,11 +276,41 @@ test power_up-refuses-non-numeric {a letter in i(vvcc) of the DC run, nan in CLR
 test power_up-refuses-wrong-scale {a DC file whose first column is time} -body {
     in_scratch {
         pu_files $folder
-        set path [file join $folder pu_dc.dat]
+        set path [file join $folder pu_dc_low.dat]
         set lines [::support::read_lines $path]
         lset lines 0 [string map {v-sweep "time   "} [lindex $lines 0]]
         ::support::write_lines $path $lines
         refused $folder {does not start with v-sweep}
+    }
+} -result {}
+
+test power_up-refuses-dc-parts-columns {the DC sweep's upper part without CLR} -body {
+    in_scratch {
+        pu_files $folder
+        set path [file join $folder pu_dc_high.dat]
+        set lines [lmap line [::support::read_lines $path] {lreplace $line 6 6}]
+        ::support::write_lines $path $lines
+        refused $folder {pu_dc_high.dat has other columns}
+    }
+} -result {}
+
+test power_up-refuses-dc-parts-order {the DC sweep's parts swapped} -body {
+    in_scratch {
+        pu_files $folder
+        file rename [file join $folder pu_dc_low.dat] [file join $folder swap.dat]
+        file rename [file join $folder pu_dc_high.dat] [file join $folder pu_dc_low.dat]
+        file rename [file join $folder swap.dat] [file join $folder pu_dc_high.dat]
+        refused $folder {pu_dc_high.dat starts below}
+    }
+} -result {}
+
+# The release in the DC run falls in its upper part; a release in the
+# lower part is found as well.
+test power_up-release-dc-lower-part {release at 0.8 V, in the part below 1.0 V} -body {
+    in_scratch {
+        near [measured [pu_files $folder runs {
+            dc {0.80 {} {}} 10us {1.41 {} {}} 1ms {1.39 {} {}}
+        }]] {release_dc_v 0.80}
     }
 } -result {}
 

@@ -15,8 +15,10 @@ searches VCC, L_SH and L_s on the rc-extracted stage and writes them into
 the record, with the log of its evaluations in doc/reports/. doc/sizing.rst
 gives the results of every step. The macro level of step 4 is still to
 come. The segment-enable register (rtl/segment_register.v) sets the code;
-the power bench and the codes bench, which runs the register's Verilator
-model through start-up and every code step, judge the extracted stage.
+the power bench, the codes bench, which runs the register's Verilator
+model through start-up and every code step, and the power-up deck, which
+ramps VDD with IN held high against the macro's power-up clear, judge the
+extracted stage.
 
 ## Set-up
 
