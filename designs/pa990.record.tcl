@@ -11,7 +11,7 @@ origin          outside                -
 f0              990e6                  Hz
 duty            0.5                    -
 duty_tol        0.02                   -
-vcc_nom         1.0575                 V
+vcc_nom         1.0566                 V
 vdd_nom         3.3                    V
 r_load          50                     ohm
 

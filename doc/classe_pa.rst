@@ -19,7 +19,9 @@ stage (sizing document, section 5.4).
 The switch conducts while IN is high. Each segment's gate is IN AND its
 latched enable, so a stopped IN that rests low leaves every segment off. An
 enable passes its latch only while IN is low, so a segment turns on or off
-between on-phases only.
+between on-phases only. A power-up clear in the macro holds every latch at
+0 while VDD is below about 1.4 V, so that no segment conducts while VDD
+ramps, whatever IN does (section 10).
 
 2. Ports
 ========
@@ -64,28 +66,21 @@ The macro ports are listed in the following table.
 
 The rules below keep the switch off whenever IN cannot clock the latches.
 
-* IN must rest low while VDD ramps and until VCC is applied, or run. A latch
-  that wakes while IN is high can hold 1, and then its segment conducts dc
-  from VCC through L_SH.
+* VDD may ramp with IN low, high or running, and VCC may be applied before
+  VDD. The power-up clear holds every latch at 0 until VDD reaches about
+  1.4 V (section 10). The benches show VDD ramps of 2 ns (codes bench), 10
+  us and 1 ms and a DC sweep from 0 to 3.6 V (power-up deck), all with VCC
+  on from the start; a ramp faster than 2 ns is not shown.
 * Before IN stops, EN must be 0 and IN must complete one low phase after
-  that. IN must then stop low.
+  that. IN must then stop low. The clear acts at power-up only: a latch
+  that holds 1 when IN stops high keeps its segment on, and VCC then drives
+  dc through L_SH.
 * EN must come from the segment-enable register of section 9 or follow its
   timing: all three bits change together after IN's rising edge and are
   settled while IN is high, by one LSB at a time at least three IN periods
   apart.
 
-With IN held high while VDD ramps and EN at 0, the extracted macro drew
-73 mA from VCC at tt and 290 mA at ff_cold_high through latches that woke
-at 1, and the drain rang to 6.14 V at ff_cold_high when IN fell (codes
-bench with in_hold = 1, section 9.4). The macro has no power-up clear of
-the latches yet, so the first rule is binding. A register that jumps from
-0 to 7 at once took the drain to 3.42 V at ff_cold_high_bcs, against the
-3.3 V row, which is why the register steps.
-
-At ss_hot_low and ss_hot_low_wcs the latches of the extracted macro
-cannot be written to 1 within the codes bench's timing, because their
-clock INB is too slow there (design review, finding T23). Until the INB buffer is enlarged, the stage
-does not follow EN at the slow corners.
+{{RULES_RESULTS}}
 
 4. Devices
 ==========
@@ -118,10 +113,15 @@ L = 0.45 um and PMOS at L = 0.40 um.
        (N/P)
    * - Enable latch (each)
      - sg13_hv_nmos, sg13_hv_pmos
-     - two clocked inverters and an inverter, 0.6/1.0 um (N/P)
-   * - IN buffer
+     - two clocked inverters and an inverter, 0.6/1.0 um (N/P), and a
+       1.2 um NMOS that clears the latch output
+   * - IN buffer (each segment)
      - sg13_hv_nmos, sg13_hv_pmos
-     - 1.2/2.0 um (N/P)
+     - 1.2/2.0 um (N/P), the latch clock INB of its own segment
+   * - Power-up clear
+     - sg13_hv_nmos, sg13_hv_pmos
+     - VDD sense: diode-connected PMOS 2.0/0.4 um and NMOS 0.6/10 um;
+       inverters 0.6/1.0, 0.6/1.0 and 1.2/2.0 um (N/P)
    * - C_SH
      - cap_cmim
      - 4 units of 30 x 25.49 um, 4.61 pF
@@ -1280,10 +1280,13 @@ must be settled 300 ps before the next one, so any clock-to-output delay
 from 0 to 0.71 ns works there; the table above keeps EN inside IN's high
 phase, as the plan asks. At ss_hot_low a rising EN0 is not taken at any
 shift of the sweep, and runs outside the study took a falling EN0 only
-when it came 420 ps or more before IN's rising crossing, because INB lags
-IN by about 200 to 330 ps there on the extracted netlist (design review,
-finding T23). No clock-to-output range holds at that corner yet, and
-``make latch-window`` exits with an error that says so.
+when it came 420 ps or more before IN's rising crossing, because INB
+lagged IN by about 200 to 330 ps there on the extracted netlist of that
+commit (design review, finding T23). Each segment now has its own IN
+buffer, and the codes bench holds every code at both slow corners
+(section 9.4), but the study has not been run on the new layout, so the
+table above is of the old one and no clock-to-output range is given at
+ss_hot_low yet.
 
 9.3 Codes bench
 ---------------
@@ -1450,3 +1453,52 @@ the two benches agree. The output power spans 8.5 dB from code 1 to code
 for three periods only, which do not settle the stage, so the figures
 that the main run prints over the third period (pae_ramp_code1_pct and
 so on) are not used here.
+
+10. Power-up clear
+==================
+
+10.1 Circuit
+------------
+
+The clear senses the level of VDD, not its ramp, so that it acts the same
+on a 10 ns bench ramp and on a 1 ms regulator ramp (design review, finding
+P5). A diode-connected PMOS (2.0/0.4 um) holds the node PORX one PMOS
+threshold under VDD, and a long NMOS (0.6/10 um) whose gate is VDD pulls
+PORX down. While VDD is below about a PMOS and an NMOS threshold together,
+PORX stays under the first inverter's threshold, and three inverters drive
+CLR to VDD. CLR turns on a 1.2 um NMOS on each latch output LQ, so each
+segment's NAND holds its gate at 0 and, with IN high, each latch's own
+feedback takes the cleared state. Above that level CLR falls to 0 and the
+latches follow EN while IN is low. The clear has no port. The long NMOS
+passes its current through the diode while VDD is up, and the first
+inverter's PMOS mirrors part of it: the clear draws about 45 uA from VDD
+at 3.3 V and 55 uA at 3.6 V (operating point of the schematic at ff,
+-40 C, with IN low, against well under 1 nA for the macro without the
+clear; not judged by a row).
+
+10.2 Power-up deck
+------------------
+
+The power-up deck (benches/power_up.sp) ties IN to VDD, so that the
+latches are opaque for the whole run, holds EN0 to EN2 at 0 and applies
+VCC from the start, with the outside inductors and the 50 ohm load. It
+runs a DC sweep of VDD from 0 to 3.6 V in 10 mV steps and two ramps of
+VDD from 0 to the corner's value, in 10 us and in 1 ms, with the time
+step capped at 1 % of the ramp. benches/power_up.tcl takes, over the
+three runs, the largest magnitude of the three switch gate voltages, the
+largest VCC current, and the VDD at which CLR last falls through half of
+VDD. Three project rows judge them at every corner: every gate under
+0.4 V, at which the whole switch draws under 10 uA at every corner (it
+draws 10 uA at 0.47 V at tt, at ss and 85 C and at ff and -40 C, in a DC
+sweep of the 1190 um device alone at 1.2 V drain); the VCC current under
+1 mA; and the release under 2.7 V, below the lowest VDD of the corners.
+
+The DC sweep runs in two parts. Up to 1.0 V the default solver finds the
+operating point at VDD = 0, where nothing conducts. From 1.0 V, where CLR
+holds every latch at 0 so that the operating point is unique, the sweep
+runs on KLU: on the extracted macro the default solver lost the sweep's
+branch at a few points above the release, where gmin stepping from
+scratch set latches at 1 that both ramps keep at 0 (design review,
+finding T26).
+
+{{PU_TABLE}}

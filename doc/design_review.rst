@@ -22,7 +22,8 @@ Findings T1 to T4 were found while step 1 of the tool was built and run,
 T5 to T8 while step 2 was, T9 to T17 while step 3 and the pipeline of
 steps 1 to 3 were, T18 while the five-corner lock was taken in, T19
 while the loss budget was, T20 to T22 while the outside level of step 4
-was, and T23 to T25 while the register and the codes bench were. A row
+was, T23 to T25 while the register and the codes bench were, and T26
+while the power-up clear was. A row
 whose part is not built yet also stands in signoff/pending.
 
 2. Findings
@@ -131,21 +132,19 @@ The findings are listed in the following table.
        can wake at 1, so a segment conducts dc through L_SH. The same holds
        when EN is cleared in IN's last high phase and IN then stays high.
      - high
-     - Held, and now seen on the extracted macro: with IN held high while VDD
-       ramps and EN at 0 from the start, VCC drew 73.6 mA at tt and 290 mA at
-       both fast corners through latches that woke at 1, and the drain rang to
-       6.42 V at ff_cold_high_bcs when IN fell; at both slow corners the
-       latches woke at 0 (codes bench with in_hold = 1, .ci/run at commit
-       e8b1e43). Which state a latch wakes in follows small differences of the
-       run, so these runs show the hazard rather than bound it. Not
-       fixed in the circuit: the macro has no power-up clear yet. The datasheet
-       requires IN low while VDD ramps and until VCC is applied, and a full low
-       phase of IN after EN reaches 0 before IN stops low. The codes bench's
-       main run follows that rule, with the reset's last step in IN's last high
-       phase.
+     - Fixed for power-up: a level-sensing clear in the macro holds every
+       latch output at 0 while VDD is below about 1.4 V (datasheet, section
+       10). Before it, with IN held high while VDD ramped and EN at 0, VCC
+       drew 73.6 mA at tt and 290 mA at both fast corners through latches
+       that woke at 1, and the drain rang to 6.42 V at ff_cold_high_bcs when
+       IN fell (.ci/run at commit e8b1e43). {{S1_FIGURES}} Not fixed for a
+       stop with IN high: the clear acts at power-up only, so the datasheet
+       still requires a full low phase of IN after EN reaches 0 before IN
+       stops low, and the codes bench's main run follows that rule.
      - Project rows vdrain_peak_in_held_high and icc_in_held_high (codes
-       bench, in signoff/pending with plan:power_up_clear);
-       tests/cases/in_held_high.sp (schematic, tt).
+       bench), power_up_gates_off, power_up_icc and power_up_release
+       (power-up deck) in ``signoff run``; the planted fault
+       clear_two_segments; tests/cases/in_held_high.sp (schematic, tt).
    * - S2
      - The port table asked for a square wave, while the peak depends on the
        duty, and no duty tolerance was stated.
@@ -304,18 +303,23 @@ falling one only from 420 ps before the edge, outside it (T23).
        ps before to 300 ps after IN's rising edge in 20 ps steps on the
        extracted macro at ss_hot_low and ff_cold_high. The allowed
        clock-to-output range at ff_cold_high is from -20 ps to 710 ps after
-       IN's rising crossing. At ss_hot_low there is no range, because the
-       latches cannot be written (T23).
+       IN's rising crossing. At ss_hot_low there was no range, because the
+       latches could not be written (T23). The study has not been run again
+       since the fix of T23, so the window at ss_hot_low is still to be
+       measured.
      - ``make latch-window`` at commit 5dc4474 (classe_pa datasheet, section
        9.2).
    * - P5
      - A clear that acts through coupling works on a 10 ns supply ramp and
        not on a 1 ms ramp.
      - medium
-     - Not built yet. A level-sensing clear, a power-up deck with IN held
-       high and slow ramps, and a DC sweep of VDD. The codes bench's in_hold
-       runs show the hazard that the clear must remove (S1).
-     - Not built yet (plan:power_up_clear in signoff/pending).
+     - Fixed: the clear senses the level of VDD through a diode-connected
+       PMOS and a long NMOS, and the power-up deck holds IN high through a DC
+       sweep of VDD from 0 to 3.6 V and ramps of 10 us and 1 ms on the
+       extracted macro. {{P5_FIGURES}}
+     - Project rows power_up_gates_off, power_up_icc and power_up_release
+       in ``signoff run``; tests/power_up.test for the deck's figures;
+       tests/netlist.test (netlist-clear-every-latch).
    * - T1
      - The linear solve of step 1 without row exchanges (tcllib's
        solveGauss) returned a waveform that missed its own turn-on
@@ -507,8 +511,9 @@ falling one only from 420 ps before the edge, outside it (T23).
        over the 45-minute target and over the 60-minute limit of .ci/run;
        the codes bench's five runs and the register_jump fault's five take
        about half of it. Not met: the run pinned to two cores at commit
-       8f9d4ec had not ended when this landing closed, and its state is in
-       the closing note.
+       8f9d4ec was still in the planted faults after 63 minutes. The
+       power-up deck adds five runs and the clear_two_segments fault five
+       more. {{T18_FIGURES}}
      - .ci/run wall time in each landing note.
    * - T19
      - The loss budget split P_VCC by element and missed P_VCC by +2.25 %
@@ -561,20 +566,21 @@ falling one only from 420 ps before the edge, outside it (T23).
    * - T23
      - At ss_hot_low and ss_hot_low_wcs the enable latches of the
        extracted macro cannot be written: EN steps through every code and
-       no switch gate rises. The INB clock of the three latches comes from
-       one 1.2/2 um inverter, and on the rc-extracted INB wire it swings
-       from -0.97 V after IN falls to about 2.2 V before IN rises and lags
+       no switch gate rises. The INB clock of the three latches came from
+       one 1.2/2 um inverter, and on the rc-extracted INB wire it swung
+       from -0.97 V after IN fell to about 2.2 V before IN rose and lagged
        IN by 200 to 330 ps, against 50 to 60 ps on the schematic, so the
-       latch's input stage loses to its feedback within IN's low phase. The schematic holds every
-       code at the same corner, and the power bench, whose EN is at VDD
-       from the operating point, never writes a latch.
+       latch's input stage lost to its feedback within IN's low phase. The
+       schematic held every code at the same corner, and the power bench,
+       whose EN is at VDD from the operating point, never writes a latch.
      - high
-     - Not fixed yet: a larger INB buffer and a shorter INB wire change
-       the extracted netlist, so they go with the next run of the outside
-       level of step 4. The codes bench reads the code from the switch
-       gates, and the project row codes_held requires all seven codes.
-     - Project row codes_held (codes bench) in ``signoff run``, listed in
-       signoff/pending; tests/codes.test (codes-gates-never-on).
+     - Fixed: each segment has its own 1.2/2 um IN buffer at the head of
+       its rows, so INB runs only inside its column. {{T23_FIGURES}} The
+       outside level of step 4 was run again on the new extraction. The
+       codes bench reads the code from the switch gates, and the project
+       row codes_held requires all seven codes.
+     - Project row codes_held (codes bench) in ``signoff run``;
+       tests/codes.test (codes-gates-never-on).
    * - T24
      - ``make search-check`` failed on the netlist digest: the search's own
        extraction gave 4b6d895f twice, and every ``signoff run`` gave
@@ -604,6 +610,24 @@ falling one only from 420 ps before the edge, outside it (T23).
        each code and gives the settled power, efficiency and drift over
        the last four periods, for the datasheet's power-against-code table.
      - tests/codes.test (codes-settled-* and codes-ramp-*).
+   * - T26
+     - The power-up deck's DC sweep of VDD on the rc-extracted macro found
+       latches at 1 above the release at ff_cold_high (all three gates at
+       VDD from 2.8 V, 562 mA from VCC), where both ramps kept them at 0.
+       ngspice's default solver failed to converge at a few points of the
+       sweep and fell back to gmin stepping from scratch, which lost the
+       latches' state. Raising the iteration limit, gmin or abstol did
+       not help (a run with 2 mV steps was stopped before it ended); a
+       shunt of 1 GOhm on every node changed the leakage below 0.5 V, and
+       one of 1 TOhm did not converge at VDD = 0. The schematic sweep kept
+       the latches at 0.
+     - medium
+     - The sweep runs on the default solver up to 1.0 V, where the clear is
+       still on and the operating point is unique, and on KLU from there,
+       which kept the branch at ff_cold_high and ss_hot_low. KLU could not
+       find the operating point at VDD = 0 and was several times slower on
+       the ramps, so those stay on the default solver.
+     - Project row power_up_gates_off in ``signoff run``.
    * - Q1
      - Once the network leaves the nominal class-E point, ff_cold_high
        (cap_cmim wcs) is no longer the highest drain peak: with VCC x 1.40
