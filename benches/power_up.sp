@@ -25,23 +25,22 @@ Xlsh  vcc  drain inductor_q l={lsh*lsh_scale} q={q_inductor}
 Xls   tank rfout inductor_q l={ls*ls_scale}   q={q_inductor}
 Rload rfout 0 {r_load}
 
-* The DC sweep runs in two parts. From 0 to 1.0 V the default solver finds
-* the all-off operating point at VDD = 0, which KLU did not. From 1.0 V up,
-* where CLR holds every latch at 0 so that the operating point is unique,
-* KLU takes over: on the extracted macro the default solver lost the
-* branch there (gmin stepping from scratch set latches at 1 that the ramps
-* keep at 0). The ramps run on the default solver again, which was several
-* times faster than KLU on them.
+* The DC sweep runs in two parts. From 0 to 1.0 V the solver finds the
+* operating point at VDD = 0, where nothing conducts, only without a shunt
+* on every node. From 1.0 V up, where CLR holds every latch at 0 so that
+* the operating point is unique, a shunt of 1 TOhm on every node (1 pA at
+* 1 V) keeps the sweep on its branch: without it the solver failed to
+* converge at a few points of the extracted macro and fell back to gmin
+* stepping from scratch, which set latches at 1 that the ramps keep at 0.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 dc vvdd 0 1.0 0.01
 wrdata pu_dc_low.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
-option klu
+option rshunt=1e12
 dc vvdd 1.0 3.6 0.01
 wrdata pu_dc_high.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
-option sparse
 tran 10n 12u 0 100n
 wrdata pu_10us.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
 alterparam t_ramp = 1m

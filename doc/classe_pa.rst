@@ -163,7 +163,7 @@ models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
      - 50 ohm
      - RFOUT to ground
    * - VCC
-     - 1.0575 V nominal
+     - 1.0566 V nominal
      - 0.9 and 1.1 times nominal at the extreme corners
 
 5. Performance
@@ -173,7 +173,7 @@ models/inductor_q.sp with a series resistance of 2 pi f0 L / Q at 990 MHz.
 -----------
 
 The stage is judged at the five corners of the specification, listed in
-the following table. VCC is the record's 1.0575 V times the corner's
+the following table. VCC is the record's 1.0566 V times the corner's
 factor. Each extreme corner comes twice, with the MIM and inductor
 tolerances turned both ways, because the direction that raises the drain
 peak or lowers PAE changes once the network leaves the nominal class-E
@@ -1493,12 +1493,12 @@ draws 10 uA at 0.47 V at tt, at ss and 85 C and at ff and -40 C, in a DC
 sweep of the 1190 um device alone at 1.2 V drain); the VCC current under
 1 mA; and the release under 2.7 V, below the lowest VDD of the corners.
 
-The DC sweep runs in two parts. Up to 1.0 V the default solver finds the
+The DC sweep runs in two parts. Up to 1.0 V the solver finds the
 operating point at VDD = 0, where nothing conducts. From 1.0 V, where CLR
 holds every latch at 0 so that the operating point is unique, the sweep
-runs on KLU: on the extracted macro the default solver lost the sweep's
-branch at a few points above the release, where gmin stepping from
-scratch set latches at 1 that both ramps keep at 0 (design review,
-finding T26).
+runs with a shunt of 1 TOhm on every node (1 pA at 1 V): without it the
+solver lost the sweep's branch at a few points above the release on the
+extracted macro, where gmin stepping from scratch set latches at 1 that
+both ramps keep at 0 (design review, finding T26).
 
 {{PU_TABLE}}

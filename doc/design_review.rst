@@ -614,19 +614,22 @@ falling one only from 420 ps before the edge, outside it (T23).
      - The power-up deck's DC sweep of VDD on the rc-extracted macro found
        latches at 1 above the release at ff_cold_high (all three gates at
        VDD from 2.8 V, 562 mA from VCC), where both ramps kept them at 0.
-       ngspice's default solver failed to converge at a few points of the
-       sweep and fell back to gmin stepping from scratch, which lost the
-       latches' state. Raising the iteration limit, gmin or abstol did
-       not help (a run with 2 mV steps was stopped before it ended); a
-       shunt of 1 GOhm on every node changed the leakage below 0.5 V, and
-       one of 1 TOhm did not converge at VDD = 0. The schematic sweep kept
-       the latches at 0.
+       ngspice failed to converge at a few points of the sweep and fell
+       back to gmin stepping from scratch, which lost the latches' state.
+       Raising the iteration limit, gmin or abstol did not help (a run with
+       2 mV steps was stopped before it ended). KLU kept the branch on one
+       extraction, but on the next one it met a singular matrix at a piece
+       of a driver net and stopped the sweep at its first point in .ci/run
+       at commit 29ae211. The schematic sweep kept the latches at 0.
      - medium
-     - The sweep runs on the default solver up to 1.0 V, where the clear is
-       still on and the operating point is unique, and on KLU from there,
-       which kept the branch at ff_cold_high and ss_hot_low. KLU could not
-       find the operating point at VDD = 0 and was several times slower on
-       the ramps, so those stay on the default solver.
+     - The sweep runs on ngspice's default solver in two parts: up to 1.0
+       V as it was, and from 1.0 V, where the clear is still on and the
+       operating point is unique, with a shunt of 1 TOhm on every node (1
+       pA at 1 V), which kept the branch at all five corners on the
+       netlists of that run. With a 1 TOhm shunt from VDD = 0 the first
+       operating point was not found (KLU stopped; the default solver was
+       still searching when it was stopped after about 10 minutes), and a
+       1 GOhm shunt changed the leakage below 0.5 V.
      - Project row power_up_gates_off in ``signoff run``.
    * - Q1
      - Once the network leaves the nominal class-E point, ff_cold_high

@@ -1680,16 +1680,17 @@ within the tolerances of the following table.
 5.4 pa990
 ---------
 
-The outside level was run on the views of commit 5dc4474, with the power
-bench at its 10 ps step cap, on six cores with ``--evaluations 21``,
-the count that a budget of 8 core-hours gave for the first run of this
-level at 181 s a run. The start point took 227 s a run with six runs at
-once and other work on the machine. The search used 138 ngspice runs in
-114 minutes. Its log was then replayed from its run folders with
-``--resume yes``, which took every run as it stood, so that it carries the
-netlist digest of design review T24. An earlier run of this level on the
-5 ps bench (commit 95cea98) followed the same path to VCC 1.0569 V, with
-the same inductors.
+The outside level was run on the views of commit 691d12f, which added the
+power-up clear, a latch-clock buffer in each segment and a 9 um source
+spine to the layout (datasheet, sections 4 and 10), with the power bench
+at its 10 ps step cap, on six cores with ``--evaluations 21``, the count
+of the run before. The start point took 159 s a run with six runs at
+once; another ngspice run of this landing shared one of the six cores
+for most of the search. The search used 138 ngspice runs in 82 minutes,
+the composition of the power bench by signoff included.
+The run before it, on the views of commit 5dc4474, followed the same path
+to VCC 1.0575 V with the same inductors and 31.79 % PAE at its worst
+corner.
 
 The evaluations of the log are given in the following table. The factors
 are on the start point (VCC 0.8398 V, L_SH 2.9453 nH, L_s 5.5963 nH), the
@@ -1717,202 +1718,202 @@ for a screened point, all five corners for a point judged in full).
      - 5.596
      - full
      - 
-     - 25.2
-     - 
+     - 24.9
+     - drain efficiency
    * - 1
      - 1
-     - 0.9152
+     - 0.9154
      - 3.534
      - 5.596
      - screen
-     - 2.932
-     - 27.8
+     - 2.931
+     - 27.5
      - 
    * - 2
      - 1
-     - 0.7845
+     - 0.7853
      - 2.454
      - 5.596
      - screen
-     - 3.420
-     - 22.6
+     - 3.417
+     - 22.4
      - drain efficiency, output power
    * - 3
      - 1
-     - 0.7940
+     - 0.7951
      - 2.945
      - 6.716
      - screen
-     - 3.379
-     - 18.7
+     - 3.375
+     - 18.5
      - drain efficiency, output power
    * - 4
      - 1
-     - 0.9429
+     - 0.9427
      - 2.945
      - 4.664
      - full
      - 2.846
-     - 30.3
+     - 30.1
      - 
    * - 5
      - 2
-     - 1.0030
+     - 1.0014
      - 2.945
      - 3.886
      - screen
-     - 3.004
-     - 30.9
+     - 3.008
+     - 30.7
      - 
    * - 6
      - 2
-     - 1.0207
+     - 1.0202
      - 3.534
      - 4.664
      - full
-     - 2.951
-     - 31.7
+     - 2.952
+     - 31.5
      - 
    * - 7
      - 2
-     - 0.8592
+     - 0.8594
      - 2.454
      - 4.664
      - screen
-     - 3.506
-     - 27.8
+     - 3.505
+     - 27.6
      - drain efficiency
    * - 8
      - 3
-     - 1.0843
+     - 1.0838
      - 4.241
      - 4.664
      - screen
      - 3.008
-     - 31.7
+     - 31.4
      - 
    * - 9
      - 3
-     - 1.0886
+     - 1.0866
      - 3.534
      - 3.886
      - screen
-     - 2.996
-     - 31.1
+     - 3.000
+     - 30.9
      - drain efficiency
    * - 10
      - 4
-     - 0.9673
+     - 0.9674
      - 4.241
      - 5.596
      - screen
-     - 3.371
-     - 29.3
+     - 3.369
+     - 29.0
      - 
    * - 11
      - 4
-     - 1.1573
+     - 1.1540
      - 4.241
      - 3.886
      - screen
-     - 2.818
-     - 30.5
+     - 2.825
+     - 30.3
      - drain efficiency
    * - 12
      - 5
-     - **1.0575**
-     - **3.888**
-     - **4.664**
+     - 1.0566
+     - 3.888
+     - 4.664
      - full
-     - 3.084
-     - **31.8**
+     - 3.085
+     - 31.6
      - 
    * - 13
      - 5
-     - 0.9839
+     - 0.9833
      - 3.213
      - 4.664
      - screen
-     - 3.314
-     - 31.3
+     - 3.315
+     - 31.0
      - 
    * - 14
      - 5
-     - 0.9598
+     - 0.9599
      - 3.534
      - 5.130
      - screen
-     - 3.398
-     - 30.2
+     - 3.396
+     - 29.9
      - 
    * - 15
      - 5
-     - 1.0655
+     - 1.0641
      - 3.534
      - 4.240
      - screen
-     - 3.061
-     - 31.6
-     - 
+     - 3.063
+     - 31.4
+     - drain efficiency
    * - 16
      - 6
-     - 1.0878
+     - 1.0873
      - 4.277
      - 4.664
      - screen
-     - 3.106
-     - 31.7
+     - 3.105
+     - 31.5
      - 
    * - 17
      - 6
-     - 1.0878
+     - 1.0873
      - 4.277
      - 4.664
      - screen
-     - 3.106
-     - 31.7
+     - 3.105
+     - 31.5
      - 
    * - 18
      - 6
-     - 0.9890
+     - 0.9891
      - 3.888
      - 5.130
      - screen
-     - 3.416
-     - 30.9
+     - 3.413
+     - 30.6
      - 
    * - 19
      - 6
-     - 1.1057
+     - 1.1032
      - 3.888
      - 4.240
      - screen
-     - 3.056
-     - 31.6
+     - 3.060
+     - 31.4
      - drain efficiency
    * - 20
      - 7
-     - 1.0170
+     - 1.0164
      - 4.277
      - 5.130
      - screen
-     - 3.322
-     - 31.3
+     - 3.321
+     - 31.0
      - 
 
-The best point is evaluation 12: VCC 1.0575 V (x 1.259), L_SH 3.8878 nH
-(x 1.320) and L_s 4.6636 nH (x 0.833), with 31.8 % PAE at its worst corner
-against 25.2 % at the start. A shorter L_s lowers the peak factor, so VCC
+The best point is evaluation 12: VCC 1.0566 V (x 1.258), L_SH 3.8878 nH
+(x 1.320) and L_s 4.6636 nH (x 0.833), with 31.6 % PAE at its worst corner
+against 24.9 % at the start. A shorter L_s lowers the peak factor, so VCC
 can rise, until drain efficiency at ss_hot_low_wcs falls under its margin
-(evaluations 9, 11 and 19), and a longer L_SH adds a little more. Past
-round 3 no point gained more than 0.1 point, and the search stopped at its
+(evaluations 9, 11, 15 and 19), and a longer L_SH adds a little more. Past
+round 3 no point gained more than 0.2 point, and the search stopped at its
 count with the step at 5 %. Evaluations 16 and 17 are the pattern point
 and a poll point that differ by 0.1 pH in L_SH after rounding, so one
 evaluation of the 21 was spent twice.
 
 The best point's runs are given in the following table (search run at
-commit 5dc4474). The peak rows hold 3.20 V, and the highest peak, 3.193 V
-at ff_cold_high at the longest duty, is 107 mV under the row.
+commit 691d12f). The peak rows hold 3.20 V, and the highest peak, 3.192 V
+at ff_cold_high at the longest duty, is 108 mV under the row.
 
 .. list-table::
    :header-rows: 1
@@ -1925,65 +1926,65 @@ at ff_cold_high at the longest duty, is 107 mV under the row.
      - Peak (V)
      - Drift (dB)
    * - tt
-     - 36.64
-     - 59.31
-     - 16.52
-     - 2.561
-     - -0.0011
+     - 36.48
+     - 59.12
+     - 16.53
+     - 2.562
+     - -0.0009
    * - ss_hot_low
-     - **31.79**
-     - 53.24
-     - 14.40
-     - 2.145
+     - **31.58**
+     - 52.72
+     - 14.44
+     - 2.157
      - +0.0004
    * - ss_hot_low_wcs
-     - 32.56
-     - 51.88
-     - 14.83
-     - 2.267
-     - +0.0034
+     - 32.28
+     - 51.38
+     - 14.84
+     - 2.264
+     - +0.0038
    * - ff_cold_high
-     - 40.69
-     - 64.09
+     - 40.54
+     - 64.02
      - 18.24
-     - 3.155
-     - +0.0109
+     - 3.153
+     - +0.0108
    * - ff_cold_high_bcs
-     - 38.55
-     - 65.06
+     - 38.42
+     - 64.99
      - 17.59
-     - 2.969
-     - -0.0043
+     - 2.972
+     - -0.0041
    * - tt, longest duty
      - 
      - 
      - 
-     - 2.615
-     - +0.0000
+     - 2.618
+     - +0.0003
    * - ss_hot_low, longest duty
      - 
      - 
      - 
-     - 2.243
-     - +0.0008
+     - 2.264
+     - +0.0009
    * - ss_hot_low_wcs, longest duty
      - 
      - 
      - 
      - 2.311
-     - +0.0044
+     - +0.0049
    * - ff_cold_high, longest duty (L_SH x 0.95, L_s x 1.05)
      - 
      - 
      - 
-     - **3.193**
-     - +0.0126
+     - **3.192**
+     - +0.0125
    * - ff_cold_high_bcs, longest duty (L_SH x 0.95, L_s x 0.95)
      - 
      - 
      - 
-     - 3.051
-     - -0.0034
+     - 3.055
+     - -0.0033
    * - ff_cold_high, L_SH x 0.95, L_s x 0.95
      - 
      - 
@@ -1994,25 +1995,25 @@ at ff_cold_high at the longest duty, is 107 mV under the row.
      - 
      - 
      - 
-     - 2.873
+     - 2.875
      - 
    * - ff_cold_high, L_SH x 1.05, L_s x 1.05
      - 
      - 
      - 
-     - 3.102
+     - 3.101
      - 
    * - ff_cold_high_bcs, L_SH x 1.05, L_s x 0.95
      - 
      - 
      - 
-     - 2.953
+     - 2.957
      - 
    * - ff_cold_high_bcs, L_SH x 0.95, L_s x 1.05
      - 
      - 
      - 
-     - 3.184
+     - 3.186
      - 
    * - ff_cold_high_bcs, L_SH x 1.05, L_s x 1.05
      - 
@@ -2021,12 +2022,15 @@ at ff_cold_high at the longest duty, is 107 mV under the row.
      - 3.080
      - 
 
-PAE now misses its 35 % row only at the slow corners, by 3.2 points at
-ss_hot_low. Both slow corners run at 90 % of VCC with VDD at 3.0 V, where
-the gate reaches about 91 % of VDD and P_VDD stays near 32.6 mW at every
-point searched while P_VCC grows with VCC squared. The outside level can
-move only VCC, L_SH and L_s on the fixed macro, and VCC stands at its peak
-bound, so the rest belongs to the macro level.
+PAE misses its 35 % row only at the slow corners, by 3.4 points at
+ss_hot_low, 0.2 points more than on the views of commit 5dc4474: at that
+corner the three latch-clock buffers and the clear raise P_VDD by about
+0.13 mW and the IN power by 0.06 mW at every point of both logs. Both slow
+corners run at 90 % of VCC with VDD at 3.0 V, where the gate reaches
+about 91 % of VDD and P_VDD stays near 32.7 mW at every point searched
+while P_VCC grows with VCC squared. The outside level can move only VCC,
+L_SH and L_s on the fixed macro, and VCC stands at its peak bound, so the
+rest belongs to the macro level.
 
 5.5 Currents at the best point
 ------------------------------
