@@ -5,8 +5,8 @@
 * from the start, the worst order of the supplies. Three runs: a DC sweep of
 * VDD from 0 to 3.6 V, and VDD ramps from 0 to the corner's VDD in 10 us and
 * in 1 ms, each held 2 us (10 us ramp) or 50 us (1 ms ramp) at the top. No
-* 990 MHz signal runs, so the time step is capped at 1 % of the ramp, not
-* at the carrier's scale.
+* 990 MHz signal runs, so the time step is capped at 0.2 % and 0.1 % of
+* the ramps, not at the carrier's scale.
 * benches/power_up.tcl reads the three files and prints the figures.
 .param t_ramp = 10u
 .param t_top  = 2u
@@ -32,21 +32,23 @@ Rload rfout 0 {r_load}
 * 1 V) keeps the sweep on its branch: without it the solver failed to
 * converge at a few points of the extracted macro and fell back to gmin
 * stepping from scratch, which set latches at 1 that the ramps keep at 0.
+* The ramps run before the shunt is set, because with it the 10 us ramp
+* stopped on a time step too small at ff_cold_high.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 dc vvdd 0 1.0 0.01
 wrdata pu_dc_low.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
-option rshunt=1e12
-dc vvdd 1.0 3.6 0.01
-wrdata pu_dc_high.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
-tran 10n 12u 0 100n
+tran 10n 12u 0 20n
 wrdata pu_10us.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
 alterparam t_ramp = 1m
 alterparam t_top = 50u
 reset
-tran 1u 1.05m 0 10u
+tran 1u 1.05m 0 1u
 wrdata pu_1ms.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
+option rshunt=1e12
+dc vvdd 1.0 3.6 0.01
+wrdata pu_dc_high.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
 .endc
 .end

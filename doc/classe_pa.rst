@@ -39,9 +39,10 @@ The macro ports are listed in the following table.
      - input
      - 990 MHz pulse, 0 to VDD, high for 50 % +- 2 % of the period (505 +- 20
        ps). The switch conducts while IN is high. The input capacitance is
-       about 89 fF, from the IN power of 0.96 mW at tt in the
-       sign-off run of section 5.2, against 62 fF for the hand-sized stage;
-       the driving source must allow 100 fF.
+       about 96 fF, from the IN power of 1.03 mW at tt in the
+       sign-off run of section 5.2 (89 fF before each segment had its own
+       latch-clock buffer), against 62 fF for the hand-sized stage; the
+       driving source must allow 100 fF.
    * - EN0, EN1, EN2
      - input
      - segment enables, weights 1, 2 and 4, latched while IN is high
@@ -69,8 +70,8 @@ The rules below keep the switch off whenever IN cannot clock the latches.
 * VDD may ramp with IN low, high or running, and VCC may be applied before
   VDD. The power-up clear holds every latch at 0 until VDD reaches about
   1.4 V (section 10). The benches show VDD ramps of 2 ns (codes bench), 10
-  us and 1 ms and a DC sweep from 0 to 3.6 V (power-up deck), all with VCC
-  on from the start; a ramp faster than 2 ns is not shown.
+  us and 1 ms and a DC sweep from 0 to 3.6 V (power-up deck, with VCC on
+  from the start); a ramp faster than 2 ns is not shown.
 * Before IN stops, EN must be 0 and IN must complete one low phase after
   that. IN must then stop low. The clear acts at power-up only: a latch
   that holds 1 when IN stops high keeps its segment on, and VCC then drives
@@ -80,7 +81,14 @@ The rules below keep the switch off whenever IN cannot clock the latches.
   settled while IN is high, by one LSB at a time at least three IN periods
   apart.
 
-{{RULES_RESULTS}}
+With IN held high while VDD ramps in 2 ns and EN at 0, every switch gate
+of the extracted macro stays off at every corner and VCC draws at most
+282 uA (codes bench with in_hold = 1, section 9.4); without the clear, on
+the layout before, VCC drew 290 mA at both fast corners. The power-up
+deck keeps every gate off through a DC sweep of VDD and ramps of 10 us
+and 1 ms (section 10). A register that jumps from 0 to 7 at once took the
+drain to 3.42 V at ff_cold_high_bcs on the layout before, against the 3.3 V
+row, which is why the register steps.
 
 4. Devices
 ==========
@@ -235,14 +243,15 @@ point. Every inductor has Q = 30.
 5.2 Figures
 -----------
 
-The figures below come from the sign-off run at commit 23546e4 of the
-record that the first run of the outside level of step 4 wrote, with VCC
-at 1.0569 V and the power bench at a 5 ps step cap. The level was run
-again at the bench's 10 ps cap and moved VCC to 1.0575 V with the same
-inductors (sizing document, section 5.4). Its best point's runs agree with
-this table to 0.03 points of PAE, 0.01 dB of output power and 1 mV of
-drain peak, and ``make search-check`` holds each sign-off run of CI to
-them. The power bench runs on the netlist that Magic
+The figures below come from the sign-off run of .ci/run at commit
+29ae211, on the record that the second run of the outside level of step 4
+wrote for the layout with the power-up clear (VCC 1.0566 V, sizing
+document, section 5.4), with the power bench at its 10 ps step cap. That
+run was stopped after its spec rows, because the power-up deck of that
+commit failed (design review, finding T26); its power and codes runs are
+those given here. The search's best point agrees with this table to 0.01
+points of PAE and 1 mV of drain peak, and ``make search-check`` holds each
+sign-off run of CI to it. The power bench runs on the netlist that Magic
 extracts with wire resistance and capacitance. The power figures are
 averages over the last four of twelve periods, with all segments enabled
 and IN at a 50 % duty. The output power is the power of the fundamental
@@ -263,102 +272,102 @@ the IN capacitance is counted.
      - ff_cold_high_bcs
      - Row
    * - Output power at the fundamental (dBm)
-     - 16.52
-     - 14.40
-     - 14.83
+     - 16.53
+     - 14.44
+     - 14.84
      - 18.24
-     - 17.58
+     - 17.59
      - at least 14 at tt, 12
    * - Whole load power (dBm)
-     - 16.54
-     - 14.43
-     - 14.85
+     - 16.55
+     - 14.47
+     - 14.86
      - 18.26
-     - 17.62
+     - 17.63
      - 
    * - Drain efficiency (%)
-     - 59.3
-     - 53.3
-     - 51.9
-     - 64.1
-     - 65.1
+     - 59.1
+     - 52.7
+     - 51.4
+     - 64.0
+     - 65.0
      - at least 50
    * - PAE (%)
-     - 36.7
-     - **31.8**
-     - 32.6
-     - 40.7
-     - 38.6
+     - 36.5
+     - **31.6**
+     - 32.3
+     - 40.5
+     - 38.4
      - at least 35, missed
    * - Peak drain voltage (V)
      - 2.56
-     - 2.14
-     - 2.27
+     - 2.16
+     - 2.26
      - 3.15
      - 2.97
      - at most 3.3
    * - Peak drain voltage at 52 % duty (V)
-     - 2.61
-     - 2.24
+     - 2.62
+     - 2.26
      - 2.31
      - 3.19
-     - 3.05
+     - 3.06
      - at most 3.3
    * - Output power drift, last window (dB)
-     - -0.0012
+     - -0.0009
      - +0.0004
-     - +0.0034
+     - +0.0038
      - +0.0108
-     - -0.0043
+     - -0.0041
      - within +-0.02
    * - Output power drift at 52 % duty (dB)
-     - +0.0000
-     - +0.0008
-     - +0.0044
-     - +0.0126
-     - -0.0034
+     - +0.0003
+     - +0.0009
+     - +0.0049
+     - +0.0125
+     - -0.0033
      - within +-0.02
    * - Second harmonic (dBc)
      - -23.4
-     - -21.4
+     - -21.1
      - -23.7
      - -23.5
      - -21.0
      - at most -30, stretch, missed
    * - VCC power (mW)
-     - 75.5
-     - 51.7
-     - 58.6
-     - 103.9
-     - 88.0
+     - 76.1
+     - 52.7
+     - 59.4
+     - 104.2
+     - 88.4
      - 
    * - VDD power (mW)
-     - 44.2
+     - 44.4
+     - 32.7
      - 32.6
-     - 32.5
-     - 56.9
-     - 57.5
+     - 57.3
+     - 57.9
      - 
    * - IN power (mW)
-     - 0.96
-     - 0.75
-     - 0.75
-     - 1.18
-     - 1.18
+     - 1.03
+     - 0.81
+     - 0.81
+     - 1.24
+     - 1.25
      - 
    * - Gate high level (% of VDD)
-     - 95.8
+     - 96.0
      - 90.4
      - 91.1
-     - 99.4
+     - 99.3
      - 99.2
      - 
    * - Gate fall time, 90 to 10 % (ps)
-     - 125
-     - 153
+     - 126
      - 154
-     - 104
-     - 103
+     - 154
+     - 105
+     - 105
      - 
 
 The drift is the output power of the last four periods over that of the
@@ -378,37 +387,35 @@ following table (same run, volts).
      - L_SH x 0.95, L_s x 1.05
      - L_SH x 1.05, L_s x 0.95
    * - ff_cold_high
-     - 2.958
+     - 2.959
      - **3.192**
-     - 2.873
+     - 2.875
    * - ff_cold_high_bcs
-     - 3.051
-     - 3.184
-     - 2.952
+     - 3.055
+     - 3.186
+     - 2.957
 
 The fourth end, both inductors at 1.05, gives 3.101 V at ff_cold_high and
-3.079 V at ff_cold_high_bcs. The highest peak of every row is 3.192 V, at
+3.080 V at ff_cold_high_bcs. The highest peak of every row is 3.192 V, at
 ff_cold_high with its own inductor ends at the longest duty, 108 mV under
-the row.
+the row. The search's best point (sizing document, section 5.4) gave the
+same figures to the last digit printed.
 
-PAE misses its row at both slow corners, most at ss_hot_low (31.8 %), and
+PAE misses its row at both slow corners, most at ss_hot_low (31.6 %), and
 meets it at tt and both fast corners. Both slow corners run at 90 % of VCC
 with VDD at 3.0 V, where the gate reaches about 90 % of VDD and the driver
-draws 32.6 mW against 51.7 mW for the drain supply. Drain efficiency is
-lowest at ss_hot_low_wcs (51.9 %), 1.9 points above its row, and it is
-that row which holds L_s from going shorter. The harmonics hold 0.5 % of
-the load power at tt (0.020 dB).
+draws 32.7 mW against 52.7 mW for the drain supply at ss_hot_low. Drain
+efficiency is lowest at ss_hot_low_wcs (51.4 %), 1.4 points above its
+row, and it is that row which holds L_s from going shorter.
 
 Under the eight mismatch samples at tt the output power is at least
-16.51 dBm. The macro covers 34966 um2 and its wiring capacitance is
-1771 fF. The same run's verdict is SIGNOFF OPEN: PAE and the drain peak
-through code steps (no codes bench at that commit) stand in
-signoff/pending, and both planted faults of that commit are caught.
+16.51 dBm. The macro covers 34966 um2. The run was stopped before its
+verdict and its planted faults (see above).
 
 The record of steps 1 to 3 sits at the nominal class-E point, whose peak
 factor holds VCC to 0.84 V and gave 25.2 % PAE at ss_hot_low_wcs (sign-off
-run at commit 19a3964). The outside level raised VCC to 1.0575 V with
-L_SH longer and L_s shorter, which lowers the peak factor, for 6.6 points
+run at commit 19a3964). The outside level raised VCC to 1.0566 V with
+L_SH longer and L_s shorter, which lowers the peak factor, for 6.4 points
 more at the worst corner.
 
 6. Losses
@@ -1068,8 +1075,11 @@ rating. The highest of them is 90.5 % in a last-stage NMOS drain stripe
 at code 7, and the switch fingers use 87 % of their stripes at code 1 at
 ff_cold_high, against 31 % at code 7. At record E (VCC 0.84 V, commit
 b7e369e) the spine carried 92.9 mA at the same corner and code. A wider
-spine changes the extracted netlist, so it waits for the next run of the
-outside level.
+spine changes the extracted netlist, so it went with the next run of the
+outside level: since commit 29ae211 the spine is 9 um wide, rated 135 mA,
+on which 126.3 mA would be 93.6 %. ``make metal-current`` was not run on
+that layout, so the table above is of the 8 um spine and the row stays
+in signoff/pending.
 
 7.3 Driver and supply rail
 --------------------------
@@ -1323,8 +1333,10 @@ for a whole period.
 --------------------------
 
 The codes bench's figures at the five corners are given in the following
-table. They come from the sign-off run of .ci/run at commit e8b1e43, on
-the rc-extracted macro.
+table. They come from the sign-off run of .ci/run at commit 29ae211, on
+the rc-extracted macro with the power-up clear and a latch-clock buffer
+in each segment (section 5.2 says why that run was stopped after its spec
+rows).
 
 .. list-table::
    :header-rows: 1
@@ -1337,62 +1349,66 @@ the rc-extracted macro.
      - ff_cold_high
      - ff_cold_high_bcs
    * - Peak drain voltage, start-up and code steps (V)
-     - 2.679
-     - 1.021
-     - 1.012
-     - **3.194**
-     - 3.064
+     - 2.623
+     - 2.359
+     - 2.358
+     - **3.195**
+     - 3.072
    * - Codes held by the latches
      - 7
-     - **0**
-     - **0**
+     - 7
+     - 7
      - 7
      - 7
    * - VCC current at rest, IN stopped (uA)
-     - 50
-     - 0.0004
-     - 0.001
-     - 170
-     - 31
+     - 52.9
+     - 13.6
+     - 73.6
+     - 176
+     - 30.7
    * - IN held high: peak drain voltage (V)
-     - 2.353
-     - 1.096
-     - 1.124
-     - **6.140**
-     - **6.422**
+     - 1.132
+     - 1.019
+     - 1.010
+     - 1.240
+     - 1.243
    * - IN held high: VCC current (uA)
-     - **73 629**
-     - 136
-     - 450
-     - **290 353**
-     - **290 053**
+     - 188
+     - 77.9
+     - 237
+     - 282
+     - 97.5
 
-The peak through start-up and every code step is 3.194 V at ff_cold_high,
-106 mV under the row and 3.5 mV above the steady-state peak at the longest
-duty in the same run (3.191 V), so the stepping register adds almost
-nothing to the drain stress.
+The peak through start-up and every code step is 3.195 V at ff_cold_high,
+105 mV under the row and 3 mV above the steady-state peak at the longest
+duty in the same run (3.192 V), so the stepping register adds almost
+nothing to the drain stress. Every corner now holds all seven codes: on
+the layout before (.ci/run at commit e8b1e43) both slow corners held
+none, because their latches could not be written (design review, finding
+T23), and their peaks of about 1.02 V did not test the code steps.
 A copy of the register that jumps from 0 to 7 and back at once took the
-drain to 3.321 V at ff_cold_high and 3.423 V at ff_cold_high_bcs (signoff
-sim of the codes bench on a patched copy of the uncommitted tree that
-became commit 7ef9227), and
-that copy is the planted fault register_jump. The VCC current at rest is
-the largest magnitude over the last nanosecond, 10 ns after IN stops, and
-is mostly what is left of the ring of L_SH with the drain capacitance.
+drain to 3.321 V at ff_cold_high and 3.423 V at ff_cold_high_bcs on the
+layout before (signoff sim of the codes bench on a patched copy of the
+uncommitted tree that became commit 7ef9227), and that copy is the planted
+fault register_jump. The VCC current at rest is the largest magnitude
+over the last nanosecond, 10 ns after IN stops, and is mostly what is
+left of the ring of L_SH with the drain capacitance.
 
-At both slow corners the latches hold no code, because they are not
-written within the bench's timing (section 3), so those two peaks do not test the code steps. With
-IN held high while VDD ramps, the latches of the extracted macro woke at 1
-at tt and both fast corners and at 0 at both slow corners. Which state a
-latch wakes in is decided by small differences in the run: at tt with the
-IN stimulus of the steady-code run, unused while IN is held, the latches
-woke at 0. The rule that IN rests low while VDD ramps stands until the
-macro has its power-up clear.
+With IN held high while VDD ramps, the power-up clear keeps every latch at
+0 at every corner: the drain stays under 1.25 V and VCC draws at most
+282 uA over the nanosecond before IN falls, under the 1 mA row; where
+that current goes was not traced. On the layout before, without the clear, VCC drew
+73.6 mA at tt and 290 mA at both fast corners through latches that woke
+at 1, and the drain rang to 6.42 V at ff_cold_high_bcs when IN fell
+(.ci/run at commit e8b1e43).
 
 9.5 Power against code
 ----------------------
 
 The output power, drain efficiency and PAE at each settled code at tt are
-given in the following table. They come from the codes bench with
+given in the following table, for the layout before the power-up clear
+and the latch-clock buffers (VCC 1.0575 V); the table was not run again
+on the present layout. They come from the codes bench with
 steady = 1 at the record's duty, in which the bench drives EN itself for
 12 IN periods at each code and takes the last four of them (``signoff
 sim signoff/classe_pa.toml codes --corner tt --at steady=1 --at
@@ -1501,4 +1517,46 @@ solver lost the sweep's branch at a few points above the release on the
 extracted macro, where gmin stepping from scratch set latches at 1 that
 both ramps keep at 0 (design review, finding T26).
 
-{{PU_TABLE}}
+The deck's figures are given in the following table. They come from
+ngspice alone on the netlists that the sign-off runs of .ci/run at
+commits 29ae211 and fda8099 extracted, with the deck of the uncommitted
+tree that ramped at 100 ns and 10 us steps (the two extractions gave the
+same figures to 0.01 V). At ff_cold_high_bcs the 1 ms ramp stopped on a
+time step too small on the netlist of commit fda8099. The committed
+deck ramps at 20 ns and 1 us steps, whose two ramps ran through on that
+netlist; the committed deck as a whole was not run at every corner
+before this landing closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ss_hot_low_wcs
+     - ff_cold_high
+     - ff_cold_high_bcs
+   * - Largest switch gate voltage (V)
+     - 0.074
+     - 0.104
+     - 0.104
+     - 0.319
+     - 0.319
+   * - Largest VCC current (uA)
+     - 0.46
+     - 0.59
+     - 0.59
+     - 0.36
+     - 0.36
+   * - Release, lowest and highest of the three runs (V)
+     - 1.39, 1.41
+     - 1.41, 1.44
+     - 1.41, 1.43
+     - 1.34, 1.36
+     - 1.34, 1.36
+
+The largest gate voltage at the fast corners comes from the DC sweep at
+VDD of about 0.32 V, where every gate follows VDD on leakage before the
+clear has enough supply to act; the switch draws nA there. In both ramps
+every gate stays under 0.11 V.

@@ -132,15 +132,18 @@ The findings are listed in the following table.
        can wake at 1, so a segment conducts dc through L_SH. The same holds
        when EN is cleared in IN's last high phase and IN then stays high.
      - high
-     - Fixed for power-up: a level-sensing clear in the macro holds every
-       latch output at 0 while VDD is below about 1.4 V (datasheet, section
-       10). Before it, with IN held high while VDD ramped and EN at 0, VCC
-       drew 73.6 mA at tt and 290 mA at both fast corners through latches
-       that woke at 1, and the drain rang to 6.42 V at ff_cold_high_bcs when
-       IN fell (.ci/run at commit e8b1e43). {{S1_FIGURES}} Not fixed for a
-       stop with IN high: the clear acts at power-up only, so the datasheet
-       still requires a full low phase of IN after EN reaches 0 before IN
-       stops low, and the codes bench's main run follows that rule.
+     - Fixed for power-up: a level-sensing clear in the macro holds every latch
+       output at 0 while VDD is below about 1.4 V (datasheet, section 10).
+       Before it, with IN held high while VDD ramped and EN at 0, VCC drew 73.6
+       mA at tt and 290 mA at both fast corners through latches that woke at 1,
+       and the drain rang to 6.42 V at ff_cold_high_bcs when IN fell (.ci/run
+       at commit e8b1e43). With the clear, the same codes bench run kept every
+       gate off at every corner, with at most 282 uA from VCC and 1.24 V on the
+       drain (.ci/run at commit 29ae211), and the power-up deck kept every gate
+       off through the DC sweep and both ramps (datasheet, section 10). Not
+       fixed for a stop with IN high: the clear acts at power-up only, so the
+       datasheet still requires a full low phase of IN after EN reaches 0
+       before IN stops low, and the codes bench's main run follows that rule.
      - Project rows vdrain_peak_in_held_high and icc_in_held_high (codes
        bench), power_up_gates_off, power_up_icc and power_up_release
        (power-up deck) in ``signoff run``; the planted fault
@@ -316,7 +319,10 @@ falling one only from 420 ps before the edge, outside it (T23).
      - Fixed: the clear senses the level of VDD through a diode-connected
        PMOS and a long NMOS, and the power-up deck holds IN high through a DC
        sweep of VDD from 0 to 3.6 V and ramps of 10 us and 1 ms on the
-       extracted macro. {{P5_FIGURES}}
+       extracted macro. Every gate stayed under 0.32 V and VCC under 0.6 uA, and
+       the clear let go at 1.34 to 1.44 V (ngspice alone on the netlists of
+       the sign-off runs at commits 29ae211 and fda8099; datasheet, section
+       10.2).
      - Project rows power_up_gates_off, power_up_icc and power_up_release
        in ``signoff run``; tests/power_up.test for the deck's figures;
        tests/netlist.test (netlist-clear-every-latch).
@@ -513,7 +519,10 @@ falling one only from 420 ps before the edge, outside it (T23).
        about half of it. Not met: the run pinned to two cores at commit
        8f9d4ec was still in the planted faults after 63 minutes. The
        power-up deck adds five runs and the clear_two_segments fault five
-       more. {{T18_FIGURES}}
+       more. At commit fda8099, .ci/run pinned to two cores
+       (taskset -c 6,7, clean clone, empty HOME) spent 2478 s on the spec
+       rows alone and was stopped in the planted faults after 71 minutes,
+       so the 45-minute target and the 60-minute limit are both missed.
      - .ci/run wall time in each landing note.
    * - T19
      - The loss budget split P_VCC by element and missed P_VCC by +2.25 %
@@ -574,11 +583,12 @@ falling one only from 420 ps before the edge, outside it (T23).
        schematic held every code at the same corner, and the power bench,
        whose EN is at VDD from the operating point, never writes a latch.
      - high
-     - Fixed: each segment has its own 1.2/2 um IN buffer at the head of
-       its rows, so INB runs only inside its column. {{T23_FIGURES}} The
-       outside level of step 4 was run again on the new extraction. The
-       codes bench reads the code from the switch gates, and the project
-       row codes_held requires all seven codes.
+     - Fixed: each segment has its own 1.2/2 um IN buffer at the head of its
+       rows, so INB runs only inside its column. The codes bench then held all
+       seven codes at all five corners, both slow corners included (.ci/run at
+       commit 29ae211). The outside level of step 4 was run again on the new
+       extraction. The codes bench reads the code from the switch gates, and
+       the project row codes_held requires all seven codes.
      - Project row codes_held (codes bench) in ``signoff run``;
        tests/codes.test (codes-gates-never-on).
    * - T24
