@@ -5,8 +5,8 @@
 * from the start, the worst order of the supplies. Three runs: a DC sweep of
 * VDD from 0 to 3.6 V, and VDD ramps from 0 to the corner's VDD in 10 us and
 * in 1 ms, each held 2 us (10 us ramp) or 50 us (1 ms ramp) at the top. No
-* 990 MHz signal runs, so the time step is capped at 0.2 % and 0.1 % of
-* the ramps, not at the carrier's scale.
+* 990 MHz signal runs, so the time step is capped at 0.2 % of each ramp
+* (20 ns and 2 us), not at the carrier's scale.
 * benches/power_up.tcl reads the three files and prints the figures.
 .param t_ramp = 10u
 .param t_top  = 2u
@@ -34,6 +34,13 @@ Rload rfout 0 {r_load}
 * stepping from scratch, which set latches at 1 that the ramps keep at 0.
 * The ramps run before the shunt is set, because with it the 10 us ramp
 * stopped on a time step too small at ff_cold_high.
+* The ramps' steps were chosen on 13 extractions of one layout (Magic's
+* resistance network differs from run to run), each at both fast corners:
+* the 1 ms ramp at a 1 us step stopped on a time step too small at
+* VDD = 0.52 V on 2 of 8 such runs, and the 10 us ramp at a 50 ns step at
+* VDD = 0.70 V on 3 of 26; at 20 ns and 2 us all 26 ran through (design
+* review T26). The stop is at one bias point, not an edge of the circuit:
+* the same run went through at 0.9, 1.1, 1.5 and 2 us steps.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -45,7 +52,7 @@ wrdata pu_10us.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
 alterparam t_ramp = 1m
 alterparam t_top = 50u
 reset
-tran 1u 1.05m 0 1u
+tran 2u 1.05m 0 2u
 wrdata pu_1ms.dat v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2) i(vvcc) v(xdut.clr)
 option rshunt=1e12
 dc vvdd 1.0 3.6 0.01

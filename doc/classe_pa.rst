@@ -1067,8 +1067,8 @@ alone.
      - 0.91 (42.0)
 
 The switch source return at code 7 at ff_cold_high carries 126.3 mA rms,
-105.2 % of the rating of the spine taken alone, and stands in
-signoff/pending (plan:vss_spine_current). The TopMetal2 plate over the
+105.2 % of the rating of the 8 um spine taken alone; it stood in
+signoff/pending as plan:vss_spine_current until the run below. The TopMetal2 plate over the
 switch returns part of that current too, so the use of the whole return
 path is lower, but it is not rated here. Every other piece is under its
 rating. The highest of them is 90.5 % in a last-stage NMOS drain stripe
@@ -1077,9 +1077,17 @@ ff_cold_high, against 31 % at code 7. At record E (VCC 0.84 V, commit
 b7e369e) the spine carried 92.9 mA at the same corner and code. A wider
 spine changes the extracted netlist, so it went with the next run of the
 outside level: since commit 29ae211 the spine is 9 um wide, rated 135 mA,
-on which 126.3 mA would be 93.6 %. ``make metal-current`` was not run on
-that layout, so the table above is of the 8 um spine and the row stays
-in signoff/pending.
+on which 126.3 mA would be 93.6 %. The table above is of the 8 um spine.
+``benches/metal_current.tcl`` at code 7 on the 9 um spine (the layout of
+commit 5708323, record VCC 1.0566 V, run from a clean clone of that
+commit) gave 126.31 mA rms at ff_cold_high, 93.6 % of the 135 mA
+rating, and 108.52 mA, 80.4 %, at ff_cold_high_bcs, so the row left
+signoff/pending. In the same runs the drain bus carried 126.83 and
+105.36 mA (60.4 and 50.2 %), the VDD rail 20.69 and 20.82 mA (38.6 and
+38.8 %), and the highest use of any piece was 90.4 %, a last-stage NMOS
+drain stripe of segment 1 at ff_cold_high_bcs. At code 1 the same
+script gave 52.69 and 47.89 mA in the spine (39.0 and 35.5 %) and 3.13
+and 2.84 mA in segment 0's worst switch finger drain (87.6 and 79.4 %).
 
 7.3 Driver and supply rail
 --------------------------
@@ -1522,10 +1530,12 @@ ngspice alone on the netlists that the sign-off runs of .ci/run at
 commits 29ae211 and fda8099 extracted, with the deck of the uncommitted
 tree that ramped at 100 ns and 10 us steps (the two extractions gave the
 same figures to 0.01 V). At ff_cold_high_bcs the 1 ms ramp stopped on a
-time step too small on the netlist of commit fda8099. The committed
-deck ramps at 20 ns and 1 us steps, whose two ramps ran through on that
-netlist; the committed deck as a whole was not run at every corner
-before this landing closed.
+time step too small on the netlist of commit fda8099, and in .ci/run at
+commit 5708323 the 1 ms ramp at a 1 us step stopped in the same way at
+ff_cold_high. The committed deck ramps at 20 ns and 2 us steps: its two
+ramps ran through on 13 different extractions of the layout of commit
+5708323 at both fast corners, ngspice alone on saved netlists (design
+review, finding T27). The table was not run again with those steps.
 
 .. list-table::
    :header-rows: 1

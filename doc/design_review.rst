@@ -23,7 +23,7 @@ T5 to T8 while step 2 was, T9 to T17 while step 3 and the pipeline of
 steps 1 to 3 were, T18 while the five-corner lock was taken in, T19
 while the loss budget was, T20 to T22 while the outside level of step 4
 was, T23 to T25 while the register and the codes bench were, and T26
-while the power-up clear was. A row
+and T27 while the power-up clear was. A row
 whose part is not built yet also stands in signoff/pending.
 
 2. Findings
@@ -641,6 +641,30 @@ falling one only from 420 ps before the edge, outside it (T23).
        still searching when it was stopped after about 10 minutes), and a
        1 GOhm shunt changed the leakage below 0.5 V.
      - Project row power_up_gates_off in ``signoff run``.
+   * - T27
+     - The power-up deck's 1 ms ramp at a 1 us step stopped on a time step
+       too small at VDD = 0.52 V at ff_cold_high in .ci/run at commit
+       5708323, so the three power_up rows gave no value and the fault
+       clear_two_segments could not be judged. Magic's resistance network
+       of the extracted macro differs from run to run (13 different
+       netlists in 21 extractions of one layout); the same stop came back
+       on 2 of 8 runs (4 netlists at both fast corners), always at the
+       same instant and at a piece of segment 2's driver net, and stayed
+       with Gear integration, a raised iteration limit, gmin, abstol,
+       reltol, vntol, KLU and a shunt capacitance on every node. At a 50
+       ns step the 10 us ramp stopped in the same way at VDD = 0.70 V on 3
+       of 26 runs.
+     - medium
+     - The ramps step at 20 ns and 2 us: all 26 runs (13 netlists at both
+       fast corners) ran through, and the 1 ms ramp at 2 us also ran
+       through on all 65 runs of the 13 netlists at five corners, in a
+       deck whose 10 us ramp stepped at 50 ns. The stop
+       is at one bias point of the step sequence, not a fault of the
+       circuit (the same run went through at 0.9, 1.1, 1.5 and 2 us
+       steps), so a new extraction can still meet one; no cause in the
+       model or the solver was found.
+     - The ramp runs of commit 5708323's layout in the sign-off run of
+       .ci/run; the 26 and 65 runs are ngspice alone on saved netlists.
    * - Q1
      - Once the network leaves the nominal class-E point, ff_cold_high
        (cap_cmim wcs) is no longer the highest drain peak: with VCC x 1.40
@@ -684,9 +708,14 @@ falling one only from 420 ps before the edge, outside it (T23).
        switch source return at code 7 at ff_cold_high carries 126.3 mA rms,
        105.2 % of the spine taken alone, while segment 0's fingers use 87 % at
        code 1. The search does not run the study on its candidates, so the
-       miss is listed in signoff/pending with its figure (plan:vss_spine_current)
-       and a wider spine waits for the next run of the outside level.
-     - ``make metal-current`` at commit 23546e4, classe_pa datasheet,
+       miss was listed in signoff/pending with its figure (plan:vss_spine_current)
+       and a wider spine waited for the next run of the outside level.
+       Since commit 29ae211 the spine is 9 um (135 mA); on that layout the
+       study gave 126.3 mA rms, 93.6 %, at code 7 at ff_cold_high, and the
+       row left signoff/pending.
+     - ``make metal-current`` at commit 23546e4, and
+       benches/metal_current.tcl at codes 1 and 7 on the layout of commit
+       5708323; classe_pa datasheet,
        section 7.2; tests/extraction.test (the ``current-switch-*``,
        ``current-code-*`` and ``current-rating-*`` cases).
    * - Q4
