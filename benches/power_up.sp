@@ -39,7 +39,7 @@ Rload rfout 0 {r_load}
 * the 1 ms ramp at a 1 us step stopped on a time step too small at
 * VDD = 0.52 V on 2 of 8 such runs, and the 10 us ramp at a 50 ns step at
 * VDD = 0.70 V on 3 of 26; at 20 ns and 2 us all 26 ran through (design
-* review T26). The stop is at one bias point, not an edge of the circuit:
+* review T27). The stop is at one bias point, not an edge of the circuit:
 * the same run went through at 0.9, 1.1, 1.5 and 2 us steps.
 .control
 set wr_singlescale

@@ -650,8 +650,9 @@ falling one only from 420 ps before the edge, outside it (T23).
        netlists in 21 extractions of one layout); the same stop came back
        on 2 of 8 runs (4 netlists at both fast corners), always at the
        same instant and at a piece of segment 2's driver net, and stayed
-       with Gear integration, a raised iteration limit, gmin, abstol,
-       reltol, vntol, KLU and a shunt capacitance on every node. At a 50
+       with Gear integration, a raised iteration limit, a larger gmin, a
+       tighter abstol, reltol or vntol, KLU and a shunt capacitance on
+       every node. At a 50
        ns step the 10 us ramp stopped in the same way at VDD = 0.70 V on 3
        of 26 runs.
      - medium
