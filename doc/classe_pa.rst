@@ -1535,7 +1535,11 @@ commit 5708323 the 1 ms ramp at a 1 us step stopped in the same way at
 ff_cold_high. The committed deck ramps at 20 ns and 2 us steps: its two
 ramps ran through on 13 different extractions of the layout of commit
 5708323 at both fast corners, ngspice alone on saved netlists (design
-review, finding T27). The table was not run again with those steps.
+review, finding T27). The table was not run again with those steps; the
+sign-off run of .ci/run at commit 1cb726a, on its own extraction, gave
+gates at most 0.319 V (both fast corners), 0.115 V (both slow corners)
+and 0.096 V (tt), VCC at most 2.82 uA, and the release at 1.35 to
+1.43 V.
 
 .. list-table::
    :header-rows: 1
