@@ -99,10 +99,13 @@ Rload rfout 0 {r_load}
 
 * 10 ps step cap, as in the power bench. On the schematic at ff_cold_high
 * the peak of the whole run moved by 0.8 mV against 5 ps.
+* KLU with a 1 TOhm shunt on every node, as in the power bench.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+option klu
+option rshunt=1e12
 tran $&tstep $&tstop 0 10p
 linearize
 wrdata codes.dat v(drain) v(rfout) v(in) v(en0) v(en1) v(en2) i(vvcc) i(vvdd) i(vin) v(vcc) v(vdd) v(xdut.g0) v(xdut.g1) v(xdut.g2)

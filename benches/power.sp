@@ -42,10 +42,17 @@ Ifeed drain vcc pwl(0 {vcc_nom*vcc_scale/rdc_start} {trf} 0)
 * A 10 ps step cap in place of 5 ps cuts the run time of the extracted
 * stage by about 40 %. At tt it moved the output power by 0.004 dB, PAE by
 * 0.03 points and the drain peak by 1.4 mV, downwards.
+* KLU runs the extracted stage about 4.5 times as fast as the default
+* solver. KLU alone meets a singular matrix at the noise node of a PSP
+* device, whose only path to ground is a conductance that vanishes while
+* the device is off, and then crawls through the transient (not done after
+* 15 minutes at tt), so every node gets a 1 TOhm shunt (1 pA at 1 V).
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+option klu
+option rshunt=1e12
 tran $&tstep $&tstop 0 10p
 linearize
 wrdata power.dat v(drain) v(rfout) i(vvcc) i(vvdd) i(vin) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(vcc) v(vdd)

@@ -9,14 +9,16 @@ namespace eval ::classe::optimise {
     # keep 0.10 V for the code steps and start-up that the switching row
     # judges on top of the steady state.
     variable margins {
-        pout_typical              0.2
-        pout_corners              0.2
-        drain_efficiency          0.5
-        vdrain_peak               0.10
-        vdrain_peak_long_duty     0.10
-        vdrain_peak_inductor_ends 0.10
-        pout_settled              0.005
-        pout_settled_long_duty    0.005
+        pout_typical                               0.2
+        pout_corners                               0.2
+        drain_efficiency                           0.5
+        vdrain_peak                                0.10
+        vdrain_peak_long_duty                      0.10
+        vdrain_peak_inductor_ends                  0.10
+        vdrain_peak_inductor_ends_ff_cold_high     0.10
+        vdrain_peak_inductor_ends_ff_cold_high_bcs 0.10
+        pout_settled                               0.005
+        pout_settled_long_duty                     0.005
     }
 
     # Figures kept in the log for every run
@@ -278,9 +280,10 @@ proc ::classe::optimise::bounds {paths} {
 }
 
 # The runs of one candidate: name, corner, duty_shift, lsh_scale, ls_scale
-# and the rows judged there. An inductor-end run with the corner's own
-# scales is its long-duty run and is not repeated; that run holds the
-# corner's own scales as own_ends.
+# and the rows judged there. The inductor ends with the corner's own
+# scales are its long-duty run and are not repeated. The ends with L_SH at
+# the corner's own scale stand in a row of that corner, as in the
+# sign-off configuration.
 proc ::classe::optimise::runs {limits} {
     variable corners
     variable fast
@@ -294,25 +297,20 @@ proc ::classe::optimise::runs {limits} {
         lappend list [dict create name $corner corner $corner duty_shift 0 rows $rows]
     }
     foreach corner $corners {
-        set run [dict create name ${corner}_duty_shift_1 corner $corner duty_shift 1 \
+        lappend list [dict create name ${corner}_duty_shift_1 corner $corner duty_shift 1 \
             rows {vdrain_peak_long_duty pout_settled_long_duty}]
-        if {$corner in $fast} {
-            set params [dict get [::classe::switch::corner $limits $corner] params]
-            dict lappend run rows vdrain_peak_inductor_ends
-            dict set run own_ends [list ls_scale [dict get $params ls_scale] \
-                lsh_scale [dict get $params lsh_scale]]
-        }
-        lappend list $run
     }
     foreach corner $fast {
         set params [dict get [::classe::switch::corner $limits $corner] params]
         foreach ls $ends {
             foreach lsh $ends {
-                if {$ls == [dict get $params ls_scale] && $lsh == [dict get $params lsh_scale]} {
+                set own_lsh [expr {$lsh == [dict get $params lsh_scale]}]
+                if {$own_lsh && $ls == [dict get $params ls_scale]} {
                     continue
                 }
+                set row [expr {$own_lsh ? "vdrain_peak_inductor_ends_$corner" : "vdrain_peak_inductor_ends"}]
                 lappend list [dict create name ${corner}_duty_shift_1_ls_scale_${ls}_lsh_scale_${lsh} \
-                    corner $corner duty_shift 1 lsh_scale $lsh ls_scale $ls rows vdrain_peak_inductor_ends]
+                    corner $corner duty_shift 1 lsh_scale $lsh ls_scale $ls rows [list $row]]
             }
         }
     }
@@ -1111,14 +1109,6 @@ proc ::classe::optimise::check_signoff {log folder runs} {
             set ours [dict get $figures $figure]
             set tolerance [dict get $tolerances $figure]
             set place [where $run]
-
-            # sign-off gives the long-duty run's peak under the inductor-end
-            # row at the corner's own ends, which the search does not repeat
-            if {$row eq "vdrain_peak_inductor_ends" && [dict exists $run own_ends]} {
-                dict for {key value} [dict get $run own_ends] {
-                    append place " $key=$value"
-                }
-            }
             if {![dict exists $values $row $place]} {
                 lappend problems "sign-off has no value of $row at $place"
                 continue

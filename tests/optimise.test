@@ -227,7 +227,7 @@ test optimise-long-duty-only {a candidate 1 mV over the peak margin at the longe
     set result [judged $figures]
     list [dict get $result feasible] [dict get $result missed] \
         [::classe::optimise::better $result [ok 25]]
-} -result {0 {vdrain_peak_long_duty@ff_cold_high_bcs_duty_shift_1 vdrain_peak_inductor_ends@ff_cold_high_bcs_duty_shift_1} 0}
+} -result {0 vdrain_peak_long_duty@ff_cold_high_bcs_duty_shift_1 0}
 
 test optimise-one-end-only {a candidate 1 mV over the peak margin at one inductor end only is never best} -body {
     set figures [passing {40 40 40 40 40}]
@@ -235,6 +235,25 @@ test optimise-one-end-only {a candidate 1 mV over the peak margin at one inducto
     set result [judged $figures]
     list [dict get $result feasible] [dict get $result missed] [::classe::optimise::better $result [ok 25]]
 } -result {0 vdrain_peak_inductor_ends@ff_cold_high_duty_shift_1_ls_scale_0.95_lsh_scale_1.05 0}
+
+test optimise-own-lsh-end {an end with L_SH at the corner's own scale is judged under that corner's row} -body {
+    set figures [passing {40 40 40 40 40}]
+    dict set figures ff_cold_high_duty_shift_1_ls_scale_0.95_lsh_scale_0.95 vdrain_peak 3.201
+    set result [judged $figures]
+    list [dict get $result feasible] [dict get $result missed]
+} -result {0 vdrain_peak_inductor_ends_ff_cold_high@ff_cold_high_duty_shift_1_ls_scale_0.95_lsh_scale_0.95}
+
+test optimise-runs-distinct {no two runs of a candidate have the same corner, duty and inductor scales} -body {
+    set seen {}
+    foreach run $runs {
+        set corner [dict get $run corner]
+        set params [dict get [::classe::switch::corner $limits $corner] params]
+        set lsh [expr {[dict exists $run lsh_scale] ? [dict get $run lsh_scale] : [dict get $params lsh_scale]}]
+        set ls [expr {[dict exists $run ls_scale] ? [dict get $run ls_scale] : [dict get $params ls_scale]}]
+        lappend seen [list $corner [dict get $run duty_shift] [expr {double($lsh)}] [expr {double($ls)}]]
+    }
+    expr {[llength $seen] - [llength [lsort -unique $seen]]}
+} -result 0
 
 test optimise-peak-inside {a peak 1 mV inside the margin passes} -body {
     set figures [passing]
@@ -597,14 +616,7 @@ proc signoff_folder {folder figures {moves {}}} {
             if {[dict exists $moves $row]} {
                 set value [expr {$value + [dict get $moves $row]}]
             }
-            # signoff names the inductor-end row's value at the corner's own
-            # ends with those ends, though it is the long-duty run
             set place [::classe::optimise::where $run]
-            if {$row eq "vdrain_peak_inductor_ends" && ![dict exists $run lsh_scale]} {
-                set corner [dict get $run corner]
-                append place [dict get {ff_cold_high " ls_scale=1.05 lsh_scale=0.95"
-                    ff_cold_high_bcs " ls_scale=0.95 lsh_scale=0.95"} $corner]
-            }
             lappend lines "$row,$place,$value,-,layout"
             dict lappend worst $row $value
         }
@@ -729,12 +741,12 @@ test optimise-check-signoff-missing-value {a row that sign-off did not report fa
     set folder [::support::scratch]
     signoff_folder $folder [passing]
     set path [file join $folder spec values.csv]
-    ::support::write_lines $path [lsearch -all -inline -not [::support::read_lines $path] {vdrain_peak_inductor_ends,ff_cold_high_bcs duty_shift=1 ls_scale=1.05*}]
+    ::support::write_lines $path [lsearch -all -inline -not [::support::read_lines $path] {vdrain_peak_inductor_ends*,ff_cold_high_bcs duty_shift=1 ls_scale=1.05*}]
 } -body {
     ::classe::optimise::check_signoff [signoff_log [passing]] $folder $runs
 } -cleanup {
     ::support::discard $folder
-} -result {{sign-off has no value of vdrain_peak_inductor_ends at ff_cold_high_bcs duty_shift=1 ls_scale=1.05 lsh_scale=0.95} {sign-off has no value of vdrain_peak_inductor_ends at ff_cold_high_bcs duty_shift=1 ls_scale=1.05 lsh_scale=1.05}}
+} -result {{sign-off has no value of vdrain_peak_inductor_ends_ff_cold_high_bcs at ff_cold_high_bcs duty_shift=1 ls_scale=1.05 lsh_scale=0.95} {sign-off has no value of vdrain_peak_inductor_ends at ff_cold_high_bcs duty_shift=1 ls_scale=1.05 lsh_scale=1.05}}
 
 # ----------------------------------------------------------------------------
 # The outside level on a stand-in of the composed bench
