@@ -1320,8 +1320,8 @@ follows.
 
 #. From rest, VDD ramps to its corner value in 2 ns and VCC in the 2 ns
    after the first, with IN low. EN stands at 7 until POR_N clears the
-   register at 3 ns.
-#. Code 7 is shifted in and loaded 0.3 ns before IN starts at 6 ns, and
+   register at 2 ns.
+#. Code 7 is shifted in and loaded 0.3 ns before IN starts at 4.5 ns, and
    the register steps from 0 to 7.
 #. RST rises half a period after code 7 is launched, and the register
    steps back to 0. Its last step falls in IN's last high phase, IN

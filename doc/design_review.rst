@@ -17,13 +17,17 @@ reading of the plan's register, power-up clear and step 4 sections, and
 findings Q1 to Q5 from a review of the two-level step 4, which ran record
 E's rc-extracted netlist again before the plan was changed. Findings U1 to
 U6 come from the same review, which tried the tool as a new user would on a
-clean clone with an empty HOME.
+clean clone with an empty HOME. Findings V1 to V5 come from a review of CI
+time, the drawn macro level of step 4 and the later blocks, which checked
+V1 and V2 against the run folders of a sign-off run and ran V5 on the rc
+extraction of commit 2f6a41f.
 Findings T1 to T4 were found while step 1 of the tool was built and run,
 T5 to T8 while step 2 was, T9 to T17 while step 3 and the pipeline of
 steps 1 to 3 were, T18 while the five-corner lock was taken in, T19
 while the loss budget was, T20 to T22 while the outside level of step 4
 was, T23 to T25 while the register and the codes bench were, and T26
-and T27 while the power-up clear was. A row
+and T27 while the power-up clear was, and T28 while the CI time was
+cut. A row
 whose part is not built yet also stands in signoff/pending.
 
 2. Findings
@@ -678,10 +682,13 @@ falling one only from 420 ps before the edge, outside it (T23).
        judged at five corners. On record E every row that was met stays
        met. PAE is worst at ss_hot_low_wcs (25.2 %), drain efficiency
        there is 50.8 % and the output power 12.50 dBm, and ff_cold_high_bcs
-       peaks at 2.95 V against 3.12 V at ff_cold_high. The project row
-       vdrain_peak_inductor_ends holds the peak at the four inductor-end
-       combinations of both fast corners at the longest duty, and the
-       outside level of step 4 judges every candidate there.
+       peaks at 2.95 V against 3.12 V at ff_cold_high. The project rows
+       hold the peak at the four inductor-end combinations of both fast
+       corners at the longest duty (the corner's own ends under
+       vdrain_peak_long_duty, the three others under
+       vdrain_peak_inductor_ends and the two rows named after the fast
+       corners), and the outside level of step 4 judges every candidate
+       there.
      - Every ``signoff run`` (five corners and the inductor ends);
        classe_pa datasheet, section 5.2.
    * - Q2

@@ -1607,7 +1607,7 @@ margin of the following table, at every run where sign-off judges it.
    * - Row
      - Margin
      - Held within
-   * - vdrain_peak, vdrain_peak_long_duty, vdrain_peak_inductor_ends
+   * - vdrain_peak, vdrain_peak_long_duty and the three inductor-end rows
      - 0.10 V
      - 3.20 V
    * - drain_efficiency
