@@ -210,7 +210,7 @@ The findings are listed in the following table.
        may change from 20 ps before it, so a launch from IN's rising edge that
        settles within IN's high phase (485 ps at the shortest duty) is inside
        the window. At ss_hot_low a rising EN0 is never taken in the sweep and a
-falling one only from 420 ps before the edge, outside it (T23).
+       falling one only from 420 ps before the edge, outside it (T23).
      - ``make latch-window`` (benches/latch_window.tcl, classe_pa datasheet,
        section 9.2); tests/latch_window.test; tests/register.test (launch
        edge).
@@ -501,33 +501,35 @@ falling one only from 420 ps before the edge, outside it (T23).
      - ``make metal-current`` on the committed record, datasheet, section
        7.3.
    * - T18
-     - With five corners, .ci/run on a clean clone pinned to two cores
-       (taskset -c 6,7) took 2525 s at commit bbfc8b6: 201 s for the record
-       check, 1370 s for the spec rows (18 power-bench runs) and 900 s for
-       the planted faults. The inductor-end row added 8 power-bench runs, and
-       the codes bench adds 10 runs of 42 IN periods at five corners plus the
-       register_jump fault's five.
-     - medium
-     - The power bench runs at a 10 ps step cap in place of 5 ps: at tt that
-       took 80 s against 139 s and moved the output power by 0.004 dB, PAE by
-       0.03 points and the drain peak by 1.4 mV, downwards; the outside level
-       was run again at that cap. The codes bench runs at 10 ps too; a 20 ps cap
-       took 386 s against 442 s for a codes run at ff_cold_high, too little to
-       be worth its error. At commit e8b1e43 the spec rows alone took 2567 s on
-       two cores while six other simulations ran on the machine, a codes run
-       took about 400 to 550 s against about 100 s for a power run. On six
-       cores .ci/run took 2478 s at commit a73e732 (spec rows 987 s, planted
-       faults 1312 s). Scaled to two cores that is about 75 to 80 minutes,
-       over the 45-minute target and over the 60-minute limit of .ci/run;
-       the codes bench's five runs and the register_jump fault's five take
-       about half of it. Not met: the run pinned to two cores at commit
-       8f9d4ec was still in the planted faults after 63 minutes. The
-       power-up deck adds five runs and the clear_two_segments fault five
-       more. At commit fda8099, .ci/run pinned to two cores
-       (taskset -c 6,7, clean clone, empty HOME) spent 2478 s on the spec
-       rows alone and was stopped in the planted faults after 71 minutes,
-       so the 45-minute target and the 60-minute limit are both missed.
-     - .ci/run wall time in each landing note.
+     - .ci/run must end within 45 minutes on eight cores and 100 minutes on
+       two, and a run past 120 minutes never lands. At commit 2f6a41f a
+       clean clone with an empty HOME took 2456 s on eight cores, 2311 s
+       of it in the sign-off (spec rows 918 s, planted faults 1392 s), and
+       earlier runs pinned to two cores were stopped in the planted faults
+       after 63 minutes (commit 8f9d4ec) and 71 minutes (commit fda8099).
+       The spec rows made 41 runs of 6428 run-seconds, and each simulated
+       fault ran its row at all five corners: register_jump's five codes
+       runs took 431 to 479 s each on the two slots that the sign-off gives
+       a fault on eight cores, and on two cores they would pass the
+       sign-off's 60-minute time-out (findings V1 and V2).
+     - high
+     - Four changes were taken, each shown by the same runs before and
+       after (section 3). Each simulated fault is judged on a project row
+       that repeats its locked row at the one corner of its catch, so it
+       costs one run in place of five. The inductor-end rows no longer
+       repeat each fast corner's own ends, which the long-duty row already
+       runs (26 power runs become 24). The power and codes benches run on
+       KLU with a 1 TOhm shunt on every node (finding T28), about four
+       times as fast with no row figure moved by more than 0.72 mV or
+       0.003 points, and the codes bench starts IN 1.5 ns sooner. A shorter
+       rest phase of the codes bench, a power bench started nearer its
+       steady state and a shorter power run were tried and not taken, and
+       a split of the codes run was weighed without a run, for the reasons
+       in section 3. On two cores at commit
+       f7a595e the spec rows cost 1941 run-seconds and the faults 369.
+     - .ci/run on a clean clone with an empty HOME at commit aa2de9c: 770 s
+       on eight cores and 1677 s pinned to two cores (taskset -c 0,1);
+       section 3 gives the phases and every run.
    * - T19
      - The loss budget split P_VCC by element and missed P_VCC by +2.25 %
        at VCC x 1.40 with L_s x 0.64 at ss_hot_low, where the drain is at
@@ -623,7 +625,7 @@ falling one only from 420 ps before the edge, outside it (T23).
        steady = 1 it drives EN itself for a given number of periods at
        each code and gives the settled power, efficiency and drift over
        the last four periods, for the datasheet's power-against-code table.
-     - tests/codes.test (codes-settled-* and codes-ramp-*).
+     - tests/codes.test (``codes-settled-*`` and ``codes-ramp-*`` cases).
    * - T26
      - The power-up deck's DC sweep of VDD on the rc-extracted macro found
        latches at 1 above the release at ff_cold_high (all three gates at
@@ -670,6 +672,30 @@ falling one only from 420 ps before the edge, outside it (T23).
        model or the solver was found.
      - The ramp runs of commit 5708323's layout in the sign-off run of
        .ci/run; the 26 and 65 runs are ngspice alone on saved netlists.
+   * - T28
+     - KLU alone cannot run the rc-extracted stage. On the extraction of
+       commit 2f6a41f it warned of a singular matrix at the noise node
+       (NOI) of a PSP device, finished the operating point by gmin
+       stepping and had not ended the power bench at tt after 15 minutes,
+       against 113 s on the default solver; an earlier extraction stopped
+       it before the transient at the internal drain node of a driver
+       PMOS. PSP103 ties the noise node to ground only through 1/mig,
+       which vanishes while the device is off, and KLU has no absolute
+       pivot tolerance to pass such a row.
+     - medium
+     - The power and codes benches set ``option klu`` and
+       ``option rshunt=1e12`` (1 pA at 1 V on every node) before their
+       transients. The power bench at tt then took 24 s, and the 36 runs
+       of the spec rows on the extraction of commit 2f6a41f gave every row
+       figure within 0.72 mV of drain peak, 0.003 points of PAE, 0.0003 dB
+       of output power and 0.0003 dB of drift of the default solver's,
+       with codes_held unchanged. The power-up deck stays on the default
+       solver, because its DC sweep from VDD = 0 found no operating point
+       with a shunt on every node (T26).
+     - The 36 runs on eight saved extractions of one layout (288 runs,
+       eight different netlists of ten extractions), all through with no
+       singular-matrix, time-step or error line; ngspice alone on the saved
+       netlists, in decks composed as the sign-off composes them.
    * - Q1
      - Once the network leaves the nominal class-E point, ff_cold_high
        (cap_cmim wcs) is no longer the highest drain peak: with VCC x 1.40
@@ -809,3 +835,279 @@ falling one only from 420 ps before the edge, outside it (T23).
        list of the record package, from which the record check, step 2's
        segments, the driver search and the pipeline take them.
      - tests/workers.test; ``make record-check`` in CI.
+   * - V1
+     - The sign-off spent about 9500 run-seconds in its spec rows and about
+       as much in its four planted faults at commit 2f6a41f, because each
+       fault simulated its row at every corner, which on two cores is past
+       the 120 minutes after which a .ci/run never lands. KLU met a
+       singular matrix on that extraction.
+     - high
+     - Each simulated fault is judged on a project row at the one corner
+       of its catch (vdrain_peak_ff_cold_high, vdrain_peak_switching_ff_cold_high_bcs,
+       power_up_icc_ff_cold_high), and the locked rows keep every corner.
+       KLU is taken with a shunt on every node, after it ran through on
+       eight saved extractions (T28). Finding T18 gives the budget.
+     - .ci/run pinned to two cores on a clean clone (T18).
+   * - V2
+     - Under the sign-off each fault gets max(1, cores / faults) run slots,
+       so register_jump's five codes runs went in a chain on two slots on
+       eight cores, and on two cores one after another past the
+       sign-off's 60-minute time-out.
+     - high
+     - register_jump is judged at ff_cold_high_bcs alone, where the jump
+       reached 3.531 V, so it makes one codes run.
+     - Planted fault register_jump in ``signoff run``, caught in .ci/run
+       on two cores at commits f7a595e and aa2de9c (3.531 and 3.532 V
+       against 3.3 V).
+   * - V3
+     - The macro level of step 4 ranks candidates on power-bench runs at
+       code 7, which give supply currents only, while segment 0's worst
+       finger carries 87.6 % of its rating at code 1 and the source spine
+       93.6 % at code 7 at ff_cold_high.
+     - medium
+     - Every macro candidate runs the metal-current study at codes 1 and 7
+       at both fast corners, and a candidate over a rating is never best.
+       Not built yet (plan:step4).
+     - None yet; plan:step4 in signoff/pending.
+   * - V4
+     - The power bench holds EN at VDD from the operating point, so it
+       never writes a latch, and the macro level moves the latch-clock
+       wiring whose extraction stopped every write at both slow corners
+       (T23).
+     - medium
+     - Every macro candidate runs one write of every EN bit at
+       ss_hot_low, and a candidate that fails it is never best. Not built
+       yet (plan:step4).
+     - None yet; plan:step4 in signoff/pending.
+   * - V5
+     - The plan listed D as a variable of step 4, though a shorter duty
+       lowers the fast-corner peak only a little.
+     - low
+     - D stays at 0.5 and is not searched. The review's runs on the rc
+       extraction of commit 2f6a41f (not run again here) gave a worst
+       fast-corner peak of 3.10 and 3.01 V at D = 0.45 and 0.40 against
+       3.19 V, and with VCC raised by that ratio 30.5 and 26.8 % PAE at
+       ss_hot_low against 31.6 %; D = 0.55 peaked at 3.38 V.
+     - The review's runs, as recorded in this row.
+
+3. Time table of finding T18
+============================
+
+Each .ci/run below ran on a clean clone with an empty HOME. The run at
+commit 2f6a41f is the state before finding T18 was mended. Its spec rows ran
+on an idle machine of eight cores, and its planted faults shared the machine
+with one to six other ngspice runs from its 19th minute on. The two-core run
+at commit f7a595e was pinned with taskset -c 0,1 while seven ngspice runs
+of finding T28 shared the other six cores, and commit f7a595e differs from
+aa2de9c only in the codes bench's start-up. The eight-core and two-core
+runs at commit aa2de9c had the machine to themselves.
+
+The phases of .ci/run are given in the following table, in wall seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Phase
+     - 2f6a41f, 8 cores
+     - aa2de9c, 8 cores
+     - f7a595e, 2 cores
+     - aa2de9c, 2 cores
+   * - make test
+     - 77
+     - 89
+     - 85
+     - 85
+   * - record check
+     - 58
+     - 67
+     - 213
+     - 249
+   * - views
+     - 9
+     - 12
+     - 13
+     - 12
+   * - sign-off, in all
+     - 2311
+     - 601
+     - 1293
+     - 1330
+   * - sign-off, spec rows
+     - 918
+     - 397
+     - 1041
+     - 1089
+   * - sign-off, planted faults
+     - 1392
+     - 204
+     - 251
+     - 240
+   * - search check
+     - 1
+     - 1
+     - 0
+     - 1
+   * - .ci/run
+     - 2456
+     - 770
+     - 1604
+     - 1677
+
+The wall seconds of every bench run and every planted fault are given in the
+following table. A run's seconds were read from its folder under
+build/signoff/classe_pa: its run.log is created when the run is given its
+core and last written when ngspice ends, so the post script is left out. A
+fault's own line is its whole nested sign-off run, extraction included. A
+dash is a run that the commit does not make.
+
+================================================================  =======  =======  =======
+Run                                                               2f6a41f  aa2de9c  f7a595e
+================================================================  =======  =======  =======
+codes ff_cold_high                                                532      140      116
+codes ff_cold_high_bcs                                            548      145      137
+codes ff_cold_high_bcs_in_hold_1                                  77       22       18
+codes ff_cold_high_in_hold_1                                      80       20       20
+codes ss_hot_low                                                  441      121      117
+codes ss_hot_low_in_hold_1                                        65       23       20
+codes ss_hot_low_wcs                                              425      123      107
+codes ss_hot_low_wcs_in_hold_1                                    66       20       18
+codes tt                                                          438      130      114
+codes tt_in_hold_1                                                63       22       19
+power ff_cold_high                                                124      26       23
+power ff_cold_high_bcs                                            107      27       25
+power ff_cold_high_bcs_duty_shift_1                               123      29       30
+power ff_cold_high_bcs_duty_shift_1_ls_scale_0.95_lsh_scale_0.95  120      -        -
+power ff_cold_high_bcs_duty_shift_1_ls_scale_0.95_lsh_scale_1.05  114      28       27
+power ff_cold_high_bcs_duty_shift_1_ls_scale_1.05_lsh_scale_0.95  125      31       26
+power ff_cold_high_bcs_duty_shift_1_ls_scale_1.05_lsh_scale_1.05  114      28       23
+power ff_cold_high_duty_shift_1                                   118      34       23
+power ff_cold_high_duty_shift_1_ls_scale_0.95_lsh_scale_0.95      121      30       23
+power ff_cold_high_duty_shift_1_ls_scale_0.95_lsh_scale_1.05      127      28       27
+power ff_cold_high_duty_shift_1_ls_scale_1.05_lsh_scale_0.95      128      -        -
+power ff_cold_high_duty_shift_1_ls_scale_1.05_lsh_scale_1.05      120      31       29
+power ss_hot_low                                                  108      26       23
+power ss_hot_low_duty_shift_1                                     111      30       22
+power ss_hot_low_wcs                                              112      28       22
+power ss_hot_low_wcs_duty_shift_1                                 115      30       22
+power tt                                                          113      27       24
+power tt_duty_shift_1                                             122      28       24
+power tt_sample_1                                                 107      29       26
+power tt_sample_2                                                 105      31       26
+power tt_sample_3                                                 101      30       28
+power tt_sample_4                                                 115      33       27
+power tt_sample_5                                                 110      30       29
+power tt_sample_6                                                 113      31       27
+power tt_sample_7                                                 132      27       26
+power tt_sample_8                                                 125      29       24
+power_up ff_cold_high                                             197      203      187
+power_up ff_cold_high_bcs                                         177      187      191
+power_up ss_hot_low                                               100      89       88
+power_up ss_hot_low_wcs                                           95       99       93
+power_up tt                                                       94       90       90
+sum of the spec runs                                              6428     2135     1941
+fault clear_two_segments                                          337      197      194
+clear_two_segments: power_up ff_cold_high                         153      182      180
+clear_two_segments: power_up ff_cold_high_bcs                     151      -        -
+clear_two_segments: power_up ss_hot_low                           83       -        -
+clear_two_segments: power_up ss_hot_low_wcs                       80       -        -
+clear_two_segments: power_up tt                                   91       -        -
+fault csh_shrunk                                                  285      40       43
+csh_shrunk: power ff_cold_high                                    91       25       27
+csh_shrunk: power ff_cold_high_bcs                                85       -        -
+csh_shrunk: power ss_hot_low                                      98       -        -
+csh_shrunk: power ss_hot_low_wcs                                  84       -        -
+csh_shrunk: power tt                                              101      -        -
+fault register_jump                                               1375     139      129
+register_jump: codes ff_cold_high                                 450      -        -
+register_jump: codes ff_cold_high_bcs                             479      124      114
+register_jump: codes ss_hot_low                                   432      -        -
+register_jump: codes ss_hot_low_wcs                               452      -        -
+register_jump: codes tt                                           431      -        -
+fault switch_half_width                                           3        3        3
+================================================================  =======  =======  =======
+
+The changes were tried as listed in the following table. Each was judged by
+the same runs before and after at every corner against the tolerances of
+the CI-time budget (2 mV of drain peak, 0.05 points of PAE or drain
+efficiency, 0.01 dB of output power, no 0/1 figure changed). Core-seconds
+are on two cores where the two-core run gives them (commit f7a595e) and
+otherwise on eight.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 22 14
+
+   * - Change
+     - Runs before and after, and the largest figure moved
+     - Core-seconds
+     - Taken
+   * - Fault rows at one corner
+     - csh_shrunk, register_jump and clear_two_segments each make one run
+       in place of five, and each is still caught with the figure of the
+       run before: 3.501 V at ff_cold_high, 3.531 V at ff_cold_high_bcs
+       (3.532 V at commit aa2de9c) and 363 mA at ff_cold_high, against
+       3.3 V, 3.3 V and 1 mA.
+     - faults 3261 to 321 run-seconds of ngspice
+     - yes
+   * - Inductor ends without a repeat
+     - The ends that equal each fast corner's own scales were the long-duty
+       row's run a second time (3.19228 against 3.1923 V at ff_cold_high,
+       3.05533 V twice at ff_cold_high_bcs). 26 power runs become 24.
+     - 248 at the default solver, about 50 on KLU
+     - yes
+   * - KLU with a 1 TOhm shunt on every node
+     - On the 36 spec runs of one extraction: 0.72 mV of peak (codes bench,
+       ss_hot_low_wcs), 0.16 mV in the power bench, 0.0027 points of PAE,
+       0.0003 dB of output power and drift, codes_held unchanged
+       (finding T28).
+     - 24 power runs 2782 to 606, codes 2384 to 591, codes with IN held 351 to 95
+     - yes
+   * - Codes bench start-up from 6 ns to 4.5 ns
+     - The start-up alone cost 8.4 s of a 117 s run at tt on KLU. At the
+       ten codes runs the peak moved by at most 0.43 mV, the VCC current
+       at rest by 0.004 uA and with IN held high by 0.05 uA.
+     - about 3 a codes run, 18 in all
+     - yes
+   * - Codes bench rest cut
+     - Read from the saved waveforms of commit 2f6a41f: the VCC current at
+       rest, over the last nanosecond, still rings down after IN stops. At
+       ff_cold_high it is 176 uA after 10 ns (the sign-off figure), and on
+       the same waveform about 470 uA after 8 ns and 1430 uA after 6 ns,
+       against the 1000 uA row.
+     - about 20 a codes run for 2 ns
+     - no, the rest row would lose most of its margin
+   * - Codes bench split into parallel runs
+     - Not run. The peak of the whole sequence falls at 20 to 30 ns, in the
+       steps up and down, and a second part would first have to bring the
+       register and the stage to code 7 (about 21 IN periods) on its own.
+       On KLU a codes run is 107 to 145 s, no longer the longest pole of
+       the spec rows on eight cores.
+     - more on two cores, by the second part's lead-in
+     - no
+   * - Power bench started nearer its steady state
+     - The L_SH preset at VCC over 10 ohm in place of 19 ohm (the current
+       at IN's rising edge in steady state is VCC over 8.1 to 11.5 ohm) at
+       tt, ss_hot_low, ff_cold_high and ff_cold_high_bcs settled no sooner:
+       over 11 periods the drift was 0.023, 0.001, 0.032 and 0.027 dB
+       against 0.004, -0.002, 0.020 and 0.012 dB with 19 ohm. The series
+       tank's current and the capacitor voltages still start from the
+       operating point, and the L_SH preset alone rang longer.
+     - none
+     - no
+   * - Fewer power periods
+     - Read from the saved waveforms of commit 2f6a41f at tt, ss_hot_low,
+       ff_cold_high and ff_cold_high_bcs: cut to 10 periods, every figure
+       of the last four periods but the drift stayed within tolerance (the
+       peak moved by 1.5 mV at ff_cold_high), and cut to 9 the peak there
+       moved by 8.2 mV. The drift row needs its two windows, and cut to 11
+       periods the drift at ff_cold_high went from 0.011 to 0.020 dB,
+       against its 0.02 dB limit.
+     - about 2 a power run a period
+     - no
+
+The power-up deck is the largest cost left: 88 to 203 s a run, of which
+113 s at ff_cold_high go to the first operating point of its DC sweep at VDD
+= 0 (gmin stepping, source stepping and then the transient fallback), in a
+timed copy of the deck. A start at that point that keeps the latches' state
+would be the next cut.
