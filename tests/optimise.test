@@ -255,6 +255,27 @@ test optimise-runs-distinct {no two runs of a candidate have the same corner, du
     expr {[llength $seen] - [llength [lsort -unique $seen]]}
 } -result 0
 
+test optimise-rows-in-signoff {every row that a candidate is judged on is a row of the sign-off configuration} -body {
+    set names {}
+    foreach path [list [file join $::support::root signoff classe_pa.toml] \
+            [file join $::support::root signoff classe_pa.limits.toml]] {
+        set handle [open $path r]
+        foreach {-> name} [regexp -all -inline -line {^name\s*=\s*"(\w+)"} [read $handle]] {
+            lappend names $name
+        }
+        close $handle
+    }
+    set missing {}
+    foreach run $runs {
+        foreach row [dict get $run rows] {
+            if {$row ni $names} {
+                lappend missing $row
+            }
+        }
+    }
+    lsort -unique $missing
+} -result {}
+
 test optimise-peak-inside {a peak 1 mV inside the margin passes} -body {
     set figures [passing]
     dict set figures ff_cold_high_bcs_duty_shift_1 vdrain_peak 3.199
