@@ -114,22 +114,22 @@ CURRENT_CORNERS := ff_cold_high ff_cold_high_bcs
 studies: extraction-loss loss-budget metal-current latch-window
 
 extraction-loss: views
-	tclsh benches/extraction_loss.tcl build/study/extraction_loss
+	tclsh studies/extraction_loss.tcl build/study/extraction_loss
 
 loss-budget: views
 	for corner in $(BUDGET_CORNERS); do \
-		tclsh benches/loss_budget.tcl build/study/loss_budget/$$corner $$corner || exit 1; \
+		tclsh studies/loss_budget.tcl build/study/loss_budget/$$corner $$corner || exit 1; \
 	done
 
 metal-current: views
 	for corner in $(CURRENT_CORNERS); do for code in 1 7; do \
-		tclsh benches/metal_current.tcl build/study/metal_current/$$corner-$$code $$corner $$code || exit 1; \
+		tclsh studies/metal_current.tcl build/study/metal_current/$$corner-$$code $$corner $$code || exit 1; \
 	done; done
 
 # Setup and hold of the EN0 latch on the extracted stage, at most four
 # ngspice runs at once.
 latch-window: views
-	tclsh benches/latch_window.tcl build/study/latch_window ss_hot_low ff_cold_high
+	tclsh studies/latch_window.tcl build/study/latch_window ss_hot_low ff_cold_high
 
 clean:
 	rm -rf build

@@ -507,13 +507,6 @@ namespace eval ::classe::designset {
     variable supplies {r_opt ohm pout mW vcc_nom V}
 }
 
-proc ::classe::designset::number {key value} {
-    if {![::classe::record::finite $value]} {
-        error "designset: key $key: not a number: $value"
-    }
-    return $value
-}
-
 proc ::classe::designset::inputs {design} {
     variable needed
     variable supplies
@@ -530,12 +523,12 @@ proc ::classe::designset::inputs {design} {
         if {[llength [lindex [dict get $design $key] 0]] != 1} {
             error "designset: key $key: expected one value"
         }
-        dict set values $key [number $key $value]
+        dict set values $key [::classe::record::number $key $value]
     }
     set given [dict create]
     foreach {key unit} $supplies {
         if {[dict exists $design $key]} {
-            set value [number $key [lindex [dict get $design $key] 0]]
+            set value [::classe::record::number $key [lindex [dict get $design $key] 0]]
             dict set given [dict get {r_opt r_opt pout pout vcc_nom vcc} $key] \
                 [expr {$key eq "pout" ? $value * 1e-3 : $value}]
         }

@@ -337,13 +337,6 @@ proc ::classe::driver::bench {folder setting segment fingers wn wp} {
 # ----------------------------------------------------------------------------
 # Selection
 # ----------------------------------------------------------------------------
-proc ::classe::driver::number {name value} {
-    if {![::classe::record::finite $value]} {
-        error "driver: $name is not a number: $value"
-    }
-    return $value
-}
-
 # Gate level and fall-time limits, the plan's unless a design gives its own.
 # The gate's duty is its time above VDD/2 over the period. A chain that
 # rises slowly meets the level and fall limits and still shortens the
@@ -358,7 +351,7 @@ proc ::classe::driver::targets {{given {}}} {
         if {$key ni {gate_min fall_max duty_min}} {
             error "driver: unknown target $key"
         }
-        set value [number $key [dict get $targets $key]]
+        set value [::classe::record::number $key [dict get $targets $key]]
         if {$value <= 0 && $key ne "duty_min"} {
             error "driver: target $key: $value is not positive"
         }
@@ -378,14 +371,14 @@ proc ::classe::driver::duty_of {figures} {
     if {![dict exists $figures duty_pct]} {
         return 0.0
     }
-    return [number duty_pct [dict get $figures duty_pct]]
+    return [::classe::record::number duty_pct [dict get $figures duty_pct]]
 }
 
 proc ::classe::driver::meets {figures {given {}}} {
     set limits [targets $given]
     dict with limits {}
-    set high [number gate_high_pct [dict get $figures gate_high_pct]]
-    set fall [number fall_ps [dict get $figures fall_ps]]
+    set high [::classe::record::number gate_high_pct [dict get $figures gate_high_pct]]
+    set fall [::classe::record::number fall_ps [dict get $figures fall_ps]]
     return [expr {$high >= $gate_min && $fall <= $fall_max && [duty_of $figures] >= $duty_min}]
 }
 
@@ -418,7 +411,7 @@ proc ::classe::driver::rank {candidates {given {}}} {
             if {![dict exists $candidate $name]} {
                 error "driver: candidate $index has no $name"
             }
-            number "candidate $index $name" [dict get $candidate $name]
+            ::classe::record::number "candidate $index $name" [dict get $candidate $name]
         }
         if {[dict get $candidate power_mw] <= 0} {
             error "driver: candidate $index draws no power: [dict get $candidate power_mw] mW"

@@ -6,13 +6,6 @@ namespace eval ::classe::matching {
     variable pi [expr {acos(-1)}]
 }
 
-proc ::classe::matching::number {key value} {
-    if {![::classe::record::finite $value]} {
-        error "matching: key $key: not a number: $value"
-    }
-    return $value
-}
-
 # ----------------------------------------------------------------------------
 # Network
 # ----------------------------------------------------------------------------
@@ -26,10 +19,10 @@ proc ::classe::matching::network {values r_load f0} {
         if {![dict exists $values $key]} {
             error "matching: key $key: missing from step 1"
         }
-        number $key [dict get $values $key]
+        ::classe::record::number $key [dict get $values $key]
     }
-    number r_load $r_load
-    number f0 $f0
+    ::classe::record::number r_load $r_load
+    ::classe::record::number f0 $f0
     dict with values {}
     foreach {key value} [list r_load $r_load f0 $f0 r_opt $r_opt] {
         if {$value <= 0} {
@@ -101,7 +94,7 @@ proc ::classe::matching::step {design} {
     if {![dict exists $design r_load]} {
         error "matching: key r_load: missing"
     }
-    set r_load [number r_load [lindex [dict get $design r_load] 0]]
+    set r_load [::classe::record::number r_load [lindex [dict get $design r_load] 0]]
     lassign [::classe::designset::step $design] record set values
     set f0 [::classe::record::value $record f0]
     return [list [network $values $r_load $f0] $record]

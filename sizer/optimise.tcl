@@ -247,32 +247,16 @@ proc ::classe::optimise::key {point} {
 proc ::classe::optimise::bounds {paths} {
     set rows [dict create]
     foreach path $paths {
-        if {![file readable $path]} {
-            error "optimise: cannot read $path"
-        }
-        set table ""
-        set name ""
-        set number 0
-        foreach line [split [::classe::spice::slurp $path] \n] {
-            incr number
-            set line [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
-            if {[regexp {^\[\[?(\w+)\]\]?$} $line -> table]} {
-                set name ""
-                continue
+        foreach spec [::classe::toml::tables [::classe::toml::read $path] spec] {
+            if {![dict exists $spec name] || ![regexp {^\w+$} [dict get $spec name]]} {
+                error "optimise: $path: a spec row has no name"
             }
-            if {$table ne "spec" || ![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-                continue
-            }
-            if {$key eq "name"} {
-                if {![regexp {^"(\w+)"$} $value -> name]} {
-                    error "optimise: $path line $number: cannot read the row name $value"
+            set name [dict get $spec name]
+            dict set rows $name {}
+            foreach key {min max} {
+                if {[dict exists $spec $key]} {
+                    dict set rows $name $key [::classe::record::number "$key of row $name" [dict get $spec $key]]
                 }
-                dict set rows $name {}
-            } elseif {$key in {min max}} {
-                if {$name eq "" || ![::classe::record::finite $value]} {
-                    error "optimise: $path line $number: cannot read $key = $value"
-                }
-                dict set rows $name $key $value
             }
         }
     }
@@ -467,7 +451,8 @@ proc ::classe::optimise::against_compose {templates result design} {
                    [regexp -all -inline -line {^\.param.*$} $design]} {
             return [dict create compared 0 reason "the composed runs had other design values"]
         }
-        set theirs [figures [::classe::spice::slurp [file join $path post.log]]]
+        set theirs [::classe::spice::values [::classe::spice::slurp [file join $path post.log]] {} \
+            [file join $path post.log] 1]
         set ours [dict get $result runs $name]
         foreach figure $kept {
             if {![dict exists $theirs $figure] || ![dict exists $ours $figure]} {
@@ -482,64 +467,29 @@ proc ::classe::optimise::against_compose {templates result design} {
     return [dict create compared 1 largest $largest]
 }
 
-# Figures as `name = number` lines
-proc ::classe::optimise::figures {text} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![::classe::record::finite $value]} {
-                error "optimise: figure $name is not a number: $value"
-            }
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
 # One run, as a worker: the composed deck with the candidate's design
 # values, ngspice with one thread, then the bench's post script from the
 # project's root. Returns the figures.
 proc ::classe::optimise::run {task} {
     dict with task {}
-    set deck [::classe::spice::slurp [file join $template run.sp]]
-    set count 0
-    set lines {}
-    foreach line [split $deck \n] {
-        if {[regexp {^\.include\s+"?\S*benches/design\.sp"?\s*$} $line]} {
-            set line {.include "design.sp"}
-            incr count
-        }
-        lappend lines $line
-    }
-    if {$count != 1} {
-        error "optimise: $template/run.sp includes the design values $count times"
-    }
-    ::classe::spice::save [file join $folder run.sp] [join $lines \n]
-    ::classe::spice::save [file join $folder design.sp] $design
-    file link -symbolic [file join $folder cells.spice] [file normalize [file join $template cells.spice]]
+    set deck [::classe::spice::rewrite [::classe::spice::slurp [file join $template run.sp]] \
+        {{{^\.include\s+"?\S*benches/design\.sp"?\s*$} 1 {{.include "design.sp"}}}}]
 
     # signoff's own start-up file loads the kit's OSDI models
     set init [file join [file dirname [file dirname [file dirname $template]]] spice .spiceinit]
     if {![file isfile $init]} {
         error "optimise: the composed runs have no $init"
     }
-    file copy $init [file join $folder .spiceinit]
+    set lines [lsearch -all -inline -not -exact [split [::classe::spice::slurp $init] \n] {}]
 
-    set here [pwd]
     set began [clock milliseconds]
-    cd $folder
-    try {
-        set status [catch {exec env HOME=[pwd] OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>@1}]
-    } finally {
-        cd $here
+    if {[catch {::classe::spice::run $folder $deck {} -init $lines -files [list design.sp $design] \
+            -links [list cells.spice [file join $template cells.spice]]} message]} {
+        error "optimise: ngspice in $folder: $message"
     }
     set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
-    set log [::classe::spice::slurp [file join $folder run.log]]
-    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
-        error "optimise: ngspice in $folder: $line"
-    }
-    if {$status || ![file isfile [file join $folder power.dat]]} {
-        error "optimise: ngspice in $folder did not finish"
+    if {![file isfile [file join $folder power.dat]]} {
+        error "optimise: ngspice in $folder wrote no power.dat"
     }
 
     # post script as signoff ran it, here on this folder
@@ -549,7 +499,7 @@ proc ::classe::optimise::run {task} {
     }
     set text [exec env SIGNOFF_DIR=[file normalize $folder] bash -e -o pipefail -c $post 2>@1]
     ::classe::spice::save [file join $folder post.log] $text
-    set values [figures $text]
+    set values [::classe::spice::values $text {} "the post script in $folder" 1]
     if {![dict size $values]} {
         error "optimise: the post script printed no figures in $folder"
     }
@@ -856,8 +806,8 @@ proc ::classe::optimise::finished {task} {
     if {[::classe::spice::slurp [file join $folder design.sp]] ne [dict get $task design]} {
         return ""
     }
-    if {[catch {figures [::classe::spice::slurp [file join $folder post.log]]} values]
-            || ![dict size $values]} {
+    if {[catch {::classe::spice::values [::classe::spice::slurp [file join $folder post.log]] {} \
+            post.log 1} values] || ![dict size $values]} {
         return ""
     }
     dict set values run_seconds [expr {[file mtime [file join $folder power.dat]]

@@ -18,15 +18,8 @@ namespace eval ::classe::pipeline {
     }
 }
 
-proc ::classe::pipeline::number {key value} {
-    if {![::classe::record::finite $value]} {
-        error "pipeline: key $key: not a number: $value"
-    }
-    return $value
-}
-
 proc ::classe::pipeline::positive {key value} {
-    if {[number $key $value] <= 0} {
+    if {[::classe::record::number $key $value] <= 0} {
         error "pipeline: key $key: $value is not positive"
     }
     return $value
@@ -47,7 +40,7 @@ proc ::classe::pipeline::mim {role capacitance width} {
     variable area
     variable perimeter
     lassign $::classe::record::mim_sides shortest longest
-    number $role $capacitance
+    ::classe::record::number $role $capacitance
     positive ${role}_w $width
     if {$width < $shortest || $width > $longest} {
         error "pipeline: key ${role}_w: $width um is outside the cap_cmim range $shortest to $longest um"
@@ -85,7 +78,7 @@ proc ::classe::pipeline::inputs {design} {
         }
         set value [lindex [dict get $design $key] 0]
         if {$key eq "drain_wiring"} {
-            if {[number $key $value] < 0} {
+            if {[::classe::record::number $key $value] < 0} {
                 error "pipeline: key $key: $value is negative"
             }
         } else {
@@ -119,7 +112,7 @@ proc ::classe::pipeline::inputs {design} {
 # MIM part of C_SH, all in F.
 proc ::classe::pipeline::shunt {csh coss wiring} {
     foreach key {csh coss wiring} {
-        number $key [set $key]
+        ::classe::record::number $key [set $key]
     }
     if {$coss < 0 || $wiring < 0} {
         error "pipeline: keys coss wiring: [format %.4g $coss] F and [format %.4g $wiring] F,\

@@ -21,6 +21,14 @@ proc ::classe::record::finite {value} {
     return [expr {abs($number) <= 1.7976931348623157e308}]
 }
 
+# A value that must be a number, refused with its key named
+proc ::classe::record::number {key value} {
+    if {![finite $value]} {
+        error "key $key: not a number: $value"
+    }
+    return $value
+}
+
 # Counts are whole numbers without a sign or a leading zero.
 proc ::classe::record::whole {value} {
     return [regexp {^(0|[1-9][0-9]*)$} $value]

@@ -9,75 +9,14 @@ namespace eval ::classe::switch {
 # ----------------------------------------------------------------------------
 # Corners and kit
 # ----------------------------------------------------------------------------
-# The limits file is TOML. Only the top-level kit and the [[corner]] tables
-# are read here, and every line inside a corner table must parse.
-proc ::classe::switch::toml_value {text where} {
-    set text [string trim $text]
-    if {[regexp {^"([^"]*)"$} $text -> string]} {
-        return $string
-    }
-    if {[::classe::record::finite $text]} {
-        return $text
-    }
-    if {[regexp {^\{(.*)\}$} $text -> body]} {
-        set table [dict create]
-        foreach pair [split $body ,] {
-            if {![regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $pair -> key value]} {
-                error "switch: $where: cannot read '$pair'"
-            }
-            dict set table $key [toml_value $value $where]
-        }
-        return $table
-    }
-    error "switch: $where: cannot read value '$text'"
-}
-
+# The kit and the [[corner]] tables of the limits file. Every corner must
+# give its name, process, VDD and temperature.
 proc ::classe::switch::limits {path} {
-    if {![file readable $path]} {
-        error "switch: cannot read $path"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
-
-    set kit ""
-    set corners {}
-    set table ""
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> name] || [regexp {^\[(\w+)\]$} $line -> name]} {
-            if {$table eq "corner"} {
-                lappend corners $corner
-            }
-            set table $name
-            set corner [dict create]
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            if {$table eq "corner" || $table eq ""} {
-                error "switch: $path line $number: cannot read '$line'"
-            }
-            continue
-        }
-        if {$table eq ""} {
-            if {$key eq "kit"} {
-                set kit [toml_value $value "$path line $number"]
-            }
-        } elseif {$table eq "corner"} {
-            dict set corner $key [toml_value $value "$path line $number"]
-        }
-    }
-    if {$table eq "corner"} {
-        lappend corners $corner
-    }
-    if {$kit eq ""} {
+    set toml [::classe::toml::read $path]
+    if {![dict exists $toml top kit]} {
         error "switch: $path: no kit"
     }
+    set corners [::classe::toml::tables $toml corner]
     foreach corner $corners {
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
@@ -85,7 +24,7 @@ proc ::classe::switch::limits {path} {
             }
         }
     }
-    return [dict create kit $kit corners $corners]
+    return [dict create kit [dict get $toml top kit] corners $corners]
 }
 
 proc ::classe::switch::corner {limits name} {

@@ -112,3 +112,28 @@ proc ::classe::workers::task {path} {
     close $handle
     return $task
 }
+
+# ----------------------------------------------------------------------------
+# Command worker
+# ----------------------------------------------------------------------------
+# tclsh sizer/workers.tcl command TASK: the task's argv run in the task's
+# folder, its output in FOLDER/output.log. Prints the exit status, which
+# the caller judges: signoff sim, for one, exits 1 when a row is missed.
+if {[info exists argv0] && [file tail $argv0] eq "workers.tcl"} {
+    source [file join [file dirname [file normalize [info script]]] record.tcl]
+    source [file join [file dirname [file normalize [info script]]] spice.tcl]
+    if {[lindex $argv 0] eq "command" && [llength $argv] == 2} {
+        if {[catch {
+            set task [::classe::workers::task [lindex $argv 1]]
+            set status [::classe::spice::status {*}[dict get $task argv] \
+                > [file join [dict get $task folder] output.log] 2>@1]
+        } message]} {
+            puts stderr $message
+            exit 1
+        }
+        puts [list status $status]
+        exit 0
+    }
+    puts stderr "usage: tclsh sizer/workers.tcl command TASK"
+    exit 2
+}

@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-source [file join $::support::root benches loss_budget.tcl]
+source [file join $::support::root studies loss_budget.tcl]
 
 set pi [expr {acos(-1)}]
 

@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-foreach file {record.tcl devices.tcl netlist.tcl spice.tcl workers.tcl designset.tcl switch.tcl driver.tcl} {
+foreach file {record.tcl toml.tcl devices.tcl netlist.tcl spice.tcl workers.tcl designset.tcl switch.tcl driver.tcl} {
     source [file join $::support::root sizer $file]
 }
 
@@ -146,7 +146,7 @@ foreach {name key value} {
     test driver-pick-garbled-$name "$key of '$value' gives an error" -body {
         set bad [candidate 99 60 1.0]
         dict set bad $key $value
-        refused {::classe::driver::pick [list [candidate 99 60 2.0] $bad]} "$key is not a number"
+        refused {::classe::driver::pick [list [candidate 99 60 2.0] $bad]} "candidate 2 $key: not a number"
     } -result {}
 }
 

@@ -3,8 +3,8 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-source [file join $::support::root benches extraction_loss.tcl]
-source [file join $::support::root benches metal_current.tcl]
+source [file join $::support::root studies extraction_loss.tcl]
+source [file join $::support::root studies metal_current.tcl]
 
 set small [file join $::support::cases extraction]
 
@@ -252,7 +252,7 @@ test current-probe-none {a netlist with no last stage} -body {
 
 test current-deck-no-control {a composed deck without a control block} -body {
     ::current::deck "* title\nV1 a 0 1\n.end"
-} -returnCodes error -match glob -result {*0 wrdata lines*}
+} -returnCodes error -match glob -result {*0 lines matching*wrdata*expected 1}
 
 test current-deck-keeps-transient {only the wrdata line of the control block is replaced} -body {
     lrange [split [::current::deck ".control\ntran 1p 1n\nwrdata power.dat v(a)\n.endc\n.end" {g0}] \n] 1 3

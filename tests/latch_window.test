@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-source [file join $::support::root benches latch_window.tcl]
+source [file join $::support::root studies latch_window.tcl]
 
 # ----------------------------------------------------------------------------
 # Synthetic waveforms
@@ -402,8 +402,7 @@ wrdata latch_window.dat v(in)
 .end}
 
 test latch-deck {header, body without title and .end, trailer} -body {
-    lassign [::latch::frame $composed] header trailer
-    ::latch::deck $header $body $trailer -40 0
+    ::latch::deck $composed $body -40 0
 } -result {* run at ss
 .lib models.lib mos_ss
 .param vdd=3.0
@@ -420,11 +419,11 @@ wrdata latch_window.dat v(in)
 }
 
 test latch-deck-unparsed {a line after .endc that is no parameter} -body {
-    ::latch::frame [string map {".param vcc_scale=0.9" "Vextra a 0 1"} $composed]
+    ::latch::deck [string map {".param vcc_scale=0.9" "Vextra a 0 1"} $composed] $body 0 1
 } -returnCodes error -match glob -result {*unparsed line after .endc: Vextra a 0 1}
 
 test latch-deck-no-include {a composed deck without the cells include} -body {
-    ::latch::frame [string map {".include cells.spice" ""} $composed]
-} -returnCodes error -match glob -result {*no .include cells.spice line}
+    ::latch::deck [string map {".include cells.spice" ""} $composed] $body 0 1
+} -returnCodes error -match glob -result {*0 lines matching*cells*expected 1}
 
 cleanupTests

@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $::support::root sizer toml.tcl]
 
 set deck [file join $::support::cases resistive.sp]
 
@@ -423,12 +424,13 @@ test measure-fundamental-drift-load-constant {the drift of a rising fundamental 
 # The drift of a synthetic output whose amplitude steps between the two
 # windows, just inside and just past the bounds of the pout_settled row.
 proc settled_bounds {} {
-    set text [::support::slurp [file join $::support::root signoff classe_pa.toml]]
-    if {![regexp {name\s*=\s*"pout_settled"\s*\nfigure\s*=\s*"power.pout_drift_db"\s*\nmin\s*=\s*(\S+)\s*\nmax\s*=\s*(\S+)} \
-            $text -> low high]} {
-        error "no pout_settled row with min and max in signoff/classe_pa.toml"
+    set path [file join $::support::root signoff classe_pa.toml]
+    foreach spec [::classe::toml::tables [::classe::toml::read $path] spec] {
+        if {[dict get $spec name] eq "pout_settled" && [dict exists $spec min] && [dict exists $spec max]} {
+            return [list [dict get $spec min] [dict get $spec max]]
+        }
     }
-    return [list $low $high]
+    error "no pout_settled row with min and max in $path"
 }
 
 proc drift_case {drift} {

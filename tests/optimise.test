@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-foreach file {record.tcl devices.tcl netlist.tcl spice.tcl workers.tcl switch.tcl pipeline.tcl optimise.tcl} {
+foreach file {record.tcl toml.tcl devices.tcl netlist.tcl spice.tcl workers.tcl switch.tcl pipeline.tcl optimise.tcl} {
     source [file join $::support::root sizer $file]
 }
 set limits [::classe::switch::limits [file join $::support::root signoff classe_pa.limits.toml]]
@@ -256,15 +256,7 @@ test optimise-runs-distinct {no two runs of a candidate have the same corner, du
 } -result 0
 
 test optimise-rows-in-signoff {every row that a candidate is judged on is a row of the sign-off configuration} -body {
-    set names {}
-    foreach path [list [file join $::support::root signoff classe_pa.toml] \
-            [file join $::support::root signoff classe_pa.limits.toml]] {
-        set handle [open $path r]
-        foreach {-> name} [regexp -all -inline -line {^name\s*=\s*"(\w+)"} [read $handle]] {
-            lappend names $name
-        }
-        close $handle
-    }
+    set names [dict keys $bounds]
     set missing {}
     foreach run $runs {
         foreach row [dict get $run rows] {
@@ -329,7 +321,17 @@ test optimise-bounds-garbled {a limits file with a garbled bound is refused} -se
     set path [file join $folder limits.toml]
     ::support::write_lines $path {{[[spec]]} {name = "pae"} {min = 3x5}}
 } -body {
-    refused {::classe::optimise::bounds [list $path]} {cannot read min}
+    refused {::classe::optimise::bounds [list $path]} {line 3: cannot read value '3x5'}
+} -cleanup {
+    ::support::discard $folder
+} -result {}
+
+test optimise-bounds-string {a bound given as a string is refused} -setup {
+    set folder [::support::scratch]
+    set path [file join $folder limits.toml]
+    ::support::write_lines $path {{[[spec]]} {name = "pae"} {min = "35"}}
+} -body {
+    refused {::classe::optimise::bounds [list $path]} {min}
 } -cleanup {
     ::support::discard $folder
 } -result {}
@@ -463,7 +465,7 @@ test optimise-worker-include-twice {a deck that includes the design values twice
     file mkdir [file join $folder run]
 } -body {
     refused {::classe::optimise::run [dict create folder [file join $folder run] template $template \
-        design ".param vcc_nom = 1.234\n"]} {2 times}
+        design ".param vcc_nom = 1.234\n"]} {2 lines matching}
 } -cleanup {
     ::support::discard $folder
 } -result {}

@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-foreach file {record.tcl devices.tcl netlist.tcl spice.tcl workers.tcl designset.tcl switch.tcl driver.tcl \
+foreach file {record.tcl toml.tcl devices.tcl netlist.tcl spice.tcl workers.tcl designset.tcl switch.tcl driver.tcl \
         matching.tcl pipeline.tcl} {
     source [file join $::support::root sizer $file]
 }
@@ -404,7 +404,7 @@ foreach {name targets pattern} {
     duty-full {duty_min 100}                  {duty_min: 100 % is not from 0}
     duty-neg  {duty_min -1}                   {duty_min: -1 % is not from 0}
     zero      {gate_min 85 fall_max 0}        {fall_max: 0 is not positive}
-    garbled   {gate_min 85% fall_max 200}     {gate_min is not a number}
+    garbled   {gate_min 85% fall_max 200}     {key gate_min: not a number}
 } {
     test pipeline-targets-refused-$name "driver targets refuse $name" -body {
         refused {::classe::driver::targets $targets} $pattern

@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-foreach file {record.tcl switch.tcl} {
+foreach file {record.tcl toml.tcl switch.tcl} {
     source [file join $::support::root sizer $file]
 }
 

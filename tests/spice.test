@@ -51,6 +51,70 @@ foreach {name text pattern} {
     } -result {}
 }
 
+test spice-values-every {a post script's output gives every figure} -body {
+    ::classe::spice::values "pout_dbm = 14.2\n\npae_pct = 31.5\n" {pae_pct} post 1
+} -result {pout_dbm 14.2 pae_pct 31.5}
+
+foreach {name text pattern} {
+    garbled-line  "pout_dbm = 14.2\nWarning: something\n"   {post line 2: unparsed line}
+    trailing      "pout_dbm = 14.2 dBm\n"                   {post line 1: unparsed line}
+    garbled-value "pout_dbm = 14,2\n"                       {pout_dbm is not a number}
+    missing       "pout_dbm = 14.2\n"                       {no value for pae_pct}
+    twice         "pae_pct = 1\npae_pct = 1\n"              {pae_pct given twice}
+} {
+    test spice-values-every-refuses-$name "a post output with $name fails" -body {
+        if {![catch {::classe::spice::values $text {pae_pct} post 1} message]} {
+            return "accepted: $message"
+        }
+        expr {[regexp -- $pattern $message] ? "" : $message}
+    } -result {}
+}
+
+foreach {name line} {
+    aborted  "tran simulation(s) aborted"
+    timestep "doAnalyses: TRAN:  Timestep too small; time = 1e-9"
+    inside   "Warning: a measure failed"
+    fatal    "Fatal error: stand-in"
+} {
+    test spice-failure-$name "a log line of the failure rule stops the read ($name)" -body {
+        refused "vmid = 1.5\nvin = 2\n$line\n" {vmid vin} {line 3}
+    } -result {}
+}
+
+test spice-failure-word-part {a name that only holds the word, as in pout_error, is no failure} -body {
+    ::classe::spice::values "vmid_error = 0\nvmid = 1.5\nvin = 2\n" {vmid vin}
+} -result {vmid 1.5 vin 2}
+
+# ----------------------------------------------------------------------------
+# Composed decks
+# ----------------------------------------------------------------------------
+set composed "* title\n.include cells.spice\nR1 a 0 1\n.control\ntran 1p 1n\nwrdata a.dat v(a)\n.endc\n.end"
+
+test spice-rewrite-lines {a rule puts its lines around the matched one} -body {
+    ::classe::spice::rewrite $composed {{{^tran\s} 1 {{save v(a)} & {let b = 1}}}}
+} -result "* title\n.include cells.spice\nR1 a 0 1\n.control\nsave v(a)\ntran 1p 1n\nlet b = 1\nwrdata a.dat v(a)\n.endc\n.end"
+
+test spice-rewrite-until {a rule with an end replaces the lines up to it} -body {
+    ::classe::spice::rewrite $composed {{{^\.include\s+cells} 1 {& {V1 a 0 2}} {^\.endc}}}
+} -result "* title\n.include cells.spice\nV1 a 0 2\n.end"
+
+test spice-rewrite-any {a rule with count * may match no line} -body {
+    ::classe::spice::rewrite $composed {{{^linearize} * {linearize v(b)}}}
+} -result $composed
+
+foreach {name rule pattern} {
+    none      {{^linearize} 1 {x}}                    {0 lines matching '\^linearize', expected 1}
+    two       {{^(tran|wrdata)\s} 1 {x}}              {2 lines matching}
+    no-end    {{^\.include} 1 {&} {^\.nothing}}       {no line matching '\^\\.nothing'}
+} {
+    test spice-rewrite-refuses-$name "a rule that matches the wrong count fails ($name)" -body {
+        if {![catch {::classe::spice::rewrite $composed [list $rule]} message]} {
+            return "accepted: $message"
+        }
+        expr {[regexp -- $pattern $message] ? "" : $message}
+    } -result {}
+}
+
 # ----------------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------------

@@ -4,6 +4,8 @@
 
 package require tcltest 2.5
 namespace import ::tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizer record.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizer spice.tcl]
 configure -verbose {body pass skip start error}
 
 namespace eval ::support {
@@ -46,14 +48,7 @@ proc ::support::run {folder command} {
     set here [pwd]
     cd $folder
     try {
-        set status 0
-        if {[catch {exec timeout $limit {*}$command > $out 2> $err} message options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS"} {
-                error "support: cannot run [lindex $command 0]: $message"
-            }
-            set status [lindex $code 2]
-        }
+        set status [::classe::spice::status timeout $limit {*}$command > $out 2> $err]
     } finally {
         cd $here
     }
@@ -107,16 +102,7 @@ proc ::support::measure {folder data args} {
         error "support: measure.tcl exited with [dict get $result status]:\
             [string trim [dict get $result stderr]]"
     }
-    set figures [dict create]
-    foreach line [split [string trim [dict get $result stdout]] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]
-                || ![string is double -strict $value]
-                || [regexp -nocase {inf|nan} $value]} {
-            error "support: unparsed line from measure.tcl: $line"
-        }
-        dict set figures $name $value
-    }
-    return $figures
+    return [::classe::spice::values [dict get $result stdout] {} measure.tcl 1]
 }
 
 # deck .param values

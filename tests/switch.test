@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $::support::root sizer record.tcl]
+source [file join $::support::root sizer toml.tcl]
 source [file join $::support::root sizer spice.tcl]
 source [file join $::support::root sizer designset.tcl]
 source [file join $::support::root sizer switch.tcl]

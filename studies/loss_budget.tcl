@@ -1,7 +1,7 @@
 # ============================================================================
 # loss_budget.tcl : where the supply power of the extracted stage goes
 # ============================================================================
-# tclsh benches/loss_budget.tcl [FOLDER [CORNER [NAME=VALUE ...]]]
+# tclsh studies/loss_budget.tcl [FOLDER [CORNER [NAME=VALUE ...]]]
 # Run from the project root after `make views`. The power bench's own deck,
 # as `signoff sim` composes it for CORNER at the record's duty, with the
 # given parameters set as `signoff sim --at` sets them, is run again on the
@@ -10,7 +10,7 @@
 # the supply lead of every PMOS, and with the channel current of every
 # switch finger and the power of every resistor saved.
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. benches measure.tcl]
 source [file join [file dirname [info script]] extraction_loss.tcl]
 
 namespace eval ::budget {
@@ -252,37 +252,10 @@ proc ::budget::control {fingers gate_probes supply_probes groups mims} {
 # The composed deck with the save lines before its transient, and the
 # sums and one write after it in place of the bench's own write.
 proc ::budget::deck {text saves lets written} {
-    set lines {}
-    set inside 0
-    set placed 0
-    set replaced 0
-    foreach line [split $text \n] {
-        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        if {$word eq ".control"} {
-            set inside 1
-        } elseif {$word eq ".endc"} {
-            set inside 0
-        }
-        if {$inside && $word eq "tran"} {
-            lappend lines {*}$saves $line {*}$lets
-            incr placed
-            continue
-        }
-        if {$inside && $word eq "linearize"} {
-            lappend lines "linearize [join $written { }]"
-            continue
-        }
-        if {$inside && $word eq "wrdata"} {
-            lappend lines "wrdata loss.dat [join $written { }]"
-            incr replaced
-            continue
-        }
-        lappend lines $line
-    }
-    if {$placed != 1 || $replaced != 1} {
-        error "budget: the composed deck has $placed tran and $replaced wrdata lines in its control block, expected one each"
-    }
-    return [join $lines \n]
+    return [::classe::spice::rewrite $text [list \
+        [list {^\s*tran\s} 1 [concat $saves & $lets]] \
+        [list {^\s*linearize\y} * [list "linearize [join $written { }]"]] \
+        [list {^\s*wrdata\s} 1 [list "wrdata loss.dat [join $written { }]"]]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -477,39 +450,29 @@ proc ::budget::main {folder corner settings} {
     set sim [::loss::compose $folder $corner $settings]
     set composed [::loss::composed $sim $corner nominal]
 
-    set extracted [::loss::slurp [file join $composed cells.spice]]
+    set extracted [::classe::spice::slurp [file join $composed cells.spice]]
     set resext [file join $sim cells classe_pa rc flat.res.ext]
     set positions [::loss::positions $resext \
         [::loss::port_labels $extracted {IN EN0 EN1 EN2 VDD VSS DRAIN TANK RFOUT}]]
-    source [file join $root sizer record.tcl]
     set record [::classe::record::check [::classe::record::read designs/pa990.record.tcl]]
     set top [::classe::record::value $record sw_wf]
 
     lassign [probe $extracted] netlist fingers gate_probes supply_probes wires mims
     set groups [wire_groups $wires $positions $top]
     lassign [control $fingers $gate_probes $supply_probes $groups $mims] saves lets written
-    ::loss::spit [file join $folder cells.spice] $netlist\n
-    ::loss::spit [file join $folder run.sp] [deck [::loss::slurp [file join $composed run.sp]] \
-        $saves $lets $written]\n
-    file copy -force [file join $sim spice .spiceinit] [file join $folder .spiceinit]
+    set deck [deck [::classe::spice::slurp [file join $composed run.sp]] $saves $lets $written]\n
+    set init [lsearch -all -inline -not -exact \
+        [split [::classe::spice::slurp [file join $sim spice .spiceinit]] \n] {}]
 
     puts "running ngspice with [llength $fingers] switch fingers and [llength $wires] wire resistors"
-    ::loss::ngspice $folder
+    set probed [file join $folder probed]
+    file delete -force $probed
+    ::classe::spice::run $probed $deck {} -init $init -files [list cells.spice $netlist\n]
 
-    set bench [dict create]
-    foreach line [split [string trim [::loss::slurp [file join $composed post.log]]] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            error "budget: [file join $composed post.log]: unparsed line: $line"
-        }
-        dict set bench $name $value
-    }
-    foreach name {pvcc_mw pvdd_mw} {
-        if {![dict exists $bench $name]} {
-            error "budget: the power bench printed no $name"
-        }
-    }
+    set post [file join $composed post.log]
+    set bench [::classe::spice::values [::classe::spice::slurp $post] {pvcc_mw pvdd_mw} $post 1]
 
-    lassign [parts [::measure::load [file join $folder loss.dat]] 990e6 50] vcc vdd figures
+    lassign [parts [::measure::load [file join $probed loss.dat]] 990e6 50] vcc vdd figures
     set lines [table "P_VCC [format %.3f [dict get $bench pvcc_mw]] mW (power bench)" $vcc \
         [expr {1e-3 * [dict get $bench pvcc_mw]}]]
     lappend lines [format "  %-22s %8.3f mW  %+6.2f %%" "sum of the parts" \
@@ -526,7 +489,7 @@ proc ::budget::main {folder corner settings} {
         [expr {1e3 * [dict get $figures iswitch_turn_off]}]]
     lappend lines [format "probed run: P_VCC %.3f mW, P_VDD %.3f mW" \
         [expr {1e3 * [dict get $figures pvcc]}] [expr {1e3 * [dict get $figures pvdd]}]]
-    ::loss::spit [file join $folder budget.txt] [join $lines \n]\n
+    ::classe::spice::save [file join $folder budget.txt] [join $lines \n]\n
     puts [join $lines \n]
     check $figures $bench
 }

@@ -1,7 +1,7 @@
 # ============================================================================
 # metal_current.tcl : driver and rail currents of the extracted stage
 # ============================================================================
-# tclsh benches/metal_current.tcl [FOLDER [CORNER [CODE [NAME=VALUE ...]]]]
+# tclsh studies/metal_current.tcl [FOLDER [CORNER [CODE [NAME=VALUE ...]]]]
 # Run from the project root after `make views`. The power bench's own deck,
 # as `signoff sim` composes it for CORNER (ff_cold_high) at the longest IN
 # duty with the given parameters set as `signoff sim --at` sets them, is
@@ -9,9 +9,8 @@
 # drain and source of every last-stage finger and every switch finger of
 # the rc-extracted netlist.
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. benches measure.tcl]
 source [file join [file dirname [info script]] extraction_loss.tcl]
-source [file join [file dirname [info script]] .. sizer record.tcl]
 
 namespace eval ::current {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -121,21 +120,18 @@ proc ::current::code {text code} {
     if {![::classe::record::whole $code] || $code < 1 || $code > 7} {
         error "current: code $code is not 1 to 7"
     }
-    set lines {}
-    set found 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^(ven([0-2])\s+en[0-2]\s+0\s+)\S+\s*$} $line -> head bit]} {
-            incr found
-            if {!($code >> $bit & 1)} {
-                set line "${head}0"
-            }
-        }
-        lappend lines $line
-    }
+    set found [regexp -all -line -nocase {^ven[0-2]\s+en[0-2]\s+0\s+\S+\s*$} $text]
     if {$found != 3} {
         error "current: the composed deck has $found enable sources, expected 3"
     }
-    return [join $lines \n]
+    set rules {}
+    foreach bit {0 1 2} {
+        if {!($code >> $bit & 1)} {
+            set head [regexp -inline -line -nocase "^ven$bit\\s+en$bit\\s+0\\s+" $text]
+            lappend rules [list "^ven$bit\\s+en$bit\\s+0\\s+\\S+\\s*\$" 1 [list "[lindex $head 0]0"]]
+        }
+    }
+    return [::classe::spice::rewrite $text $rules]
 }
 
 # The composed deck with the wrdata line of its control block replaced by
@@ -149,28 +145,7 @@ proc ::current::deck {text {nodes {}}} {
         lappend writes "wrdata nodes[expr {$index / 60}].dat [join [lmap node $chunk {string cat v(xdut. $node )}] { }]"
         incr index 60
     }
-    set lines {}
-    set inside 0
-    set replaced 0
-    foreach line [split $text \n] {
-        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        switch -- $word {
-            .control { set inside 1 }
-            .endc    { set inside 0 }
-            wrdata {
-                if {$inside} {
-                    incr replaced
-                    lappend lines {*}$writes
-                    continue
-                }
-            }
-        }
-        lappend lines $line
-    }
-    if {$replaced != 1} {
-        error "current: the composed deck has $replaced wrdata lines in its control block, expected one"
-    }
-    return [join $lines \n]
+    return [::classe::spice::rewrite $text [list [list {^\s*wrdata\s} 1 $writes]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -412,7 +387,7 @@ proc ::current::main {folder reach corner code settings} {
     set composed [::loss::composed $sim $corner long]
     set init [file join $sim spice .spiceinit]
 
-    set extracted [::loss::slurp [file join $composed cells.spice]]
+    set extracted [::classe::spice::slurp [file join $composed cells.spice]]
     set resext [file join $sim cells classe_pa rc flat.res.ext]
     set positions [::loss::positions $resext \
         [::loss::port_labels $extracted {VSS VDD DRAIN g0 g1 g2}]]
@@ -429,15 +404,15 @@ proc ::current::main {folder reach corner code settings} {
     }
 
     lassign [probe $extracted] netlist probes switches
-    ::loss::spit [file join $folder cells.spice] $netlist
-    ::loss::spit [file join $folder run.sp] \
-        [deck [code [::loss::slurp [file join $composed run.sp]] $code] $names]
-    file copy -force $init [file join $folder .spiceinit]
+    set deck [deck [code [::classe::spice::slurp [file join $composed run.sp]] $code] $names]
+    set init [lsearch -all -inline -not -exact [split [::classe::spice::slurp $init] \n] {}]
 
     puts "running ngspice at code $code with [expr {[llength $probes] + [llength $switches]}] probes"
-    ::loss::ngspice $folder
-    set data [::measure::load [file join $folder currents.dat]]
-    foreach path [glob -nocomplain -directory $folder nodes*.dat] {
+    set probed [file join $folder probed]
+    file delete -force $probed
+    ::classe::spice::run $probed $deck {} -init $init -files [list cells.spice $netlist]
+    set data [::measure::load [file join $probed currents.dat]]
+    foreach path [glob -nocomplain -directory $probed nodes*.dat] {
         set more [::measure::load $path]
         if {[dict get $more time] ne [dict get $data time]} {
             error "current: $path has another time axis"
@@ -473,7 +448,7 @@ proc ::current::main {folder reach corner code settings} {
     if {[llength $over]} {
         lappend lines "over the rating: [join $over {, }]"
     }
-    ::loss::spit [file join $folder currents.txt] [join $lines \n]\n
+    ::classe::spice::save [file join $folder currents.txt] [join $lines \n]\n
     puts [join $lines \n]
 }
 

@@ -1,18 +1,16 @@
 # ============================================================================
 # latch_window.tcl : setup and hold of the enable latches
 # ============================================================================
-# tclsh benches/latch_window.tcl [report] [FOLDER [CORNER ...]]
+# tclsh studies/latch_window.tcl [report] [FOLDER [CORNER ...]]
 # Run from the project root after `make views`. The power bench composed by
-# `signoff sim` at each corner gives the header of benches/latch_window.sp,
+# `signoff sim` at each corner gives the header of studies/latch_window.sp,
 # which is run once for every EN0 shift and direction. With `report`, the
 # runs already in FOLDER are classified again without ngspice.
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. benches measure.tcl]
 source [file join [file dirname [info script]] extraction_loss.tcl]
-source [file join [file dirname [info script]] .. sizer record.tcl]
 
 namespace eval ::latch {
-    variable script  [file normalize [info script]]
     variable root    [file normalize [file join [file dirname [info script]] ..]]
     variable corners {ss_hot_low ff_cold_high}
     variable width   4
@@ -38,59 +36,29 @@ namespace eval ::latch {
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-# The composed run.sp as a header that ends with the cells.spice include
-# and the parameter lines that signoff puts after .endc.
-proc ::latch::frame {text} {
-    set lines [split [string trimright $text \n] \n]
-    set include [lsearch -regexp -nocase $lines {^\.include\s+"?cells\.spice"?\s*$}]
-    if {$include < 0} {
-        error "latch: the composed deck has no .include cells.spice line"
-    }
-    set header [lrange $lines 0 $include]
-
+# The composed power bench with the latch bench in place of its own body:
+# from the cells.spice include to .endc, the bench's lines without its
+# title and .end, with en_shift (ps) and en_rise set. Only parameter lines
+# may follow the composed deck's .endc.
+proc ::latch::deck {composed body shift rise} {
+    set lines [split [string trimright $composed \n] \n]
     set endc [lsearch -regexp -nocase $lines {^\.endc\s*$}]
     if {$endc < 0} {
         error "latch: the composed deck has no .endc line"
     }
-    set trailer {}
-    set ended 0
     foreach line [lrange $lines [expr {$endc + 1}] end] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {$ended} {
-            error "latch: composed deck: line after .end: $line"
-        }
-        if {[regexp -nocase {^\.end\s*$} $line]} {
-            set ended 1
-        } elseif {[regexp -nocase {^\.param\s} $line]} {
-            lappend trailer $line
-        } else {
+        if {[string trim $line] ne "" && ![regexp -nocase {^\.(param\s|end\s*$)} $line]} {
             error "latch: composed deck: unparsed line after .endc: $line"
         }
     }
-    if {!$ended} {
-        error "latch: the composed deck has no .end line"
-    }
-    return [list $header $trailer]
-}
 
-# The bench body between the header and the trailer, without its title
-# line and its .end, with en_shift (ps) and en_rise set.
-proc ::latch::deck {header body trailer shift rise} {
-    set lines [lrange [split [string trimright $body] \n] 1 end]
-    if {![regexp -nocase {^\.end\s*$} [lindex $lines end]]} {
-        error "latch: the bench does not end with .end"
-    }
-    set lines [lrange $lines 0 end-1]
-    foreach {name value} [list en_shift ${shift}e-12 en_rise $rise] {
-        set found [lsearch -all -regexp $lines "^\\.param\\s+$name\\s*="]
-        if {[llength $found] != 1} {
-            error "latch: the bench has [llength $found] .param $name lines, expected one"
-        }
-        lset lines [lindex $found 0] [format ".param %-10s = %s" $name $value]
-    }
-    return [join [concat $header $lines $trailer .end] \n]\n
+    set body [::classe::spice::rewrite [join [lrange [split [string trimright $body] \n] 1 end] \n] [list \
+        [list {^\.end\s*$} 1 {}] \
+        [list {^\.param\s+en_shift\s*=} 1 [list [format ".param %-10s = %s" en_shift ${shift}e-12]]] \
+        [list {^\.param\s+en_rise\s*=} 1 [list [format ".param %-10s = %s" en_rise $rise]]]]]
+    set text [::classe::spice::rewrite [join $lines \n] [list \
+        [list {^\.include\s+"?cells\.spice"?\s*$} 1 [concat & [split $body \n]] {^\.endc\s*$}]]]
+    return $text\n
 }
 
 # ----------------------------------------------------------------------------
@@ -355,48 +323,20 @@ proc ::latch::clean_inside {rows setup hold} {
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-# Each run is this script in a child of its own, so that ::loss::ngspice
-# and its log check serve every run. At most WIDTH run at once; after a
-# failure no further run is started.
-proc ::latch::run_all {folders width} {
-    variable script
-    variable running 0
-    variable failures {}
-    set queue $folders
-    while {[llength $queue] || $running} {
-        while {[llength $queue] && $running < $width && ![llength $failures]} {
-            set queue [lassign $queue folder]
-            set pipe [open |[list [info nameofexecutable] $script run $folder 2>@1] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list ::latch::finished $pipe $folder]
-            incr running
+# Every run through the tool's pool, at most WIDTH at once, each in the
+# spice folder of its run folder.
+proc ::latch::run_all {tasks width} {
+    variable root
+    set command [list [info nameofexecutable] [file join $root sizer spice.tcl] run]
+    set failures {}
+    foreach task $tasks result [::classe::workers::run $tasks $width $command "latch window"] {
+        if {[dict exists $result error]} {
+            lappend failures "[dict get $task folder]: [dict get $result error]"
         }
-        if {!$running} {
-            break
-        }
-        vwait ::latch::running
     }
     if {[llength $failures]} {
-        error "latch: [llength $failures] runs failed, [llength $queue] not started:\n[join $failures \n]"
+        error "latch: [llength $failures] runs failed:\n[join $failures \n]"
     }
-}
-
-proc ::latch::finished {pipe folder} {
-    variable running
-    variable failures
-    variable output
-    append output($pipe) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe}]} {
-        lappend failures "$folder: [string trim $output($pipe)]"
-    } else {
-        puts "finished [file tail [file dirname $folder]]/[file tail $folder]"
-    }
-    unset output($pipe)
-    incr running -1
 }
 
 # signoff sim runs as many decks at once as the cores it may use, and
@@ -537,26 +477,26 @@ proc ::latch::jobs {folder corners} {
     return $jobs
 }
 
-# The composed power bench of each corner and the decks of its runs.
+# The composed power bench of each corner and a pool task for every run
 proc ::latch::compose {folder corners} {
-    set body [::loss::slurp benches/latch_window.sp]
+    set body [::classe::spice::slurp studies/latch_window.sp]
+    set tasks {}
     foreach corner $corners {
         set base [file join $folder $corner]
         file delete -force $base
         file mkdir $base
         set sim [::loss::compose $base $corner {}]
         set composed [::loss::composed $sim $corner nominal]
-        lassign [frame [::loss::slurp [file join $composed run.sp]]] header trailer
-        set cells [file join $composed cells.spice]
-        set init [file join $sim spice .spiceinit]
+        set text [::classe::spice::slurp [file join $composed run.sp]]
+        set init [lsearch -all -inline -not -exact \
+            [split [::classe::spice::slurp [file join $sim spice .spiceinit]] \n] {}]
         foreach job [jobs $folder [list $corner]] {
             lassign $job - - rise shift run
-            file mkdir $run
-            ::loss::spit [file join $run run.sp] [deck $header $body $trailer $shift $rise]
-            file copy -force $cells [file join $run cells.spice]
-            file copy -force $init [file join $run .spiceinit]
+            lappend tasks [dict create folder $run deck [deck $text $body $shift $rise] init $init \
+                links [list cells.spice [file normalize [file join $composed cells.spice]]]]
         }
     }
+    return $tasks
 }
 
 proc ::latch::collect {jobs} {
@@ -564,7 +504,7 @@ proc ::latch::collect {jobs} {
     set results [dict create]
     foreach job $jobs {
         lassign $job corner direction rise shift run
-        set result [classify [::measure::load [file join $run latch_window.dat]] $rise]
+        set result [classify [::measure::load [file join $run spice latch_window.dat]] $rise]
         set measured [dict get $result shift]
         if {abs($measured - 1e-12 * $shift) > $placed} {
             error [format "latch: %s: EN0 crosses %.1f ps from IN's edge, set %d ps" \
@@ -586,7 +526,7 @@ proc ::latch::state {} {
 # The commit line and the line of changed files (empty on a clean tree)
 # that the sweep wrote.
 proc ::latch::sweep_state {path} {
-    if {![regexp {^([^\n]+)\n([^\n]*)\n$} [::loss::slurp $path] -> commit changed]} {
+    if {![regexp {^([^\n]+)\n([^\n]*)\n$} [::classe::spice::slurp $path] -> commit changed]} {
         error "latch: $path: expected a commit line and a line of changed files"
     }
     return [list $commit $changed]
@@ -608,10 +548,10 @@ proc ::latch::main {folder corners width sweep} {
         narrow $width
         file mkdir $folder
         file delete $made
-        compose $folder $corners
-        puts "running ngspice [llength $jobs] times, $width at once"
-        run_all [lmap job $jobs {lindex $job 4}] $width
-        ::loss::spit $made [join $now \n]\n
+        set tasks [compose $folder $corners]
+        puts "running ngspice [llength $tasks] times, $width at once"
+        run_all $tasks $width
+        ::classe::spice::save $made [join $now \n]\n
     }
 
     set lines [sweep_state $made]
@@ -627,7 +567,7 @@ proc ::latch::main {folder corners width sweep} {
         }
     }
     lassign [report [collect $jobs] $corners $f0 $shortest $heading] text missing
-    ::loss::spit [file join $folder latch_window.txt] $text
+    ::classe::spice::save [file join $folder latch_window.txt] $text
     puts $text
     if {[llength $missing]} {
         error "latch: [llength $missing] sweeps give no setup or hold"
@@ -635,17 +575,6 @@ proc ::latch::main {folder corners width sweep} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[lindex $argv 0] eq "run"} {
-        if {[llength $argv] != 2} {
-            puts stderr "usage: tclsh benches/latch_window.tcl run FOLDER"
-            exit 1
-        }
-        if {[catch {::loss::ngspice [lindex $argv 1]} message]} {
-            puts stderr $message
-            exit 1
-        }
-        exit 0
-    }
     set sweep [expr {[lindex $argv 0] ne "report"}]
     if {!$sweep} {
         set argv [lrange $argv 1 end]

@@ -85,7 +85,8 @@ extraction-loss study (`make extraction-loss`), the loss budget at
 ss_hot_low and ff_cold_high (`make loss-budget`) and the metal currents at
 codes 1 and 7 at both fast corners (`make metal-current`) and the setup
 and hold of the enable latches at ss_hot_low and ff_cold_high (`make
-latch-window`). Each study run
+latch-window`). The study scripts are in studies/ and run ngspice through
+the package's runner and worker pool. Each study run
 has its own folder under build/study/ and takes several minutes, and none
 is part of CI. The loss budget and the metal-current study also take a
 corner and `NAME=VALUE` parameters on their own command lines, as
@@ -97,12 +98,13 @@ corner and `NAME=VALUE` parameters on their own command lines, as
 |---|---|
 | designs/ | design files and design records |
 | rtl/ | the segment-enable register, which the codes bench runs as a Verilator model through d_cosim |
-| sizer/ | the Tcl package `classe` (record, design set, switch measurement, driver search, output network, steps 1 to 3 into the record, the step 4 search, ngspice runner, worker pool, device list, netlist writer) |
+| sizer/ | the Tcl package `classe` (record, TOML reader, design set, switch measurement, driver search, output network, steps 1 to 3 into the record, the step 4 search, the ngspice runner with its log reader and deck rewriter, the worker pool, device list, netlist writer) |
 | bin/ | `classe-size`, the command line of the sizing tool |
 | cells/ | generated schematic netlist of the macro |
 | layout/ | Magic Tcl layout generator and its device columns |
 | models/ | lumped inductor model |
-| benches/ | ngspice testbenches, their measurement script and the study scripts |
+| benches/ | the ngspice testbenches that signoff runs and their measurement scripts |
+| studies/ | the datasheet's studies (extraction loss, loss budget, metal current, latch window), run outside CI on the package's runner and pool |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests, their inputs and the planted faults |
 | doc/ | datasheet, sizing document, design review, the studies of the hand-sized stage (doc/studies/) and the step 4 search log (doc/reports/) |
