@@ -334,10 +334,32 @@ proc ::classe::designset::margins {set f0 r_opt pout limits} {
     return [list $values $margins]
 }
 
+# The q grid from..to in steps, at most grid_most points: each point of
+# each resistance is a row, a few hundredths of a second each.
+variable ::classe::designset::grid_most 2001
+
+proc ::classe::designset::grid {from to step} {
+    variable grid_most
+    if {$step <= 0 || $to < $from} {
+        error "designset: keys q_from q_to q_step: no grid from $from to $to in steps of $step"
+    }
+    set points [expr {floor(($to - $from) / $step + 0.5) + 1}]
+    if {$points > $grid_most} {
+        error [format "designset: keys q_from q_to q_step: the grid from %s to %s in steps of %s\
+            has %.0f points, more than %d" $from $to $step $points $grid_most]
+    }
+    set grid {}
+    for {set index 0} {$index < $points} {incr index} {
+        lappend grid [expr {$from + $index * $step}]
+    }
+    return $grid
+}
+
 # Rows over the q grid for each resistance, and for each resistance the
 # intervals of q that meet every limit, their edges bisected between grid
-# points. An edge names the limit that binds there.
-proc ::classe::designset::space {duty f0 pout resistances grid limits} {
+# points. An edge names the limit that binds there. progress, when given,
+# is called with the rows done and the rows in all after each row.
+proc ::classe::designset::space {duty f0 pout resistances grid limits {progress {}}} {
     foreach name {idc_max lsh_max vpeak_max} {
         if {![dict exists $limits $name]} {
             error "designset: key $name: missing limit"
@@ -369,6 +391,9 @@ proc ::classe::designset::space {duty f0 pout resistances grid limits} {
                 }
                 lappend rows [dict merge $values $set \
                     [dict create r_opt $r_opt q $q failed $binding]]
+            }
+            if {$progress ne ""} {
+                {*}$progress [llength $rows] [expr {[llength $resistances] * [llength $grid]}]
             }
 
             if {$previous ne "" && $ok != [lindex $previous 1]} {
@@ -495,6 +520,34 @@ proc ::classe::designset::ideal_run {folder values f0 duty {periods 200}} {
     }
     dict set result phase $phase
     return $result
+}
+
+# ----------------------------------------------------------------------------
+# Verdict of the study case
+# ----------------------------------------------------------------------------
+# Tabled values of the reference slides' study case, row Ideal: L_SH and
+# C_SH from Study Case III (circuit values), V_max from Study Case II (goals).
+# Each: figure, reference and relative tolerance.
+variable ::classe::designset::study_references {
+    L_SH_nH            1.5  0.01
+    C_SH_pF            15.7 0.01
+    vpeak_ideal_sim_mV 2017 0.02
+}
+
+# One row a check of the figures: name, value, reference, tolerance and
+# pass or FAIL.
+proc ::classe::designset::study_verdict {figures} {
+    variable study_references
+    set rows {}
+    foreach {name reference tolerance} $study_references {
+        if {![dict exists $figures $name]} {
+            error "designset: study: no figure $name"
+        }
+        set value [dict get $figures $name]
+        set met [expr {abs($value - $reference) <= $tolerance * $reference}]
+        lappend rows [list $name $value $reference $tolerance [expr {$met ? "pass" : "FAIL"}]]
+    }
+    return $rows
 }
 
 # ----------------------------------------------------------------------------

@@ -83,10 +83,7 @@ proc ::classe::netlist::params {record} {
 }
 
 proc ::classe::netlist::save {path text} {
-    set handle [open $path.tmp w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $path.tmp $path
+    ::classe::record::replace $path $text
 }
 
 # ----------------------------------------------------------------------------

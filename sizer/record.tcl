@@ -32,6 +32,9 @@ proc ::classe::record::whole {value} {
 # A record line is: key value unit. A value may be a braced list of numbers.
 # Anything else on a line is an error that names the line.
 proc ::classe::record::read {path} {
+    if {[file isdirectory $path]} {
+        error "record: $path is a folder, not a file"
+    }
     if {![file readable $path]} {
         error "record: cannot read $path"
     }
@@ -239,10 +242,49 @@ proc ::classe::record::design_check {design} {
 # ----------------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------------
+# A file is written through a temporary file of the tool's own beside it:
+# a new name of the prefix, the process id and a random part, created only
+# where no file has that name, then renamed onto the target. A failed
+# write removes that file and leaves the target as it was; no file of
+# another name is opened or removed.
+variable ::classe::record::temporary .classe-size-
+
+# A new file in the folder, open for writing: its path and channel.
+proc ::classe::record::own_file {folder} {
+    variable temporary
+    for {set attempt 0} {$attempt < 100} {incr attempt} {
+        set path [file join $folder [format %s%d-%08x.tmp $temporary [pid] \
+            [expr {int(rand() * 0xffffffff)}]]]
+        if {![catch {open $path {WRONLY CREAT EXCL}} handle options]} {
+            return [list $path $handle]
+        }
+        if {[lindex [dict get $options -errorcode] 1] ne "EEXIST"} {
+            error $handle
+        }
+    }
+    error "no free temporary name in $folder"
+}
+
+proc ::classe::record::replace {path text} {
+    if {[file isdirectory $path]} {
+        error "$path is a folder"
+    }
+    lassign [own_file [file dirname $path]] temporary handle
+    if {[catch {
+        puts -nonewline $handle $text
+        close $handle
+        file rename -force $temporary $path
+    } message]} {
+        catch {close $handle}
+        file delete -- $temporary
+        error $message
+    }
+    return $path
+}
+
 # header is the first line, banner the file's description. sections: title
-# and keys, in order. Keys in no section follow untitled. The file is
-# written beside the target and renamed, so a failed write leaves the old
-# record in place.
+# and keys, in order. Keys in no section follow untitled. A failed write
+# leaves the old record in place.
 proc ::classe::record::write {path record header banner {sections {}}} {
     set rule [string repeat - 76]
     set ruled [string repeat = 76]
@@ -296,14 +338,10 @@ proc ::classe::record::write {path record header banner {sections {}}} {
     if {[file isdirectory $path]} {
         error "record: cannot write $path: it is a folder"
     }
-    file mkdir [file dirname $path]
     if {[catch {
-        set handle [open $path.tmp w]
-        puts $handle [join $lines \n]
-        close $handle
-        file rename -force $path.tmp $path
+        file mkdir [file dirname $path]
+        replace $path [join $lines \n]\n
     } message]} {
-        file delete -force $path.tmp
         error "record: cannot write $path: $message"
     }
     return $path

@@ -119,6 +119,31 @@ proc ::classe::switch::kit {name} {
 }
 
 # ----------------------------------------------------------------------------
+# Driver supply
+# ----------------------------------------------------------------------------
+# VDD range of the switch device sg13_hv_nmos: above 0 and at most vdd_max.
+# The kit states 3.3 V as the device's maximum: the SG13G2 Process
+# Specification (Rev. 1.2, section 2.4 HV-NMOS) gives V_GS <= 3.3 V
+# (maximum) at 27 C for L_G >= 0.6 um, and the header of the kit's
+# ngspice model library (cornerMOShv.lib, High Voltage MOS Transistors)
+# a maximum drain-source voltage of 3.3 V. Neither states a supply
+# tolerance, and the fast corners of signoff/classe_pa.limits.toml drive
+# the gates at 3.6 V, so the range is 3.3 V plus 10 %, 3.63 V.
+variable ::classe::switch::vdd_max 3.63
+
+proc ::classe::switch::vdd_range {vdd {where {}}} {
+    variable vdd_max
+    if {![::classe::record::finite $vdd]} {
+        error "switch: key vdd: not a number: $vdd"
+    }
+    if {$vdd <= 0 || $vdd > $vdd_max} {
+        error "switch: key vdd: $vdd V$where is outside the range of sg13_hv_nmos,\
+            above 0 V and at most $vdd_max V"
+    }
+    return $vdd
+}
+
+# ----------------------------------------------------------------------------
 # a and b
 # ----------------------------------------------------------------------------
 # One finger of the switch device, source and bulk at ground. a is the gate
@@ -160,7 +185,7 @@ proc ::classe::switch::measure {folder limits name args} {
     set options [options $args [dict create -vdd [dict get $corner vdd] -length 0.45 -finger 10]]
     dict with options {}
     set width [expr {${-finger} * 1e-6}]
-    set vdd ${-vdd}
+    set vdd [vdd_range ${-vdd}]
 
     set charge [finger_run [file join $folder charge] $kit $corner "Gate charge of sg13_hv_nmos" \
         "pwl(0 0 0.5n 0 1.5n $vdd 3n $vdd)" 0 ${-length} ${-finger} [list \
@@ -197,7 +222,7 @@ proc ::classe::switch::check {folder limits name args} {
         -finger 10 -points 24]]
     dict with options {}
     set width [expr {${-finger} * 1e-6}]
-    set vdd ${-vdd}
+    set vdd [vdd_range ${-vdd}]
     set points ${-points}
 
     set lines [list \
@@ -286,7 +311,9 @@ proc ::classe::switch::positive {args} {
 # W_opt balances the conduction loss I_Srms^2 b / W against the drive loss
 # alpha a W V_DD^2 f (SI units, width in m).
 proc ::classe::switch::wopt {a b alpha vdd f isw_rms} {
-    positive a $a b $b alpha $alpha vdd $vdd f $f isw_rms $isw_rms
+    positive a $a b $b alpha $alpha
+    vdd_range $vdd
+    positive f $f isw_rms $isw_rms
     return [expr {$isw_rms / $vdd * sqrt($b / ($alpha * $a * $f))}]
 }
 
@@ -296,7 +323,9 @@ proc ::classe::switch::wopt {a b alpha vdd f isw_rms} {
 # PAE = (1 - c) / (1 + d) then peaks at c = 1 / (1 + sqrt(1 + 1 / (c d)))
 # and d = c + 2 c d, at W = W_opt / sqrt(PAE); no other loss is counted.
 proc ::classe::switch::ceiling {ratio alpha a b f vdd vcc} {
-    positive isw_rms_ratio $ratio alpha $alpha a $a b $b f $f vdd $vdd vcc $vcc
+    positive isw_rms_ratio $ratio alpha $alpha a $a b $b f $f
+    vdd_range $vdd
+    positive vcc $vcc
     set product [expr {$ratio * $ratio * $alpha * $a * $b * $f * $vdd * $vdd / ($vcc * $vcc)}]
     set conduction [expr {1.0 / (1.0 + sqrt(1.0 + 1.0 / $product))}]
     set drive [expr {$conduction + 2 * $product}]
@@ -415,6 +444,9 @@ proc ::classe::switch::step {design path folder args} {
     set q       [dict get $inputs q]
     set set [::classe::designset::solve $duty $q]
     set limits [limits $path]
+    foreach entry [dict get $limits corners] {
+        vdd_range [dict get $entry vdd] " at corner [dict get $entry name]"
+    }
 
     set sizing [dict get $options -sizing]
     corner $limits $sizing

@@ -17,7 +17,9 @@ proc tool {folder args} {
     return [::support::run $folder [list [info nameofexecutable] $::tool {*}$args]]
 }
 
-# name = value lines of a tool run that exited cleanly
+# name = value lines of a tool run that exited cleanly; a value may carry
+# its unit. The verdict lines of study (check ...) and the path that step1
+# wrote (wrote ...) are left out.
 proc figures {result} {
     if {[dict get $result status] != 0} {
         error "classe-size exited with [dict get $result status]:\
@@ -25,7 +27,10 @@ proc figures {result} {
     }
     set figures [dict create]
     foreach line [split [string trim [dict get $result stdout]] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+        if {[regexp {^(check|wrote) } $line]} {
+            continue
+        }
+        if {![regexp {^(\w+) = (\S+)( [A-Za-z]+)?$} $line -> name value]} {
             error "unparsed line: $line"
         }
         dict set figures $name $value
@@ -64,7 +69,8 @@ proc refused {name key {reason {}}} {
         if {[file exists $fresh] || [dict get $second status] == 0} {
             lappend misses "a record was written to a fresh path"
         }
-        if {[llength [glob -nocomplain -directory $folder *.tmp]]} {
+        if {[llength [glob -nocomplain -directory $folder *.tmp]]
+                || [llength [::support::temporaries $folder]]} {
             lappend misses "a temporary file was left"
         }
         return [join $misses \n]
@@ -150,6 +156,42 @@ test designset-study-ideal-run {bin/classe-size study gives the tabled 2017 mV w
         L_SH_nH            1.5  0.01 rel
         C_SH_pF            15.7 0.01 rel}
 } -result {}
+
+# The verdict of study: each figure just inside and just past its
+# tolerance, above and below the slides' value, the others on their values.
+set study_table {L_SH_nH 1.5 0.01 C_SH_pF 15.7 0.01 vpeak_ideal_sim_mV 2017 0.02}
+foreach {name reference tolerance} $study_table {
+    foreach {side factor verdict} [list \
+            inside-above [expr {1 + 0.99 * $tolerance}] pass \
+            past-above   [expr {1 + 1.01 * $tolerance}] FAIL \
+            inside-below [expr {1 - 0.99 * $tolerance}] pass \
+            past-below   [expr {1 - 1.01 * $tolerance}] FAIL] {
+        test designset-study-verdict-$name-$side "$name at $factor times the slides' $reference gives $verdict" -body {
+            set figures [dict create]
+            foreach {key value -} $study_table {
+                dict set figures $key $value
+            }
+            dict set figures $name [expr {$reference * $factor}]
+            lmap row [::classe::designset::study_verdict $figures] {
+                list [lindex $row 0] [lindex $row 2] [lindex $row 3] [lindex $row 4]
+            }
+        } -result [lmap {key value share} $study_table {
+            list $key $value $share [expr {$key eq $name ? $verdict : "pass"}]
+        }]
+    }
+}
+
+test designset-study-verdict-run {bin/classe-size study prints three checks that pass and exits 0} -body {
+    set folder [::support::scratch]
+    try {
+        set result [tool $folder study --run [file join $folder run]]
+    } finally {
+        ::support::discard $folder
+    }
+    list [dict get $result status] \
+        [regexp -all -line {^check \w+ = \S+, reference \S+, tolerance [12] %: pass$} \
+            [dict get $result stdout]]
+} -result {0 3}
 
 # ----------------------------------------------------------------------------
 # Hand values
@@ -339,6 +381,101 @@ foreach {name words key} {
     } -result {}
 }
 
+foreach word {--help -h} {
+    test designset-command-help$word "classe-size $word prints one line a subcommand and exits 0" -body {
+        set folder [::support::scratch]
+        try {
+            set result [tool $folder $word]
+        } finally {
+            ::support::discard $folder
+        }
+        set names {}
+        foreach line [lrange [split [string trim [dict get $result stdout]] \n] 1 end] {
+            if {[regexp {^  (\S+) +\S} $line -> name]} {
+                lappend names $name
+            }
+        }
+        list [dict get $result status] $names
+    } -result {0 {designset study space step1 measure wopt step2 driver step3 all optimise check-record check-search}}
+}
+
+test designset-command-subcommand-help {classe-size step1 --help prints the usage of step1 and exits 0} -body {
+    set folder [::support::scratch]
+    try {
+        set result [tool $folder step1 --help]
+    } finally {
+        ::support::discard $folder
+    }
+    list [dict get $result status] [string trim [dict get $result stdout]]
+} -result {0 {usage:
+  classe-size step1 DESIGN [--record PATH]}}
+
+# A value that is missing because the next word is an option names the
+# option; a negative number (one dash) is a value.
+foreach {name words status pattern} {
+    unknown-subcommand {stepl}                       2 {unknown subcommand stepl}
+    value-missing      {designset --duty --q 1.05}   2 {option --duty needs a value}
+    value-missing-last {designset --q 1.05 --duty}   2 {option --duty needs a value}
+    negative-value     {space --f0 -990e6}           1 {key f0: -990e6 is not positive}
+} {
+    test designset-command-line-$name "classe-size [list $words] exits $status in one line" -body {
+        set folder [::support::scratch]
+        try {
+            set result [tool $folder {*}$words]
+        } finally {
+            ::support::discard $folder
+        }
+        list [dict get $result status] [::support::refusal $result $pattern]
+    } -result [list $status {}]
+}
+
+# Each input of space refused once, before any row.
+foreach {name words key} {
+    f0-zero          {--f0 0}            f0
+    duty-zero        {--duty 0}          duty
+    duty-one         {--duty 1}          duty
+    duty-past        {--duty 1.5}        duty
+    pout-zero        {--pout-mw 0}       pout_mw
+    r-listed-zero    {--r 3.87,0}        r
+    r-negative       {--r -3.87}         r
+    idc-zero         {--idc-max-ma 0}    idc_max_ma
+    lsh-zero         {--lsh-max-nh 0}    lsh_max_nh
+    vpeak-zero       {--vpeak-max 0}     vpeak_max
+    q-from-zero      {--q-from 0}        q_from
+    grid-2002-points {--q-from 1 --q-to 3.001 --q-step 0.001} {q_from q_to q_step}
+} {
+    test designset-space-refuses-$name "space [list $words] is refused naming $key before any row" -body {
+        set folder [::support::scratch]
+        try {
+            set result [tool $folder space {*}$words]
+        } finally {
+            ::support::discard $folder
+        }
+        ::support::refusal $result "key\\w* $key\\y"
+    } -result {}
+}
+
+test designset-space-grid-count {the grid is refused past 2001 points, with the count} -body {
+    list [llength [::classe::designset::grid 1 3 0.001]] \
+        [catch {::classe::designset::grid 1 3.001 0.001} message] \
+        [regexp {keys q_from q_to q_step: .* has 2002 points, more than 2001} $message]
+} -result {2001 1 1}
+
+# Past 200 rows space reports a line at each tenth of them on stderr.
+foreach {name to lines} {progress-201 1.0 10 progress-200 0.999 0} {
+    test designset-space-$name "a grid from 0.8 to $to in steps of 0.001 gives $lines progress lines" -body {
+        set folder [::support::scratch]
+        try {
+            set result [tool $folder space --q-from 0.8 --q-to $to --q-step 0.001]
+        } finally {
+            ::support::discard $folder
+        }
+        list [dict get $result status] \
+            [regexp -all -line {^ *\S+ s  space: \d+ of 20[01] rows$} [dict get $result stderr]] \
+            [llength [split [string trim [dict get $result stderr]] \n]]
+    } -result [list 0 $lines $lines]
+}
+
 # ----------------------------------------------------------------------------
 # Design files
 # ----------------------------------------------------------------------------
@@ -512,6 +649,97 @@ test designset-file-missing {a design file that does not exist fails} -body {
         ::support::discard $folder
     }
 } -result {1 0}
+
+# A design path that is a folder or is not there is named in one line.
+test designset-file-folder {step1 on a folder names it} -body {
+    set folder [::support::scratch]
+    try {
+        set result [tool $folder step1 $folder]
+    } finally {
+        ::support::discard $folder
+    }
+    ::support::refusal $result "key design: [string map {. \\.} $folder] is a folder, not a file"
+} -result {}
+
+test designset-file-absent {step1 on a path that is not there names it} -body {
+    set folder [::support::scratch]
+    try {
+        set result [tool $folder step1 none.tcl --record out.record.tcl]
+        set written [file exists [file join $folder out.record.tcl]]
+    } finally {
+        ::support::discard $folder
+    }
+    list [::support::refusal $result {key design: none\.tcl does not exist}] $written
+} -result {{} 0}
+
+# A record that is the design file, by the same path, a link or ../, or
+# an empty record path, is refused and leaves the design file as it was.
+foreach {name record pattern} {
+    same-path  design.tcl                     {key record: design\.tcl is the design file design\.tcl}
+    link       link.tcl                       {key record: link\.tcl is the design file design\.tcl}
+    dot-dot    ../FOLDER/design.tcl           {key record: \.\./\S+/design\.tcl is the design file design\.tcl}
+    empty      {}                             {key record: empty value}
+} {
+    test designset-record-refuses-$name "step1 refuses --record $name and keeps the design file" -body {
+        set folder [::support::scratch]
+        try {
+            file copy [design_case valid] [file join $folder design.tcl]
+            file link -symbolic [file join $folder link.tcl] design.tcl
+            set before [::support::slurp [file join $folder design.tcl]]
+            set target [string map [list FOLDER [file tail $folder]] $record]
+            set result [tool $folder step1 design.tcl --record $target]
+            set after [::support::slurp [file join $folder design.tcl]]
+            set left [::support::contents $folder]
+        } finally {
+            ::support::discard $folder
+        }
+        list [::support::refusal $result $pattern] [expr {$before eq $after}] $left
+    } -result {{} 1 {design.tcl link.tcl stderr.txt stdout.txt}}
+}
+
+# RECORD.tmp is a file of the user's, not of the tool: it stays through a
+# refused and a written record, and the tool leaves no file of its own.
+test designset-record-foreign-tmp {step1 keeps a RECORD.tmp beside the record and leaves no temporary file} -body {
+    set folder [::support::scratch]
+    try {
+        set target [file join $folder out.record.tcl]
+        ::support::write_lines $target.tmp {{# the user's}}
+        set failed [tool $folder step1 [design_case number_hex_r] --record $target]
+        set kept_failed [::support::read_lines $target.tmp]
+        set left_failed [::support::temporaries $folder]
+        set written [tool $folder step1 [design_case valid] --record $target]
+        set kept_written [::support::read_lines $target.tmp]
+        set left_written [::support::temporaries $folder]
+        ::classe::record::read $target
+    } finally {
+        ::support::discard $folder
+    }
+    list [expr {[dict get $failed status] != 0}] $kept_failed $left_failed \
+        [dict get $written status] $kept_written $left_written
+} -result {1 {{# the user's}} {} 0 {{# the user's}} {}}
+
+# step1 prints each value with the record's unit, then the path it wrote.
+test designset-file-printed-units {step1 prints the record's values with their units and the path it wrote} -body {
+    set folder [::support::scratch]
+    try {
+        set target [file join $folder out.record.tcl]
+        set result [tool $folder step1 [design_case valid] --record $target]
+        set record [::classe::record::read $target]
+    } finally {
+        ::support::discard $folder
+    }
+    set lines [split [string trim [dict get $result stdout]] \n]
+    set misses {}
+    dict for {key entry} $record {
+        lassign $entry value unit
+        set line [expr {$unit eq "-" ? "$key = $value" : "$key = $value $unit"}]
+        if {$line ni $lines} {
+            lappend misses "no line '$line'"
+        }
+    }
+    list [join $misses \n] [expr {[llength $lines] - [dict size $record]}] [lindex $lines end] \
+        [lsearch -inline $lines {lsh = *}]
+} -match glob -result {{} 1 {wrote */out.record.tcl} {lsh = 1.49444 nH}}
 
 # ----------------------------------------------------------------------------
 # Design space

@@ -201,6 +201,22 @@ foreach {name status pattern} {
     } -result [list $status 1]
 }
 
+foreach {name path pattern} {
+    folder  .         {key design: \. is a folder, not a file}
+    absent  none.tcl  {key design: none\.tcl does not exist}
+} {
+    test matching-command-design-$name "step3 on a design path that is a $name names it in one line" -body {
+        set folder [::support::scratch]
+        try {
+            set result [tool $folder step3 $path --run [file join $folder run]]
+            set ran [file exists [file join $folder run]]
+        } finally {
+            ::support::discard $folder
+        }
+        list [::support::refusal $result $pattern] $ran
+    } -result {{} 0}
+}
+
 test matching-command-no-design {step3 without a design file exits 2} -body {
     set folder [::support::scratch]
     try {

@@ -831,6 +831,36 @@ test optimise-outside-edited {a record edited after the search fails the record 
     ::support::discard $folder
 } -result {1 1}
 
+# A record that is the design file or the --from file, a log that is the
+# design file, and an empty record path are refused before any run and
+# change no file.
+foreach {name words pattern} {
+    record-is-design {--from from.tcl --record design.tcl --log log.txt}         {key record: design\.tcl is the design file design\.tcl}
+    record-by-link   {--from from.tcl --record link.tcl --log log.txt}           {key record: link\.tcl is the design file design\.tcl}
+    record-is-from   {--from from.tcl --record ../FOLDER/from.tcl --log log.txt} {key record: \.\./\S+/from\.tcl is the from file from\.tcl}
+    log-is-design    {--from from.tcl --record out.tcl --log design.tcl}         {key log: design\.tcl is the design file design\.tcl}
+    record-empty     {--from from.tcl --record {} --log log.txt}                 {key record: empty value}
+} {
+    test optimise-outside-refuses-$name "optimise refuses $name and changes no file" -body {
+        set folder [::support::scratch]
+        try {
+            file copy [file join $::support::root designs pa990.tcl] [file join $folder design.tcl]
+            file copy [file join $::support::root designs pa990.record.tcl] [file join $folder from.tcl]
+            file link -symbolic [file join $folder link.tcl] design.tcl
+            set before [lmap file {design.tcl from.tcl} {::support::slurp [file join $folder $file]}]
+            set words [string map [list FOLDER [file tail $folder]] $words]
+            set run [::support::run $folder [list [info nameofexecutable] \
+                [file join $::support::root bin classe-size] optimise design.tcl --level outside \
+                {*}$words --run run --evaluations 2]]
+            set after [lmap file {design.tcl from.tcl} {::support::slurp [file join $folder $file]}]
+            set left [::support::contents $folder]
+        } finally {
+            ::support::discard $folder
+        }
+        list [::support::refusal $run $pattern] [expr {$before eq $after}] $left
+    } -result {{} 1 {design.tcl from.tcl link.tcl stderr.txt stdout.txt}}
+}
+
 test optimise-outside-start {a start record that steps 1 to 3 did not write is refused} -setup {
     set folder [::support::scratch]
     exec [info nameofexecutable] [file join $::support::cases optimise compose.tcl] [file join $folder compose] $::support::root

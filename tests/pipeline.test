@@ -349,6 +349,31 @@ test pipeline-all-record-folder {all refuses a record path that is a folder befo
     }
 } -result {1 1 1 {} 0}
 
+# A record that is the design file, by a link or ../, and an empty record
+# path are refused before any run and change no file.
+foreach {name record pattern} {
+    record-is-design design.tcl            {key record: design\.tcl is the design file design\.tcl}
+    record-by-link   link.tcl              {key record: link\.tcl is the design file design\.tcl}
+    record-dot-dot   ../FOLDER/design.tcl  {key record: \.\./\S+/design\.tcl is the design file}
+    record-empty     {}                    {key record: empty value}
+} {
+    test pipeline-all-$name "all refuses --record $name and changes no file" -body {
+        set folder [::support::scratch]
+        try {
+            file copy [::support::record_case valid pipeline] [file join $folder design.tcl]
+            file link -symbolic [file join $folder link.tcl] design.tcl
+            set before [::support::slurp [file join $folder design.tcl]]
+            set target [string map [list FOLDER [file tail $folder]] $record]
+            set run [tool $folder all design.tcl --record $target --run run]
+            set after [::support::slurp [file join $folder design.tcl]]
+            set left [::support::contents $folder]
+        } finally {
+            ::support::discard $folder
+        }
+        list [::support::refusal $run $pattern] [expr {$before eq $after}] $left
+    } -result {{} 1 {design.tcl link.tcl stderr.txt stdout.txt}}
+}
+
 foreach {name value} {octal 09 hex 0x8 sign +4} {
     test pipeline-all-workers-$name "all refuses --workers $value" -body {
         set folder [::support::scratch]

@@ -278,11 +278,36 @@ test record-write-refuses-newline {a value with a line break fails and keeps the
         set failed [catch {::classe::record::write $path \
             [dict create design [list "a\nb" -]] "header" "banner"} message]
         list $failed [regexp {key design} $message] [::support::read_lines $path] \
-            [llength [glob -nocomplain -directory $folder *.tmp]]
+            [llength [glob -nocomplain -directory $folder *.tmp]] [::support::temporaries $folder]
     } finally {
         ::support::discard $folder
     }
-} -result {1 1 {{# old}} 0}
+} -result {1 1 {{# old}} 0 {}}
+
+# The write goes through a file of the tool's own: a file named PATH.tmp
+# beside the record is the user's and stays as it was.
+test record-write-foreign-tmp {a write keeps a RECORD.tmp beside the record and leaves no temporary file} -body {
+    set folder [::support::scratch]
+    try {
+        set path [file join $folder out.record.tcl]
+        ::support::write_lines $path.tmp {{# the user's}}
+        ::classe::record::write $path [dict create f0 {990e6 Hz}] "header" "banner"
+        list [::classe::record::value [::classe::record::read $path] f0] \
+            [::support::read_lines $path.tmp] [::support::temporaries $folder]
+    } finally {
+        ::support::discard $folder
+    }
+} -result {990e6 {{# the user's}} {}}
+
+test record-read-folder {a record path that is a folder is named as one} -body {
+    set folder [::support::scratch]
+    try {
+        list [catch {::classe::record::read $folder} message] \
+            [string equal $message "record: $folder is a folder, not a file"]
+    } finally {
+        ::support::discard $folder
+    }
+} -result {1 1}
 
 test record-write-refuses-missing-key {a section key absent from the record fails} -body {
     set folder [::support::scratch]

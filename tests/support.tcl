@@ -26,6 +26,17 @@ proc ::support::scratch {} {
     return $folder
 }
 
+# Temporary files that the tool left in a folder (::classe::record::own_file).
+proc ::support::temporaries {folder} {
+    return [glob -nocomplain -directory $folder .classe-size-*]
+}
+
+# Names of the files in a folder, with the tool's temporary files.
+proc ::support::contents {folder} {
+    return [lsort [concat [glob -nocomplain -tails -directory $folder *] \
+        [glob -nocomplain -tails -directory $folder .classe-size-*]]]
+}
+
 proc ::support::discard {folder} {
     if {$folder ne "" && [string match */rioswitch-test-* $folder]} {
         file delete -force $folder
@@ -58,6 +69,26 @@ proc ::support::run {folder command} {
         cd $here
     }
     return [dict create status $status stdout [slurp $out] stderr [slurp $err]]
+}
+
+# A refusal of the tool: non-zero exit, nothing on stdout, one line on
+# stderr that matches the pattern. Returns the misses, one a line.
+proc ::support::refusal {result pattern} {
+    set misses {}
+    set message [string trim [dict get $result stderr]]
+    if {[dict get $result status] == 0} {
+        lappend misses "exited with 0"
+    }
+    if {[llength [split $message \n]] != 1} {
+        lappend misses "not one line: $message"
+    }
+    if {![regexp -- $pattern $message]} {
+        lappend misses "message does not match '$pattern': $message"
+    }
+    if {[string trim [dict get $result stdout]] ne ""} {
+        lappend misses "printed: [string trim [dict get $result stdout]]"
+    }
+    return [join $misses \n]
 }
 
 proc ::support::slurp {path} {

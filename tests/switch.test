@@ -246,6 +246,50 @@ foreach {name words key} {
     } -result {1 1}
 }
 
+# VDD of sg13_hv_nmos: above 0 and at most 3.63 V (3.3 V plus 10 %), with
+# the range in the message. A negative VDD is read as a value.
+set wopt_words {--a 7.8 --b 4.3 --alpha 1 --f 990e6 --duty 0.5 --q 1.05 --r 3.87 --vcc 0.535}
+foreach {name vdd status} {
+    top-inside  3.63   0
+    top-past    3.64   1
+    zero        0      1
+    negative    -0.1   1
+} {
+    test switch-wopt-vdd-$name "wopt --vdd $vdd exits $status" -body {
+        set folder [::support::scratch]
+        try {
+            set result [tool $folder wopt {*}$wopt_words --vdd $vdd]
+        } finally {
+            ::support::discard $folder
+        }
+        if {$status == 0} {
+            list [dict get $result status] [regexp {W_opt_mm = } [dict get $result stdout]]
+        } else {
+            list [dict get $result status] [::support::refusal $result \
+                "key vdd: [string map {. \\.} $vdd] V is outside .* above 0 V and at most 3\\.63 V"]
+        }
+    } -result [expr {$status == 0 ? {0 1} : {1 {}}}]
+}
+
+# measure refuses a VDD past either end before any run.
+foreach {name vdd} {top-past 3.64 zero 0} {
+    test switch-measure-vdd-$name "measure --vdd $vdd is refused naming vdd and the range" -body {
+        set folder [::support::scratch]
+        try {
+            set result [tool $folder measure --corner tt --vdd $vdd --run [file join $folder run]]
+            set ran [file exists [file join $folder run]]
+        } finally {
+            ::support::discard $folder
+        }
+        list [::support::refusal $result {key vdd: .* at most 3\.63 V}] $ran
+    } -result {{} 0}
+}
+
+test switch-measure-vdd-library {::classe::switch::measure and check refuse -vdd 3.64} -body {
+    list [refused {::classe::switch::measure /nonexistent $limits tt -vdd 3.64} {key vdd: 3.64 V}] \
+        [refused {::classe::switch::check /nonexistent $limits tt -vdd 3.64} {key vdd: 3.64 V}]
+} -result {{} {}}
+
 # ----------------------------------------------------------------------------
 # Loss ceiling and start width
 # ----------------------------------------------------------------------------
@@ -542,6 +586,47 @@ test switch-step2-command-bad-record {step2 refuses a record that fails its chec
     list [dict get $result status] [string match *sw_nf0* [dict get $result stderr]] \
         [string trim $kept]
 } -result {1 1 {sw_nf0 fourteen fingers}}
+
+# A corner of the limits whose VDD is past the device's range stops step 2
+# before any run.
+test switch-step2-command-vdd {step2 refuses a corner at VDD 3.64 V naming vdd and the corner} -body {
+    set folder [::support::scratch]
+    try {
+        set text [::support::slurp $limits_path]
+        set edited [::support::write_lines [file join $folder high.limits.toml] \
+            [list [regsub -line {^vdd     = 3\.6$} $text {vdd     = 3.64}]]]
+        set result [tool $folder step2 $design_path --limits $edited --run [file join $folder run]]
+        set ran [file exists [file join $folder run]]
+    } finally {
+        ::support::discard $folder
+    }
+    list [::support::refusal $result {key vdd: 3\.64 V at corner ff_cold_high is outside .* 3\.63 V}] $ran
+} -result {{} 0}
+
+# A record that is the design file, or the --from file, and an empty
+# record path are refused before any run.
+foreach {name words pattern} {
+    record-is-design {--record design.tcl}                 {key record: design\.tcl is the design file design\.tcl}
+    record-by-link   {--record link.tcl}                   {key record: link\.tcl is the design file}
+    record-is-from   {--from from.tcl --record ./from.tcl} {key record: \./from\.tcl is the from file from\.tcl}
+    record-empty     {--record {}}                         {key record: empty value}
+} {
+    test switch-step2-command-$name "step2 refuses $name and changes no file" -body {
+        set folder [::support::scratch]
+        try {
+            file copy $design_path [file join $folder design.tcl]
+            file copy $record_path [file join $folder from.tcl]
+            file link -symbolic [file join $folder link.tcl] design.tcl
+            set before [lmap file {design.tcl from.tcl} {::support::slurp [file join $folder $file]}]
+            set result [tool $folder step2 design.tcl {*}$words --run run]
+            set after [lmap file {design.tcl from.tcl} {::support::slurp [file join $folder $file]}]
+            set left [::support::contents $folder]
+        } finally {
+            ::support::discard $folder
+        }
+        list [::support::refusal $result $pattern] [expr {$before eq $after}] $left
+    } -result {{} 1 {design.tcl from.tcl link.tcl stderr.txt stdout.txt}}
+}
 
 test switch-driver-command-nokit {driver --corner nokit exits non-zero naming nokit} -body {
     set folder [::support::scratch]

@@ -43,12 +43,19 @@ cases. A listed miss is a case that fails and is kept, with its reason, in
 tests/known_misses.txt; it is printed as a known miss and does not fail the
 run.
 
-The sizing tool is `bin/classe-size`: `designset --duty D --q Q` prints the
+The sizing tool is `bin/classe-size`; `classe-size --help` (or `-h`)
+prints one line a subcommand and `classe-size SUBCOMMAND --help` the usage
+of one. `designset --duty D --q Q` prints the
 design set, `study` runs the reference slides' study case with its
-ideal-switch check, `space` prints the design-space table, and
+ideal-switch check and prints a verdict line a check (L_SH and C_SH within
+1 % of the slides' 1.5 nH and 15.7 pF, the ideal-switch peak within 2 % of
+their 2017 mV), exiting 1 on a miss, `space` prints the design-space table
+over a q grid of at most 2001 points, with a progress line on stderr at
+each tenth of the table when it has more than 200 rows, and
 `step1 DESIGN --record PATH` runs step 1 from a design file, either one
 that gives two of R_opt, P_out and V_CC (designs/study990.tcl) or one that
-gives the peak limit as `all` takes it (designs/pa990.tcl). For step 2,
+gives the peak limit as `all` takes it (designs/pa990.tcl); it prints each
+value with the record's unit and the path it wrote. For step 2,
 `measure --corner NAME` prints a and b of the switch device at a corner,
 `wopt` computes W_opt from given a, b and alpha, `driver --corner NAME`
 runs the driver testbench on a record's chains, and
@@ -74,7 +81,17 @@ with that run's report.json and spec/values.csv. `all` and `step2` print a progr
 on stderr as each step, corner and driver-search round ends. Every number
 that the tool reads is a plain decimal or exponent form (62, 62.0, 6.2e1);
 hexadecimal, binary, octal and leading-zero forms and values past the
-double range are refused with the key named.
+double range are refused with the key named. VDD, wherever the tool
+takes it (`measure --vdd`, `wopt --vdd`, the corners of the limits file
+that `step2` and `all` measure at), must be above 0 and at most 3.63 V:
+the kit states 3.3 V as the maximum of sg13_hv_nmos, and the range adds
+10 % for the fast corners at 3.6 V. A record or log path that is the
+design file or the `--from` file (after links and `..`), an empty option
+value, an option whose value is missing and an unknown subcommand are
+refused in one line on stderr. Records and the netlist are written
+through a temporary file of the tool's own beside them
+(`.classe-size-PID-...tmp`), which a failed write removes, so a file of
+the user's such as `RECORD.tmp` is never touched.
 
 Other targets: `make study`, `make views` (netlist, bench values, GDS and
 the register model under build/),
