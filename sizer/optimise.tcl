@@ -849,10 +849,7 @@ proc ::classe::optimise::write_log {path generator header entries} {
         lappend lines "eval [list $entry]"
     }
     file mkdir [file dirname $path]
-    set handle [open $path.tmp w]
-    puts $handle [join $lines \n]
-    close $handle
-    file rename -force $path.tmp $path
+    ::classe::record::replace $path [join $lines \n]\n
 }
 
 proc ::classe::optimise::read_log {path} {

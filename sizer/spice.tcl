@@ -19,10 +19,7 @@ proc ::classe::spice::folder {path} {
 }
 
 proc ::classe::spice::save {path text} {
-    set handle [open $path.tmp w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $path.tmp $path
+    ::classe::record::replace $path $text
 }
 
 proc ::classe::spice::slurp {path} {

@@ -250,9 +250,12 @@ proc ::budget::control {fingers gate_probes supply_probes groups mims} {
 }
 
 # The composed deck with the save lines before its transient, and the
-# sums and one write after it in place of the bench's own write.
+# sums and one write after it in place of the bench's own write. The probed
+# deck runs on the default solver, because with KLU its transient stopped
+# on a time step too small (design review, finding T31).
 proc ::budget::deck {text saves lets written} {
     return [::classe::spice::rewrite $text [list \
+        [list {^\s*option\s+klu\s*$} * {}] \
         [list {^\s*tran\s} 1 [concat $saves & $lets]] \
         [list {^\s*linearize\y} * [list "linearize [join $written { }]"]] \
         [list {^\s*wrdata\s} 1 [list "wrdata loss.dat [join $written { }]"]]]]

@@ -136,7 +136,9 @@ proc ::current::code {text code} {
 
 # The composed deck with the wrdata line of its control block replaced by
 # lines that write every branch current and the voltages of the given
-# nodes, sixty to a file. The bench's own transient and settings stay.
+# nodes, sixty to a file. The bench's own transient and settings stay, but
+# KLU is taken out as for the loss budget's probed deck (design review,
+# finding T31).
 proc ::current::deck {text {nodes {}}} {
     set writes [list "wrdata currents.dat v(vdd) alli"]
     set index 0
@@ -145,7 +147,8 @@ proc ::current::deck {text {nodes {}}} {
         lappend writes "wrdata nodes[expr {$index / 60}].dat [join [lmap node $chunk {string cat v(xdut. $node )}] { }]"
         incr index 60
     }
-    return [::classe::spice::rewrite $text [list [list {^\s*wrdata\s} 1 $writes]]]
+    return [::classe::spice::rewrite $text [list [list {^\s*option\s+klu\s*$} * {}] \
+        [list {^\s*wrdata\s} 1 $writes]]]
 }
 
 # ----------------------------------------------------------------------------

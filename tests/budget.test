@@ -244,4 +244,25 @@ foreach {name vcc vdd verdict} {
     } -result $verdict
 }
 
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+set composed ".control\noption klu\noption rshunt=1e12\ntran 1p 1n\nlinearize v(a)\nwrdata power.dat v(a)\n.endc\n.end"
+
+test budget-deck {saves before the transient, sums after it, one write, no KLU} -body {
+    split [::budget::deck $composed {{save v(a)}} {{let pa = v(a)}} {pa}] \n
+} -result {.control {option rshunt=1e12} {save v(a)} {tran 1p 1n} {let pa = v(a)} {linearize pa} {wrdata loss.dat pa} .endc .end}
+
+foreach {name text pattern} {
+    no-tran   ".control\nwrdata power.dat v(a)\n.endc"                      {0 lines matching '\^\\s\*tran}
+    two-write ".control\ntran 1p 1n\nwrdata a v(a)\nwrdata b v(a)\n.endc" {2 lines matching '\^\\s\*wrdata}
+} {
+    test budget-deck-refuses-$name "a composed deck with $name is refused" -body {
+        if {![catch {::budget::deck $text {} {} {pa}} message]} {
+            return "accepted"
+        }
+        expr {[regexp -- $pattern $message] ? "" : $message}
+    } -result {}
+}
+
 cleanupTests

@@ -258,6 +258,10 @@ test current-deck-keeps-transient {only the wrdata line of the control block is 
     lrange [split [::current::deck ".control\ntran 1p 1n\nwrdata power.dat v(a)\n.endc\n.end" {g0}] \n] 1 3
 } -result {{tran 1p 1n} {wrdata currents.dat v(vdd) alli} {wrdata nodes0.dat v(xdut.g0)}}
 
+test current-deck-default-solver {the probed deck runs on the default solver} -body {
+    lrange [split [::current::deck ".control\noption klu\noption rshunt=1e12\ntran 1p 1n\nwrdata power.dat v(a)\n.endc" {}] \n] 0 3
+} -result {.control {option rshunt=1e12} {tran 1p 1n} {wrdata currents.dat v(vdd) alli}}
+
 test current-lateral-no-cut {a strap with no resistor along it} -body {
     ::current::lateral [dict create] {{ga gb 1.0 2.0 2.0}} 2000 4000
 } -returnCodes error -match glob -result {*no wire resistor runs along the strap}
