@@ -25,22 +25,11 @@ Xlsh  vcc  drain inductor_q l={lsh*lsh_scale} q={q_inductor}
 Xls   tank rfout inductor_q l={ls*ls_scale}   q={q_inductor}
 Rload rfout 0 {r_load}
 
-* The DC sweep runs in two parts. From 0 to 1.0 V the solver finds the
-* operating point at VDD = 0, where nothing conducts, only without a shunt
-* on every node. From 1.0 V up, where CLR holds every latch at 0 so that
-* the operating point is unique, a shunt of 1 TOhm on every node (1 pA at
-* 1 V) keeps the sweep on its branch: without it the solver failed to
-* converge at a few points of the extracted macro and fell back to gmin
-* stepping from scratch, which set latches at 1 that the ramps keep at 0.
-* The ramps run before the shunt is set, because with it the 10 us ramp
-* stopped on a time step too small at ff_cold_high.
-* The ramps' steps were chosen on 13 extractions of one layout (Magic's
-* resistance network differs from run to run), each at both fast corners:
-* the 1 ms ramp at a 1 us step stopped on a time step too small at
-* VDD = 0.52 V on 2 of 8 such runs, and the 10 us ramp at a 50 ns step at
-* VDD = 0.70 V on 3 of 26; at 20 ns and 2 us all 26 ran through (design
-* review T27). The stop is at one bias point, not an edge of the circuit:
-* the same run went through at 0.9, 1.1, 1.5 and 2 us steps.
+* The DC sweep runs in two parts. Up to 1.0 V no shunt is set, because the
+* operating point at VDD = 0 is found only without one, and from 1.0 V a
+* 1 TOhm shunt on every node keeps the cleared latches on their branch.
+* The ramps run before the shunt is set, at 20 ns and 2 us steps (design
+* review, findings T26 and T27).
 .control
 set wr_singlescale
 set wr_vecnames

@@ -243,22 +243,24 @@ point. Every inductor has Q = 30.
 5.2 Figures
 -----------
 
-The figures below come from the sign-off run of .ci/run at commit
-29ae211, on the record that the second run of the outside level of step 4
-wrote for the layout with the power-up clear (VCC 1.0566 V, sizing
-document, section 5.4), with the power bench at its 10 ps step cap. That
-run was stopped after its spec rows, because the power-up deck of that
-commit failed (design review, finding T26); its power and codes runs are
-those given here. The search's best point agrees with this table to 0.01
-points of PAE and 1 mV of drain peak, and ``make search-check`` holds each
-sign-off run of CI to it. The power bench runs on the netlist that Magic
-extracts with wire resistance and capacitance. The power figures are
-averages over the last four of twelve periods, with all segments enabled
-and IN at a 50 % duty. The output power is the power of the fundamental
-in the 50 ohm load, and drain efficiency and PAE are taken with it. The
-whole load power, harmonics included, is given on its own line. P_in is
-VDD times the average current that the IN source pushes out, so charging
-the IN capacitance is counted.
+The figures below come from the sign-off run of .ci/run at commit 29ae211,
+on the record that the outside level of step 4 wrote for the layout with
+the power-up clear (VCC 1.0566 V, sizing document, section 5.4), with the
+power bench at its 10 ps step cap on ngspice's default solver. The bench
+has run on KLU since commit f7a595e, which on the extraction of commit
+2f6a41f moved no row figure by more than 0.72 mV or 0.003 points (design
+review, finding T28). The run at commit 29ae211 was stopped after its spec
+rows, because the power-up deck of that commit failed (design review,
+finding T26); its power and codes runs are those given here. The search's
+best point agrees with this table to 0.01 points of PAE and 1 mV of drain
+peak, and ``make search-check`` holds each sign-off run of CI to it. The
+power bench runs on the netlist that Magic extracts with wire resistance
+and capacitance. The power figures are averages over the last four of
+twelve periods, with all segments enabled and IN at a 50 % duty. The
+output power is the power of the fundamental in the 50 ohm load, and drain
+efficiency and PAE are taken with it. The whole load power, harmonics
+included, is given on its own line. P_in is VDD times the average current
+that the IN source pushes out, so charging the IN capacitance is counted.
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +433,10 @@ record's duty, on the rc-extracted netlist with a 0 V probe in the gate
 lead of every switch finger and in the supply lead of every PMOS. It saves
 the channel and junction currents of every switch finger and the power of
 every resistor, and averages over the same four periods as the power bench.
-The tables below come from that study at commit e72f433.
+The tables below come from that study at commit e72f433, on record E
+(sizing document, section 4.5), the record of steps 1 to 3 that was
+committed then. They were not run again on the committed record, the
+outside level's best point of section 5.2.
 
 The switch power is split by the gate of its own segment: turn-on while
 the gate rises between 10 % and 90 % of its high level, conduction above
@@ -598,15 +603,18 @@ with the drivers, which section 6.2 counts in the ground group.
 
 The layout costs PAE in two ways. Wiring capacitance loads the gates and
 detunes the drain, and wiring resistance dissipates part of the switch and
-load currents. The power bench was run on three netlists of the committed
-record at the five locked corners: the schematic, the layout extracted with
-capacitance only, and the layout extracted with resistance and capacitance,
-which is the netlist that sign-off judges. The tables below were made by
-``make extraction-loss`` (benches/extraction_loss.tcl) at commit 19a3964,
-which simulates each netlist through ``signoff sim`` with the sign-off
-corners and the nominal and longest IN duty. The output power is the
-fundamental, and the R and C rows agree with section 5.2 to the last digit
-shown.
+load currents. The power bench was run on three netlists of record E
+(sizing document, section 4.5), the record of steps 1 to 3 that was
+committed then, at the five locked corners: the schematic, the layout
+extracted with capacitance only, and the layout extracted with resistance
+and capacitance, which is the netlist that sign-off judges. The tables
+below were made by ``make extraction-loss`` (benches/extraction_loss.tcl)
+at commit 19a3964, which simulates each netlist through ``signoff sim``
+with the sign-off corners and the nominal and longest IN duty. The output
+power is the fundamental, and the R and C rows agree to the last digit
+shown with the sign-off run of record E at the same commit. The study was
+not run again on the committed record, the outside level's best point of
+section 5.2.
 
 .. list-table::
    :header-rows: 1
@@ -1093,15 +1101,20 @@ and 2.84 mA in segment 0's worst switch finger drain (87.6 and 79.4 %).
 --------------------------
 
 The currents below come from ``make metal-current``
-(benches/metal_current.tcl) on the committed record (record E of the sizing
-document, section 4.5), run at commit 19a3964. It runs the power bench's own
-deck, as ``signoff sim`` composes it for ff_cold_high at the longest IN duty
-(52 %), on the rc-extracted netlist with a 0 V probe at the drain and source
-of every last-stage finger. The gate strap current is the largest rms, over
-the last four periods and over every line drawn across the strap, of the
-summed wire currents that cross that line. The VDD rail current without
-probes is 20.56 mA rms. A stripe between two fingers carries both, so its
-current is taken as twice the worst finger's.
+(benches/metal_current.tcl) on record E (sizing document, section 4.5),
+the record of steps 1 to 3 with VCC 0.8398 V, L_SH 2.9453 nH and L_s
+5.5963 nH, which was the committed record when the study ran at commit
+19a3964. They were not run again on the committed record, the outside
+level's best point (VCC 1.0566 V, L_SH 3.8878 nH, L_s 4.6636 nH). Section
+7.2 gives the VDD rail, the worst gate strap and the last-stage stripes at
+codes 1 and 7 at the outside level's point. The study runs the power
+bench's own deck, as ``signoff sim`` composes it for ff_cold_high at the
+longest IN duty (52 %), on the rc-extracted netlist with a 0 V probe at
+the drain and source of every last-stage finger. The gate strap current is
+the largest rms, over the last four periods and over every line drawn
+across the strap, of the summed wire currents that cross that line. The
+VDD rail current without probes is 20.56 mA rms. A stripe between two
+fingers carries both, so its current is taken as twice the worst finger's.
 
 .. list-table::
    :header-rows: 1
@@ -1342,9 +1355,11 @@ for a whole period.
 
 The codes bench's figures at the five corners are given in the following
 table. They come from the sign-off run of .ci/run at commit 29ae211, on
-the rc-extracted macro with the power-up clear and a latch-clock buffer
-in each segment (section 5.2 says why that run was stopped after its spec
-rows).
+the rc-extracted macro with the power-up clear and a latch-clock buffer in
+each segment (section 5.2 says why that run was stopped after its spec
+rows). The codes bench of that commit started IN at 6 ns and ran on
+ngspice's default solver, and the table was not taken again with the bench
+of section 9.3.
 
 .. list-table::
    :header-rows: 1
@@ -1415,7 +1430,7 @@ at 1, and the drain rang to 6.42 V at ff_cold_high_bcs when IN fell
 
 The output power, drain efficiency and PAE at each settled code at tt are
 given in the following table, for the layout before the power-up clear
-and the latch-clock buffers (VCC 1.0575 V); the table was not run again
+and the latch-clock buffers (VCC 1.0569 V); the table was not run again
 on the present layout. They come from the codes bench with
 steady = 1 at the record's duty, in which the bench drives EN itself for
 12 IN periods at each code and takes the last four of them (``signoff
@@ -1471,12 +1486,12 @@ four before.
      - -0.001
 
 At code 7 the codes bench gives 16.51 dBm, 59.3 % and 36.7 %, against
-16.52 dBm, 59.3 % and 36.7 % from the power bench at tt (section 5.2), so
-the two benches agree. The output power spans 8.5 dB from code 1 to code
-7, and PAE is highest at code 6. The register's own ramp holds each code
-for three periods only, which do not settle the stage, so the figures
-that the main run prints over the third period (pae_ramp_code1_pct and
-so on) are not used here.
+16.52 dBm, 59.3 % and 36.7 % from the power bench at tt on the same record
+(sign-off run at commit 23546e4), so the two benches agree. The output
+power spans 8.5 dB from code 1 to code 7, and PAE is highest at code 6.
+The register's own ramp holds each code for three periods only, which do
+not settle the stage, so the figures that the main run prints over the
+third period (pae_ramp_code1_pct and so on) are not used here.
 
 10. Power-up clear
 ==================
@@ -1508,14 +1523,15 @@ latches are opaque for the whole run, holds EN0 to EN2 at 0 and applies
 VCC from the start, with the outside inductors and the 50 ohm load. It
 runs a DC sweep of VDD from 0 to 3.6 V in 10 mV steps and two ramps of
 VDD from 0 to the corner's value, in 10 us and in 1 ms, with the time
-step capped at 1 % of the ramp. benches/power_up.tcl takes, over the
-three runs, the largest magnitude of the three switch gate voltages, the
-largest VCC current, and the VDD at which CLR last falls through half of
-VDD. Three project rows judge them at every corner: every gate under
-0.4 V, at which the whole switch draws under 10 uA at every corner (it
-draws 10 uA at 0.47 V at tt, at ss and 85 C and at ff and -40 C, in a DC
-sweep of the 1190 um device alone at 1.2 V drain); the VCC current under
-1 mA; and the release under 2.7 V, below the lowest VDD of the corners.
+step capped at 0.2 % of the ramp (20 ns for the 10 us ramp and 2 us for
+the 1 ms ramp). benches/power_up.tcl takes, over the three runs, the
+largest magnitude of the three switch gate voltages, the largest VCC
+current, and the VDD at which CLR last falls through half of VDD. Three
+project rows judge them at every corner: every gate under 0.4 V, at
+which the whole switch draws under 10 uA at every corner (it draws 10 uA
+at 0.47 V at tt, at ss and 85 C and at ff and -40 C, in a DC sweep of
+the 1190 um device alone at 1.2 V drain); the VCC current under 1 mA;
+and the release under 2.7 V, below the lowest VDD of the corners.
 
 The DC sweep runs in two parts. Up to 1.0 V the solver finds the
 operating point at VDD = 0, where nothing conducts. From 1.0 V, where CLR
@@ -1525,21 +1541,15 @@ solver lost the sweep's branch at a few points above the release on the
 extracted macro, where gmin stepping from scratch set latches at 1 that
 both ramps keep at 0 (design review, finding T26).
 
-The deck's figures are given in the following table. They come from
-ngspice alone on the netlists that the sign-off runs of .ci/run at
-commits 29ae211 and fda8099 extracted, with the deck of the uncommitted
-tree that ramped at 100 ns and 10 us steps (the two extractions gave the
-same figures to 0.01 V). At ff_cold_high_bcs the 1 ms ramp stopped on a
-time step too small on the netlist of commit fda8099, and in .ci/run at
-commit 5708323 the 1 ms ramp at a 1 us step stopped in the same way at
-ff_cold_high. The committed deck ramps at 20 ns and 2 us steps: its two
-ramps ran through on 13 different extractions of the layout of commit
-5708323 at both fast corners, ngspice alone on saved netlists (design
-review, finding T27). The table was not run again with those steps; the
-sign-off run of .ci/run at commit 1cb726a, on its own extraction, gave
-gates at most 0.319 V (both fast corners), 0.115 V (both slow corners)
-and 0.096 V (tt), VCC at most 2.82 uA, and the release at 1.35 to
-1.43 V.
+The deck's figures are given in the following table. They were made by
+ngspice alone, with an earlier deck that ramped at 100 ns and 10 us
+steps, on the netlists that the sign-off runs of .ci/run at commits
+29ae211 and fda8099 extracted (the two extractions gave the same figures
+to 0.01 V). The table was not run again with the committed deck's 20 ns
+and 2 us steps (design review, finding T27). The sign-off run of .ci/run
+at commit 1cb726a, with those steps on its own extraction, gave gates at
+most 0.319 V (both fast corners), 0.115 V (both slow corners) and 0.096 V
+(tt), VCC at most 2.82 uA, and the release at 1.35 to 1.43 V.
 
 .. list-table::
    :header-rows: 1
@@ -1573,4 +1583,4 @@ and 0.096 V (tt), VCC at most 2.82 uA, and the release at 1.35 to
 The largest gate voltage at the fast corners comes from the DC sweep at
 VDD of about 0.32 V, where every gate follows VDD on leakage before the
 clear has enough supply to act; the switch draws nA there. In both ramps
-every gate stays under 0.11 V.
+of the table's runs every gate stays under 0.11 V.

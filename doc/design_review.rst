@@ -179,8 +179,8 @@ The findings are listed in the following table.
        found at most 3.0 mA rms a finger, in segment 0 at code 1.
      - Schematic probe run of the first landing (studies of the hand-sized
        stage, section 3). It was not run again on record E, whose segments
-       have 17, 34 and 68 fingers; the study at codes 1 and 7 stands in
-       signoff/pending (plan:metal_current_codes, finding Q3).
+       have 17, 34 and 68 fingers. The metal-current study at codes 1 and 7
+       on the extracted stage took its place (finding Q3).
    * - S5
      - The segment register can load any code at once, and a reset jumps
        from 7 to 0, while the codes bench ramps the codes itself.
@@ -645,7 +645,9 @@ The findings are listed in the following table.
        netlists of that run. With a 1 TOhm shunt from VDD = 0 the first
        operating point was not found (KLU stopped; the default solver was
        still searching when it was stopped after about 10 minutes), and a
-       1 GOhm shunt changed the leakage below 0.5 V.
+       1 GOhm shunt changed the leakage below 0.5 V. The ramps run before
+       the shunt is set, because with the shunt set first the 10 us ramp
+       stopped on a time step too small at ff_cold_high.
      - Project row power_up_gates_off in ``signoff run``.
    * - T27
      - The power-up deck's 1 ms ramp at a 1 us step stopped on a time step
@@ -660,7 +662,14 @@ The findings are listed in the following table.
        tighter abstol, reltol or vntol, KLU and a shunt capacitance on
        every node. At a 50
        ns step the 10 us ramp stopped in the same way at VDD = 0.70 V on 3
-       of 26 runs.
+       of 26 runs. Earlier, a deck that ramped at 100 ns and 10 us steps
+       stopped in the 1 ms ramp at ff_cold_high_bcs on the netlist that the
+       sign-off run of .ci/run at commit fda8099 extracted (ngspice alone).
+       The sign-off run of .ci/run at commit cb8a8d8, at 20 ns and 2 us steps,
+       met the stop again in the planted fault clear_two_segments, whose
+       own extraction stopped the 1 ms ramp at ff_cold_high at VDD = 0.59
+       V. That fault gave no value and the run ended SIGNOFF FAIL, while
+       the deck's spec runs at all five corners ran through.
      - medium
      - The ramps step at 20 ns and 2 us: all 26 runs (13 netlists at both
        fast corners) ran through, and the 1 ms ramp at 2 us also ran
@@ -728,8 +737,8 @@ The findings are listed in the following table.
        fast corner at the longest duty.
      - tests/optimise.test (optimise-long-duty-only, optimise-one-end-only,
        optimise-peak-inside); the outside level's log, sizing document,
-       section 5.4. The codes bench at the final point is not built yet
-       (plan:codes_bench).
+       section 5.4. The codes bench runs at the committed record in every
+       ``signoff run`` (classe_pa datasheet, section 9.4).
    * - Q3
      - Higher VCC raises the switch currents on a fixed layout, and at code
        1 segment 0 carries the whole switch current in its own fingers. No

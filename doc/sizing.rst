@@ -32,8 +32,8 @@ The steps and their state are listed in the following table.
      - built, section 4; ``all`` runs steps 1 to 3 and writes the record
    * - 4 Optimisation
      - ``optimise``
-     - not built yet (plan:step4 in signoff/pending); its bounds are in
-       section 5
+     - outside level built, section 5; the macro level is not built yet
+       (plan:step4 in signoff/pending)
 
 Every ngspice run of the tool has its own folder with its own .spiceinit,
 which holds ngspice to one thread, and a HOME inside the folder, so that no
@@ -588,15 +588,15 @@ the gate moves, which the formula leaves out.
 3.4 Start width and segments
 ----------------------------
 
-Step 4 starts from the larger of W_opt / sqrt(PAE target) at ss_hot_low
-and the width whose conduction loss there is 15 % of the VCC power,
-(I_Srms / I_DC)^2 I_DC b / (0.15 V_CC). With the targets of designs/pa990.tcl
-(PAE 0.35, share 0.15), these are 0.662 mm and 1.366 mm, so the conduction
-width sets the start. It is split into three binary segments of whole
-10 um fingers, with the unit nearest width / 70 um: 20, 40 and 80 fingers,
-1.40 mm in all. The conduction width does not depend on alpha, so the
-second round with the driver's own alpha repeats the segments and the run
-ends there.
+Step 2 takes as its start width the larger of W_opt / sqrt(PAE target) at
+ss_hot_low and the width whose conduction loss there is 15 % of the VCC
+power, (I_Srms / I_DC)^2 I_DC b / (0.15 V_CC). With the targets of
+designs/pa990.tcl (PAE 0.35, share 0.15), these are 0.662 mm and 1.366 mm,
+so the conduction width sets the start. It is split into three binary
+segments of whole 10 um fingers, with the unit nearest width / 70 um: 20,
+40 and 80 fingers, 1.40 mm in all. The conduction width does not depend on
+alpha, so the second round with the driver's own alpha repeats the
+segments and the run ends there.
 
 3.5 Driver
 ----------
@@ -605,8 +605,9 @@ Each segment has a NAND2 and an odd number of inverters, so that its gate
 follows IN. The chain is sized at ss_hot_low so that the gate reaches 95 %
 of VDD and falls from 90 % to 10 % of its high level in at most 100 ps.
 Every device has fingers of at most 3.9 um, the width at which a
-last-stage drain stripe on Metal2 alone meets the rms current rule
-(datasheet, section 7.3).
+last-stage drain stripe on Metal2 alone was then taken to meet the rms
+current rule (datasheet, section 7.3). Section 3.7 gives the 3.0 um limit
+that replaced it.
 
 The testbench (sizer/driver.tcl) holds one segment: the chain with its
 enable tied high, a zero-volt probe in the gate line, and the switch
@@ -1066,9 +1067,11 @@ in the file (both are set by the pipeline) each stop the tool with the key
 named, and the record is only written, by a rename, once every step has
 passed. ``make record`` writes designs/pa990.record.tcl, and ``make
 record-check`` writes the record again under build/size and compares it
-with the committed one line by line, which CI does on every run. Every
-run has its own folder and the results are taken in task order, so the
-number of workers does not enter the record (section 4.4 gives a check).
+with the committed one, which CI does on every run. Every key must be as
+steps 1 to 3 give it, except vcc_nom, lsh and ls, which step 4 moves and
+which are checked against its log (section 5.3). Every run has its own
+folder and the results are taken in task order, so the number of workers
+does not enter the record (section 4.4 gives a check).
 
 4.4 pa990
 ---------
@@ -1080,8 +1083,10 @@ Q_L were chosen in trial runs on the schematic bench, where they gave
 32.0 % PAE at ss_hot_low against 31.4 % for q = 1.05 and Q_L = 1.5 at the
 same peak. The results of ``make record``
 (``bin/classe-size all designs/pa990.tcl``, ngspice-45, eight workers,
-77 s) are given in the following table. A run with four workers wrote the
-same record, line for line.
+77 s, in the work that landed at commit 9d27949) are given in the
+following table. A run with four workers wrote the same record, line for
+line. The committed record keeps these values but V_CC, L_SH and L_s,
+which the outside level of step 4 moved (section 5.4).
 
 .. list-table::
    :header-rows: 1
@@ -1190,20 +1195,21 @@ netlist views``. Records A to D were never committed, and their runs were
 made on working copies during the work that landed at commit 9d27949.
 Record E was committed there. Its sign-off run at commit 19a3964 gives the
 table's whole load power, drain peak, supply powers and gate levels to the
-last digit shown. The table takes the
-whole load power as the output, as the bench did before commit 790ce24, at
-the three corners of the lock of that time. Record E at the fundamental and
-at five corners is given in the classe_pa datasheet, section 5.2. Record A is the first pipeline
-(the NAND with the inverters' P/N ratio, chains scaled by splitting the
-scaled width, pout 56.7 mW, peak ratio 1.03, current ratio 0.62). Record B
-adds the NAND ratio of 0.75 and the scaling by whole fingers of section 3.7.
-Record C raises pout to 62 mW for margin on the output-power rows and takes
-the ratios measured on B. Record D adds a 3.3 um finger limit and the
-trial of the smaller segments' chains of section 3.7, because record C
-overloaded a PMOS drain stripe. Record E, the committed record of section
-4.4, has the 3.0 um limit, because record D overloaded an NMOS drain stripe
-by 0.3 %. The rc-extracted figures are given in the following table, power
-bench at the record's duty.
+last digit shown. The table takes the whole load power as the output, as
+the bench did before commit 790ce24, at the three corners of the lock of
+that time. Record E at the fundamental and at five corners is given in the
+R and C rows of the classe_pa datasheet, section 6.2. Record A is the
+first pipeline (the NAND with the inverters' P/N ratio, chains scaled by
+splitting the scaled width, pout 56.7 mW, peak ratio 1.03, current ratio
+0.62). Record B adds the NAND ratio of 0.75 and the scaling by whole
+fingers of section 3.7. Record C raises pout to 62 mW for margin on the
+output-power rows and takes the ratios measured on B. Record D adds a 3.3
+um finger limit and the trial of the smaller segments' chains of section
+3.7, because record C overloaded a PMOS drain stripe. Record E, the record
+of section 4.4 and the start of step 4, has the 3.0 um limit, because
+record D overloaded an NMOS drain stripe by 0.3 %. The rc-extracted
+figures are given in the following table, power bench at the record's
+duty.
 
 .. list-table::
    :header-rows: 1
@@ -1376,8 +1382,8 @@ product. The driver draws nearly as much power as the drain supply at every corn
 (32.6 against 34.4 mW at ss_hot_low). In trial runs on the schematic bench,
 a series inductance 7 to 14 % under step 3's L_s lowered the peak ratio to
 0.96 to 0.99, allowed V_CC of 0.88 to 0.90 V and gave about 1.5 points
-more PAE at ss_hot_low. Moving the network off step 3's point is left to
-step 4.
+more PAE at ss_hot_low. Moving the network off step 3's point was left to
+step 4, whose outside level does it on the extracted stage (section 5.4).
 
 The ratios in the design file were measured on record B: the extracted
 peak at ff_cold_high over step 1's peak was 3.169 / 3.058 = 1.036, and the
@@ -1385,7 +1391,9 @@ supply current at ss_hot_low over the lossless one 37.98 / 60.41 mA =
 0.629. On record E they are 3.123 / 3.040 = 1.027 and 45.49 / 66.44 mA =
 0.685. A further round with these values would raise V_CC by 0.9 % and,
 through the conduction width, take the segments up to about 19 fingers a
-unit. It was not run, because step 4 will move both.
+unit. It was not run, because step 4 moves both. The outside level sets
+VCC on the extracted stage (section 5.4), and the segments are left to
+the macro level, which is not built yet.
 
 4.6 Checks
 ----------
@@ -1425,8 +1433,8 @@ study of section 7.2, with the corner's own vcc_scale and ls_scale
 multiplied by 1.40 and 0.64 through ``signoff sim --at``.
 
 The power-bench figures and the loss budget at the route are given in the
-following table, with the committed point (VCC and L_s as recorded) for
-comparison.
+following table, with record E's own point (VCC and L_s as steps 1 to 3
+gave them) for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -1575,9 +1583,10 @@ power bench on the rc-extracted stage (``signoff sim`` on the views of
 commit c0c89c4) gives 30.9 % PAE, 55.5 % drain efficiency and 13.89 dBm at
 ss_hot_low, and 31.3 % PAE, 50.5 % drain efficiency and 14.59 dBm at
 ss_hot_low_wcs, where drain efficiency is 0.5 points above its row. The
-outside level of step 4 therefore starts with VCC at most 1.23 times the
-record's where L_s is 0.64 times it, and the drain-efficiency row at
-ss_hot_low_wcs as its second bound.
+outside level of step 4 was therefore built with the peak rows as its
+first bound, which allow VCC at most 1.23 times the record's where L_s is
+0.64 times it, and the drain-efficiency row at ss_hot_low_wcs as its
+second. Both bind at its best point (section 5.4).
 
 5.3 Method
 ----------
@@ -2035,13 +2044,17 @@ rest belongs to the macro level.
 5.5 Currents at the best point
 ------------------------------
 
-The metal-current study ran at the best point at codes 1 and 7 at both
-fast corners (``make metal-current`` at commit 23546e4, classe_pa
-datasheet, section 7.2). The switch source return at code 7 at
-ff_cold_high carries 126.3 mA rms, 105.2 % of the rating of its TopMetal1
-spine taken alone, against 92.9 mA on record E. Every other rated piece
-is under its rating, the highest at 90.5 % in a last-stage NMOS drain
-stripe. The search does not run the study on its candidates, so the point
-was kept and the miss stands in signoff/pending with its figure. A wider
-spine changes the extracted netlist and goes with the next run of this
-level.
+The metal-current study ran at codes 1 and 7 at both fast corners at the
+best point of the first run of this level (VCC 1.0569 V, with the same
+inductors), on the layout with an 8 um source spine (``make
+metal-current`` at commit 23546e4, classe_pa datasheet, section 7.2). The
+switch source return at code 7 at ff_cold_high carried 126.3 mA rms,
+105.2 % of the rating of its TopMetal1 spine taken alone, against 92.9 mA
+on record E. Every other rated piece was under its rating, the highest at
+90.5 % in a last-stage NMOS drain stripe. The search does not run the
+study on its candidates, so the point was kept and the miss was listed in
+signoff/pending. The spine was widened to 9 um (135 mA) in the layout
+that section 5.4 searched, which landed at commit 29ae211. On the layout
+of commit 5708323 at the committed record (VCC 1.0566 V), the study gave
+126.31 mA rms at ff_cold_high, 93.6 % of the 9 um spine, and the highest
+use of any piece was 90.4 %, so the row left signoff/pending.
