@@ -74,7 +74,7 @@ The findings are listed in the following table.
        stage, section 2). Attempts 3 and 3b are step 2's sizings (sizing
        document, section 3.6), and attempt 4 the record of steps 1 to 3
        (section 4.5), at five corners in the classe_pa datasheet, section
-       5.2. tests/switch.test covers the ceiling (switch-ceiling-hand,
+       6.2 (rows R and C). tests/switch.test covers the ceiling (switch-ceiling-hand,
        its factor-of-2 and swapped-supply cases, and
        switch-ceiling-transistor-run) and tests/driver.test the driver
        choice.
