@@ -26,8 +26,10 @@ T5 to T8 while step 2 was, T9 to T17 while step 3 and the pipeline of
 steps 1 to 3 were, T18 while the five-corner lock was taken in, T19
 while the loss budget was, T20 to T22 while the outside level of step 4
 was, T23 to T25 while the register and the codes bench were, and T26
-and T27 while the power-up clear was, and T28 while the CI time was
-cut. A row
+and T27 while the power-up clear was, T28 while the CI time was
+cut, and T29 to T31 while the runner, pool and readers were made one.
+Findings W1 to W5 come from a review of the proposed input stage and
+inductive-link design, which ran its own transients. A row
 whose part is not built yet also stands in signoff/pending.
 
 2. Findings
@@ -898,6 +900,112 @@ The findings are listed in the following table.
        3.19 V, and with VCC raised by that ratio 30.5 and 26.8 % PAE at
        ss_hot_low against 31.6 %; D = 0.55 peaked at 3.38 V.
      - The review's runs, as recorded in this row.
+   * - W1
+     - An sg13_hv_pmos cross-coupled pair over sg13_lv_nmos inputs put 3.37
+       V (tt) to 3.66 V (ff_cold_high) across the off input's drain against
+       the 1.2 V device's 1.6 V model flags, and sg13_hv_nmos inputs at a
+       0.4 to 0.8 V swing never toggled at any of five corners (the
+       review's own transients on a schematic it sized).
+     - high
+     - The input stage restores a full 0 to 1.2 V swing in the 1.2 V domain
+       first, then shifts with sg13_hv_nmos inputs, and the lv devices get
+       a stress row. Not built yet (plan:pll_input_stage).
+     - None yet; plan:pll_input_stage in signoff/pending.
+   * - W2
+     - Without trim the input stage gave 24.5 to 29.8 % duty at ss_hot_low
+       and 40.2 to 44.2 % at ff_cold_high, and an RC average with ripple
+       under a third of 2 % settles a 25-point error in about 96 periods,
+       past the codes bench's 42. The fast-corner peak rises from 3.237 V
+       at 54 % duty to 3.288 V at 56 %.
+     - medium
+     - An integrator forms the average, the register is held at code 0
+       until classe_in flags its duty settled, and the codes bench runs
+       once with classe_in driving IN at both fast corners. Not built yet
+       (plan:pll_input_stage).
+     - None yet; plan:pll_input_stage in signoff/pending.
+   * - W3
+     - With 4.66 and 10 nH coils of Q 30 the link presents 1.31 ohm at a
+       coupling of 0.1, below R_opt (13.9 ohm), so step 3's check would stop
+       the tool, and a network sized at 0.1 lets PAE fall from 43.7 to
+       33.9 % at ff_cold_high and from 34.4 to 30.7 % at ss_hot_low across
+       couplings of 0.05 to 0.2 (the review's runs on the committed stage's
+       rc extraction).
+     - high
+     - Step 3 gains the step-up network (C_S in series, C_P across the
+       primary) with the primary's loss, sized over both ends of the
+       coupling range, and the rows are judged at both ends. Not built yet
+       (plan:inductive_link_load).
+     - None yet; plan:inductive_link_load in signoff/pending.
+   * - W4
+     - At a coupling of 0.05 the link passes 7.9 % of its input to a 50 ohm
+       secondary load, so a drain efficiency taken at the secondary load
+       read 5.1 % (ff) and 3.9 % (ss).
+     - high
+     - P_out, drain efficiency and PAE of pa990_link are taken at the
+       primary's port, and the load power and link efficiency are printed
+       as figures of their own. Not built yet (plan:inductive_link_load).
+     - None yet; plan:inductive_link_load in signoff/pending.
+   * - W5
+     - At ff_cold_high the link's input power drifted +1.07 dB (coupling
+       0.05) and +0.60 dB (0.2) after 12 periods against the 0.02 dB
+       settling rows, and settled only after 36 and 24 periods.
+     - high
+     - The link bench presets its coil currents and capacitor voltages
+       from a steady-state solve, and pa990_link is budgeted on two cores
+       before its issue is filed. Not built yet (plan:inductive_link_load).
+     - None yet; plan:inductive_link_load in signoff/pending.
+   * - T29
+     - Three ngspice runners failed a run by different rules. The
+       optimiser's and the studies' runners looked only for "Error" or
+       "error:" in the log, so a transient that stopped on a time step too
+       small, was aborted or met a fatal line, which ngspice reports with
+       exit 0 after writing its vectors up to the stop, would have been
+       measured as a whole run, and a non-zero exit passed the studies'
+       runner unseen.
+     - medium
+     - One runner (::classe::spice::run) serves the steps, the optimiser
+       and every study, alone or through the one worker pool. A run fails
+       on a non-zero exit or a log line holding error, fatal, failed or
+       aborted, or a time step too small. One reader takes the "name =
+       value" lines of logs and post scripts, refusing every garbled line
+       of a post script, and one rewriter edits the decks that signoff
+       composes.
+     - tests/runner.test (a fatal line and a non-zero exit through every
+       caller but the loss budget's and metal-current study's main, which
+       need a composed deck from signoff sim); tests/spice.test (the
+       ``spice-values-every-*``, ``spice-failure-*`` and
+       ``spice-rewrite-*`` cases); ``make loss-budget`` at ss_hot_low
+       before and after, same table.
+   * - T30
+     - Two readers of the sign-off TOML files differed: the corner reader
+       split an inline table at every comma, so an array inside one (as in
+       ``at = {ls_scale = [0.95, 1.05]}``) could not be read, and the row
+       reader passed over any line it could not parse.
+     - low
+     - One reader (sizer/toml.tcl) for strings, numbers, booleans, arrays
+       over one or more lines and nested inline tables, which refuses
+       every other line and a key given twice. It returns strings and
+       numbers alike, so a bound written as a string is taken as its
+       number.
+     - tests/toml.test; tests/optimise.test (optimise-bounds-garbled, and
+       optimise-bounds-string, a listed miss).
+   * - T31
+     - Since the power bench took KLU (T28), the loss budget's probed deck
+       (0 V probes in every switch gate lead and PMOS supply lead) stopped
+       on a time step too small at 85 ps of its transient at ss_hot_low, on
+       the extraction of commit cb8a8d8. The studies' runner of that commit
+       reported only that the child process had exited abnormally, and the
+       aborted run had still written its waveform file.
+     - medium
+     - The probed decks of the loss budget and the metal-current study
+       run on the default solver (the line ``option klu`` is taken out,
+       the 1 TOhm shunt stays). The saved probed deck then ran through in
+       135 s with the shunt and 119 s without it (ngspice alone). The
+       metal-current study was not run again.
+     - tests/budget.test (budget-deck), tests/extraction.test
+       (current-deck-default-solver); ``make loss-budget`` at ss_hot_low
+       at commit cb8a8d8 with the same line taken out, and after the
+       runner was made one.
 
 3. Time table of finding T18
 ============================
