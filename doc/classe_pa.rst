@@ -427,7 +427,7 @@ more at the worst corner.
 ---------------
 
 The supply powers of the extracted stage were split by where they are
-dissipated. ``make loss-budget`` (benches/loss_budget.tcl) runs the power
+dissipated. ``make loss-budget`` (studies/loss_budget.tcl) runs the power
 bench's own deck, as ``signoff sim`` composes it for the corner at the
 record's duty, on the rc-extracted netlist with a 0 V probe in the gate
 lead of every switch finger and in the supply lead of every PMOS. It saves
@@ -608,7 +608,7 @@ load currents. The power bench was run on three netlists of record E
 committed then, at the five locked corners: the schematic, the layout
 extracted with capacitance only, and the layout extracted with resistance
 and capacitance, which is the netlist that sign-off judges. The tables
-below were made by ``make extraction-loss`` (benches/extraction_loss.tcl)
+below were made by ``make extraction-loss`` (studies/extraction_loss.tcl)
 at commit 19a3964, which simulates each netlist through ``signoff sim``
 with the sign-off corners and the nominal and longest IN duty. The output
 power is the fundamental, and the R and C rows agree to the last digit
@@ -991,7 +991,7 @@ and by the TopMetal2 source plate over the switch.
 
 The currents at codes 1 and 7 at both fast corners, at the longest IN
 duty, are given in the following table. They come from ``make
-metal-current`` (benches/metal_current.tcl) at commit 23546e4, on the
+metal-current`` (studies/metal_current.tcl) at commit 23546e4, on the
 record that the outside level of step 4 wrote, which runs the power
 bench's deck at the code on the rc-extracted netlist with a 0 V probe at
 the drain and source of every switch finger and every last-stage finger.
@@ -1086,7 +1086,7 @@ b7e369e) the spine carried 92.9 mA at the same corner and code. A wider
 spine changes the extracted netlist, so it went with the next run of the
 outside level: since commit 29ae211 the spine is 9 um wide, rated 135 mA,
 on which 126.3 mA would be 93.6 %. The table above is of the 8 um spine.
-``benches/metal_current.tcl`` at code 7 on the 9 um spine (the layout of
+``studies/metal_current.tcl`` at code 7 on the 9 um spine (the layout of
 commit 5708323, record VCC 1.0566 V, run from a clean clone of that
 commit) gave 126.31 mA rms at ff_cold_high, 93.6 % of the 135 mA
 rating, and 108.52 mA, 80.4 %, at ff_cold_high_bcs, so the row left
@@ -1101,7 +1101,7 @@ and 2.84 mA in segment 0's worst switch finger drain (87.6 and 79.4 %).
 --------------------------
 
 The currents below come from ``make metal-current``
-(benches/metal_current.tcl) on record E (sizing document, section 4.5),
+(studies/metal_current.tcl) on record E (sizing document, section 4.5),
 the record of steps 1 to 3 with VCC 0.8398 V, L_SH 2.9453 nH and L_s
 5.5963 nH, which was the committed record when the study ran at commit
 19a3964. They were not run again on the committed record, the outside

@@ -213,7 +213,7 @@ The findings are listed in the following table.
        settles within IN's high phase (485 ps at the shortest duty) is inside
        the window. At ss_hot_low a rising EN0 is never taken in the sweep and a
        falling one only from 420 ps before the edge, outside it (T23).
-     - ``make latch-window`` (benches/latch_window.tcl, classe_pa datasheet,
+     - ``make latch-window`` (studies/latch_window.tcl, classe_pa datasheet,
        section 9.2); tests/latch_window.test; tests/register.test (launch
        edge).
    * - F1
@@ -230,7 +230,7 @@ The findings are listed in the following table.
        the drain bus, the source stripes and the bands, and PAE stays in
        signoff/pending as attempt 2. Judging candidates with the layout's parasitics belongs
        to step 4, not built yet.
-     - ``make extraction-loss`` (benches/extraction_loss.tcl), tables of
+     - ``make extraction-loss`` (studies/extraction_loss.tcl), tables of
        the hand-sized stage in the studies of the hand-sized stage, section
        2, and of record E in the classe_pa datasheet, section 6.2;
        tests/extraction.test for the group
@@ -275,7 +275,7 @@ The findings are listed in the following table.
        of its rating and the PMOS one 96 %, and PAE moved by less than 0.1
        point. The kit gives no peak-current limit, so the peaks stay
        unjudged in signoff/pending.
-     - ``make metal-current`` (benches/metal_current.tcl), table in
+     - ``make metal-current`` (studies/metal_current.tcl), table in
        classe_pa datasheet, section 7.3; tests/extraction.test for the probes,
        the strap cuts and the current figures. The study runs outside CI.
    * - P1
@@ -759,7 +759,7 @@ The findings are listed in the following table.
        study gave 126.3 mA rms, 93.6 %, at code 7 at ff_cold_high, and the
        row left signoff/pending.
      - ``make metal-current`` at commit 23546e4, and
-       benches/metal_current.tcl at codes 1 and 7 on the layout of commit
+       studies/metal_current.tcl at codes 1 and 7 on the layout of commit
        5708323; classe_pa datasheet,
        section 7.2; tests/extraction.test (the ``current-switch-*``,
        ``current-code-*`` and ``current-rating-*`` cases).

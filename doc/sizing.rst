@@ -173,6 +173,10 @@ ideal-switch run rather than with the analytic figures. A design whose peak
 is its binding limit must therefore allow about 5 % above the analytic
 peak at a loaded Q near 6.
 
+``bin/classe-size study`` ends with one line for each check against the
+slides (L_SH and C_SH within 1 %, the ideal-switch peak within 2 % of the
+tabled 2017 mV) and exits 1 when one misses.
+
 The ideal-switch bench also checks a second point, D = 0.4 and q = 1.3
 (KX = -0.247, capacitive) at Q_L = 20, R = 10 ohm and V_CC = 1 V. There the
 drain is within 5 % of V_CC of zero at turn-on, peak, power, dc current

@@ -34,7 +34,7 @@ load currents. The power bench was run on three netlists of the same record
 at the three corners of the lock of that time: the schematic, the layout
 extracted with capacitance only, and the layout extracted with resistance
 and capacitance, which is the netlist that sign-off judges. The tables
-below were made by ``make extraction-loss`` (benches/extraction_loss.tcl),
+below were made by ``make extraction-loss`` (studies/extraction_loss.tcl),
 which simulates each netlist through ``signoff sim`` with the sign-off
 corners and the nominal and longest IN duty.
 
