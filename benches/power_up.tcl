@@ -1,19 +1,25 @@
 # ============================================================================
-# power_up.tcl : power-up clear figures from the three runs of power_up.sp
+# power_up.tcl : power-up clear figures from the runs of power_up.sp
 # ============================================================================
 # tclsh benches/power_up.tcl DIR
-# DIR holds pu_dc_low.dat and pu_dc_high.dat (the DC sweep of VDD in two
-# parts, 0 to 1.0 V and 1.0 to 3.6 V), pu_10us.dat and pu_1ms.dat (VDD
-# ramps), each with v(vdd), the three switch gates, i(vvcc) and CLR.
+# DIR holds either pu_dc_low.dat, pu_dc_high.dat (the DC sweep of VDD in two
+# parts, 0 to 1.0 V and 1.0 to 3.6 V) and pu_10us.dat (a VDD ramp), or
+# pu_1ms.dat alone (the slow ramp), each with v(vdd), the three switch
+# gates, i(vvcc) and CLR.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval ::power_up {
-    # run name, its files in order, first column
+    # run name, its files in order, first column, for each setting of
+    # slow_ramp
     variable runs {
-        dc    {pu_dc_low.dat pu_dc_high.dat}  v-sweep
-        10us  pu_10us.dat                     time
-        1ms   pu_1ms.dat                      time
+        0 {
+            dc    {pu_dc_low.dat pu_dc_high.dat}  v-sweep
+            10us  pu_10us.dat                     time
+        }
+        1 {
+            1ms   pu_1ms.dat                      time
+        }
     }
 }
 
@@ -80,17 +86,32 @@ proc ::power_up::figures {data} {
 # ----------------------------------------------------------------------------
 # All runs
 # ----------------------------------------------------------------------------
+# The runs of the deck's setting whose files DIR holds: the slow ramp where
+# pu_1ms.dat is there, else the sweep and the 10 us ramp. A file of the
+# other setting beside them is an error, and a missing one fails its load.
+proc ::power_up::runs_in {dir} {
+    variable runs
+    set slow [file exists [file join $dir pu_1ms.dat]]
+    foreach {name files scale} [dict get $runs [expr {!$slow}]] {
+        foreach file $files {
+            if {[file exists [file join $dir $file]]} {
+                error "power_up: $dir holds $file beside the files of the other setting of slow_ramp"
+            }
+        }
+    }
+    return [dict get $runs $slow]
+}
+
 # Per run gate_max_RUN_v, icc_max_RUN_ua and release_RUN_v; over the runs
 # gate_max_v, icc_max_ua, and release_low_v and release_high_v, the lowest
 # and highest VDD at which the clear let go. A run whose clear never lets go
 # is an error: the latches would stay cleared for good.
 proc ::power_up::all {dir} {
-    variable runs
     set figures [dict create]
     set gates {}
     set iccs {}
     set releases {}
-    foreach {name files scale} $runs {
+    foreach {name files scale} [runs_in $dir] {
         set one [figures [load $dir $files $scale]]
         dict with one {}
         if {$release < 0} {

@@ -680,9 +680,25 @@ The findings are listed in the following table.
        is at one bias point of the step sequence, not a fault of the
        circuit (the same run went through at 0.9, 1.1, 1.5 and 2 us
        steps), so a new extraction can still meet one; no cause in the
-       model or the solver was found.
+       model or the solver was found. After the stop in the planted fault,
+       the 1 ms ramp at 2 us ran on 24 extractions of the committed layout
+       and of its copy with the fault (19 different netlists) at both fast
+       corners: it stopped on none of the 24 clean runs and on 4 of the 24
+       fault runs, whose segment-2 latch flipped during the ramp on 5 of
+       the first 11 that ran through. Gear integration stopped 9 of 12 runs, a damped
+       trapezoidal rule (xmu 0.4) 2 of 48, trtol 1 one of 24, and shunts
+       of 100 TOhm and 1 POhm 3 and 13 of 48; a 1 TOhm shunt ran all 24
+       through but kept every latch of the fault at 0, so it would hide
+       the fault in that run. The deck therefore runs the 1 ms ramp alone
+       (slow_ramp = 1) with rows of its own, so that a stop in it leaves
+       the DC sweep and the 10 us ramp whole, and the fault's row is
+       judged on the DC sweep and the 10 us ramp, where the DC sweep
+       caught it on all six fault netlists tried (22.8 mA at 1.0 V, 363
+       mA above it).
      - The ramp runs of commit 5708323's layout in the sign-off run of
-       .ci/run; the 26 and 65 runs are ngspice alone on saved netlists.
+       .ci/run; the 26 and 65 runs, and the runs of the 24 extractions of
+       commit cb8a8d8's layout, are ngspice alone on saved netlists;
+       planted fault clear_two_segments in .ci/run.
    * - T28
      - KLU alone cannot run the rc-extracted stage. On the extraction of
        commit 2f6a41f it warned of a singular matrix at the noise node

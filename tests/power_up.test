@@ -10,9 +10,10 @@ set script [file join $::support::root benches power_up.tcl]
 # ----------------------------------------------------------------------------
 # Synthetic runs
 # ----------------------------------------------------------------------------
-# Files as power_up.sp writes them: the DC sweep of VDD from 0 to 3.6 V in
-# 10 mV steps, in two parts that meet at 1.0 V, and two ramps of 361
-# samples from 0 to 3.6 V. In
+# Files as power_up.sp writes them at slow_ramp 0 (the DC sweep of VDD from
+# 0 to 3.6 V in 10 mV steps, in two parts that meet at 1.0 V, and the 10 us
+# ramp) or at slow_ramp 1 (the 1 ms ramp), each ramp of 361 samples from 0
+# to 3.6 V. In
 # each run CLR follows VDD up to the run's release voltage (the first
 # sample at or above it is low) and is 0 after it. `runs` gives per run
 # {release gates icc}: gates is a list of {bit vdd volts} single-sample
@@ -27,9 +28,10 @@ proc pu_files {folder args} {
             1ms  {1.39 {} {}}
         }
         wiggle {}
+        slow   0
     } $args]
     dict with options {}
-    foreach {name files scale} $::power_up::runs {
+    foreach {name files scale} [dict get $::power_up::runs $slow] {
         lassign [dict get $runs $name] release gates icc
         set lines [list [join [lmap column [list $scale v(vdd) v(xdut.g0) v(xdut.g1) \
             v(xdut.g2) i(vvcc) v(xdut.clr)] {format %-15s $column}] ""]]
@@ -102,12 +104,21 @@ proc near {figures expected} {
 # ----------------------------------------------------------------------------
 # Hand values
 # ----------------------------------------------------------------------------
-test power_up-clean {gates at 1 mV, 1 nA, releases at 1.40, 1.41 and 1.39 V} -body {
+test power_up-clean {gates at 1 mV, 1 nA, releases at 1.40 and 1.41 V} -body {
     in_scratch {
         near [measured [pu_files $folder]] {
             gate_max_v 0.001 icc_max_ua 0.001
-            release_dc_v 1.40 release_10us_v 1.41 release_1ms_v 1.39
-            release_low_v 1.39 release_high_v 1.41
+            release_dc_v 1.40 release_10us_v 1.41
+            release_low_v 1.40 release_high_v 1.41
+        }
+    }
+} -result {}
+
+test power_up-clean-slow {the 1 ms ramp alone, released at 1.39 V} -body {
+    in_scratch {
+        near [measured [pu_files $folder slow 1]] {
+            gate_max_v 0.001 icc_max_ua 0.001 release_1ms_v 1.39
+            release_low_v 1.39 release_high_v 1.39
         }
     }
 } -result {}
@@ -115,9 +126,9 @@ test power_up-clean {gates at 1 mV, 1 nA, releases at 1.40, 1.41 and 1.39 V} -bo
 # The row's limit is 0.4 V: a gate 1 mV past it is printed as it is.
 test power_up-gate-past-limit {gate 2 at 0.401 V at VDD 2.5 V in the 1 ms run} -body {
     in_scratch {
-        near [measured [pu_files $folder runs {
+        near [measured [pu_files $folder slow 1 runs {
             dc {1.40 {} {}} 10us {1.41 {} {}} 1ms {1.39 {{2 2.5 0.401}} {}}
-        }]] {gate_max_v 0.401 gate_max_1ms_v 0.401 gate_max_dc_v 0.001}
+        }]] {gate_max_v 0.401 gate_max_1ms_v 0.401}
     }
 } -result {}
 
@@ -129,11 +140,11 @@ test power_up-gate-larger-first {gate 0 at 0.9 V in the DC run, gate 1 at 0.2 V 
     }
 } -result {}
 
-test power_up-gate-larger-last {gate 0 at 0.2 V in the DC run, gate 1 at 0.9 V in the 1 ms run} -body {
+test power_up-gate-larger-last {gate 0 at 0.2 V in the DC run, gate 1 at 0.9 V in the 10 us run} -body {
     in_scratch {
         near [measured [pu_files $folder runs {
-            dc {1.40 {{0 2.0 0.2}} {}} 10us {1.41 {} {}} 1ms {1.39 {{1 3.0 0.9}} {}}
-        }]] {gate_max_v 0.9 gate_max_dc_v 0.2 gate_max_1ms_v 0.9}
+            dc {1.40 {{0 2.0 0.2}} {}} 10us {1.41 {{1 3.0 0.9}} {}} 1ms {1.39 {} {}}
+        }]] {gate_max_v 0.9 gate_max_dc_v 0.2 gate_max_10us_v 0.9}
     }
 } -result {}
 
@@ -158,24 +169,24 @@ test power_up-icc-negative-larger {VCC current -1.001 mA against +0.2 mA, in bot
     return $misses
 } -result {}
 
-test power_up-icc-across-runs {1.5 mA in the DC run against 0.3 mA in the 1 ms run, and the other way} -body {
+test power_up-icc-across-runs {1.5 mA in the DC run against 0.3 mA in the 10 us run, and the other way} -body {
     set misses {}
-    foreach {dc slow} {1.5e-3 0.3e-3 0.3e-3 1.5e-3} {
+    foreach {dc ramp} {1.5e-3 0.3e-3 0.3e-3 1.5e-3} {
         in_scratch {
             lappend misses {*}[near [measured [pu_files $folder runs [list \
-                dc [list 1.40 {} [list [list 2.0 $dc]]] 10us {1.41 {} {}} \
-                1ms [list 1.39 {} [list [list 2.0 $slow]]]]]] {icc_max_ua 1500}]
+                dc [list 1.40 {} [list [list 2.0 $dc]]] \
+                10us [list 1.41 {} [list [list 2.0 $ramp]]] 1ms {1.39 {} {}}]]] {icc_max_ua 1500}]
         }
     }
     return $misses
 } -result {}
 
-test power_up-release-highest-each-order {2.71 V in the DC run or in the 1 ms run} -body {
+test power_up-release-highest-each-order {2.71 V in the DC run or in the 10 us run} -body {
     set misses {}
-    foreach {dc slow} {2.71 1.39 1.39 2.71} {
+    foreach {dc ramp} {2.71 1.39 1.39 2.71} {
         in_scratch {
             lappend misses {*}[near [measured [pu_files $folder runs [list \
-                dc [list $dc {} {}] 10us {1.41 {} {}} 1ms [list $slow {} {}]]]] \
+                dc [list $dc {} {}] 10us [list $ramp {} {}] 1ms {1.41 {} {}}]]] \
                 {release_high_v 2.71 release_low_v 1.39}]
         }
     }
@@ -226,9 +237,9 @@ test power_up-refuses-never-released {CLR still high at 3.6 V in the 10 us run} 
     }
 } -result {}
 
-test power_up-refuses-missing-file {each of the four files left out in turn} -body {
+test power_up-refuses-missing-file {each of the three files of slow_ramp 0 left out in turn} -body {
     set misses {}
-    foreach file {pu_dc_low.dat pu_dc_high.dat pu_10us.dat pu_1ms.dat} {
+    foreach file {pu_dc_low.dat pu_dc_high.dat pu_10us.dat} {
         in_scratch {
             pu_files $folder
             file delete [file join $folder $file]
@@ -240,11 +251,31 @@ test power_up-refuses-missing-file {each of the four files left out in turn} -bo
     return $misses
 } -result {}
 
+test power_up-refuses-empty {a folder without the files of either setting} -body {
+    in_scratch {
+        refused $folder {cannot read .*pu_dc_low.dat}
+    }
+} -result {}
+
+test power_up-refuses-mixed {the 1 ms ramp's file beside a file of the other setting} -body {
+    set misses {}
+    foreach file {pu_dc_low.dat pu_dc_high.dat pu_10us.dat} {
+        in_scratch {
+            pu_files $folder slow 1
+            file copy [file join $folder pu_1ms.dat] [file join $folder $file]
+            foreach miss [refused $folder "holds $file beside"] {
+                lappend misses "$file: $miss"
+            }
+        }
+    }
+    return $misses
+} -result {}
+
 test power_up-refuses-missing-column {each used column left out of the 1 ms run in turn} -body {
     set misses {}
     foreach {name column} {v(vdd) 1 v(xdut.g0) 2 v(xdut.g1) 3 v(xdut.g2) 4 i(vvcc) 5 v(xdut.clr) 6} {
         in_scratch {
-            pu_files $folder
+            pu_files $folder slow 1
             set path [file join $folder pu_1ms.dat]
             set lines [lmap line [::support::read_lines $path] {lreplace $line $column $column}]
             ::support::write_lines $path $lines
@@ -317,18 +348,22 @@ test power_up-release-dc-lower-part {release at 0.8 V, in the part below 1.0 V} 
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-test power_up-command-line {thirteen figures as name = value lines} -body {
-    in_scratch {
-        pu_files $folder
-        set result [command_line $folder $folder]
-        set names {}
-        foreach line [split [string trim [dict get $result stdout]] \n] {
-            if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-                lappend names $name
+test power_up-command-line {ten figures at slow_ramp 0 and seven at 1, as name = value lines} -body {
+    set list {}
+    foreach slow {0 1} {
+        in_scratch {
+            pu_files $folder slow $slow
+            set result [command_line $folder $folder]
+            set names {}
+            foreach line [split [string trim [dict get $result stdout]] \n] {
+                if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+                    lappend names $name
+                }
             }
+            lappend list [dict get $result status] [llength $names] [lsort $names]
         }
-        list [dict get $result status] [llength $names] [lsort $names]
     }
-} -result {0 13 {gate_max_10us_v gate_max_1ms_v gate_max_dc_v gate_max_v icc_max_10us_ua icc_max_1ms_ua icc_max_dc_ua icc_max_ua release_10us_v release_1ms_v release_dc_v release_high_v release_low_v}}
+    return $list
+} -result {0 10 {gate_max_10us_v gate_max_dc_v gate_max_v icc_max_10us_ua icc_max_dc_ua icc_max_ua release_10us_v release_dc_v release_high_v release_low_v} 0 7 {gate_max_1ms_v gate_max_v icc_max_1ms_ua icc_max_ua release_1ms_v release_high_v release_low_v}}
 
 cleanupTests
