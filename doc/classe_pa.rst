@@ -1520,18 +1520,22 @@ clear; not judged by a row).
 
 The power-up deck (benches/power_up.sp) ties IN to VDD, so that the
 latches are opaque for the whole run, holds EN0 to EN2 at 0 and applies
-VCC from the start, with the outside inductors and the 50 ohm load. It
-runs a DC sweep of VDD from 0 to 3.6 V in 10 mV steps and two ramps of
-VDD from 0 to the corner's value, in 10 us and in 1 ms, with the time
-step capped at 0.2 % of the ramp (20 ns for the 10 us ramp and 2 us for
-the 1 ms ramp). benches/power_up.tcl takes, over the three runs, the
-largest magnitude of the three switch gate voltages, the largest VCC
-current, and the VDD at which CLR last falls through half of VDD. Three
-project rows judge them at every corner: every gate under 0.4 V, at
-which the whole switch draws under 10 uA at every corner (it draws 10 uA
-at 0.47 V at tt, at ss and 85 C and at ff and -40 C, in a DC sweep of
-the 1190 um device alone at 1.2 V drain); the VCC current under 1 mA;
-and the release under 2.7 V, below the lowest VDD of the corners.
+VCC from the start, with the outside inductors and the 50 ohm load. It runs
+twice at every corner. With slow_ramp = 0 it sweeps VDD from 0 to 3.6 V in
+10 mV steps and ramps VDD from 0 to the corner's value in 10 us, and with
+slow_ramp = 1 it ramps VDD in 1 ms, the time step capped at 0.2 % of each
+ramp (20 ns and 2 us). benches/power_up.tcl takes, over the runs of each
+setting, the largest magnitude of the three switch gate voltages, the
+largest VCC current, and the VDD at which CLR last falls through half of
+VDD. Six project rows judge them at every corner, three for each setting:
+every gate under 0.4 V, at which the whole switch draws under 10 uA at
+every corner (it draws 10 uA at 0.47 V at tt, at ss and 85 C and at ff and
+-40 C, in a DC sweep of the 1190 um device alone at 1.2 V drain); the VCC
+current under 1 mA; and the release under 2.7 V, below the lowest VDD of
+the corners. The 1 ms ramp runs alone because ngspice stopped it on a time
+step too small on some extractions where a latch flips during the ramp,
+and such a stop voids every figure of its run (design review, finding
+T27).
 
 The DC sweep runs in two parts. Up to 1.0 V the solver finds the
 operating point at VDD = 0, where nothing conducts. From 1.0 V, where CLR
@@ -1541,15 +1545,8 @@ solver lost the sweep's branch at a few points above the release on the
 extracted macro, where gmin stepping from scratch set latches at 1 that
 both ramps keep at 0 (design review, finding T26).
 
-The deck's figures are given in the following table. They were made by
-ngspice alone, with an earlier deck that ramped at 100 ns and 10 us
-steps, on the netlists that the sign-off runs of .ci/run at commits
-29ae211 and fda8099 extracted (the two extractions gave the same figures
-to 0.01 V). The table was not run again with the committed deck's 20 ns
-and 2 us steps (design review, finding T27). The sign-off run of .ci/run
-at commit 1cb726a, with those steps on its own extraction, gave gates at
-most 0.319 V (both fast corners), 0.115 V (both slow corners) and 0.096 V
-(tt), VCC at most 2.82 uA, and the release at 1.35 to 1.43 V.
+The deck's figures are given in the following table, from the sign-off
+run of .ci/run at commit 38e297f on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -1561,26 +1558,45 @@ most 0.319 V (both fast corners), 0.115 V (both slow corners) and 0.096 V
      - ss_hot_low_wcs
      - ff_cold_high
      - ff_cold_high_bcs
-   * - Largest switch gate voltage (V)
+   * - Largest switch gate voltage, DC sweep and 10 us ramp (V)
+     - 0.096
+     - 0.115
+     - 0.115
+     - 0.319
+     - 0.319
+   * - Largest switch gate voltage, 1 ms ramp (V)
      - 0.074
-     - 0.104
-     - 0.104
-     - 0.319
-     - 0.319
-   * - Largest VCC current (uA)
-     - 0.46
-     - 0.59
-     - 0.59
-     - 0.36
-     - 0.36
-   * - Release, lowest and highest of the three runs (V)
-     - 1.39, 1.41
-     - 1.41, 1.44
+     - 0.057
+     - 0.057
+     - 0.065
+     - 0.065
+   * - Largest VCC current, DC sweep and 10 us ramp (uA)
+     - 2.60
+     - 2.82
+     - 2.82
+     - 1.94
+     - 1.94
+   * - Largest VCC current, 1 ms ramp (uA)
+     - 0.005
+     - 0.003
+     - 0.003
+     - 0.019
+     - 0.019
+   * - Release, DC sweep and 10 us ramp (V)
+     - 1.39, 1.40
      - 1.41, 1.43
-     - 1.34, 1.36
-     - 1.34, 1.36
+     - 1.41, 1.43
+     - 1.34, 1.35
+     - 1.34, 1.35
+   * - Release, 1 ms ramp (V)
+     - 1.39
+     - 1.41
+     - 1.41
+     - 1.33
+     - 1.33
 
 The largest gate voltage at the fast corners comes from the DC sweep at
 VDD of about 0.32 V, where every gate follows VDD on leakage before the
 clear has enough supply to act; the switch draws nA there. In both ramps
-of the table's runs every gate stays under 0.11 V.
+every gate stays under 0.12 V. The largest VCC current comes from the
+10 us ramp at every corner.
