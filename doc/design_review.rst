@@ -1087,6 +1087,18 @@ The phases of .ci/run are given in the following table, in wall seconds.
      - 1604
      - 1677
 
+The two-core run at commit cb8a8d8, pinned with taskset -c 0,1, took 1424
+s and ended SIGNOFF FAIL, because the planted fault clear_two_segments gave
+no value: its 1 ms ramp stopped on a time step too small (T27). With the
+1 ms ramp as a run of its own, .ci/run at commit 38e297f took 1442 s on two
+cores (taskset -c 0,1: make test 88 s, record check 227 s, views 10 s,
+sign-off 1116 s with 916 s of spec rows and 199 s of planted faults), and
+at commit 07e5912 684 s on eight (taskset -c 0-7: 96, 77, 11 and 499 s,
+with 350 and 148 s). Both ended SIGNOFF OPEN with every planted fault
+caught (3.501 V, 3.531 V, 363422 uA and the LVS mismatch). The 1 ms ramps
+took 25 to 27 s a run on two cores, and the runs of the DC sweep and the
+10 us ramp 55 to 146 s.
+
 The wall seconds of every bench run and every planted fault are given in the
 following table. A run's seconds were read from its folder under
 build/signoff/classe_pa: its run.log is created when the run is given its
