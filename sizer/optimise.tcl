@@ -73,6 +73,77 @@ proc ::classe::optimise::better {a b} {
     return [expr {[dict get $a objective] > [dict get $b objective]}]
 }
 
+# The best of a list of results whose area is known: the best worst-corner
+# PAE among the feasible ones, then the least area among those within
+# SPREAD points of it. Without a feasible result, the best by `better`.
+# Returns "" when no result ran.
+proc ::classe::optimise::pick_best {results {spread 0.1}} {
+    set best ""
+    foreach result $results {
+        if {$best eq "" || [better $result $best]} {
+            set best $result
+        }
+    }
+    if {$best eq "" || [dict get $best status] ne "ok"} {
+        return ""
+    }
+    if {![dict get $best feasible]} {
+        return $best
+    }
+    set floor [expr {[dict get $best objective] - $spread}]
+    set least $best
+    foreach result [concat [list $best] $results] {
+        if {[dict get $result status] ne "ok" || ![dict get $result feasible]
+                || [dict get $result objective] < $floor} {
+            continue
+        }
+        if {![dict exists $result area_um2] || ![::classe::record::finite [dict get $result area_um2]]} {
+            error "optimise: a result within $spread points of the best PAE has no area"
+        }
+        if {[dict get $result area_um2] < [dict get $least area_um2]} {
+            set least $result
+        }
+    }
+    return $least
+}
+
+# ----------------------------------------------------------------------------
+# VCC reset
+# ----------------------------------------------------------------------------
+# The VCC at which the worst peak meets TARGET, from TRIALS, a list of
+# {vcc peak} runs of the peak cases, latest last. One trial scales VCC in
+# proportion, as the peak nearly is; two or more take the secant of the
+# last two. A peak that does not rise with VCC gives no reset.
+proc ::classe::optimise::vcc_reset {trials target} {
+    foreach trial $trials {
+        lassign $trial vcc peak
+        foreach {name value} [list vcc $vcc peak $peak] {
+            if {![::classe::record::finite $value] || $value <= 0} {
+                error "optimise: VCC reset: $name $value is not a positive number"
+            }
+        }
+    }
+    if {![llength $trials]} {
+        error "optimise: VCC reset: no trial"
+    }
+    if {[llength $trials] == 1} {
+        lassign [lindex $trials 0] vcc peak
+        return [expr {$vcc * $target / $peak}]
+    }
+    lassign [lindex $trials end-1] first_vcc first_peak
+    lassign [lindex $trials end] last_vcc last_peak
+    if {$last_vcc == $first_vcc} {
+        error "optimise: VCC reset: the last two trials share VCC $last_vcc"
+    }
+    set slope [expr {($last_peak - $first_peak) / ($last_vcc - $first_vcc)}]
+
+    # the peak must rise at least a tenth as fast as in proportion
+    if {$slope < 0.1 * $last_peak / $last_vcc} {
+        error [format "optimise: VCC reset: the peak moves %.3g V per V of VCC, so VCC does not set it" $slope]
+    }
+    return [expr {$last_vcc + ($target - $last_peak) / $slope}]
+}
+
 # ----------------------------------------------------------------------------
 # Pattern search
 # ----------------------------------------------------------------------------
@@ -482,9 +553,15 @@ proc ::classe::optimise::run {task} {
     }
     set lines [lsearch -all -inline -not -exact [split [::classe::spice::slurp $init] \n] {}]
 
+    # a candidate of the macro level brings its own extraction
+    set cells [file join $template cells.spice]
+    if {[info exists netlist] && $netlist ne ""} {
+        set cells $netlist
+    }
+
     set began [clock milliseconds]
     if {[catch {::classe::spice::run $folder $deck {} -init $lines -files [list design.sp $design] \
-            -links [list cells.spice [file join $template cells.spice]]} message]} {
+            -links [list cells.spice $cells]} message]} {
         error "optimise: ngspice in $folder: $message"
     }
     set seconds [expr {([clock milliseconds] - $began) / 1000.0}]

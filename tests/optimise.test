@@ -481,6 +481,23 @@ test optimise-worker-no-init {composed runs without signoff's start-up file are 
     ::support::discard $folder
 } -result {}
 
+test optimise-worker-candidate-netlist {a candidate's own extraction stands in for the composed one} -setup {
+    set folder [::support::scratch]
+    set template [template $folder]
+    file mkdir [file join $folder run] [file join $folder broken]
+    ::classe::spice::save [file join $folder own.spice] ".subckt load a b\nR1 a b 2k\n.ends\n"
+    ::classe::spice::save [file join $folder bad.spice] ".subckt other a b\nR1 a b 1k\n.ends\n"
+} -body {
+    ::classe::optimise::run [dict create folder [file join $folder run] template $template \
+        design ".param vcc_nom = 1.234\n" netlist [file join $folder own.spice]]
+    set linked [file link [file join $folder run cells.spice]]
+    set failed [catch {::classe::optimise::run [dict create folder [file join $folder broken] \
+        template $template design ".param vcc_nom = 1.234\n" netlist [file join $folder bad.spice]]}]
+    list [expr {$linked eq [file join $folder own.spice]}] $failed
+} -cleanup {
+    ::support::discard $folder
+} -result {1 1}
+
 test optimise-worker-error {an ngspice error fails the run} -setup {
     set folder [::support::scratch]
     set template [template $folder]
@@ -891,5 +908,96 @@ test optimise-outside-no-compose {a compose folder without a run of the level is
 } -cleanup {
     ::support::discard $folder
 } -result {1 1}
+
+# ----------------------------------------------------------------------------
+# VCC reset
+# ----------------------------------------------------------------------------
+# Stand-in peak of the macro level's peak cases: 0.2 V plus 2.9 times VCC
+proc stand_in_peak {vcc} {
+    return [expr {0.2 + 2.9 * $vcc}]
+}
+
+test optimise-vcc-reset-secant {two trials on a stand-in of known slope meet the target} -body {
+    set trials [list [list 1.0 [stand_in_peak 1.0]] [list 1.1 [stand_in_peak 1.1]]]
+    set vcc [::classe::optimise::vcc_reset $trials 3.195]
+    list [format %.6f $vcc] [format %.6f [stand_in_peak $vcc]] [format %.6f [expr {(3.195 - 0.2) / 2.9}]]
+} -result {1.032759 3.195000 1.032759}
+
+test optimise-vcc-reset-proportional {one trial scales VCC in proportion} -body {
+    format %.6f [::classe::optimise::vcc_reset {{1.0 3.1}} 3.195]
+} -result [format %.6f [expr {3.195 / 3.1}]]
+
+test optimise-vcc-reset-falling {two trials from above the target come down to it} -body {
+    set trials [list [list 1.2 [stand_in_peak 1.2]] [list 1.1 [stand_in_peak 1.1]]]
+    format %.6f [stand_in_peak [::classe::optimise::vcc_reset $trials 3.195]]
+} -result 3.195000
+
+# The slope must reach a tenth of peak over VCC at the last trial, which
+# from 3.0 V at 1.0 V to 1.1 V puts the edge at a second peak of
+# 30 / (10 - 1 / 11) = 3.027523 V.
+foreach {name second result} {
+    flat        3.0      refused
+    just-under  3.02752  refused
+    just-over   3.02753  accepted
+    falling     2.9      refused
+} {
+    test optimise-vcc-reset-slope-$name "a peak that moves $name with VCC" -body {
+        expr {[catch {::classe::optimise::vcc_reset [list {1.0 3.0} [list 1.1 $second]] 3.195}] ? "refused" : "accepted"}
+    } -result $result
+}
+
+foreach {name trials pattern} {
+    none      {}                       {no trial}
+    garbled   {{1.0 3.1V}}             {peak 3.1V is not a positive number}
+    zero-vcc  {{0 3.1}}                {vcc 0 is not a positive number}
+    same-vcc  {{1.0 3.0} {1.0 3.1}}    {share VCC}
+} {
+    test optimise-vcc-reset-refuses-$name "a VCC reset with $name trials fails" -body {
+        refused {::classe::optimise::vcc_reset $trials 3.195} $pattern
+    } -result {}
+}
+
+# ----------------------------------------------------------------------------
+# Best of the macro level
+# ----------------------------------------------------------------------------
+proc macro_result {pae area {feasible 1} {status ok}} {
+    return [dict create status $status feasible $feasible objective $pae violation 0.0         missed {} area_um2 $area]
+}
+
+test optimise-pick-pae-both-orders {the higher worst-corner PAE wins in either order} -body {
+    set a [macro_result 32.0 30000]
+    set b [macro_result 32.5 30000]
+    list [dict get [::classe::optimise::pick_best [list $a $b]] objective]         [dict get [::classe::optimise::pick_best [list $b $a]] objective]
+} -result {32.5 32.5}
+
+test optimise-pick-area-inside {within 0.1 point the smaller macro wins, in either order} -body {
+    set a [macro_result 32.50 35000]
+    set b [macro_result 32.41 30000]
+    list [dict get [::classe::optimise::pick_best [list $a $b]] area_um2]         [dict get [::classe::optimise::pick_best [list $b $a]] area_um2]
+} -result {30000 30000}
+
+test optimise-pick-area-outside {0.11 point below the best a smaller macro does not win} -body {
+    set a [macro_result 32.50 35000]
+    set b [macro_result 32.39 30000]
+    list [dict get [::classe::optimise::pick_best [list $a $b]] area_um2]         [dict get [::classe::optimise::pick_best [list $b $a]] area_um2]
+} -result {35000 35000}
+
+test optimise-pick-failed-never {a failed candidate with the highest figure is never best} -body {
+    set a [macro_result 40.0 20000 1 failed]
+    set b [macro_result 32.0 30000]
+    list [dict get [::classe::optimise::pick_best [list $a $b]] objective]         [dict get [::classe::optimise::pick_best [list $b $a]] objective]         [::classe::optimise::pick_best [list $a]]
+} -result {32.0 32.0 {}}
+
+test optimise-pick-infeasible {a feasible candidate beats an infeasible one of higher PAE and less area} -body {
+    set a [macro_result 36.0 20000 0]
+    set b [macro_result 32.0 30000]
+    dict get [::classe::optimise::pick_best [list $a $b]] objective
+} -result 32.0
+
+test optimise-pick-no-area {a candidate within the spread without an area is refused} -body {
+    set a [macro_result 32.5 35000]
+    set b [dict remove [macro_result 32.45 30000] area_um2]
+    refused {::classe::optimise::pick_best [list $a $b]} {has no area}
+} -result {}
 
 cleanupTests
