@@ -821,10 +821,11 @@ proc ::classe::optimise::evaluate_runs {context index point names stage} {
         dict set values $key [expr {$factor * [dict get $start $key]}]
     }
     set design [::classe::netlist::params [with_values $record $values]]
+    set netlist [expr {[dict exists $state netlists $index] ? [dict get $state netlists $index] : ""}]
     foreach name $names {
         set folder [file join $run_folder [format e%03d $index] $stage $name]
         dict lappend state queue [dict create folder $folder template [dict get $templates $name] \
-            design $design candidate $index run $name]
+            design $design candidate $index run $name netlist $netlist]
     }
 }
 
@@ -900,6 +901,157 @@ proc ::classe::optimise::collect {context index} {
     set figures [dict get $state done $index]
     dict unset state done $index
     return $figures
+}
+
+# ----------------------------------------------------------------------------
+# Macro level
+# ----------------------------------------------------------------------------
+# A macro candidate is judged at tt, at both slow corners and at the peak
+# cases (both fast corners at the longest duty, with their inductor ends).
+# The fast corners at the record's duty bind no row at any point judged so
+# far, so they wait for the sign-off.
+variable ::classe::optimise::macro_corners {tt ss_hot_low ss_hot_low_wcs}
+
+proc ::classe::optimise::macro_runs {runs} {
+    variable macro_corners
+    variable fast
+    set list {}
+    foreach run $runs {
+        set corner [dict get $run corner]
+        if {$corner in $macro_corners || ($corner in $fast && [dict get $run duty_shift] == 1)} {
+            lappend list $run
+        }
+    }
+    return $list
+}
+
+# Evaluates a batch of macro points (factors of the macro variables)
+# through the pool: each candidate record is drawn and extracted in a
+# folder of its own, VCC is reset twice on the peak screen so that the
+# worst peak case meets its bound with the margin, and the candidate is
+# judged on its own extraction at that VCC. A candidate whose record,
+# drawing, extraction or any run fails is failed, and never best. Returns
+# one result a point, with its area, digest, VCC and trials.
+proc ::classe::optimise::macro_batch {context points} {
+    variable peak_screen
+    variable guard
+    dict with context {}
+    upvar #0 ::classe::optimise::state state
+    set target [expr {[dict get $bounds vdrain_peak_long_duty max]
+        - [dict get $margins vdrain_peak_long_duty] - $guard}]
+    set vcc [dict get $start vcc_nom]
+
+    # candidate records and their drawings
+    set entries [dict create]
+    set tasks {}
+    set drawn {}
+    foreach point $points {
+        set index [dict get $state count]
+        dict incr state count
+        dict set entries $index point $point
+        set folder [file join $run_folder [format e%03d $index] draw]
+        if {[catch {{*}$candidate $record $point} made]} {
+            dict set entries $index result [dict create status failed stage candidate message $made]
+            continue
+        }
+        dict set entries $index record $made
+        lappend tasks [dict create folder $folder record $made]
+        lappend drawn $index
+    }
+    if {[llength $tasks]} {
+        foreach index $drawn result [::classe::workers::run $tasks $workers $draw] {
+            if {[dict exists $result error]} {
+                dict set entries $index result [dict create status failed stage draw \
+                    message [dict get $result error]]
+                continue
+            }
+            if {[catch {digest [dict get $result netlist]} digest]} {
+                dict set entries $index result [dict create status failed stage draw message $digest]
+                continue
+            }
+            dict set state netlists $index [dict get $result netlist]
+            dict set entries $index drawing [dict merge $result [dict create digest $digest]]
+        }
+    }
+
+    # VCC from two rounds of the peak screen
+    dict for {index entry} $entries {
+        dict set entries $index trials {}
+    }
+    foreach round {1 2} {
+        set live {}
+        dict for {index entry} $entries {
+            if {[dict exists $entry result]} {
+                continue
+            }
+            set trials [dict get $entry trials]
+            if {[llength $trials]} {
+                if {[catch {vcc_reset $trials $target} next]} {
+                    dict set entries $index result [dict create status failed stage vcc message $next]
+                    continue
+                }
+            } else {
+                set next $vcc
+            }
+            dict set entries $index next $next
+            evaluate_runs $context $index [dict create vcc_nom [expr {$next / $vcc}]] $peak_screen peak$round
+            lappend live $index
+        }
+        wait_for $context
+        foreach index $live {
+            set figures [collect $context $index]
+            set peak [worst_peak $figures $peak_screen]
+            if {$peak eq ""} {
+                dict set entries $index result [dict create status failed stage peak$round \
+                    message "a peak screen run failed" runs [keep_all $figures]]
+                continue
+            }
+            set trials [dict get $entries $index trials]
+            lappend trials [list [dict get $entries $index next] $peak]
+            dict set entries $index trials $trials
+        }
+    }
+
+    # judgement at the reset VCC
+    set judged {}
+    set names [lmap run $runs {dict get $run name}]
+    dict for {index entry} $entries {
+        if {[dict exists $entry result]} {
+            continue
+        }
+        if {[catch {vcc_reset [dict get $entry trials] $target} next]} {
+            dict set entries $index result [dict create status failed stage vcc message $next]
+            continue
+        }
+        dict set entries $index vcc_nom $next
+        evaluate_runs $context $index [dict create vcc_nom [expr {$next / $vcc}]] $names full
+        lappend judged $index
+    }
+    wait_for $context
+    foreach index $judged {
+        set figures [collect $context $index]
+        set result [dict merge [judge $figures $runs $bounds $margins] {stage full}]
+        dict set result runs [keep_all $figures]
+        dict set entries $index result $result
+    }
+
+    set list {}
+    dict for {index entry} $entries {
+        set result [dict get $entry result]
+        dict set result index $index
+        dict set result point [dict get $entry point]
+        foreach key {trials vcc_nom} {
+            if {[dict exists $entry $key]} {
+                dict set result $key [dict get $entry $key]
+            }
+        }
+        if {[dict exists $entry drawing]} {
+            dict set result area_um2 [dict get $entry drawing area_um2]
+            dict set result digest [dict get $entry drawing digest]
+        }
+        lappend list $result
+    }
+    return $list
 }
 
 # ----------------------------------------------------------------------------
