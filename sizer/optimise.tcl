@@ -1048,6 +1048,7 @@ proc ::classe::optimise::macro_batch {context points} {
         if {[dict exists $entry drawing]} {
             dict set result area_um2 [dict get $entry drawing area_um2]
             dict set result digest [dict get $entry drawing digest]
+            dict set result draw_seconds [dict get $entry drawing seconds]
         }
         lappend list $result
     }
