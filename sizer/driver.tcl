@@ -46,8 +46,10 @@ namespace eval ::classe::driver {
 # Total width near the target, split into fingers of at most the widest
 # finger. The finger is rounded up to 10 nm, so that the fingers routine of
 # devices.tcl finds the same finger count again.
-proc ::classe::driver::width {target} {
-    variable widest
+proc ::classe::driver::width {target {widest {}}} {
+    if {$widest eq ""} {
+        set widest $::classe::driver::widest
+    }
     set count [expr {max(1, int(ceil($target / $widest - 1e-9)))}]
     set finger [expr {min($widest, ceil(double($target) / $count * 100 - 1e-6) / 100.0)}]
     set total [string trimright [string trimright [format %.2f [expr {$count * $finger}]] 0] .]
@@ -505,19 +507,22 @@ proc ::classe::driver::search {folder setting segment fingers {workers 8} {given
 # and takes the finger count times the factor, rounded up, because a
 # narrower finger drives less per um. A stage left with under one finger
 # gets one finger of the scaled width, no narrower than the first stage.
-# Scaled up, the width is split again.
-proc ::classe::driver::scaled {widths factor} {
+# Scaled up, the width is split again. Fingers are at most WIDEST, the
+# chain's own limit unless a record's drv_wf is given.
+proc ::classe::driver::scaled {widths factor {widest {}}} {
     variable first
-    variable widest
+    if {$widest eq ""} {
+        set widest $::classe::driver::widest
+    }
     if {![::classe::record::finite $factor] || $factor <= 0} {
         error "driver: scale factor $factor is not above 0"
     }
     return [lmap value $widths {
         set count [::classe::devices::fingers $value $widest]
         if {$factor > 1} {
-            width [expr {$value * $factor}]
+            width [expr {$value * $factor}] $widest
         } elseif {$count * $factor < 1} {
-            width [expr {max($first, $value * $factor)}]
+            width [expr {max($first, $value * $factor)}] $widest
         } else {
             set finger [expr {double($value) / $count}]
             set total [expr {int(ceil($count * $factor - 1e-9)) * $finger}]

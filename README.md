@@ -115,7 +115,7 @@ corner and `NAME=VALUE` parameters on their own command lines, as
 |---|---|
 | designs/ | design files and design records |
 | rtl/ | the segment-enable register, which the codes bench runs as a Verilator model through d_cosim |
-| sizer/ | the Tcl package `classe` (record, TOML reader, design set, switch measurement, driver search, output network, steps 1 to 3 into the record, the step 4 search, the ngspice runner with its log reader and deck rewriter, the worker pool, device list, netlist writer) |
+| sizer/ | the Tcl package `classe` (record, TOML reader, design set, switch measurement, driver search, output network, steps 1 to 3 into the record, the step 4 search, the drawn and extracted macro candidates of step 4, the ngspice runner with its log reader and deck rewriter, the worker pool, device list, netlist writer) |
 | bin/ | `classe-size`, the command line of the sizing tool |
 | cells/ | generated schematic netlist of the macro |
 | layout/ | Magic Tcl layout generator and its device columns |
