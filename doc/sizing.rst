@@ -2062,3 +2062,88 @@ that section 5.4 searched, which landed at commit 29ae211. On the layout
 of commit 5708323 at the committed record (VCC 1.0566 V), the study gave
 126.31 mA rms at ff_cold_high, 93.6 % of the 9 um spine, and the highest
 use of any piece was 90.4 %, so the row left signoff/pending.
+
+6. Step 4: macro level
+======================
+
+6.1 Method
+----------
+
+The macro level moves six sizes of the macro, each as a factor on the
+outside level's record, and keeps D at 0.5 (design review, finding V5).
+The variables and their bounds are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 15 15
+
+   * - Variable
+     - Size
+     - Low
+     - High
+   * - width
+     - total switch fingers, split 1 : 2 : 4 into the segments
+     - 0.6
+     - 1.4
+   * - last
+     - last driver stage NMOS width
+     - 0.6
+     - 1.6
+   * - ratio
+     - last stage PMOS to NMOS width ratio
+     - 0.5
+     - 2.0
+   * - early
+     - every stage before the last
+     - 0.4
+     - 1.6
+   * - csh
+     - C_SH MIM capacitance
+     - 0.7
+     - 1.4
+   * - ce
+     - C_e MIM capacitance
+     - 0.7
+     - 1.4
+
+A point becomes a candidate record (sizer/macro.tcl). The switch gets k,
+2k and 4k fingers, k being the total over seven rounded to a whole number.
+Driver widths stay whole fingers of the record's driver finger width, and
+C_SH and C_e whole cap_cmim units of the record's width. Each candidate is
+drawn by the layout generator and extracted by signoff in a copy of the
+project's tracked files of its own, through the tool's worker pool, so no
+estimate of scaled parasitics is used (design review, finding P3). One
+drawing and extraction of the committed record took 17 s, pinned to two
+cores at commit c850adf.
+
+A candidate is judged on its own extraction at tt, at both slow corners
+and at the peak cases (both fast corners at the longest duty, with their
+inductor ends), at the record's L_SH and L_s and with the outside level's
+rows and margins. VCC is set first: the peak screen runs at the start
+point's VCC, VCC is scaled in proportion to put the worst peak 5 mV inside
+the margin of the long-duty peak row, and after a second peak run the
+secant of the two runs sets it. A peak that rises less than a tenth as
+fast as in proportion gives no VCC, and the candidate fails. A candidate
+whose record, drawing, extraction, VCC or any run fails is never best.
+The best point is the highest worst-corner PAE among the feasible
+candidates, and then the least area among those within 0.1 point of it.
+
+6.2 State
+---------
+
+A short run of three evaluations (the code of commit e50aa48, eight
+workers, 375 s) drew the start point again and judged it at 31.60 % worst
+PAE (ss_hot_low) at VCC 1.0575 V, against 31.58 % at the committed 1.0566
+V in the sign-off run of .ci/run at commit 38e297f. The first polls moved the switch
+width: at x1.2 the worst PAE fell to 31.31 %, and at x0.83 it stayed at
+31.58 % but drain efficiency at ss_hot_low_wcs fell under its row with the
+margin, as the review's single-lever runs had found for a narrower switch.
+The run shows that the level works end to end; it is not the search of
+the issue, and its record was not committed.
+
+The metal-current study at codes 1 and 7 at both fast corners and the
+write of every EN bit at ss_hot_low are not yet run on each candidate
+(design review, findings V3 and V4), and the outside level does not yet
+run again at the macro level's best point. The level has not been run on
+the committed record, so plan:step4 stays in signoff/pending.
+

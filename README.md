@@ -13,8 +13,9 @@ switch and its driver chains, and the output network) write that record
 from the design file designs/pa990.tcl. The outside level of step 4 then
 searches VCC, L_SH and L_s on the rc-extracted stage and writes them into
 the record, with the log of its evaluations in doc/reports/. doc/sizing.rst
-gives the results of every step. The macro level of step 4 is still to
-come. The segment-enable register (rtl/segment_register.v) sets the code;
+gives the results of every step. The macro level of step 4, which draws
+and extracts each candidate of the switch, driver and MIM sizes, is built
+in part and has not been run on the committed record. The segment-enable register (rtl/segment_register.v) sets the code;
 the power bench, the codes bench, which runs the register's Verilator
 model through start-up and every code step, and the power-up deck, which
 ramps VDD with IN held high against the macro's power-up clear, judge the
@@ -72,6 +73,11 @@ the outside level of step 4 (`make optimise`, which first runs steps 1 to
 extracted views). It times the start point, sets its evaluation count from
 `--budget` core-hours (6 unless given) and rewrites only vcc_nom, lsh and
 ls in the record, and the log in doc/reports/pa990_outside.txt.
+`optimise DESIGN --level macro` starts from the outside level's record and
+searches the switch width, the last driver stage and its P/N ratio, the
+earlier stages and C_SH and C_e, each candidate drawn and extracted in a
+folder of its own (doc/sizing.rst, section 6); it writes its log to
+doc/reports/pa990_macro.txt unless `--log` is given.
 `check-record FRESH COMMITTED LOG` is the record check: every key of the
 committed record as steps 1 to 3 give it, and the three moved keys as the
 log's best point. `check-search LOG FOLDER` (`make search-check`, run by CI
