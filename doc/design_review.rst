@@ -27,7 +27,8 @@ steps 1 to 3 were, T18 while the five-corner lock was taken in, T19
 while the loss budget was, T20 to T22 while the outside level of step 4
 was, T23 to T25 while the register and the codes bench were, and T26
 and T27 while the power-up clear was, T28 while the CI time was
-cut, and T29 to T31 while the runner, pool and readers were made one.
+cut, T29 to T31 while the runner, pool and readers were made one, and T32
+while the macro level of step 4 was begun.
 Findings W1 to W5 come from a review of the proposed input stage and
 inductive-link design, which ran its own transients. A row
 whose part is not built yet also stands in signoff/pending.
@@ -1022,6 +1023,18 @@ The findings are listed in the following table.
        (current-deck-default-solver); ``make loss-budget`` at ss_hot_low
        at commit cb8a8d8 with the same line taken out, and after the
        runner was made one.
+   * - T32
+     - The macro level's candidate record rounds each size to what the
+       layout can hold: the switch width moves in steps of seven fingers
+       (about 6 % at 119 fingers), a driver stage in whole fingers, and a
+       driver factor just above 1 can split a stage's fingers again. Polls
+       of the pattern search that are finer than these steps give the same
+       record and spend a candidate's runs again.
+     - low
+     - None yet. A rounding of each point to the record it makes, as the
+       outside level rounds VCC, L_SH and L_s, belongs with the rest of the
+       macro level (plan:step4).
+     - None yet; tests/macro.test gives the steps of the finger split.
 
 3. Time table of finding T18
 ============================
