@@ -190,7 +190,7 @@ proc ::classe::macro::draw {folder record} {
     set start [clock milliseconds]
 
     # Every tool is looked for first, so that a missing one fails before
-    # the minute of drawing.
+    # any file is copied or drawn.
     foreach tool $tools {
         if {[auto_execok $tool] eq ""} {
             error "macro: $tool is not on PATH"
