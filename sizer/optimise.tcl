@@ -551,7 +551,7 @@ proc ::classe::optimise::run {task} {
     if {![file isfile $init]} {
         error "optimise: the composed runs have no $init"
     }
-    set lines [lsearch -all -inline -not -exact [split [::classe::spice::slurp $init] \n] {}]
+    set lines [::classe::spice::init_lines $init]
 
     # a candidate of the macro level brings its own extraction
     set cells [file join $template cells.spice]
@@ -954,7 +954,6 @@ proc ::classe::optimise::macro_batch {context points} {
             dict set entries $index result [dict create status failed stage candidate message $made]
             continue
         }
-        dict set entries $index record $made
         lappend tasks [dict create folder $folder record $made]
         lappend drawn $index
     }

@@ -32,6 +32,11 @@ proc ::classe::spice::slurp {path} {
     return $text
 }
 
+# The lines of a start-up file that signoff wrote, as -init takes them
+proc ::classe::spice::init_lines {path} {
+    return [lsearch -all -inline -not -exact [split [slurp $path] \n] {}]
+}
+
 # ----------------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------------

@@ -116,9 +116,10 @@ proc ::classe::workers::task {path} {
 # ----------------------------------------------------------------------------
 # Command worker
 # ----------------------------------------------------------------------------
-# tclsh sizer/workers.tcl command TASK: the task's argv run in the task's
-# folder, its output in FOLDER/output.log. Prints the exit status, which
-# the caller judges: signoff sim, for one, exits 1 when a row is missed.
+# tclsh sizer/workers.tcl command TASK: the task's argv run in the caller's
+# folder, its output in the task's FOLDER/output.log. Prints the exit
+# status, which the caller judges: signoff sim, for one, exits 1 when a row
+# is missed.
 if {[info exists argv0] && [file tail $argv0] eq "workers.tcl"} {
     source [file join [file dirname [file normalize [info script]]] record.tcl]
     source [file join [file dirname [file normalize [info script]]] spice.tcl]

@@ -488,8 +488,7 @@ proc ::latch::compose {folder corners} {
         set sim [::loss::compose $base $corner {}]
         set composed [::loss::composed $sim $corner nominal]
         set text [::classe::spice::slurp [file join $composed run.sp]]
-        set init [lsearch -all -inline -not -exact \
-            [split [::classe::spice::slurp [file join $sim spice .spiceinit]] \n] {}]
+        set init [::classe::spice::init_lines [file join $sim spice .spiceinit]]
         foreach job [jobs $folder [list $corner]] {
             lassign $job - - rise shift run
             lappend tasks [dict create folder $run deck [deck $text $body $shift $rise] init $init \

@@ -464,8 +464,7 @@ proc ::budget::main {folder corner settings} {
     set groups [wire_groups $wires $positions $top]
     lassign [control $fingers $gate_probes $supply_probes $groups $mims] saves lets written
     set deck [deck [::classe::spice::slurp [file join $composed run.sp]] $saves $lets $written]\n
-    set init [lsearch -all -inline -not -exact \
-        [split [::classe::spice::slurp [file join $sim spice .spiceinit]] \n] {}]
+    set init [::classe::spice::init_lines [file join $sim spice .spiceinit]]
 
     puts "running ngspice with [llength $fingers] switch fingers and [llength $wires] wire resistors"
     set probed [file join $folder probed]

@@ -408,7 +408,7 @@ proc ::current::main {folder reach corner code settings} {
 
     lassign [probe $extracted] netlist probes switches
     set deck [deck [code [::classe::spice::slurp [file join $composed run.sp]] $code] $names]
-    set init [lsearch -all -inline -not -exact [split [::classe::spice::slurp $init] \n] {}]
+    set init [::classe::spice::init_lines $init]
 
     puts "running ngspice at code $code with [expr {[llength $probes] + [llength $switches]}] probes"
     set probed [file join $folder probed]

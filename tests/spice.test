@@ -85,6 +85,17 @@ test spice-failure-word-part {a name that only holds the word, as in pout_error,
     ::classe::spice::values "vmid_error = 0\nvmid = 1.5\nvin = 2\n" {vmid vin}
 } -result {vmid 1.5 vin 2}
 
+test spice-init-lines {a start-up file's lines without its blank ones; a missing file fails} -body {
+    set folder [::support::scratch]
+    try {
+        ::classe::spice::save [file join $folder .spiceinit] "set num_threads=1\n\nosdi a.osdi\n"
+        list [::classe::spice::init_lines [file join $folder .spiceinit]] \
+            [catch {::classe::spice::init_lines [file join $folder none]} message] $message
+    } finally {
+        ::support::discard $folder
+    }
+} -match glob -result {{{set num_threads=1} {osdi a.osdi}} 1 {spice: cannot read */none}}
+
 # ----------------------------------------------------------------------------
 # Composed decks
 # ----------------------------------------------------------------------------
