@@ -64,10 +64,10 @@ proc ::classe::switch::kit {name} {
 # The kit states 3.3 V as the device's maximum: the SG13G2 Process
 # Specification (Rev. 1.2, section 2.4 HV-NMOS) gives V_GS <= 3.3 V
 # (maximum) at 27 C for L_G >= 0.6 um, and the header of the kit's
-# ngspice model library (cornerMOShv.lib, High Voltage MOS Transistors)
-# a maximum drain-source voltage of 3.3 V. Neither states a supply
-# tolerance, and the fast corners of signoff/classe_pa.limits.toml drive
-# the gates at 3.6 V, so the range is 3.3 V plus 10 %, 3.63 V.
+# ngspice models of the high-voltage MOS transistors a maximum
+# drain-source voltage of 3.3 V. Neither states a supply tolerance, and
+# the fast corners of the locked limits drive the gates at 3.6 V, so the
+# range is 3.3 V plus 10 %, 3.63 V.
 variable ::classe::switch::vdd_max 3.63
 
 proc ::classe::switch::vdd_range {vdd {where {}}} {
