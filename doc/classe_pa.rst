@@ -18,10 +18,15 @@ stage (sizing document, section 5.4).
 
 The switch conducts while IN is high. Each segment's gate is IN AND its
 latched enable, so a stopped IN that rests low leaves every segment off. An
-enable passes its latch only while IN is low, so a segment turns on or off
-between on-phases only. A power-up clear in the macro holds every latch at
-0 while VDD is below about 1.4 V, so that no segment conducts while VDD
-ramps, whatever IN does (section 10).
+enable passes its latch only while IN is low, so at tt and at the fast
+corners a segment turns on or off between on-phases only. At the slow
+corners a newly enabled segment can start with a short pulse, and a rising
+EN2 can take effect one period late, so a step between codes 3 and 4 can
+pass through code 0 or code 7 for one period (section 9.4). A power-up
+clear in the macro holds every latch at 0 while VDD is below about 1.4 V,
+so that no segment conducts while VDD ramps with IN held high (section
+10). With IN running, EN must be 0 until VDD is within its range (section
+3).
 
 2. Ports
 ========
@@ -65,13 +70,23 @@ The macro ports are listed in the following table.
 3. Operating rules
 ==================
 
-The rules below keep the switch off whenever IN cannot clock the latches.
+The rules below keep the switch off whenever IN cannot clock the latches,
+and ask for every segment to be disabled while VDD is out of its range
+with IN running.
 
-* VDD may ramp with IN low, high or running, and VCC may be applied before
+* VDD may ramp with IN low or held high, and VCC may be applied before
   VDD. The power-up clear holds every latch at 0 until VDD reaches about
-  1.4 V (section 10). The benches show VDD ramps of 2 ns (codes bench), 10
-  us and 1 ms and a DC sweep from 0 to 3.6 V (power-up deck, with VCC on
-  from the start); a ramp faster than 2 ns is not shown.
+  1.4 V (section 10). The benches show VDD ramps of 2 ns (codes bench,
+  with IN low in its main run and held high in its second), 10 us and 1 ms
+  and a DC sweep from 0 to 3.6 V (power-up deck, with IN held high and VCC
+  on from the start); a ramp faster than 2 ns is not shown.
+* With IN running, EN must be 0 (the register cleared by POR_N or held in
+  RST) until VDD is within its range. With EN set, a ramp of VDD, or a drop
+  of VDD and its return, with IN running takes the drain above the 3.3 V of
+  the peak rows (vdrain_peak, vdrain_peak_switching): while VDD is too low
+  for the drivers to follow IN, the gates stay high long enough for L_SH to
+  charge, and its current goes into the drain when the drivers start to
+  switch. No bench of the project ramps VDD with IN running.
 * Before IN stops, EN must be 0 and IN must complete one low phase after
   that. IN must then stop low. The clear acts at power-up only: a latch
   that holds 1 when IN stops high keeps its segment on, and VCC then drives
@@ -1409,6 +1424,9 @@ nothing to the drain stress. Every corner now holds all seven codes: on
 the layout before (.ci/run at commit e8b1e43) both slow corners held
 none, because their latches could not be written (design review, finding
 T23), and their peaks of about 1.02 V did not test the code steps.
+The held-codes row counts only codes held for a whole period, so it does
+not see a step at the slow corners that passes through code 0 or code 7
+for one period, or that starts with a short pulse (section 1).
 A copy of the register that jumps from 0 to 7 and back at once took the
 drain to 3.321 V at ff_cold_high and 3.423 V at ff_cold_high_bcs on the
 layout before (signoff sim of the codes bench on a patched copy of the
@@ -1499,20 +1517,23 @@ third period (pae_ramp_code1_pct and so on) are not used here.
 10.1 Circuit
 ------------
 
-The clear senses the level of VDD, not its ramp, so that it acts the same
-on a 10 ns bench ramp and on a 1 ms regulator ramp (design review, finding
-P5). A diode-connected PMOS (2.0/0.4 um) holds the node PORX one PMOS
-threshold under VDD, and a long NMOS (0.6/10 um) whose gate is VDD pulls
-PORX down. While VDD is below about a PMOS and an NMOS threshold together,
-PORX stays under the first inverter's threshold, and three inverters drive
-CLR to VDD. CLR turns on a 1.2 um NMOS on each latch output LQ, so each
-segment's NAND holds its gate at 0 and, with IN high, each latch's own
-feedback takes the cleared state. Above that level CLR falls to 0 and the
-latches follow EN while IN is low. The clear has no port. The long NMOS
-passes its current through the diode while VDD is up, and the first
-inverter's PMOS mirrors part of it: the clear draws about 45 uA from VDD
-at 3.3 V and 55 uA at 3.6 V (operating point of the schematic at ff,
--40 C, with IN low, against well under 1 nA for the macro without the
+The clear senses the level of VDD, not its ramp, so that with IN held high
+it acts the same on the ramps shown, from the codes bench's 2 ns ramp to the
+power-up deck's 1 ms ramp and DC sweep (design review, finding P5). With IN
+running it was seen not to hold the latches on a fast ramp of VDD, in runs
+outside the project's benches, which is why section 3 asks for EN at 0 until
+VDD is within its range (design review, finding T33). A diode-connected PMOS
+(2.0/0.4 um) holds the node PORX one PMOS threshold under VDD, and a long
+NMOS (0.6/10 um) whose gate is VDD pulls PORX down. While VDD is below about
+a PMOS and an NMOS threshold together, PORX stays under the first inverter's
+threshold, and three inverters drive CLR to VDD. CLR turns on a 1.2 um NMOS
+on each latch output LQ, so each segment's NAND holds its gate at 0 and,
+with IN high, each latch's own feedback takes the cleared state. Above that
+level CLR falls to 0 and the latches follow EN while IN is low. The clear
+has no port. The long NMOS passes its current through the diode while VDD is
+up, and the first inverter's PMOS mirrors part of it: the clear draws about
+45 uA from VDD at 3.3 V and 55 uA at 3.6 V (operating point of the schematic
+at ff, -40 C, with IN low, against well under 1 nA for the macro without the
 clear; not judged by a row).
 
 10.2 Power-up deck

@@ -27,8 +27,9 @@ steps 1 to 3 were, T18 while the five-corner lock was taken in, T19
 while the loss budget was, T20 to T22 while the outside level of step 4
 was, T23 to T25 while the register and the codes bench were, and T26
 and T27 while the power-up clear was, T28 while the CI time was
-cut, T29 to T31 while the runner, pool and readers were made one, and T32
-while the macro level of step 4 was begun.
+cut, T29 to T31 while the runner, pool and readers were made one, T32
+while the macro level of step 4 was begun, and T33 from runs of the
+extracted macro outside the project's benches.
 Findings W1 to W5 come from a review of the proposed input stage and
 inductive-link design, which ran its own transients. A row
 whose part is not built yet also stands in signoff/pending.
@@ -1035,6 +1036,13 @@ The findings are listed in the following table.
        outside level rounds VCC, L_SH and L_s, belongs with the rest of the
        macro level (plan:step4).
      - None yet; tests/macro.test gives the steps of the finger split.
+   * - T33
+     - The datasheet allowed VDD ramps with IN running and EN set, and
+       claimed segments switch only between on-phases at slow corners.
+     - medium
+     - Reworded: EN 0 until VDD is in range; slow-corner steps may pass
+       codes 0 or 7.
+     - None.
 
 3. Time table of finding T18
 ============================
