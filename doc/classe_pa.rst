@@ -25,8 +25,7 @@ EN2 can take effect one period late, so a step between codes 3 and 4 can
 pass through code 0 or code 7 for one period (section 9.4). A power-up
 clear in the macro holds every latch at 0 while VDD is below about 1.4 V,
 so that no segment conducts while VDD ramps with IN held high (section
-10). With IN running, EN must be 0 until VDD is within its range (section
-3).
+10); section 3 gives the rule for a ramp with IN running.
 
 2. Ports
 ========
@@ -70,9 +69,8 @@ The macro ports are listed in the following table.
 3. Operating rules
 ==================
 
-The rules below keep the switch off whenever IN cannot clock the latches,
-and ask for every segment to be disabled while VDD is out of its range
-with IN running.
+The rules below are meant to keep the switch off whenever IN cannot clock
+the latches or the drivers cannot follow IN.
 
 * VDD may ramp with IN low or held high, and VCC may be applied before
   VDD. The power-up clear holds every latch at 0 until VDD reaches about
@@ -83,10 +81,8 @@ with IN running.
 * With IN running, EN must be 0 (the register cleared by POR_N or held in
   RST) until VDD is within its range. With EN set, a ramp of VDD, or a drop
   of VDD and its return, with IN running takes the drain above the 3.3 V of
-  the peak rows (vdrain_peak, vdrain_peak_switching): while VDD is too low
-  for the drivers to follow IN, the gates stay high long enough for L_SH to
-  charge, and its current goes into the drain when the drivers start to
-  switch. No bench of the project ramps VDD with IN running.
+  the peak rows (vdrain_peak, vdrain_peak_switching). No bench of the
+  project ramps VDD with IN running.
 * Before IN stops, EN must be 0 and IN must complete one low phase after
   that. IN must then stop low. The clear acts at power-up only: a latch
   that holds 1 when IN stops high keeps its segment on, and VCC then drives
@@ -1521,20 +1517,20 @@ The clear senses the level of VDD, not its ramp, so that with IN held high
 it acts the same on the ramps shown, from the codes bench's 2 ns ramp to the
 power-up deck's 1 ms ramp and DC sweep (design review, finding P5). With IN
 running it was seen not to hold the latches on a fast ramp of VDD, in runs
-outside the project's benches, which is why section 3 asks for EN at 0 until
-VDD is within its range (design review, finding T33). A diode-connected PMOS
-(2.0/0.4 um) holds the node PORX one PMOS threshold under VDD, and a long
-NMOS (0.6/10 um) whose gate is VDD pulls PORX down. While VDD is below about
-a PMOS and an NMOS threshold together, PORX stays under the first inverter's
-threshold, and three inverters drive CLR to VDD. CLR turns on a 1.2 um NMOS
-on each latch output LQ, so each segment's NAND holds its gate at 0 and,
-with IN high, each latch's own feedback takes the cleared state. Above that
-level CLR falls to 0 and the latches follow EN while IN is low. The clear
-has no port. The long NMOS passes its current through the diode while VDD is
-up, and the first inverter's PMOS mirrors part of it: the clear draws about
-45 uA from VDD at 3.3 V and 55 uA at 3.6 V (operating point of the schematic
-at ff, -40 C, with IN low, against well under 1 nA for the macro without the
-clear; not judged by a row).
+outside the project's benches (section 3 gives the rule for that case;
+design review, finding T33). A diode-connected PMOS (2.0/0.4 um) holds the
+node PORX one PMOS threshold under VDD, and a long NMOS (0.6/10 um) whose
+gate is VDD pulls PORX down. While VDD is below about a PMOS and an NMOS
+threshold together, PORX stays under the first inverter's threshold, and
+three inverters drive CLR to VDD. CLR turns on a 1.2 um NMOS on each latch
+output LQ, so each segment's NAND holds its gate at 0 and, with IN high,
+each latch's own feedback takes the cleared state. Above that level CLR
+falls to 0 and the latches follow EN while IN is low. The clear has no port.
+The long NMOS passes its current through the diode while VDD is up, and the
+first inverter's PMOS mirrors part of it: the clear draws about 45 uA from
+VDD at 3.3 V and 55 uA at 3.6 V (operating point of the schematic at ff,
+-40 C, with IN low, against well under 1 nA for the macro without the clear;
+not judged by a row).
 
 10.2 Power-up deck
 ------------------
